@@ -1,0 +1,35 @@
+# Riglume TIA: build, benches and sign-off.
+#   make          netlist the leaves, run the typical-corner benches, print the results table
+#   make netlist  xschem leaves -> build/xschem/*.spice, cells -> build/cells/*.spice
+#   make check    everything from source, then `signoff run` on every configuration in signoff/
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES    := fe buf rf_pair bias supply_filter pd_dummy
+NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
+# signoff's cell list: tia_core (hand-written SPICE over fe, buf, rf_pair) and three leaves.
+CELLS     := tia_core bias supply_filter pd_dummy
+CELLNETS  := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlist check clean
+all: netlist
+
+netlist: $(NETLISTS) $(CELLNETS)
+
+# A listed cell's netlist holds every subcircuit below it, since signoff copies it whole.
+build/cells/tia_core.spice: build/xschem/fe.spice build/xschem/buf.spice build/xschem/rf_pair.spice spice/tia_core.spice
+	@mkdir -p build/cells
+	cat $^ > $@
+
+build/cells/%.spice: build/xschem/%.spice
+	@mkdir -p build/cells
+	cp $< $@
+
+# xschem exits 0 with no netlist when HOME has no .xschem: make it, and check the output.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*: see build/xschem/$*.log"; exit 1; }
+
+clean:
+	rm -rf build

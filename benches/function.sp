@@ -1,0 +1,54 @@
+* function: the whole Riglume TIA from a supply ramp. The supply rises from 0 to {vdd} in 10 us
+* (through the package), idles for 300 us (three times the 100 us start-up limit), then takes
+* the 20 uA, 2 ns photocurrent pulse (200 ps edges) at 310 us.
+* The final values come from a separate operating point at the corner (the op command, with
+* the supply at its DC value), not from the end of the same run. riglume.measure function:
+*   settle_us  from the end of the ramp until vddf, vcas, v(outp), v(outn) lie within 10 mV and
+*              v(outp,outn) within 1 mV of those values, and stay there
+*   p_mw       supply's mean current over the last 10 us of idle (300-310 us) times {vdd}
+*   vpk_mv     peak of v(outp,outn) less its baseline (305-310 us) for the pulse
+* Every HBT starts cold at zero current: gear, reltol 1e-4 and a computed t=0 point (review R10).
+.include $ROOT/spice/tia.spice
+.option method=gear
+
+Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
+Lpkg vsup vpk 1n
+Rpkg vpk vdd 0.5
+Ipd pdk in dc 0 pwl(0 0 310u 0 310.0002u 20u 310.002u 20u 310.0022u 0)
+Cpd in pdk 0.8p
+Rsh in pdk 1g
+Cpad in 0 0.3p
+xdut vdd 0 in pdk outp outn tia
+Clp outp 0 150f
+Cln outn 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let f_vddf = v(xdut.xopen.vddf)
+let f_vcas = v(xdut.xopen.vcas)
+let f_outp = v(outp)
+let f_outn = v(outn)
+let f_vdd = v(vsup)
+echo "vddf $&f_vddf" > op.txt
+echo "vcas $&f_vcas" >> op.txt
+echo "voutp $&f_outp" >> op.txt
+echo "voutn $&f_outn" >> op.txt
+echo "vdd $&f_vdd" >> op.txt
+echo "t_ramp_end 10e-6" >> op.txt
+echo "p_from 300e-6" >> op.txt
+echo "p_to 310e-6" >> op.txt
+echo "pulse_base_start 305e-6" >> op.txt
+echo "pulse_base_end 310e-6" >> op.txt
+echo "pulse_window_end 310.035e-6" >> op.txt
+echo "pulse_fall_half 310.0021e-6" >> op.txt
+tran 1n 310.04u 0 5n
+let vddf = v(xdut.xopen.vddf)
+let vcas = v(xdut.xopen.vcas)
+let voutp = v(outp)
+let voutn = v(outn)
+let isup = i(vsup)
+wrdata func.txt vddf vcas voutp voutn isup
+.endc
+.end

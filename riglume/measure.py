@@ -1,0 +1,474 @@
+"""Riglume figures from the benches' ngspice wrdata files.
+
+Each function is the definition of the figures it returns: SI units in (Hz, s, V, A),
+the figure's unit out (dBOhm, MHz, nA, mV, %, us, mW, deg). A figure that the data cannot
+give is a MeasureError, never a number.
+
+Input files
+    The benches write them with
+        set wr_singlescale
+        set wr_vecnames
+        wrdata FILE scale vec1 vec2 ...
+    : one header line of names, then one row of floats per point, the first column the
+    scale (frequency or time), strictly increasing. Blank lines are skipped. A missing or
+    empty file, a row whose field count differs from the header's, a field that is not a
+    finite number, fewer than two rows, a scale that does not increase, or a missing named
+    column is refused.
+
+Command line
+    python3 -m riglume.measure KIND FILE [options]
+prints one 'name = value' line per figure (lines starting with '#' name what follows and
+hold no '='), and exits 0; on any error it prints 'measure: error: ...' on stderr and exits 1.
+Times and frequencies in options take SPICE suffixes (f p n u m k meg g t): 5n, 250meg.
+
+    ac FILE [--column zmag] [--f-ref 10meg]
+        columns frequency, zmag (|Z| in Ohm)            -> zt_dbohm, bw_mhz, peaking_db
+        The bandwidth is where |Z| is 3.0 dB below its 10 MHz value.
+    noise FILE [--column inoise_spectrum] [--f1 1meg] [--f2 250meg]
+        columns frequency, inoise_spectrum (A/sqrt(Hz)) -> in_rms_na
+    pulse FILE [--column vout] [--base-start T] [--base-end 5n] [--window-end 40n]
+               [--fall-half 7.1n] [--settled 75n,80n | --settled none] [--tail-after 5n]
+        columns time, vout (v(outp,outn) in V)          -> vpk_mv, overshoot_pct, tail_pct
+        The defaults are the pulse bench's: baseline to 5 ns; a 2 ns pulse whose rising
+        edge starts at 5 ns (200 ps edges, so its falling edge is at half height at 7.1 ns),
+        its response read up to 40 ns; then a 40 ns pulse from 40 ns whose last 5 ns
+        (75 to 80 ns) give the settled level.
+    loop FILE
+        columns frequency, then <loop>_re, <loop>_im for each loop; for each loop in file
+        order: '# loop <loop>', pm_deg, fc_mhz. T is the return ratio as Tian's probe gives
+        it: closed loop = A / (1 + T), so a negative-feedback loop's T is positive at low
+        frequency (phase near 0 deg) and PM = 180 + phase(T) at |T| = 1. A T whose phase at
+        the lowest frequency is beyond +-90 deg (-T written by mistake) is refused.
+    function FILE OPFILE
+        columns time, vddf, vcas, voutp, voutn, isup (the supply's current, either sign)
+                                                        -> settle_us, p_mw, vpk_mv,
+                                                           overshoot_pct, tail_pct
+        Settling counts from t_ramp_end and is judged up to pulse_base_end, where the
+        2 ns pulse starts: every trace must be in its band by then. The pulse is read
+        from vout = voutp - voutn; a '# last to settle: NAME' line precedes the figures.
+        OPFILE holds one 'name value' (or 'name = value') line each; '*' and '#' start
+        comments; names are these, values in V and s:
+            vddf vcas voutp voutn   final values, from the operating point   (required)
+            vdd                     supply voltage for the power             (required)
+            t_ramp_end              end of the supply ramp, settling's zero  (required)
+            p_from p_to             window of the idle power                 (required)
+            pulse_base_start pulse_base_end  baseline window of the pulse  (required)
+            pulse_window_end        end of the 2 ns pulse's response window  (required)
+            pulse_fall_half         half height of the input's falling edge  (required)
+            pulse_settled_from pulse_settled_to  settled window of a long pulse (optional)
+            tol_vddf tol_vcas tol_voutp tol_voutn tol_vout   settling bands (optional;
+                                    10 mV each, 1 mV for vout = voutp - voutn)
+"""
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+F_REF = 10e6          # mid-band reference frequency of the transimpedance
+DROP_DB = 3.0         # bandwidth: |Z| 3 dB below its F_REF value
+NOISE_BAND = (1e6, 250e6)
+TAIL_AFTER = 5e-9     # tail read 5 ns after the input's falling edge
+SETTLE_TOLS = {"vddf": 10e-3, "vcas": 10e-3, "voutp": 10e-3, "voutn": 10e-3, "vout": 1e-3}
+
+
+class MeasureError(Exception):
+    """A figure that the data cannot give."""
+
+
+# --- Reading ----------------------------------------------------------------------------
+
+def read_wrdata(path, names=None):
+    """{column name: array} of a wrdata file, checked; names, if given, must all be there."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header, rows = lines[0], lines[1:]
+    if all(re.fullmatch(r"[-+]?[\d.]+(?:[eE][-+]?\d+)?", name) for name in header):
+        raise MeasureError(f"{path}: the first line holds numbers, not column names (set wr_vecnames)")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated column name in the header {' '.join(header)} "
+                           "(a complex vector: write mag() or real() and imag())")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data row(s): at least 2 are needed")
+    values = np.empty((len(rows), len(header)))
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(row)} fields, the header {len(header)}")
+        for column, field in enumerate(row):
+            try:
+                values[number - 2, column] = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}: line {number}: '{field}' is not a number") from None
+            if not math.isfinite(values[number - 2, column]):
+                raise MeasureError(f"{path}: line {number}: '{field}' is not a finite number")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        at = int(np.argmax(np.diff(values[:, 0]) <= 0)) + 3
+        raise MeasureError(f"{path}: the scale {header[0]} does not increase at line {at}")
+    table = {name: values[:, column] for column, name in enumerate(header)}
+    missing = [name for name in names or [] if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (the header has {' '.join(header)})")
+    return table
+
+
+def read_op(path):
+    """{name: float} of an operating-point file of 'name value' or 'name = value' lines."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line[0] in "*#":
+            continue
+        words = line.replace("=", " ").split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: line {number}: expected 'name value', got '{line}'")
+        name = words[0].lower()
+        if name in found:
+            raise MeasureError(f"{path}: line {number}: {name} given twice")
+        found[name] = spice_number(words[1], f"{path}: line {number}: {name}")
+    if not found:
+        raise MeasureError(f"{path}: empty file")
+    return found
+
+
+def spice_number(word, what="value"):
+    """A float from a number with an optional SPICE suffix (5n, 250meg, 1.8); finite."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?(?:s|hz|v|a)?",
+                         word.strip().lower())
+    if not match:
+        raise MeasureError(f"{what}: '{word}' is not a number")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[match[2]]
+    value = float(match[1]) * scale
+    if not math.isfinite(value):
+        raise MeasureError(f"{what}: '{word}' is not a finite number")
+    return value
+
+
+# --- Helpers ----------------------------------------------------------------------------
+
+def _arrays(*arrays):
+    out = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.ndim != 1 or len(array) != len(out[0]) for array in out):
+        raise MeasureError("the vectors differ in length")
+    if len(out[0]) < 2:
+        raise MeasureError("fewer than two points")
+    if not all(np.all(np.isfinite(array)) for array in out):
+        raise MeasureError("a value is not a finite number")
+    if np.any(np.diff(out[0]) <= 0):
+        raise MeasureError("the scale does not increase")
+    return out
+
+
+def _inside(x, lo, hi, what):
+    if not lo <= x <= hi:
+        raise MeasureError(f"{what} {x:.6g} lies outside the data, {lo:.6g} to {hi:.6g}")
+
+
+def _window(t, y, t0, t1):
+    """The points of y over [t0, t1], with both ends interpolated."""
+    if not t0 < t1:
+        raise MeasureError(f"empty window {t0:.6g} to {t1:.6g}")
+    _inside(t0, t[0], t[-1], "window start")
+    _inside(t1, t[0], t[-1], "window end")
+    keep = (t > t0) & (t < t1)
+    return (np.concatenate(([t0], t[keep], [t1])),
+            np.concatenate(([np.interp(t0, t, y)], y[keep], [np.interp(t1, t, y)])))
+
+
+def _trapezoid(x, y):
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
+
+
+def _mean(t, y, t0, t1):
+    """Time average of y over [t0, t1], trapezoidal on the points."""
+    tw, yw = _window(t, y, t0, t1)
+    return _trapezoid(tw, yw) / (t1 - t0)
+
+
+def _crossing(x, g):
+    """x where g, positive at the start, first reaches 0 (linear between points); None if never."""
+    below = np.nonzero(g <= 0)[0]
+    if len(below) == 0:
+        return None
+    k = below[0]
+    if k == 0:
+        return float(x[0])
+    return float(x[k - 1] + (x[k] - x[k - 1]) * g[k - 1] / (g[k - 1] - g[k]))
+
+
+# --- Figures ----------------------------------------------------------------------------
+
+def ac(freq, zmag, f_ref=F_REF):
+    """Transimpedance |Z(f)| in Ohm: zt_dbohm = 20 log10 |Z| at f_ref (dB interpolated on log f);
+    bw_mhz = the first frequency above f_ref where |Z| is 3 dB below that (dB linear in log f
+    between points); peaking_db = the most that |Z| rises above its f_ref value at f >= f_ref,
+    0 if it never does."""
+    freq, zmag = _arrays(freq, zmag)
+    if freq[0] <= 0 or np.any(zmag <= 0):
+        raise MeasureError("frequency and |Z| must be positive")
+    _inside(f_ref, freq[0], freq[-1], "reference frequency")
+    logf, db = np.log10(freq), 20 * np.log10(zmag)
+    zt = float(np.interp(np.log10(f_ref), logf, db))
+    above = freq > f_ref
+    logs = np.concatenate(([np.log10(f_ref)], logf[above]))
+    dbs = np.concatenate(([zt], db[above]))
+    corner = _crossing(logs, dbs - (zt - DROP_DB))
+    if corner is None:
+        raise MeasureError(f"|Z| never falls {DROP_DB:g} dB below its {f_ref / 1e6:g} MHz value "
+                           f"up to {freq[-1] / 1e6:g} MHz")
+    return {"zt_dbohm": zt, "bw_mhz": 10 ** corner / 1e6, "peaking_db": max(0.0, float(dbs.max() - zt))}
+
+
+def noise(freq, in_spectrum, f1=NOISE_BAND[0], f2=NOISE_BAND[1]):
+    """Input-referred noise density in A/sqrt(Hz): in_rms_na = sqrt(integral of in^2 df from f1
+    to f2) in nA, trapezoidal on the points, in^2 at f1 and f2 interpolated linearly in log f."""
+    freq, density = _arrays(freq, in_spectrum)
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    if np.any(density < 0):
+        raise MeasureError("a negative noise density")
+    if not 0 < f1 < f2:
+        raise MeasureError(f"empty band {f1:.6g} to {f2:.6g} Hz")
+    _inside(f1, freq[0], freq[-1], "band start")
+    _inside(f2, freq[0], freq[-1], "band end")
+    power, logf = density ** 2, np.log10(freq)
+    keep = (freq > f1) & (freq < f2)
+    f = np.concatenate(([f1], freq[keep], [f2]))
+    p = np.concatenate(([np.interp(np.log10(f1), logf, power)], power[keep],
+                        [np.interp(np.log10(f2), logf, power)]))
+    return {"in_rms_na": math.sqrt(_trapezoid(f, p)) * 1e9}
+
+
+def pulse(t, v, t_base_end, t_window_end, t_fall_half, settled=None, *,
+          t_base_start=None, tail_after=TAIL_AFTER):
+    """Pulse response v(outp,outn) in V, positive with light; y = v less its mean over
+    [t_base_start (default: the first point), t_base_end]; the 2 ns pulse's response is read
+    over [t_base_end, t_window_end].
+    vpk_mv = the peak of y there.
+    overshoot_pct = the larger of (peak / settled - 1) x 100, settled being the mean of y over
+    the window settled = (from, to) of a long pulse, and (the largest -y after y first returns
+    to 0 after its peak) / peak x 100; 0 if neither exists or both are negative.
+    tail_pct = |y| / peak x 100 at t_fall_half + tail_after.
+    A peak that is not positive, a negative lobe before the peak larger than the peak (a
+    swapped sign), or a settled level that is not positive, is an error."""
+    t, v = _arrays(t, v)
+    base0 = t[0] if t_base_start is None else t_base_start
+    y = v - _mean(t, v, base0, t_base_end)
+    tw, yw = _window(t, y, t_base_end, t_window_end)
+    top = int(np.argmax(yw))
+    peak = float(yw[top])
+    if peak <= 0:
+        raise MeasureError(f"the response has no positive peak (largest y {peak * 1e3:.4g} mV): "
+                           "no signal, or a swapped sign")
+    if -yw[:top + 1].min() > peak:
+        raise MeasureError(f"the response dips to {yw[:top + 1].min() * 1e3:.4g} mV before its peak of "
+                           f"{peak * 1e3:.4g} mV: a swapped sign")
+    overshoot = 0.0
+    back = np.nonzero(yw[top:] <= 0)[0]
+    if len(back):
+        overshoot = max(overshoot, float(-yw[top + back[0]:].min()) / peak * 100)
+    if settled is not None:
+        level = _mean(t, y, *settled)
+        if level <= 0:
+            raise MeasureError(f"the long pulse settles at {level * 1e3:.4g} mV, not above the baseline")
+        overshoot = max(overshoot, (peak / level - 1) * 100)
+    t_tail = t_fall_half + tail_after
+    _inside(t_tail, tw[0], tw[-1], "tail time")
+    return {"vpk_mv": peak * 1e3, "overshoot_pct": overshoot,
+            "tail_pct": abs(float(np.interp(t_tail, t, y))) / peak * 100}
+
+
+def settle(t, traces, finals, tols, t_start, t_end=None):
+    """Start-up settling of traces {name: array} to finals {name: V} within tols {name: V},
+    over the run or up to t_end: settle_us = (the last time any trace is outside its band,
+    taken where it re-enters, linear between points) - t_start, in us; 0 if every trace stays
+    inside from t_start on. A trace still outside at the last point (or at t_end) is an error.
+    Also returns worst, the name of the last trace to settle (None if none)."""
+    if not (set(traces) == set(finals) == set(tols)) or not traces:
+        raise MeasureError("traces, finals and tolerances must name the same signals")
+    names = list(traces)
+    t, *ys = _arrays(t, *(traces[name] for name in names))
+    if t_end is not None:
+        ys = [_window(t, y, t[0], t_end)[1] for y in ys]
+        t = _window(t, t, t[0], t_end)[0]
+    _inside(t_start, t[0], t[-1], "settling start")
+    latest, worst = t_start, None
+    for name, y in zip(names, ys):
+        if not tols[name] > 0:
+            raise MeasureError(f"tolerance of {name} must be positive")
+        g = np.abs(y - finals[name]) - tols[name]
+        out = np.nonzero(g > 0)[0]
+        if len(out) == 0:
+            continue
+        k = out[-1]
+        if k == len(t) - 1:
+            raise MeasureError(f"{name} is {y[-1]:.6g}, still outside {finals[name]:.6g} +- "
+                               f"{tols[name]:.3g} at the end of the run, {t[-1]:.6g} s")
+        enter = t[k] + (t[k + 1] - t[k]) * g[k] / (g[k] - g[k + 1])
+        if enter > latest:
+            latest, worst = enter, name
+    return {"settle_us": (latest - t_start) * 1e6, "worst": worst}
+
+
+def mean_power(t, i_supply, vdd, t0, t1):
+    """p_mw = vdd x the time average of |i_supply| over [t0, t1] (trapezoidal) x 1000."""
+    t, i_supply = _arrays(t, i_supply)
+    tw, iw = _window(t, i_supply, t0, t1)
+    return {"p_mw": vdd * _trapezoid(tw, np.abs(iw)) / (t1 - t0) * 1e3}
+
+
+def loop(freq, t_re, t_im):
+    """Return ratio T(f) of a loop (Tian's probe; T > 0 at low frequency for negative feedback,
+    closed loop = A / (1 + T)): fc_mhz = the first frequency where |T| falls through 1 (log|T|
+    linear in log f); pm_deg = 180 + the phase of T there, in degrees, the phase unwrapped from
+    the lowest frequency (interpolated in log f). A T whose low-frequency phase is not within
+    90 deg of 0 (a swapped sign or positive feedback), or that never crosses 1, is an error."""
+    freq, t_re, t_im = _arrays(freq, t_re, t_im)
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    gain = np.hypot(t_re, t_im)
+    if np.any(gain <= 0):
+        raise MeasureError("|T| is 0 at some frequency")
+    phase = np.degrees(np.unwrap(np.arctan2(t_im, t_re)))
+    if t_re[0] <= 0:
+        raise MeasureError(f"T at {freq[0]:.6g} Hz has phase {phase[0]:.1f} deg: a negative-feedback "
+                           "loop's return ratio starts near 0 deg (swapped sign?)")
+    if gain[0] <= 1:
+        raise MeasureError(f"|T| is {gain[0]:.4g} at {freq[0]:.6g} Hz, not above 1")
+    logf = np.log10(freq)
+    cross = _crossing(logf, np.log10(gain))
+    if cross is None:
+        raise MeasureError(f"|T| never falls to 1 up to {freq[-1]:.6g} Hz")
+    return {"pm_deg": 180 + float(np.interp(cross, logf, phase)), "fc_mhz": 10 ** cross / 1e6}
+
+
+# --- Command line -----------------------------------------------------------------------
+
+def _pulse_times(text):
+    if text.strip().lower() == "none":
+        return None
+    parts = text.split(",")
+    if len(parts) != 2:
+        raise MeasureError(f"--settled takes FROM,TO or none, not '{text}'")
+    return tuple(spice_number(part, "--settled") for part in parts)
+
+
+def _function(path, op_path):
+    table = read_wrdata(path, ["vddf", "vcas", "voutp", "voutn", "isup"])
+    op = read_op(op_path)
+    required = ["vddf", "vcas", "voutp", "voutn", "vdd", "t_ramp_end", "p_from", "p_to",
+                "pulse_base_start", "pulse_base_end", "pulse_window_end", "pulse_fall_half"]
+    optional = ["pulse_settled_from", "pulse_settled_to", *(f"tol_{name}" for name in SETTLE_TOLS)]
+    missing = [name for name in required if name not in op]
+    if missing:
+        raise MeasureError(f"{op_path}: no {', '.join(missing)}")
+    unknown = [name for name in op if name not in required + optional]
+    if unknown:
+        raise MeasureError(f"{op_path}: unknown name {', '.join(unknown)}")
+    if ("pulse_settled_from" in op) != ("pulse_settled_to" in op):
+        raise MeasureError(f"{op_path}: pulse_settled_from and pulse_settled_to go together")
+    t = table[next(iter(table))]
+    traces = {name: table[name] for name in ["vddf", "vcas", "voutp", "voutn"]}
+    traces["vout"] = table["voutp"] - table["voutn"]
+    finals = {name: op[name] for name in ["vddf", "vcas", "voutp", "voutn"]}
+    finals["vout"] = op["voutp"] - op["voutn"]
+    tols = {name: op.get(f"tol_{name}", tol) for name, tol in SETTLE_TOLS.items()}
+    found = settle(t, traces, finals, tols, op["t_ramp_end"], op["pulse_base_end"])
+    lines = [("settle_us", found["settle_us"])]
+    lines += mean_power(t, table["isup"], op["vdd"], op["p_from"], op["p_to"]).items()
+    settled = (op["pulse_settled_from"], op["pulse_settled_to"]) if "pulse_settled_from" in op else None
+    lines += pulse(t, traces["vout"], op["pulse_base_end"], op["pulse_window_end"], op["pulse_fall_half"],
+                   settled, t_base_start=op["pulse_base_start"]).items()
+    return [f"# last to settle: {found['worst'] or 'none'}"] + [f"{name} = {value:.6g}" for name, value in lines]
+
+
+def run(argv):
+    """The lines that the command line prints for argv; MeasureError on any error."""
+    parser = _Parser(prog="python3 -m riglume.measure", description="Riglume figures from wrdata files.")
+    kinds = parser.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+    one = kinds.add_parser("ac")
+    one.add_argument("file")
+    one.add_argument("--column", default="zmag")
+    one.add_argument("--f-ref", default="10meg")
+    one = kinds.add_parser("noise")
+    one.add_argument("file")
+    one.add_argument("--column", default="inoise_spectrum")
+    one.add_argument("--f1", default="1meg")
+    one.add_argument("--f2", default="250meg")
+    one = kinds.add_parser("pulse")
+    one.add_argument("file")
+    one.add_argument("--column", default="vout")
+    one.add_argument("--base-start", default=None)
+    one.add_argument("--base-end", default="5n")
+    one.add_argument("--window-end", default="40n")
+    one.add_argument("--fall-half", default="7.1n")
+    one.add_argument("--settled", default="75n,80n")
+    one.add_argument("--tail-after", default="5n")
+    one = kinds.add_parser("loop")
+    one.add_argument("file")
+    one = kinds.add_parser("function")
+    one.add_argument("file")
+    one.add_argument("op")
+    args = parser.parse_args(argv)
+
+    if args.kind == "function":
+        return _function(args.file, args.op)
+    if args.kind == "loop":
+        table = read_wrdata(args.file)
+        names = list(table)[1:]
+        loops = [name[:-3] for name in names if name.endswith("_re")]
+        if not loops or sorted(names) != sorted([f"{name}_re" for name in loops] + [f"{name}_im" for name in loops]):
+            raise MeasureError(f"{args.file}: the columns after the scale must be <loop>_re, <loop>_im pairs, "
+                               f"not {' '.join(names)}")
+        freq, lines = table[list(table)[0]], []
+        for name in loops:
+            try:
+                found = loop(freq, table[f"{name}_re"], table[f"{name}_im"])
+            except MeasureError as error:
+                raise MeasureError(f"loop {name}: {error}") from None
+            lines += [f"# loop {name}", f"pm_deg = {found['pm_deg']:.6g}", f"fc_mhz = {found['fc_mhz']:.6g}"]
+        return lines
+    table = read_wrdata(args.file, [args.column])
+    scale = table[list(table)[0]]
+    if args.kind == "ac":
+        found = ac(scale, table[args.column], spice_number(args.f_ref, "--f-ref"))
+    elif args.kind == "noise":
+        found = noise(scale, table[args.column], spice_number(args.f1, "--f1"), spice_number(args.f2, "--f2"))
+    else:
+        found = pulse(scale, table[args.column], spice_number(args.base_end, "--base-end"),
+                      spice_number(args.window_end, "--window-end"), spice_number(args.fall_half, "--fall-half"),
+                      _pulse_times(args.settled),
+                      t_base_start=None if args.base_start is None else spice_number(args.base_start, "--base-start"),
+                      tail_after=spice_number(args.tail_after, "--tail-after"))
+    return [f"{name} = {value:.6g}" for name, value in found.items()]
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(f"{self.prog}: {message}")
+
+
+def main(argv=None):
+    try:
+        lines = run(sys.argv[1:] if argv is None else argv)
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,550 @@
+"""Known answers for riglume.measure, and the inputs it must refuse."""
+
+import itertools
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from riglume.measure import (MeasureError, ac, loop, mean_power, noise, pulse,  # noqa: E402
+                             read_op, read_wrdata, settle, spice_number)
+
+CASES = ROOT / "tests" / "cases" / "measure"
+NS, US = 1e-9, 1e-6
+
+
+def write_wrdata(path, columns):
+    """A file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cli(*args):
+    done = subprocess.run([sys.executable, "-m", "riglume.measure", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True)
+    return done.returncode, done.stdout, done.stderr
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+# --- ac ------------------------------------------------------------------------------
+
+FREQ = np.logspace(6, 10, 161)          # 40 points a decade
+
+
+def second_order(freq, r, f0, q):
+    x = freq / f0
+    return r / np.sqrt((1 - x ** 2) ** 2 + (x / q) ** 2)
+
+
+def second_order_bw(r, f0, q, f_ref=10e6):
+    """The frequency where a second-order low pass is 3 dB below its f_ref value."""
+    a = second_order(np.array(f_ref), r, f0, q) * 10 ** (-3 / 20) / r
+    b, c = 1 / q ** 2 - 2, 1 - 1 / a ** 2
+    return f0 * math.sqrt((-b + math.sqrt(b * b - 4 * c)) / 2)
+
+
+def test_ac_one_pole():
+    """One pole at 300 MHz, 10 kOhm: Zt, the 3 dB frequency from the 10 MHz value, no peaking."""
+    fp, r = 300e6, 10e3
+    z10 = r / math.hypot(1, 10e6 / fp)
+    found = ac(FREQ, r / np.sqrt(1 + (FREQ / fp) ** 2))
+    assert found["zt_dbohm"] == pytest.approx(20 * math.log10(z10), abs=1e-3)
+    assert found["bw_mhz"] == pytest.approx(fp * math.sqrt((1 + (10e6 / fp) ** 2) * 10 ** 0.3 - 1) / 1e6, rel=1e-3)
+    assert found["peaking_db"] == 0
+
+
+@pytest.mark.parametrize("q", [0.7, 1.0, 2.0])
+def test_ac_two_pole(q):
+    """Second-order transimpedance at Q 0.7 (no peak), 1 and 2: 3 dB frequency and peaking."""
+    r, f0 = 4e3, 400e6
+    found = ac(FREQ, second_order(FREQ, r, f0, q))
+    z10 = second_order(np.array(10e6), r, f0, q)
+    assert found["zt_dbohm"] == pytest.approx(20 * math.log10(z10), abs=1e-3)
+    assert found["bw_mhz"] == pytest.approx(second_order_bw(r, f0, q) / 1e6, rel=2e-3)
+    peak = r * q / math.sqrt(1 - 1 / (4 * q * q)) if q > 1 / math.sqrt(2) else z10
+    assert found["peaking_db"] == pytest.approx(20 * math.log10(peak / z10), abs=0.01)
+
+
+def test_ac_reference_interpolated():
+    """Zt at 10 MHz is interpolated in log f between points that straddle it."""
+    freq = np.array([1e6, 3e6, 30e6, 3e9])
+    zmag = np.array([1000, 1000, 10 ** (56 / 20), 1])      # 60 dB to 56 dB over a decade
+    found = ac(freq, zmag)
+    assert found["zt_dbohm"] == pytest.approx(60 - 4 * math.log10(10 / 3), abs=1e-9)
+
+
+def test_ac_never_falls():
+    """A curve that stays within 3 dB of its 10 MHz value is an error."""
+    with pytest.raises(MeasureError, match="never falls"):
+        ac(FREQ, 1e3 / np.sqrt(1 + (FREQ / 30e9) ** 2))
+
+
+def test_ac_reference_outside():
+    """Data that starts above 10 MHz is an error."""
+    freq = np.logspace(7.5, 10, 50)
+    with pytest.raises(MeasureError, match="outside"):
+        ac(freq, 1e3 / np.sqrt(1 + (freq / 300e6) ** 2))
+
+
+def test_ac_cli_ngspice_file():
+    """The CLI on an ngspice file of 1 kOhm || 400 fF prints Zt and the 3 dB frequency."""
+    rc, out, err = cli("ac", CASES / "ac_rc.txt")
+    assert rc == 0, err
+    found = figures(out)
+    fp = 1 / (2 * math.pi * 1e3 * 400e-15)
+    assert found["zt_dbohm"] == [pytest.approx(60 - 10 * math.log10(1 + (10e6 / fp) ** 2), abs=1e-3)]
+    assert found["bw_mhz"] == [pytest.approx(fp * math.sqrt((1 + (10e6 / fp) ** 2) * 10 ** 0.3 - 1) / 1e6, rel=2e-3)]
+    assert found["peaking_db"] == [0]
+
+
+# --- noise ---------------------------------------------------------------------------
+
+NOISE_FREQ = np.logspace(5, 9, 53)      # 13 a decade: 1 and 250 MHz fall between points
+
+
+def test_noise_white():
+    """White 10 pA/rtHz from 1 to 250 MHz: sqrt(249e6) x 10 pA."""
+    found = noise(NOISE_FREQ, np.full(NOISE_FREQ.shape, 10e-12))
+    assert found["in_rms_na"] == pytest.approx(10e-12 * math.sqrt(249e6) * 1e9, rel=1e-9)
+
+
+def test_noise_white_own_band():
+    """The band's ends are arguments."""
+    found = noise(NOISE_FREQ, np.full(NOISE_FREQ.shape, 10e-12), 10e6, 100e6)
+    assert found["in_rms_na"] == pytest.approx(10e-12 * math.sqrt(90e6) * 1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("per_decade", [13, 100])
+def test_noise_rising(per_decade):
+    """A density rising as f: the integral of (k f)^2 is k^2 (f2^3 - f1^3) / 3."""
+    freq = np.logspace(5, 9, 4 * per_decade + 1)
+    k = 1e-20
+    expected = k * math.sqrt((250e6 ** 3 - 1e6 ** 3) / 3) * 1e9
+    found = noise(freq, k * freq)
+    assert found["in_rms_na"] == pytest.approx(expected, rel=0.01 if per_decade < 50 else 1e-3)
+
+
+def test_noise_ends_on_points():
+    """Band ends that fall on points take those points."""
+    freq = np.array([1e6, 2e6, 250e6])
+    density = np.array([1e-12, 2e-12, 4e-12])
+    expected = (1 + 4) * 1e6 / 2 + (4 + 16) * 248e6 / 2
+    assert noise(freq, density)["in_rms_na"] == pytest.approx(math.sqrt(expected) * 1e-12 * 1e9, rel=1e-12)
+
+
+def test_noise_not_covered():
+    """Data that stops short of 250 MHz, or starts above 1 MHz, is an error."""
+    freq = np.logspace(5, 8, 31)
+    with pytest.raises(MeasureError, match="band end"):
+        noise(freq, np.full(freq.shape, 1e-12))
+    freq = np.logspace(6.5, 9, 31)
+    with pytest.raises(MeasureError, match="band start"):
+        noise(freq, np.full(freq.shape, 1e-12))
+
+
+def test_noise_negative_density():
+    """A negative density is an error."""
+    density = np.full(NOISE_FREQ.shape, 1e-12)
+    density[20] = -1e-12
+    with pytest.raises(MeasureError, match="negative"):
+        noise(NOISE_FREQ, density)
+
+
+def test_noise_cli(tmp_path):
+    """The CLI reads inoise_spectrum and prints in_rms_na."""
+    path = write_wrdata(tmp_path / "noise.txt", {"frequency": NOISE_FREQ, "inoise_spectrum": np.full(NOISE_FREQ.shape, 5e-12)})
+    rc, out, err = cli("noise", path)
+    assert rc == 0, err
+    assert figures(out) == {"in_rms_na": [pytest.approx(5e-12 * math.sqrt(249e6) * 1e9, rel=1e-6)]}
+
+
+# --- pulse ---------------------------------------------------------------------------
+
+T = np.arange(0, 90 * NS + 1e-15, 10e-12)   # the pulse bench: 0 to 90 ns, 10 ps steps
+OFFSET = 7e-3                                # differential baseline, taken off
+
+
+def trapezoid(t, start, width, edge, height):
+    """A pulse that rises from start over edge, is width long at half height."""
+    rise = np.clip((t - start) / edge, 0, 1)
+    fall = np.clip((t - start - width) / edge, 0, 1)
+    return height * (rise - fall)
+
+
+def clean(peak, settled, tail=3e-3, tau=10 * NS):
+    """2 ns pulse to peak from 5 ns, a slow decay of tail after its fall, a 40 ns pulse to settled."""
+    y = trapezoid(T, 5 * NS, 2 * NS, 0.2 * NS, peak)
+    after = T > 7.2 * NS
+    y[after] += tail * np.exp(-(T[after] - 7.2 * NS) / tau)
+    return y + trapezoid(T, 40 * NS, 40 * NS, 0.2 * NS, settled)
+
+
+def ringing(peak, settled, amplitude=6e-3, period=4 * NS, tau=3 * NS):
+    """2 ns pulse to peak, then a damped ring that first swings negative, then a 40 ns pulse."""
+    y = trapezoid(T, 5 * NS, 2 * NS, 0.2 * NS, peak)
+    x = np.clip(T - 7.2 * NS, 0, None)
+    y -= amplitude * np.sin(2 * math.pi * x / period) * np.exp(-x / tau)
+    return y + trapezoid(T, 40 * NS, 40 * NS, 0.2 * NS, settled)
+
+
+def ring_dip(amplitude=6e-3, period=4 * NS, tau=3 * NS):
+    """The deepest point of amplitude sin(w x) exp(-x / tau), analytically."""
+    w = 2 * math.pi / period
+    x = math.atan(w * tau) / w
+    return amplitude * math.sin(w * x) * math.exp(-x / tau)
+
+
+def bench_pulse(v, settled=(75 * NS, 80 * NS)):
+    return pulse(T, v, 5 * NS, 40 * NS, 7.1 * NS, settled)
+
+
+def test_pulse_clean_overshoot_and_tail():
+    """60 mV peak over a 50 mV settled level: 20 %; the tail 5 ns after the falling edge."""
+    found = bench_pulse(OFFSET + clean(60e-3, 50e-3, tail=3e-3, tau=3 * NS))
+    assert found["vpk_mv"] == pytest.approx(60, rel=1e-9)
+    assert found["overshoot_pct"] == pytest.approx(20, rel=1e-6)
+    tail = 3e-3 * math.exp(-(12.1 - 7.2) / 3)           # 5 ns after the falling edge, not the rising
+    assert found["tail_pct"] == pytest.approx(tail / 60e-3 * 100, rel=1e-6)
+
+
+def test_pulse_no_overshoot():
+    """A peak below the settled level and no undershoot: 0, never negative."""
+    found = bench_pulse(clean(45e-3, 50e-3, tail=0))
+    assert found["overshoot_pct"] == 0
+    assert found["tail_pct"] == 0
+    assert bench_pulse(clean(45e-3, 50e-3, tail=0), settled=None)["overshoot_pct"] == 0
+
+
+def test_pulse_ringing_undershoot():
+    """The undershoot after the first return to baseline, as a share of the peak; the tail's |y|."""
+    found = bench_pulse(OFFSET + ringing(40e-3, 40e-3))
+    assert found["vpk_mv"] == pytest.approx(40, rel=1e-9)
+    assert found["overshoot_pct"] == pytest.approx(ring_dip() / 40e-3 * 100, rel=1e-3)
+    x = 12.1 * NS - 7.2 * NS
+    tail = abs(6e-3 * math.sin(2 * math.pi * x / (4 * NS)) * math.exp(-x / (3 * NS)))
+    assert found["tail_pct"] == pytest.approx(tail / 40e-3 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("settled, worst", [(38e-3, "undershoot"), (30e-3, "peak")])
+def test_pulse_overshoot_takes_the_larger(settled, worst):
+    """The larger of the peak over the settled level and the undershoot, in both orders."""
+    found = bench_pulse(ringing(40e-3, settled))
+    by_peak, by_dip = (40 / (settled * 1e3) - 1) * 100, ring_dip() / 40e-3 * 100
+    assert (by_dip > by_peak) == (worst == "undershoot")
+    assert found["overshoot_pct"] == pytest.approx(max(by_peak, by_dip), rel=1e-3)
+
+
+@pytest.mark.parametrize("shape", [clean(60e-3, 50e-3), ringing(40e-3, 40e-3)])
+def test_pulse_negative_fails(shape):
+    """A response of the wrong sign is an error, ringing or not."""
+    with pytest.raises(MeasureError, match="swapped sign"):
+        bench_pulse(OFFSET - shape)
+
+
+def test_pulse_flat_fails():
+    """A response with no signal is an error."""
+    with pytest.raises(MeasureError, match="no positive peak"):
+        bench_pulse(np.full(T.shape, OFFSET))
+
+
+def test_pulse_settled_negative_fails():
+    """A long pulse that settles below the baseline is an error."""
+    with pytest.raises(MeasureError, match="settles"):
+        bench_pulse(clean(60e-3, -50e-3))
+
+
+def test_pulse_cli_bench_defaults(tmp_path):
+    """The CLI's defaults are the pulse bench's times."""
+    path = write_wrdata(tmp_path / "pulse.txt", {"time": T, "vout": OFFSET + clean(60e-3, 50e-3, tail=0)})
+    rc, out, err = cli("pulse", path)
+    assert rc == 0, err
+    found = figures(out)
+    assert found["vpk_mv"] == [pytest.approx(60, rel=1e-6)]
+    assert found["overshoot_pct"] == [pytest.approx(20, rel=1e-4)]
+    assert found["tail_pct"] == [pytest.approx(0, abs=1e-6)]
+    rc, out, err = cli("pulse", path, "--settled", "none")
+    assert rc == 0, err
+    assert figures(out)["overshoot_pct"] == [0]
+
+
+def test_pulse_cli_negative_exits(tmp_path):
+    """The CLI exits 1 on a negative response."""
+    path = write_wrdata(tmp_path / "pulse.txt", {"time": T, "vout": -clean(60e-3, 50e-3)})
+    rc, out, err = cli("pulse", path)
+    assert rc == 1 and out == "" and "swapped sign" in err
+
+
+# --- settle --------------------------------------------------------------------------
+
+TS = np.linspace(0, 200 * US, 20001)
+
+
+def approach(final, start, settle_us, tol, t_start=10 * US):
+    """From start at t_start toward final, exponentially, inside tol at t_start + settle_us."""
+    tau = settle_us * US / math.log(abs(start - final) / tol)
+    y = final + (start - final) * np.exp(-np.clip(TS - t_start, 0, None) / tau)
+    y[TS < t_start] = start * TS[TS < t_start] / t_start     # the ramp
+    return y
+
+
+@pytest.mark.parametrize("times", list(itertools.permutations([20.0, 35.0, 50.0])))
+def test_settle_worst_in_turn(times):
+    """The latest of three traces decides, whichever it is."""
+    names = ["vddf", "vout", "vcas"]
+    finals = {"vddf": 3.1, "vout": 0.004, "vcas": 1.9}
+    tols = {"vddf": 10e-3, "vout": 1e-3, "vcas": 10e-3}
+    starts = {"vddf": 2.5, "vout": -0.3, "vcas": 2.4}                  # from below and from above
+    traces = {name: approach(finals[name], starts[name], time, tols[name]) for name, time in zip(names, times)}
+    found = settle(TS, traces, finals, tols, 10 * US)
+    assert found["settle_us"] == pytest.approx(50, rel=1e-3)
+    assert found["worst"] == names[times.index(50.0)]
+
+
+def test_settle_late_glitch():
+    """A trace that leaves its band again later sets the time by its last exit."""
+    y = approach(1.0, 0.0, 5, 10e-3)
+    y[(TS > 120 * US) & (TS < 130 * US)] += 0.05
+    found = settle(TS, {"vcas": y}, {"vcas": 1.0}, {"vcas": 10e-3}, 10 * US)
+    assert found["settle_us"] == pytest.approx(120, abs=0.02)
+
+
+def test_settle_inside_from_start():
+    """Traces inside their bands from t_start on settle in 0."""
+    y = approach(1.0, 0.0, 5, 10e-3)
+    found = settle(TS, {"a": y, "b": y + 1}, {"a": 1.0, "b": 2.0}, {"a": 10e-3, "b": 10e-3}, 20 * US)
+    assert found["settle_us"] == 0 and found["worst"] is None
+
+
+def test_settle_unsettled_fails():
+    """A trace outside its band at the last point is an error."""
+    late = approach(1.0, 0.0, 5, 10e-3)
+    late[-5:] += 0.02
+    with pytest.raises(MeasureError, match="still outside"):
+        settle(TS, {"a": approach(2.0, 0.0, 5, 10e-3), "b": late}, {"a": 2.0, "b": 1.0},
+               {"a": 10e-3, "b": 10e-3}, 10 * US)
+
+
+def test_settle_until_t_end():
+    """With t_end, a later excursion is not counted, and a trace outside at t_end is an error."""
+    y = approach(1.0, 0.0, 5, 10e-3)
+    y[TS > 150 * US] += 0.05
+    assert settle(TS, {"a": y}, {"a": 1.0}, {"a": 10e-3}, 10 * US, 140 * US)["settle_us"] == pytest.approx(5, rel=1e-3)
+    with pytest.raises(MeasureError, match="still outside"):
+        settle(TS, {"a": y}, {"a": 1.0}, {"a": 10e-3}, 10 * US, 160 * US)
+
+
+def test_settle_names_must_agree():
+    """Traces, finals and tolerances must name the same signals."""
+    with pytest.raises(MeasureError, match="same signals"):
+        settle(TS, {"a": TS}, {"b": 1.0}, {"a": 1e-3}, 10 * US)
+
+
+# --- mean_power ----------------------------------------------------------------------
+
+def test_mean_power_non_uniform():
+    """A current rising 1 to 2 mA, sampled densely in its upper half: 3.3 V x 1.5 mA."""
+    rng = np.random.default_rng(1)
+    t = np.sort(np.concatenate(([0, 1e-6], rng.uniform(0.5e-6, 1e-6, 400), rng.uniform(0, 0.5e-6, 10))))
+    i = -(1e-3 + 1e-3 * t / 1e-6)                    # ngspice's sign for a source that delivers
+    found = mean_power(t, i, 3.3, 0.1e-6, 0.9e-6)
+    assert found["p_mw"] == pytest.approx(3.3 * 1.5, rel=1e-9)
+
+
+def test_mean_power_sign_blind():
+    """|i| is averaged, so a current of either sign gives the same power."""
+    t = np.array([0, 1, 3, 6, 10]) * US
+    i = np.array([2, 2, 4, 4, 2]) * 1e-3
+    expected = 3.0 * (2 * 1 + 3 * 2 + 4 * 3 + 3 * 4) * 1e-3 / 10 * 1e3
+    assert mean_power(t, i, 3.0, 0, 10 * US)["p_mw"] == pytest.approx(expected, rel=1e-12)
+    assert mean_power(t, -i, 3.0, 0, 10 * US)["p_mw"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_mean_power_window_outside():
+    """A window past the run is an error."""
+    with pytest.raises(MeasureError, match="outside"):
+        mean_power(np.linspace(0, 1e-6, 11), np.full(11, 1e-3), 3.3, 0.5e-6, 2e-6)
+
+
+# --- loop ----------------------------------------------------------------------------
+
+LOOP_FREQ = np.logspace(3, 10, 351)
+
+
+def poles(freq, t0, *fp):
+    s = 1j * freq
+    t = np.full(freq.shape, t0, dtype=complex)
+    for f in fp:
+        t /= 1 + s / f
+    return t
+
+
+def two_pole_answer(t0, f1, f2):
+    """fc and PM of t0 / ((1 + s/p1)(1 + s/p2)), analytically."""
+    # |T| = 1: (1 + u/f1^2)(1 + u/f2^2) = t0^2, u = fc^2
+    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - t0 ** 2
+    fc = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return fc, 180 - math.degrees(math.atan(fc / f1) + math.atan(fc / f2))
+
+
+def test_loop_two_pole():
+    """T0 = 100, poles at 1 and 100 MHz: fc = 78.6 MHz, PM = 52.5 deg."""
+    t = poles(LOOP_FREQ, 100, 1e6, 100e6)
+    fc, pm = two_pole_answer(100, 1e6, 100e6)
+    assert fc == pytest.approx(78.6e6, rel=1e-3) and pm == pytest.approx(52.55, abs=0.01)
+    found = loop(LOOP_FREQ, t.real, t.imag)
+    assert found["fc_mhz"] == pytest.approx(fc / 1e6, rel=2e-3)
+    assert found["pm_deg"] == pytest.approx(pm, abs=0.1)
+
+
+def test_loop_phase_unwrapped():
+    """Three poles at 1 MHz, T0 = 100: the phase passes -180 deg before fc, so PM is negative."""
+    t = poles(LOOP_FREQ, 100, 1e6, 1e6, 1e6)
+    x = math.sqrt(100 ** (2 / 3) - 1)
+    found = loop(LOOP_FREQ, t.real, t.imag)
+    assert found["fc_mhz"] == pytest.approx(x, rel=2e-3)
+    assert found["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.1)
+
+
+def test_loop_swapped_sign_fails():
+    """-T, which starts at 180 deg, is an error and not a PM."""
+    t = -poles(LOOP_FREQ, 100, 1e6, 100e6)
+    with pytest.raises(MeasureError, match="swapped sign"):
+        loop(LOOP_FREQ, t.real, t.imag)
+
+
+@pytest.mark.parametrize("t0, fp", [(0.5, 1e6), (1e8, 1e3)])
+def test_loop_no_crossing_fails(t0, fp):
+    """A loop gain below 1 throughout, or above 1 to the last point, is an error."""
+    t = poles(LOOP_FREQ, t0, fp)
+    with pytest.raises(MeasureError):
+        loop(LOOP_FREQ, t.real, t.imag)
+
+
+def test_loop_cli_two_loops(tmp_path):
+    """The CLI prints pm_deg and fc_mhz once per loop, in file order."""
+    fe = poles(LOOP_FREQ, 100, 1e6, 100e6)
+    sf = poles(LOOP_FREQ, 30, 2e6, 300e6)
+    path = write_wrdata(tmp_path / "loop.txt", {"frequency": LOOP_FREQ, "fe_re": fe.real, "fe_im": fe.imag,
+                                                "filt_re": sf.real, "filt_im": sf.imag})
+    rc, out, err = cli("loop", path)
+    assert rc == 0, err
+    assert [line for line in out.splitlines() if line.startswith("#")] == ["# loop fe", "# loop filt"]
+    found = figures(out)
+    answers = [two_pole_answer(100, 1e6, 100e6), two_pole_answer(30, 2e6, 300e6)]
+    assert found["pm_deg"] == [pytest.approx(pm, abs=0.1) for _, pm in answers]
+    assert found["fc_mhz"] == [pytest.approx(fc / 1e6, rel=2e-3) for fc, _ in answers]
+
+
+def test_loop_cli_unpaired_fails(tmp_path):
+    """A loop file whose columns are not re/im pairs is refused."""
+    t = poles(LOOP_FREQ, 100, 1e6, 100e6)
+    path = write_wrdata(tmp_path / "loop.txt", {"frequency": LOOP_FREQ, "fe_re": t.real, "fe_imag": t.imag})
+    rc, out, err = cli("loop", path)
+    assert rc == 1 and "pairs" in err
+
+
+# --- function ------------------------------------------------------------------------
+
+def function_run(tmp_path, peak=60e-3):
+    """A start-up run: ramp to 10 us, rails settling, 5 mA drawn, a 2 ns pulse at 55 us."""
+    t = np.unique(np.concatenate((np.arange(0, 55 * US, 10e-9), np.arange(55 * US, 55.04 * US, 10e-12),
+                                  np.arange(55.04 * US, 60 * US + 1e-12, 10e-9))))
+    ramp = np.clip(t / (10 * US), 0, 1)
+    late = np.clip(t - 10 * US, 0, None)
+    columns = {"time": t,
+               "vddf": 3.1 * ramp + 0.2 * np.exp(-late / (4 * US)) * (t > 10 * US),   # in 10 mV at 12.0 us
+               "vcas": 1.9 * ramp,
+               "voutp": 1.6 * ramp + 0.01 * np.exp(-late / (2 * US)) * (t > 10 * US),
+               "voutn": 1.6 * ramp,
+               "isup": -5e-3 * ramp}
+    columns["voutp"] = columns["voutp"] + trapezoid(t, 55 * US, 2 * NS, 0.2 * NS, peak / 2)
+    columns["voutn"] = columns["voutn"] - trapezoid(t, 55 * US, 2 * NS, 0.2 * NS, peak / 2)
+    data = write_wrdata(tmp_path / "function.txt", columns)
+    op = tmp_path / "op.txt"
+    op.write_text("* finals from the operating point\nvddf 3.1\nvcas = 1.9\nvoutp 1.6\nvoutn 1.6\nvdd 3.3\n"
+                  "t_ramp_end 10u\np_from 40u\np_to 50u\npulse_base_start 50u\npulse_base_end 55u\n"
+                  "pulse_window_end 55.035u\npulse_fall_half 55.0021u\n")
+    return data, op
+
+
+def test_function_cli(tmp_path):
+    """Settling, idle power and the pulse's peak from one start-up run."""
+    rc, out, err = cli("function", *function_run(tmp_path))
+    assert rc == 0, err
+    found = figures(out)
+    # vout = voutp - voutn settles into 1 mV at 2 us x ln(10), vddf into 10 mV at 4 us x ln(20)
+    assert found["settle_us"] == [pytest.approx(4 * math.log(20), rel=2e-3)]
+    assert found["p_mw"] == [pytest.approx(3.3 * 5, rel=1e-6)]
+    assert found["vpk_mv"] == [pytest.approx(60, rel=1e-4)]
+    assert found["overshoot_pct"] == [0]
+    assert found["tail_pct"] == [pytest.approx(0, abs=1e-4)]
+    assert "# last to settle: vddf" in out
+
+
+def test_function_cli_op_missing_name(tmp_path):
+    """An operating-point file without a final value is refused."""
+    data, _ = function_run(tmp_path)
+    rc, out, err = cli("function", data, CASES / "op_missing.txt")
+    assert rc == 1 and out == "" and "vcas" in err
+
+
+def test_read_op_forms(tmp_path):
+    """Operating-point lines may be 'name value' or 'name = value', with SPICE suffixes."""
+    path = tmp_path / "op.txt"
+    path.write_text("# comment\nvddf = 3.1\nt_ramp_end 10u\n\n")
+    assert read_op(path) == {"vddf": 3.1, "t_ramp_end": pytest.approx(10e-6)}
+    assert spice_number("250meg") == pytest.approx(250e6) and spice_number("7.1ns") == pytest.approx(7.1e-9)
+    with pytest.raises(MeasureError):
+        spice_number("5x")
+
+
+# --- refused inputs ------------------------------------------------------------------
+
+GARBLED = {"missing.txt": "cannot read", "empty.txt": "empty", "header_only.txt": "0 data row",
+           "short.txt": "1 data row", "nan.txt": "not a finite number", "columns.txt": "3 fields",
+           "nonmonotonic.txt": "does not increase", "text.txt": "not a number", "no_header.txt": "column names"}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_reader_refuses(name):
+    """Each garbled file raises a clear error."""
+    with pytest.raises(MeasureError, match=GARBLED[name]):
+        read_wrdata(CASES / name, ["zmag"])
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_cli_refuses(name):
+    """Each garbled file makes the CLI exit 1 with a message on stderr and nothing on stdout."""
+    rc, out, err = cli("ac", CASES / name)
+    assert rc == 1 and out == "" and GARBLED[name] in err
+
+
+def test_missing_column():
+    """A named column that the file lacks is refused, by the reader and by the CLI."""
+    with pytest.raises(MeasureError, match="no column zdb"):
+        read_wrdata(CASES / "ac_rc.txt", ["zdb"])
+    rc, out, err = cli("noise", CASES / "ac_rc.txt")
+    assert rc == 1 and "no column inoise_spectrum" in err
+
+
+def test_cli_usage_error():
+    """An unknown kind exits 1, not argparse's 2."""
+    rc, out, err = cli("gain", CASES / "ac_rc.txt")
+    assert rc == 1 and err.startswith("measure: error:")

@@ -1,0 +1,109 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fe: common-collector shunt-feedback front end (one side).
+Q1 follower keeps C_pi2 off the input; Q2/Q3 cascode CE/CB of open-loop gain A0 = gm2 R_L, about 20;
+R_f (in rf_pair) returns from col to the input, so in = col = V_BE1 + V_BE2 (about 1.64 V at tt).
+Collectors of Q1 sit on vcas, a ground-referred rail: V_CE1 = vcas - V_BE2, never vddf (review R2).
+MS, a bias-referenced hv PMOS source, carries the cascode's DC current into col; R_L returns col to vcas,
+0.1-0.2 V below it, so A0 does not follow vddf (review R6; second review, case 2).} -420 -620 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -320 0 0 {name=p1 lab=in}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=col}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=vddf}
+C {iopin.sym} -400 -200 0 0 {name=p4 lab=vcas}
+C {iopin.sym} -400 -160 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -400 -120 0 0 {name=p6 lab=vss}
+T {Q1: four one-emitter instances, 125 uA each: r_bb/4 for input noise (review R9),
+four mismatch draws for offset (review R1); never Nx or m.} -200 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -180 -300 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -160 -330 0 0 {name=l1 lab=vcas}
+C {lab_pin.sym} -200 -300 0 0 {name=l2 lab=in}
+C {lab_pin.sym} -160 -270 0 0 {name=l3 lab=e1}
+C {lab_pin.sym} -160 -300 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -60 -300 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -40 -330 0 0 {name=l5 lab=vcas}
+C {lab_pin.sym} -80 -300 0 0 {name=l6 lab=in}
+C {lab_pin.sym} -40 -270 0 0 {name=l7 lab=e1}
+C {lab_pin.sym} -40 -300 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 60 -300 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 -330 0 0 {name=l9 lab=vcas}
+C {lab_pin.sym} 40 -300 0 0 {name=l10 lab=in}
+C {lab_pin.sym} 80 -270 0 0 {name=l11 lab=e1}
+C {lab_pin.sym} 80 -300 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 180 -300 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=vcas}
+C {lab_pin.sym} 160 -300 0 0 {name=l14 lab=in}
+C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=e1}
+C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
+T {RE1: 0.5 mA for Q1 = V_BE2 / 1.7 kOhm;
+its current is I_B2-free bias, so Q1's r_e (52 Ohm) is small
+against C_in's reactance at 250 MHz.} 300 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -260 0 0 {name=RE1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -290 0 0 {name=l17 lab=e1}
+C {lab_pin.sym} 320 -230 0 0 {name=l18 lab=vss}
+T {Q2: four one-emitter instances at 375 uA each (1.5 mA): gm2 = 58 mS,
+below the high-injection knee (about 1 mA per emitter) at fast.} -200 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -180 -40 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -160 -70 0 0 {name=l19 lab=x}
+C {lab_pin.sym} -200 -40 0 0 {name=l20 lab=e1}
+C {lab_pin.sym} -160 -10 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -160 -40 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -60 -40 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -40 -70 0 0 {name=l23 lab=x}
+C {lab_pin.sym} -80 -40 0 0 {name=l24 lab=e1}
+C {lab_pin.sym} -40 -10 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} -40 -40 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 60 -40 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 -70 0 0 {name=l27 lab=x}
+C {lab_pin.sym} 40 -40 0 0 {name=l28 lab=e1}
+C {lab_pin.sym} 80 -10 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 80 -40 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 180 -40 0 0 {name=Q2D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 200 -70 0 0 {name=l31 lab=x}
+C {lab_pin.sym} 160 -40 0 0 {name=l32 lab=e1}
+C {lab_pin.sym} 200 -10 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 200 -40 0 0 {name=l34 lab=vss}
+T {Q3: common-base cascode, base on vcas: x sits at vcas - V_BE3 (V_CE2 about 0.6 V),
+so Q2's C_mu sees no Miller gain. Two instances keep it under 1 mA per emitter.} -200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -180 180 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -160 150 0 0 {name=l35 lab=col}
+C {lab_pin.sym} -200 180 0 0 {name=l36 lab=vcas}
+C {lab_pin.sym} -160 210 0 0 {name=l37 lab=x}
+C {lab_pin.sym} -160 180 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -60 180 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -40 150 0 0 {name=l39 lab=col}
+C {lab_pin.sym} -80 180 0 0 {name=l40 lab=vcas}
+C {lab_pin.sym} -40 210 0 0 {name=l41 lab=x}
+C {lab_pin.sym} -40 180 0 0 {name=l42 lab=vss}
+T {MS: 19 copies of the bias block's reference unit (w=10u l=1u ng=2 at 100 uA): 1.9 mA,
+1.5 mA for the cascode and 0.4 mA for R_L. L = 1 um for output resistance and matching;
+5 um fingers (junctions as drawn: 20 source, 19 drain strips). V_SD = vddf - col >= 1.0 V at slow against a V_ov of about 0.6 V.} 100 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 180 0 0 {name=MS l=1u w=190u ng=38 m=1 model=sg13_hv_pmos spiceprefix=X
+as=37.6p ad=36.1p ps=215u pd=204u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 140 150 0 0 {name=l43 lab=vddf}
+C {lab_pin.sym} 100 180 0 0 {name=l44 lab=vbp}
+C {lab_pin.sym} 140 210 0 0 {name=l45 lab=col}
+C {lab_pin.sym} 140 180 0 0 {name=l46 lab=vddf}
+T {R_L: A0 = gm2 R_L; 1.5 um of rppd, about 430 Ohm: A0 about 20,
+and with about 0.2 pF on col its pole stays near 2 GHz.} 300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 180 0 0 {name=RL w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 150 0 0 {name=l47 lab=col}
+C {lab_pin.sym} 320 210 0 0 {name=l48 lab=vcas}
+T {Estimated wire loads: the input wire to four Q1 bases, the collector node
+(MS drain, Q3, R_L, R_f and buffer), the cascode node and Q1's emitter net.} -200 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -180 380 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} -180 350 0 0 {name=l49 lab=in}
+C {lab_pin.sym} -180 410 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -60 380 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} -60 350 0 0 {name=l51 lab=col}
+C {lab_pin.sym} -60 410 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 60 380 0 0 {name=CW3 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 60 350 0 0 {name=l53 lab=x}
+C {lab_pin.sym} 60 410 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 180 380 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 180 350 0 0 {name=l55 lab=e1}
+C {lab_pin.sym} 180 410 0 0 {name=l56 lab=vss}
