@@ -11,8 +11,24 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 CELLS     := tia_core bias supply_filter pd_dummy
 CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
+BENCHES   := op offset ac noise psr pulse loop function
+
 .PHONY: all netlist check clean
+# The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist
+	@rm -f build/results_tt.md
+	@for b in $(BENCHES); do \
+	  signoff sim signoff/tia.toml $$b --corner tt --samples 0 | grep "^$$b tt:" || exit 1; \
+	  if [ -f build/results_tt.md ]; then tail -n +3 build/signoff/tia.sim.$$b/spec/table.md >> build/results_tt.md; \
+	  else cp build/signoff/tia.sim.$$b/spec/table.md build/results_tt.md; fi; \
+	done
+	@echo; cat build/results_tt.md
+
+# The test command: build everything from source, the measurement code's tests, then sign-off.
+check: netlist
+	python3 -m pytest -q tests
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 netlist: $(NETLISTS) $(CELLNETS)
 

@@ -12,7 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from riglume.measure import (MeasureError, ac, loop, mean_power, noise, pulse,  # noqa: E402
+from riglume.measure import (SETTLE_TOLS, MeasureError, ac, loop, mean_power, noise, pulse,  # noqa: E402
                              read_op, read_wrdata, settle, spice_number)
 
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -315,6 +315,18 @@ def test_settle_worst_in_turn(times):
     found = settle(TS, traces, finals, tols, 10 * US)
     assert found["settle_us"] == pytest.approx(50, rel=1e-3)
     assert found["worst"] == names[times.index(50.0)]
+
+
+def test_settle_sees_front_ends():
+    """Second review, case 3: vddf, and v(outp,outn) (both sides rising together), settle early
+    while vcas and both outputs come up late; the start-up time is the late traces', not vddf's."""
+    finals = {"vddf": 3.1, "vcas": 1.5, "voutp": 0.84, "voutn": 0.84, "vout": 0.0}
+    late = {name: approach(finals[name], 0.0, 150.0, SETTLE_TOLS[name]) for name in ("vcas", "voutp", "voutn")}
+    traces = {"vddf": approach(3.1, 0.0, 30.0, 10e-3), **late, "vout": late["voutp"] - late["voutn"]}
+    assert np.all(np.abs(traces["vout"]) < 1e-3)
+    found = settle(TS, traces, finals, SETTLE_TOLS, 10 * US)
+    assert found["settle_us"] == pytest.approx(150, rel=1e-3)
+    assert found["worst"] in ("vcas", "voutp", "voutn")
 
 
 def test_settle_late_glitch():

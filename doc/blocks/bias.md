@@ -1,0 +1,191 @@
+# bias: current reference (vbp) and cascode rail (vcas)
+
+Leaf cell `bias`, xschem schematic `xschem/bias.sch`, ports `vddf vcas vbp vss`.
+It gives the front ends two things:
+
+- **vbp**: the gate of a diode-connected hv PMOS unit (sg13_hv_pmos w=10u l=1u ng=2)
+  that carries I_ref = 100 uA. Each fe mirrors it 19 times (MS, w=190u ng=38) for 1.9 mA: 1.5 mA
+  for the cascode and about 0.4 mA for R_L.
+- **vcas**: a low-impedance rail 0.12-0.17 V below col at every corner and load. It feeds the bases of
+  Q3 and the collectors of Q1 and both buffers, and sources their net 0.8-1.8 mA.
+
+## Topology
+
+```
+ vddf ──┬───────┬────────────┬──────────────┬──────────────┬──────────────┐
+       MPA(d)  MPB          MPV(d)         RS rhigh        MPF            QT1-20 (diodes)
+        │pg     │a           │vbp           │s              │vb            │k
+       M1      MCA(d)       MCV(g=a)       MSO(g=a)       QD1a,b         QF1-8 (b=vb)
+        │e      │ca          │cv            │               │n1            │
+       R1      QA(b=e)      QV1,QV2(b=e)   MS: d=pg g=s    QD2a,b        vcas ── RB, CD, load
+        │                                                   │n2
+       vss                                                 QD3a,b ── vss
+```
+
+- **Reference core (V_BE/R, 50 uA).** QA's collector node `a` drives M1. M1 is a source
+  follower that holds V_BE(QA) across R1, so I_R = V_BE/R1. MPA/MPB return the same current to
+  QA's collector, which closes the loop. The current does not depend on vddf: it moves about 1% over
+  vddf = 2.6-3.5 V. R1 is rppd. Its corner and temperature shift follow V_BE's, so I_R stays within
+  -2.6%/+0.4% over the three corners. With rhigh, the ratio V_BE/R would move by -23%/+38%.
+- **vbp.** QV1 and QV2 are copies of QA: they sink 2 x 50 uA from MPV, the 100 uA unit that
+  the fe mirrors. MCV is a cascode with its gate on `a`, so V_CE(QV) is about V_BE while vbp
+  sits anywhere in 1.2-2.1 V.
+- **Start-up, switched.** During the ramp RS pulls `s` up, and MS pulls pg down until MPB
+  lifts `a`. Then MSO pulls `s` below 0.07 V and MS turns off. No start-up current reaches QA
+  or the vbp copy (see "Failures met").
+- **vcas.** MPF mirrors pg into a chain of three npn diode levels, two instances per level,
+  each at 50 uA. The chain sets vb = 3 V_BE(50 uA). The follower QF1-8 then puts
+  vcas = 3 V_BE(50 uA) - V_BE(QF). Because col = V_BE(125 uA) + V_BE(470 uA), vcas - col is
+  V_T times the logarithm of a density ratio: -0.13 V at slow, -0.14 V at tt, -0.16 V at fast.
+  RB is a bleed, so QF never cuts off, and CD is the decap. QF's collector hangs one diode drop
+  (QT1-20) below vddf. This diode drop moves by only about 0.1 V over the corners and the load,
+  which is what keeps V_CE(QF) between 0.28 and 1.44 V. A resistor drop would follow the load
+  current and miss one end of that window.
+
+## Sizes and why
+
+| device | size | why |
+|---|---|---|
+| MPA, MPB | hv PMOS unit, m=5 each | 10 uA per unit: V_SG 0.79-0.98 V. At this low density MPF (same gate) is saturated with 0.25 V; a copy at vbp's density needs 0.5 V |
+| M1 | hv NMOS w=10u l=1u ng=2 | closes the loop; no V_DS limit (0.93-2.02 V) |
+| R1 | rppd w=2u l=120u (60 sq, 15.5 k at tt) | I_R = V_BE/R1 = 50 uA; tracks V_BE over the corners (above) |
+| MCA | hv NMOS, 2 x M1 (m=2) | self-cascode, gate on `a`. V_CE(QA) = V_BE + 0.07 V (0.78-0.90 V). Without it, V_CE(QA) = V(a) = 1.72 V at fast |
+| QA, QV1, QV2 | npn13G2, 3 separate instances | QV is 2 x QA: 100 uA into MPV |
+| MCV | hv NMOS, 4 x M1 (m=4) | cascode for QV at twice QA's current: V_CE(QV) 0.78-0.89 V |
+| MPV | hv PMOS unit, m=1 | the reference unit itself (fixed by the fe mirror) |
+| RS | rhigh w=1u l=200u (about 0.26 MOhm) | pulls up the start-up node; 8-20 uA while running |
+| MSO, MS | hv NMOS w=2u l=1u | start-up sense and pull-down; s = 14-64 mV when running, so MS is off |
+| MPF | hv PMOS unit, m=10 | 100 uA into the chain at MPA's density; V_SD 0.28 V at slow (0.25 V at vddf 2.72 V) |
+| QD1a-QD3b | npn13G2, 6 instances | 3 levels x 2 at 50 uA each. The density sets vcas - col. Two per level halve the chain impedance seen through QF's base |
+| QF1-8 | npn13G2, 8 instances | 0.16-0.28 mA each. Z = 1/gm + r_e/8 (r_e = 28.5 Ohm per instance) = 20-25 Ohm at the nominal load |
+| QT1-20 | npn13G2, 20 diodes | low V_BE at slow. V_CE(QF) = vddf - V_BE(QT) - vcas: 0.31 V at slow, 1.435 V at fast |
+| RB | rppd w=1u l=12.5u (3.3 k) | 0.45 mA bleed: QF carries at least 1.25 mA at the lightest load, Z <= 32 Ohm |
+| CD | cap_cmim 60u x 60u, m=4 | 21.6 pF on vcas |
+| CP1, CP2 | cparasitic 15 fF | wire-load estimates on vcas and vbp |
+
+## Measured figures
+
+Corners are the kit headers: tt (mos_tt, res_typ, hbt_typ, 27 C); slow (mos_ss, res_wcs,
+hbt_wcs, -20 C); fast (mos_ff, res_bcs, hbt_bcs, 85 C). The source sits behind 5 Ohm and is
+set to 3.13, 2.78 or 3.53 V, which gives vddf = 3.10, 2.755 or 3.50 V. The load is the
+nominal one (net 1.25 mA) unless a row says otherwise. Decks are listed below.
+
+| figure | tt | slow | fast | deck |
+|---|---|---|---|---|
+| vddf (V) | 3.104 | 2.755 | 3.504 | op |
+| I_ref, one unit at V_SD = V_SG (uA) | 99.9 | 97.3 | 100.3 | op |
+| 30-unit mirror into 0.7 V (mA) | 3.014 | 2.929 | 3.035 | op |
+| vbp (V) | 1.643 | 1.252 | 2.092 | op |
+| vcas (V) | 1.495 | 1.606 | 1.351 | op |
+| col estimate, Q1/Q2 replica (V) | 1.639 | 1.740 | 1.513 | op |
+| vcas - col (V), net load 1.25 mA | -0.144 | -0.133 | -0.161 | op |
+| vcas - col (V), net load 0.8 / 1.8 mA | -0.134 / -0.154 | -0.124 / -0.143 | -0.150 / -0.172 | op |
+| Z(vcas) at 1 kHz (Ohm), net 1.25 mA | 22.4 | 20.4 | 25.3 | zout |
+| Z(vcas) at 1 kHz (Ohm), net 0.8 / 1.8 mA | 27.9 / 18.7 | 25.0 / 17.3 | 31.9 / 20.9 | zout |
+| Z(vcas) at 100 MHz (Ohm); no peak above the DC value | 20.8 | 19.5 | 22.8 | zout |
+| V_CE QA / QV (V) | 0.845 / 0.842 | 0.900 / 0.891 | 0.775 / 0.778 | op |
+| V_CE QD, each level (V) | 0.770 | 0.824 | 0.700 | op |
+| V_CE QF (V) | 0.824 | 0.310 | 1.435 | op |
+| V_CE QT (V) | 0.786 | 0.838 | 0.718 | op |
+| V_SD MPF (V) | 0.796 | 0.284 | 1.404 | op |
+| own current: reference, chain, start-up (uA) | 307 | 295 | 317 | op |
+| bleed (mA); follower total (mA) | 0.456; 1.706 | 0.449; 1.699 | 0.452; 1.702 | op |
+| block power, own + bleed (mW) | 2.37 | 2.05 | 2.69 | op |
+| block power including the 1.25 mA delivered to vcas (mW) | 6.25 | 5.49 | 7.08 | op |
+| start-up, 10 us ramp from 0: last time vcas is 10 mV from its final op value (us) | 7.9 | 9.4 | 6.6 | startup |
+| line: d vcas / d vddf (mV/V); d I(30-unit mirror) / d vddf (%/V) | 3.5; 0.9 | 7.2; 1.4 | 10.4; 0.6 | step |
+| 0.5 mA load step in 1 ns: step / undershoot / overshoot | 18.4 Ohm / 0.7 / 0.8 mV | 17.9 Ohm / 0.5 / 0.5 mV | 19.0 Ohm / 1.2 / 1.2 mV | step |
+| I_ref over vddf 2.62-3.52 V (uA) | 99.3-100.3 | 97.1-98.2 | 99.4-100.3 | sweep |
+
+More checks from the same decks:
+
+- **Slow corner at vddf 2.72 V** (source 2.75 V), loads 0.8, 1.25 and 1.8 mA: V_CE(QF) is
+  0.281 V and V_SD(MPF) is 0.252-0.256 V, with vcas within 1 mV of its value at 2.755 V
+  (op). The dc sweep puts the dropout below that: compared with vddf = 2.875 V, vcas is 1 mV low at 2.725 V,
+  5 mV low at 2.625 V and 13 mV low at 2.575 V.
+- **Crossings**: slow models at vddf 3.505 V give V_CE(QF) = 1.057 V; fast models at vddf
+  2.754 V give 0.688 V (op).
+- **Fast corner above the budgeted vddf**: at vddf 3.576 V (source 3.6 V, 0.8 mA load),
+  V_CE(QF) = 1.506 V. This is outside the vddf <= 3.5 V budget; it is the first limit
+  crossed as vddf rises past the budget.
+- **Start-up at slow** was run at all three loads, at vddf 2.72 V, and with 1 us and 100 us
+  ramps. Every run starts from a computed t = 0 point with every node at 0. In every run vcas
+  is within 10 mV of its final value before the ramp ends. At 99 us every HBT's V_BE equals
+  its op value.
+- **Saturation margin of QF at slow.** At -20 C, with 0.33 mA per emitter, npn13G2 holds
+  97.8% of its V_CE = 0.5 V collector current at 0.25 V, and the knee is at 0.15-0.2 V. So
+  V_CE = 0.28-0.31 V is forward-active.
+
+### Decks
+
+Plain ngspice decks, run on one thread. The kit header (`tt.spice`, `slow.spice` or
+`fast.spice`, seed 1) and the netlist come from `make build/xschem/bias.spice`. A template
+is filled by `sed` with CORNER, VSRC and IDRAW. The nominal load is IDRAW = 2.0m; the 0.8 and
+1.8 mA cases use 1.55m and 2.55m. Every deck includes this harness:
+
+```
+* run from the repository root
+.include build/xschem/bias.spice
+Rs src vddf 5
+Xb vddf vcas vbp 0 bias
+* vcas load: Q1 + buffers draw idraw, the fe load resistors push ipush in (net idraw - ipush)
+Bd vcas 0 I={idraw*(1-exp(-max(v(vcas),0)/0.1))}
+Bp src vcas I={ipush*(1-exp(-max(v(src)-v(vcas),0)/0.1))}
+* vbp load: 30 units of the fe mirror (2 x 15) into 0.7 V
+Vm7 m7 0 DC 0.7 PWL(0 0 10u 0.7)
+XMM m7 vbp vddf vddf sg13_hv_pmos w=300u l=1u ng=60 m=1 as=58.5p ad=57p ps=333.4u pd=322.8u
+```
+
+- **op**: `Vs src 0 {vs}`, then `.op`. I_ref comes from a probe unit (`Ep pe 0 vbp 0 1`,
+  `Vam pd pe 0`, and a unit PMOS from vddf into pd). The bleed current comes from a replica RB
+  driven at v(vcas). The col estimate comes from 4 npn13G2 diodes at 0.5 mA over 4 at
+  1.875 mA (1.375 mA added at their common node). Own current = I(Vs) - mirror - probe -
+  idraw - bleed. Each V_CE is a node difference inside Xb.
+- **zout**: `Iac 0 vcas dc 0 ac 1`, then `ac dec 20 100 1g`; |v(vcas)| at 1 kHz, 1 MHz,
+  100 MHz and its maximum.
+- **startup**: `Vs src 0 DC {vs} PWL(0 0 10u {vs})`, `.option method=gear reltol=1e-4`. The
+  deck first runs `op`, which uses the DC value, to get the final vcas. Then it runs
+  `tran 10n 100u`, which starts from the PWL's t = 0 value (all nodes 0). It reports the last
+  time |vcas - final| crosses 10 mV.
+- **step**: `Vs` PWL with +0.1 V at 2 us, then `Il vcas 0` 0.5 mA from 4 to 6 us (1 ns
+  edges), `tran 1n 8u`.
+- **sweep**: the op deck with `dc vs 0 3.6 0.05`.
+
+## Failures met
+
+- **hv NMOS follower did not fit at slow.** The follower was first planned as an hv NMOS with
+  its drain on vddf and its gate on a chain of two npn diodes plus an hv NMOS diode. The
+  characterisation run at slow found V_GS = 1.10 V at 1.5 mA (w=1000u l=0.5u). The cause is
+  body effect: the source sits at vcas, about 1.6 V above the substrate. The gate would then
+  sit at 2.72 V, leaving 0.03 V for the chain's feed at vddf 2.75 V. Fix: an npn follower
+  (V_BE 0.88 V at slow) whose collector hangs one diode drop below vddf.
+- **Feed at vbp's density cannot saturate at slow.** A unit mirrored from vbp (100 uA per
+  unit, V_SG 1.41-1.51 V) needs a V_SD of 0.5 V to carry 95% of its current. At slow the chain
+  top is only 0.27 V below vddf. Fix: the reference core uses its own low-density pair
+  (10 uA per unit, saturated at 0.25 V). vbp is fed by npn copies of QA under a cascode.
+- **Start-up resistor shifted I_ref.** The first start-up was rhigh (150 sq) from vddf into
+  node `a`. Its 3-15 uA flowed into QA, and through the QA-to-QV copy into vbp: I_ref came out
+  at 114 uA (tt), 105 uA (slow) and 129 uA (fast). Fix: the switched start-up
+  (RS, MSO, MS), which is off once `a` is up. I_ref is now 99.9, 97.3 and 100.3 uA.
+- **vcas impedance over 30 Ohm.** The first follower had 6 emitters, a 0.25 mA bleed and one
+  instance per chain level. It gave 31 Ohm at fast with the nominal load and 40 Ohm at fast
+  with 0.8 mA. Fix: 8 emitters (r_e/8), a 0.45 mA bleed and two instances per chain level:
+  now 25 and 32 Ohm.
+- **Bench faults that voided runs.**
+  - `alter` of a PWL source to DC, used for the final op, left the transient without its
+    ramp. Fix: one source with `DC {vs} PWL(...)`.
+  - The mirror load's fixed 0.7 V drain forward-biased its junction into vddf at t = 0 (vddf
+    at 4-7 mV). Fix: that node now ramps with the supply.
+
+## Open points for the integration
+
+- architecture.md section 2 lists the bias ports as `vddf vcas vss`. This cell also has
+  `vbp`, the fe mirror gate.
+- Power: own current plus bleed is 0.76 mA (2.4 mW at tt). The power budget in architecture.md
+  section 4 gives bias 0.3 mA. The 0.45 mA bleed buys Z <= 32 Ohm at the lightest load. With a
+  0.25 mA bleed (RB l=23u, zout), Z at fast is 28 Ohm at the nominal load and 37 Ohm at 0.8 mA.
+- V_CE(QF) at slow is 0.28-0.31 V. That is not saturated, but it is below the 0.5 V in the
+  operating-point table of architecture.md section 3. No follower fed from vddf can do better.
+  Its V_CE is at most vddf - V_BE - vcas, which is 0.31 V at slow. Putting the collector on
+  vddf directly gives 2.15 V at fast. If the op bench's vce_min_v spans every HBT, this device
+  sets it at slow.
