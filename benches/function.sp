@@ -25,6 +25,9 @@ Cln outn 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
+* The separate operating point takes the supply's DC value, so it is solved by Newton
+* iteration (the configuration's pseudo-transient would take the ramp's t=0 value, 0 V).
+optran 1 1 1 100n 10u 0
 op
 let f_vddf = v(xdut.xopen.vddf)
 let f_vcas = v(xdut.xopen.vcas)
@@ -43,6 +46,8 @@ echo "pulse_base_start 305e-6" >> op.txt
 echo "pulse_base_end 310e-6" >> op.txt
 echo "pulse_window_end 310.035e-6" >> op.txt
 echo "pulse_fall_half 310.0021e-6" >> op.txt
+* t=0 point: every source at its t=0 value, the supply at 0 V
+optran 0 0 0 30n 100u 0
 tran 1n 310.04u 0 5n
 let vddf = v(xdut.xopen.vddf)
 let vcas = v(xdut.xopen.vcas)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {fe: common-collector shunt-feedback front end (one side).
-Q1 follower keeps C_pi2 off the input; Q2/Q3 cascode CE/CB of open-loop gain A0 = gm2 R_L, about 20;
+Q1 follower keeps C_pi2 off the input; Q2/Q3 cascode CE/CB of open-loop gain A0 = gm2 R_L, about 16;
 R_f (in rf_pair) returns from col to the input, so in = col = V_BE1 + V_BE2 (about 1.64 V at tt).
 Collectors of Q1 sit on vcas, a ground-referred rail: V_CE1 = vcas - V_BE2, never vddf (review R2).
 MS, a bias-referenced hv PMOS source, carries the cascode's DC current into col; R_L returns col to vcas,
@@ -44,7 +44,7 @@ against C_in's reactance at 250 MHz.} 300 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 -260 0 0 {name=RE1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -290 0 0 {name=l17 lab=e1}
 C {lab_pin.sym} 320 -230 0 0 {name=l18 lab=vss}
-T {Q2: four one-emitter instances at 375 uA each (1.5 mA): gm2 = 58 mS,
+T {Q2: four one-emitter instances at about 395 uA each (1.6 mA): gm2 = 61 mS,
 below the high-injection knee (about 1 mA per emitter) at fast.} -200 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -180 -40 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -160 -70 0 0 {name=l19 lab=x}
@@ -79,7 +79,7 @@ C {lab_pin.sym} -80 180 0 0 {name=l40 lab=vcas}
 C {lab_pin.sym} -40 210 0 0 {name=l41 lab=x}
 C {lab_pin.sym} -40 180 0 0 {name=l42 lab=vss}
 T {MS: 19 copies of the bias block's reference unit (w=10u l=1u ng=2 at 100 uA): 1.9 mA,
-1.5 mA for the cascode and 0.4 mA for R_L. L = 1 um for output resistance and matching;
+about 1.6 mA for the cascode and 0.3 mA for R_L. L = 1 um for output resistance and matching;
 5 um fingers (junctions as drawn: 20 source, 19 drain strips). V_SD = vddf - col >= 1.0 V at slow against a V_ov of about 0.6 V.} 100 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 180 0 0 {name=MS l=1u w=190u ng=38 m=1 model=sg13_hv_pmos spiceprefix=X
 as=37.6p ad=36.1p ps=215u pd=204u
@@ -88,7 +88,7 @@ C {lab_pin.sym} 140 150 0 0 {name=l43 lab=vddf}
 C {lab_pin.sym} 100 180 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 140 210 0 0 {name=l45 lab=col}
 C {lab_pin.sym} 140 180 0 0 {name=l46 lab=vddf}
-T {R_L: A0 = gm2 R_L; 1.5 um of rppd, about 430 Ohm: A0 about 20,
+T {R_L: A0 = gm2 R_L; 1.5 um of rppd, about 460 Ohm: A0 about 16 at tt,
 and with about 0.2 pF on col its pole stays near 2 GHz.} 300 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 180 0 0 {name=RL w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 150 0 0 {name=l47 lab=col}

@@ -1,0 +1,20 @@
+# Review findings and what shows them handled
+
+"Riglume TIA: design review of the plan" found ten faults, R1-R10,
+six of them serious. Each serious finding below names the row or run that shows it handled,
+with its typical figure and the run that made it. All figures are from the schematic, made by
+`signoff run signoff/tia.toml` of 2026-12-22 (build/signoff/tia/spec/values.csv), unless a line
+names another run.
+
+| id | finding | what the design does | shown by | typical figure (run) | status |
+|---|---|---|---|---|---|
+| R1 (serious) | offset budget three times too small | Q1, Q2 and each buffer are four separate one-emitter npn13G2 instances (xschem/fe.sch, buf.sch), never Nx or m | row offset, 30 samples at each corner | worst of 30 at tt 9.75 mV; worst at any corner 10.34 mV (fast, sample 18), limit 20 | handled |
+| R2 (serious) | no V_CE window for HBTs fed from vddf through a drop | collectors of Q1 and both buffers on vcas; the only HBT fed from vddf is the vcas follower, whose collector hangs one diode drop (QT1-20) below vddf | rows vce and vce_min at every corner; op prints vce_min_v | vce_max 1.011 V, vce_min 0.627 V at tt; vce_max 1.268 V at fast; vce_min 0.328 V at slow (the follower) | handled; the crossings run (3.6 V at slow, 3.0 V at fast) is not run yet for the whole IP: the bias alone was run at crossed corners (doc/blocks/bias.md) |
+| R3 (serious) | model put the amplifier pole outside the loop | not built | row model_bw | none | open: the model is not built (signoff/pending) |
+| R4 (serious) | figures written for a positive pulse on an inverting stage | the signal side drives outn, the replica outp; every figure is on v(outp,outn) less its baseline; riglume.measure refuses a response whose peak is not positive | rows function_tt, function, overshoot, tail; tests/test_measure.py (test_pulse_negative_fails, test_pulse_cli_negative_exits) | function_tt 88.1 mV; overshoot 0.0 %; tail 0.016 % | handled |
+| R5 (serious) | supply filter cannot start within 100 us | the pass device's gate sits on a diode-connected copy (MD, 1/100) pulled by MC, with no slow gate RC; loop crossover 2.0-2.9 MHz (doc/blocks/supply_filter.md); final values from a separate operating point; idle 300 us, at least three times the limit | row startup at every corner; row phase_margin (filter loop) | startup 9.37 us (tt), 15.27 us (slow); filter phase margin 66.6 deg (tt), 63.7 deg (fast) | handled |
+| R6 (serious) | cascode current spreads 2.5x and squeezes Q2/Q3 at fast | a bias-referenced hv PMOS source (19 reference units, 1.9 mA) feeds col; R_L returns col to vcas, 0.13-0.16 V below it, so R_L's current only trims the cascode current (second review, case 2) | rows a0, a0_max, zt, bw at every corner; op prints vce_min_v and vbc_q3_v | a0 16.17 (tt), 13.72 (fast), 17.67 (slow); zt 72.70 dBOhm (tt), 71.55 (fast); vbc_q3_v -0.146 V (`signoff sim signoff/tia.toml op --corner tt`) | handled |
+| R7 | vcas listed as 0.85 V | vcas = 3 V_BE(chain) - V_BE(follower), about 1.49 V at tt | op | vbc_q3_v = vcas - col = -0.146 V (tt, as above) | handled |
+| R8 | supply-rejection budget optimistic | the filter alone gives -15 dB at worst from 1 to 50 MHz (doc/blocks/supply_filter.md); the front ends and the replica carry the rest | rows psr, psr_mismatch | psr 103.8 dB at tt without mismatch; 52.3 dB worst of 90 samples (fast) | handled; the filter's own -20 dB target is missed by 5-6 dB (doc/blocks/supply_filter.md) |
+| R9 | noise terms left out | Q1 and Q2 as four instances (r_bb/4); the buffers are inside the .noise run | row noise | 55.8 nA (tt), 62.1 nA (fast) | handled |
+| R10 (serious) | slow corner starts every HBT cold at zero current | the bias chain is fed by a V_BE/R reference mirror (97 uA at slow against 100 uA at tt), never by a resistor from vddf; the function bench uses gear, reltol 1e-4 and a computed t=0 point | rows function and startup at slow | function 98.97 mV, startup 15.27 us at slow | handled |
