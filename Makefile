@@ -13,7 +13,7 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function
 
-.PHONY: all netlist check clean
+.PHONY: all netlist check plots clean
 # The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist
 	@rm -f build/results_tt.md
@@ -27,6 +27,7 @@ all: netlist
 # The test command: build everything from source, the measurement code's tests, then sign-off.
 check: netlist
 	python3 -m pytest -q tests
+	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -46,6 +47,11 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*: see build/xschem/$*.log"; exit 1; }
+
+# The datasheet's curves (doc/plots/*.png are this target's output): ac and pulse at three corners.
+plots: netlist
+	@for b in ac pulse; do signoff sim signoff/tia.toml $$b --samples 0 | grep "^$$b " || exit 1; done
+	python3 -m riglume.plots doc/plots
 
 clean:
 	rm -rf build

@@ -58,6 +58,14 @@ samples at each corner.
 | vce_min (project row): smallest HBT V_CE | >= 0.3 V | 0.627 | 0.328 (slow) | tt, slow, fast | op |
 | a0_max (project row): A0 bounded from above | <= 40 | 16.17 | 17.67 (slow) | tt, slow, fast | loop |
 
+![Differential transimpedance at tt, slow and fast](doc/plots/zt.png)
+![Response to the 20 uA, 2 ns pulse at tt, slow and fast](doc/plots/pulse.png)
+
+The two curves are from the schematic, made by `make plots` (signoff sim of the ac and pulse
+benches at the three corners, 2026-12-22; riglume/plots.py draws them from the benches' data
+files). Their figures equal the table's: zt 72.70 / 73.66 / 71.55 dBOhm and bw 540.0 / 532.0 /
+500.4 MHz at tt / slow / fast.
+
 What is not built yet stands in signoff/pending, which `make check` prints through signoff:
 the Python model (row model_bw, review R3), the drawn and extracted core, and two of the
 three planted faults. The rows ask for extracted transistors; until the core is drawn they are

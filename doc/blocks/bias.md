@@ -179,13 +179,17 @@ XMM m7 vbp vddf vddf sg13_hv_pmos w=300u l=1u ng=60 m=1 as=58.5p ad=57p ps=333.4
 
 ## Open points for the integration
 
-- architecture.md section 2 lists the bias ports as `vddf vcas vss`. This cell also has
+- "Riglume TIA: architecture and budgets", section 2 lists the bias ports as `vddf vcas vss`. This cell also has
   `vbp`, the fe mirror gate.
-- Power: own current plus bleed is 0.76 mA (2.4 mW at tt). The power budget in architecture.md
+- Power: own current plus bleed is 0.76 mA (2.4 mW at tt). The power budget in "Riglume TIA: architecture and budgets"
   section 4 gives bias 0.3 mA. The 0.45 mA bleed buys Z <= 32 Ohm at the lightest load. With a
   0.25 mA bleed (RB l=23u, zout), Z at fast is 28 Ohm at the nominal load and 37 Ohm at 0.8 mA.
 - V_CE(QF) at slow is 0.28-0.31 V. That is not saturated, but it is below the 0.5 V in the
-  operating-point table of architecture.md section 3. No follower fed from vddf can do better.
+  operating-point table of "Riglume TIA: architecture and budgets", section 3. No follower fed from vddf can do better.
   Its V_CE is at most vddf - V_BE - vcas, which is 0.31 V at slow. Putting the collector on
   vddf directly gives 2.15 V at fast. If the op bench's vce_min_v spans every HBT, this device
   sets it at slow.
+
+In the whole IP (`signoff run signoff/tia.toml`, 2026-12-22, schematic) the vbp port is kept
+(fe, bias and tia_core carry it), the op bench's vce_min_v is this follower's at slow, 0.328 V
+(project row vce_min, at least 0.3 V), and the idle power is 20.1 mW at tt against 24 mW.
