@@ -16,5 +16,5 @@ names another run.
 | R6 (serious) | cascode current spreads 2.5x and squeezes Q2/Q3 at fast | a bias-referenced hv PMOS source (19 reference units, 1.9 mA) feeds col; R_L returns col to vcas, 0.13-0.16 V below it, so R_L's current only trims the cascode current (second review, case 2) | rows a0, a0_max, zt, bw at every corner; op prints vce_min_v and vbc_q3_v | a0 16.17 (tt), 13.72 (fast), 17.67 (slow); zt 72.70 dBOhm (tt), 71.55 (fast); vbc_q3_v -0.146 V (`signoff sim signoff/tia.toml op --corner tt`) | handled |
 | R7 | vcas listed as 0.85 V | vcas = 3 V_BE(chain) - V_BE(follower), about 1.49 V at tt | op | vbc_q3_v = vcas - col = -0.146 V (tt, as above) | handled |
 | R8 | supply-rejection budget optimistic | the filter alone gives -15 dB at worst from 1 to 50 MHz (doc/blocks/supply_filter.md); the front ends and the replica carry the rest | rows psr, psr_mismatch | psr 103.8 dB at tt without mismatch; 52.3 dB worst of 90 samples (fast) | handled; the filter's own -20 dB target is missed by 5-6 dB (doc/blocks/supply_filter.md) |
-| R9 | noise terms left out | Q1 and Q2 as four instances (r_bb/4); the buffers are inside the .noise run | row noise | 55.8 nA (tt), 62.1 nA (fast) | handled |
+| R9 | noise terms left out | Q1 and Q2 as four instances (r_bb/4); the buffers are inside the .noise run | row noise; a scratch .noise run of one rppd (w 2 um, l 32.4 um, about 4.23 kOhm) at tt | 55.8 nA (tt), 62.1 nA (fast); the rppd gave 1.98 pA/rtHz, equal to sqrt(4kT/R) for 4.23 kOhm, so the kit's poly resistors are noisy in .noise | handled |
 | R10 (serious) | slow corner starts every HBT cold at zero current | the bias chain is fed by a V_BE/R reference mirror (97 uA at slow against 100 uA at tt), never by a resistor from vddf; the function bench uses gear, reltol 1e-4 and a computed t=0 point | rows function and startup at slow | function 98.97 mV, startup 15.27 us at slow | handled |
