@@ -2,8 +2,9 @@
 
     python3 -m riglume.plots OUTDIR
 
-reads the ac and pulse data that `signoff sim signoff/tia.toml ac|pulse --corner C` leaves in
-build/signoff/tia.sim.BENCH/spec/BENCH/C/ for C in tt, slow, fast (schematic netlists), and
+reads the ac and pulse data that `signoff sim signoff/tia.toml ac|pulse --samples 0` (all three
+corners in one run; each run empties its folder) leaves in build/signoff/tia.sim.BENCH/spec/BENCH/C/
+for C in tt, slow, fast (schematic netlists), and
 writes OUTDIR/zt.png (differential transimpedance against frequency) and OUTDIR/pulse.png
 (v(outp,outn) less its baseline for the 20 uA, 2 ns pulse). `make plots` runs the benches
 and this; the PNGs in doc/plots are its output.
