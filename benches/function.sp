@@ -9,18 +9,12 @@
 *   vpk_mv     peak of v(outp,outn) less its baseline (305-310 us) for the pulse
 * Every HBT starts cold at zero current: gear, reltol 1e-4 and a computed t=0 point (review R10).
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/harness.sp
 .option method=gear
 
 Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
-Lpkg vsup vpk 1n
-Rpkg vpk vdd 0.5
 Ipd pdk in dc 0 pwl(0 0 310u 0 310.0002u 20u 310.002u 20u 310.0022u 0)
-Cpd in pdk 0.8p
-Rsh in pdk 1g
-Cpad in 0 0.3p
 xdut vdd 0 in pdk outp outn tia
-Clp outp 0 150f
-Cln outn 0 150f
 
 .control
 set wr_singlescale

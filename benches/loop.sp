@@ -7,17 +7,11 @@
 * low frequency for negative feedback. riglume.measure loop prints pm_deg and fc_mhz a loop.
 * a0: |v(col)/v(input)| at 1 MHz in the voltage-injection run, input base to cascode collector.
 .include $ROOT/spice/tia_open.spice
+.include $ROOT/benches/harness.sp
 
 Vsup vsup 0 {vdd}
-Lpkg vsup vpk 1n
-Rpkg vpk vdd 0.5
 Ipd pdk in dc 0 ac 0
-Cpd in pdk 0.8p
-Rsh in pdk 1g
-Cpad in 0 0.3p
 xdut vdd 0 in fb inr fbr ftap fset pdk outp outn tia_open
-Clp outp 0 150f
-Cln outn 0 150f
 * Tian probes
 Vps in fb dc 0 ac 0
 Ips 0 in dc 0 ac 0

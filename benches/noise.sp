@@ -2,17 +2,11 @@
 * .noise of v(outp,outn) referred to the photocurrent source; riglume.measure noise integrates
 * the input-referred density from 1 to 250 MHz (in_rms_na). Default sparse solver (KLU breaks .noise).
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/harness.sp
 
 Vsup vsup 0 {vdd}
-Lpkg vsup vpk 1n
-Rpkg vpk vdd 0.5
 Ipd pdk in dc 0 ac 1
-Cpd in pdk 0.8p
-Rsh in pdk 1g
-Cpad in 0 0.3p
 xdut vdd 0 in pdk outp outn tia
-Clp outp 0 150f
-Cln outn 0 150f
 
 .control
 set wr_singlescale

@@ -2,17 +2,11 @@
 * package); psr_db = least of -20 log10 |v(outp,outn) / v(vsup)| over 100 kHz to 50 MHz.
 * Run at every corner, and over 30 mismatch samples (row psr_mismatch).
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/harness.sp
 
 Vsup vsup 0 dc {vdd} ac 1
-Lpkg vsup vpk 1n
-Rpkg vpk vdd 0.5
 Ipd pdk in dc 0 ac 0
-Cpd in pdk 0.8p
-Rsh in pdk 1g
-Cpad in 0 0.3p
 xdut vdd 0 in pdk outp outn tia
-Clp outp 0 150f
-Cln outn 0 150f
 
 .control
 ac dec 40 100k 50meg

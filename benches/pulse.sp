@@ -3,18 +3,12 @@
 * settled level. Transient from the operating point. riglume.measure pulse gives vpk_mv,
 * overshoot_pct and tail_pct on y = v(outp,outn) less its baseline (before 5 ns).
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/harness.sp
 .option method=gear
 
 Vsup vsup 0 {vdd}
-Lpkg vsup vpk 1n
-Rpkg vpk vdd 0.5
 Ipd pdk in dc 0 pwl(0 0 5n 0 5.2n 20u 7n 20u 7.2n 0 40n 0 40.2n 20u 80n 20u 80.2n 0)
-Cpd in pdk 0.8p
-Rsh in pdk 1g
-Cpad in 0 0.3p
 xdut vdd 0 in pdk outp outn tia
-Clp outp 0 150f
-Cln outn 0 150f
 
 .control
 set wr_singlescale
