@@ -88,9 +88,10 @@ C {lab_pin.sym} 140 150 0 0 {name=l43 lab=vddf}
 C {lab_pin.sym} 100 180 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 140 210 0 0 {name=l45 lab=col}
 C {lab_pin.sym} 140 180 0 0 {name=l46 lab=vddf}
-T {R_L: A0 = gm2 R_L; 1.5 um of rppd, about 460 Ohm: A0 about 16 at tt,
-and with about 0.2 pF on col its pole stays near 2 GHz.} 300 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 180 0 0 {name=RL w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_L: A0 = gm2 R_L; rppd about 460 Ohm: A0 about 16 at tt,
+and with about 0.2 pF on col its pole stays near 2 GHz. 4 um wide, 6.85 um long (1.71 squares):
+the two contact heads are 17.5 Ohm, under 4% of it, so A0 follows the sheet's corner (review R16).} 300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 180 0 0 {name=RL w=4e-6 l=6.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 150 0 0 {name=l47 lab=col}
 C {lab_pin.sym} 320 210 0 0 {name=l48 lab=vcas}
 T {Estimated wire loads: the input wire to four Q1 bases, the collector node
