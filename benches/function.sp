@@ -8,6 +8,9 @@
 *   p_mw       supply's mean current over the last 10 us of idle (300-310 us) times {vdd}
 *   vpk_mv     peak of v(outp,outn) less its baseline (305-310 us) for the pulse
 * Every HBT starts cold at zero current: gear, reltol 1e-4 and a computed t=0 point (review R10).
+* Time step: 5 ns at most through the ramp and idle; over the pulse's window (310 us to the end
+* of the run) a time point at least every 20 ps, the pulse bench's largest step (review R12),
+* from Vgrid's breakpoints.
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/harness.sp
 .option method=gear
@@ -15,6 +18,9 @@
 Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
 Ipd pdk in dc 0 pwl(0 0 310u 0 310.0002u 20u 310.002u 20u 310.0022u 0)
 xdut vdd 0 in pdk outp outn tia
+* Breakpoints only: 0 V throughout, a corner every 20 ps from 310 us; bench nets, no IP net.
+Vgrid tgrid 0 dc 0 pwl(0 0 20p 0 r=0 td=310u)
+Rgrid tgrid 0 1k
 
 .control
 set wr_singlescale
@@ -24,7 +30,7 @@ set wr_vecnames
 optran 1 1 1 100n 10u 0
 op
 let f_vddf = v(xdut.xopen.vddf)
-let f_vcas = v(xdut.xopen.vcas)
+let f_vcas = v(xdut.vcas)
 let f_outp = v(outp)
 let f_outn = v(outn)
 let f_vdd = v(vsup)
@@ -45,7 +51,7 @@ echo "pulse_fall_half 310.0021e-6" >> op.txt
 optran 0 0 0 30n 100u 0
 tran 1n 310.04u 0 5n
 let vddf = v(xdut.xopen.vddf)
-let vcas = v(xdut.xopen.vcas)
+let vcas = v(xdut.vcas)
 let voutp = v(outp)
 let voutn = v(outn)
 let isup = i(vsup)

@@ -15,7 +15,7 @@ xdut vdd 0 in pdk outp outn tia
 .control
 op
 * net shorthands
-let vcas = v(xdut.xopen.vcas)
+let vcas = v(xdut.vcas)
 let vddf = v(xdut.xopen.vddf)
 let vce = vector(15)
 * front ends (signal s, replica r): Q1 vcas-e1, Q2 x-vss, Q3 col-x

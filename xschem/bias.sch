@@ -8,6 +8,9 @@ C {iopin.sym} -1200 -600 0 0 {name=p1 lab=vddf}
 C {iopin.sym} -1200 -560 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -1200 -520 0 0 {name=p3 lab=vbp}
 C {iopin.sym} -1200 -480 0 0 {name=p4 lab=vss}
+C {iopin.sym} -1200 -440 0 0 {name=p5 lab=rtap}
+C {iopin.sym} -1200 -400 0 0 {name=p6 lab=rset}
+C {iopin.sym} -1200 -360 0 0 {name=p7 lab=vfe}
 T {bias: V_BE/R reference (vbp, 100 uA in one fe mirror unit) and the vcas rail} -1200 -760 0 0 0.35 0.35 {}
 T {vcas = 3 V_BE(50 uA) - V_BE(follower) = col - 0.13 to 0.16 V at every corner; <= 32 Ohm at DC} -1200 -720 0 0 0.25 0.25 {}
 T {REFERENCE CORE: I_R = V_BE(QA)/R1 = 50 uA, not following vddf} -1060 -450 0 0 0.22 0.22 {}
@@ -22,14 +25,14 @@ so MPF (same pg) saturates with 0.25 V at slow} -940 -350 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -300 0 0 {name=MPB l=1u w=10u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -330 0 1 {name=l5 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} -580 -270 0 1 {name=l6 sig_type=std_logic lab=a}
+C {lab_pin.sym} -580 -270 0 1 {name=l6 sig_type=std_logic lab=rtap}
 C {lab_pin.sym} -620 -300 0 0 {name=l7 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -580 -300 0 1 {name=l8 sig_type=std_logic lab=vddf}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -120 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -980 -150 0 1 {name=l9 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -980 -90 0 1 {name=l10 sig_type=std_logic lab=e}
-C {lab_pin.sym} -1020 -120 0 0 {name=l11 sig_type=std_logic lab=a}
+C {lab_pin.sym} -1020 -120 0 0 {name=l11 sig_type=std_logic lab=rset}
 C {lab_pin.sym} -980 -120 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {M1: follower closing the loop; its current is V_BE/R1} -940 -160 0 0 0.22 0.22 {}
 C {sg13g2_pr/rppd.sym} -980 30 0 0 {name=R1 w=2e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -40,9 +43,9 @@ temperature as V_BE does, so I_R stays within 3%
 (rhigh would move it by -23%/+38%)} -940 0 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -120 0 0 {name=MCA l=1u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -580 -150 0 1 {name=l15 sig_type=std_logic lab=a}
+C {lab_pin.sym} -580 -150 0 1 {name=l15 sig_type=std_logic lab=rtap}
 C {lab_pin.sym} -580 -90 0 1 {name=l16 sig_type=std_logic lab=ca}
-C {lab_pin.sym} -620 -120 0 0 {name=l17 sig_type=std_logic lab=a}
+C {lab_pin.sym} -620 -120 0 0 {name=l17 sig_type=std_logic lab=rtap}
 C {lab_pin.sym} -580 -120 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {MCA: self-cascode, twice M1 wide: V_CE(QA) = V_BE + 0.07 V, below 0.9 V
 at every corner; without it V_CE(QA) = V(a) = 1.72 V at fast} -540 -160 0 0 0.22 0.22 {}
@@ -62,7 +65,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=MCV l=1u w=10u ng=2 m=4 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -150 0 1 {name=l27 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -90 0 1 {name=l28 sig_type=std_logic lab=cv}
-C {lab_pin.sym} -20 -120 0 0 {name=l29 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 -120 0 0 {name=l29 sig_type=std_logic lab=rset}
 C {lab_pin.sym} 20 -120 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {MCV: cascode, 4 x M1 for 2 x its current: holds V_CE(QV) at 0.78-0.89 V
 while vbp sits at 1.25-2.09 V} 60 -160 0 0 0.22 0.22 {}
@@ -86,7 +89,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 -120 0 0 {name=MSO l=1u w=2u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -150 0 1 {name=l41 sig_type=std_logic lab=s}
 C {lab_pin.sym} 620 -90 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -120 0 0 {name=l43 sig_type=std_logic lab=a}
+C {lab_pin.sym} 580 -120 0 0 {name=l43 sig_type=std_logic lab=rset}
 C {lab_pin.sym} 620 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {MSO: a at 1.7-2.0 V when running holds s below 0.07 V} 660 -160 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -141,42 +144,42 @@ at slow/tt/fast; two per level halve the chain impedance behind QF} -600 530 0 0
 C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 970 0 1 {name=l77 sig_type=std_logic lab=k}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 1030 0 1 {name=l79 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 20 1000 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 160 1000 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 180 970 0 1 {name=l81 sig_type=std_logic lab=k}
 C {lab_pin.sym} 140 1000 0 0 {name=l82 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 180 1030 0 1 {name=l83 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 180 1030 0 1 {name=l83 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 180 1000 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 320 1000 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 340 970 0 1 {name=l85 sig_type=std_logic lab=k}
 C {lab_pin.sym} 300 1000 0 0 {name=l86 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 340 1030 0 1 {name=l87 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 340 1030 0 1 {name=l87 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 340 1000 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 480 1000 0 0 {name=QF4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 500 970 0 1 {name=l89 sig_type=std_logic lab=k}
 C {lab_pin.sym} 460 1000 0 0 {name=l90 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 500 1030 0 1 {name=l91 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 500 1030 0 1 {name=l91 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 500 1000 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 640 1000 0 0 {name=QF5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 660 970 0 1 {name=l93 sig_type=std_logic lab=k}
 C {lab_pin.sym} 620 1000 0 0 {name=l94 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 660 1030 0 1 {name=l95 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 660 1030 0 1 {name=l95 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 660 1000 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 1000 0 0 {name=QF6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 970 0 1 {name=l97 sig_type=std_logic lab=k}
 C {lab_pin.sym} 780 1000 0 0 {name=l98 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 820 1030 0 1 {name=l99 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 820 1030 0 1 {name=l99 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 820 1000 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 960 1000 0 0 {name=QF7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 980 970 0 1 {name=l101 sig_type=std_logic lab=k}
 C {lab_pin.sym} 940 1000 0 0 {name=l102 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 980 1030 0 1 {name=l103 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 980 1030 0 1 {name=l103 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 980 1000 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1120 1000 0 0 {name=QF8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 970 0 1 {name=l105 sig_type=std_logic lab=k}
 C {lab_pin.sym} 1100 1000 0 0 {name=l106 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1140 1030 0 1 {name=l107 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1140 1030 0 1 {name=l107 sig_type=std_logic lab=vfe}
 C {lab_pin.sym} 1140 1000 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {QF1-8: follower, 8 emitters at 0.16-0.28 mA (load 0.8-1.8 mA): 1/gm + r_e/8 = 20-25 Ohm at 1.25 mA} 0 920 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=1}
