@@ -33,12 +33,32 @@ Times and frequencies in options take SPICE suffixes (f p n u m k meg g t): 5n, 
         edge starts at 5 ns (200 ps edges, so its falling edge is at half height at 7.1 ns),
         its response read up to 40 ns; then a 40 ns pulse from 40 ns whose last 5 ns
         (75 to 80 ns) give the settled level.
-    loop FILE
-        columns frequency, then <loop>_re, <loop>_im for each loop; for each loop in file
-        order: '# loop <loop>', pm_deg, fc_mhz. T is the return ratio as Tian's probe gives
-        it: closed loop = A / (1 + T), so a negative-feedback loop's T is positive at low
-        frequency (phase near 0 deg) and PM = 180 + phase(T) at |T| = 1. A T whose phase at
-        the lowest frequency is beyond +-90 deg (-T written by mistake) is refused.
+    loop FILE [--a0 SIDE,SIDE...] [--a0-at 1meg]
+        columns frequency, then <loop>_re, <loop>_im for each loop, and <side>_a0 for each
+        side named in --a0; for each loop in file order: '# loop <loop>', pm_deg, fc_mhz.
+        T is the return ratio as Tian's probe gives it: closed loop = A / (1 + T), so a
+        negative-feedback loop's T is positive at low frequency (phase near 0 deg) and
+        PM = 180 + phase(T) at |T| = 1. A T whose phase at the lowest frequency is beyond
+        +-90 deg (-T written by mistake) is refused.
+        Then for each side named in --a0, in that order: '# a0 <side>', a0 = |gain| at
+        --a0-at (log-log interpolated). Each side is its own column and its own check: a
+        missing column, a gain that is not positive or an --a0-at outside the data is an
+        error, so that one side's value never stands in for the other's. A column that is
+        neither a loop's nor a named side's is refused.
+    step FILE --edges T1,T2,... [--column vcas] [--level-window 50n] [--tol 1m]
+        columns time, vcas (a rail, V): the rail's response to load steps whose edges start
+        at T1, T2, ... (the data must start at least one level window before T1). For each
+        edge in order, from the level before it (mean over the level window ending at the
+        edge) to the level after it (mean over the level window ending at the next edge, or
+        at the end of the data): '# edge N at T', then
+            step_mv       |after - before|, the static change
+            peak_mv       the largest |v - before| from the edge to the next
+            overshoot_mv  the most that v goes past the after level, away from before (0 if never)
+            ring_mv       after that extreme, the most that v swings back past the after level,
+                          toward before (0 if never)
+            settle_ns     from the edge to the last time v is more than --tol from the after level
+        An edge that leaves the level unchanged, edges out of order or outside the data, or a
+        rail that is not within --tol of its mean over each level window, is an error.
     function FILE OPFILE
         columns time, vddf, vcas, voutp, voutn, isup (the supply's current, either sign)
                                                         -> settle_us, p_mw, vpk_mv,
@@ -354,6 +374,68 @@ def loop(freq, t_re, t_im):
     return {"pm_deg": 180 + float(np.interp(cross, logf, phase)), "fc_mhz": 10 ** cross / 1e6}
 
 
+def gain_at(freq, gain, f_at):
+    """|gain| at f_at in V/V, interpolated linearly in log |gain| against log f; the gain must
+    be positive at every point and f_at inside the data."""
+    freq, gain = _arrays(freq, gain)
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    if np.any(gain <= 0):
+        raise MeasureError("the gain is not positive at every point")
+    _inside(f_at, freq[0], freq[-1], "gain frequency")
+    return float(10 ** np.interp(math.log10(f_at), np.log10(freq), np.log10(gain)))
+
+
+def step(t, v, edges, level_window=50e-9, tol=1e-3):
+    """A rail's response v (V) to load-step edges starting at the times in edges (s): one dict a
+    edge of step_mv, peak_mv, overshoot_mv, ring_mv, settle_ns as the command line describes."""
+    t, v = _arrays(t, v)
+    edges = [float(edge) for edge in edges]
+    if not edges:
+        raise MeasureError("no edge")
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise MeasureError("the edges are not in increasing order")
+    if not level_window > 0 or not tol > 0:
+        raise MeasureError("the level window and the tolerance must be positive")
+    ends = edges[1:] + [float(t[-1])]
+    found = []
+    for number, (edge, end) in enumerate(zip(edges, ends), start=1):
+        if end - edge <= level_window:
+            raise MeasureError(f"edge {number}: {end - edge:.6g} s to the next edge or the end, "
+                               f"not more than the level window {level_window:.6g} s")
+        before = _mean(t, v, edge - level_window, edge)
+        after = _mean(t, v, end - level_window, end)
+        if after == before:
+            raise MeasureError(f"edge {number}: the level does not change")
+        for name, (t0, t1), level in (("before", (edge - level_window, edge), before),
+                                      ("after", (end - level_window, end), after)):
+            spread = float(np.abs(_window(t, v, t0, t1)[1] - level).max())
+            if spread > tol:
+                raise MeasureError(f"edge {number}: the rail is not level {name} the edge: it moves "
+                                   f"{spread * 1e3:.4g} mV from its mean over {t0:.6g} to {t1:.6g} s")
+        sign = 1.0 if after > before else -1.0
+        tw, vw = _window(t, v, edge, end)
+        d = (vw - after) * sign                 # > 0: past the after level, away from before
+        top = int(np.argmax(d))
+        overshoot = max(0.0, float(d[top]))
+        ring = max(0.0, float(-d[top:].min())) if overshoot > 0 else 0.0
+        outside = np.nonzero(np.abs(vw - after) > tol)[0]
+        if len(outside) and outside[-1] == len(vw) - 1:
+            raise MeasureError(f"edge {number}: the rail is still more than {tol:.3g} V from its "
+                               f"level {after:.6g} V at {tw[-1]:.6g} s")
+        if len(outside):
+            k = outside[-1]
+            g0, g1 = abs(vw[k] - after) - tol, abs(vw[k + 1] - after) - tol
+            settle = tw[k] + (tw[k + 1] - tw[k]) * g0 / (g0 - g1) - edge
+        else:
+            settle = 0.0
+        found.append({"step_mv": abs(after - before) * 1e3,
+                      "peak_mv": float(np.abs(vw - before).max()) * 1e3,
+                      "overshoot_mv": overshoot * 1e3, "ring_mv": ring * 1e3,
+                      "settle_ns": settle * 1e9})
+    return found
+
+
 # --- Command line -----------------------------------------------------------------------
 
 def _pulse_times(text):
@@ -418,6 +500,14 @@ def run(argv):
     one.add_argument("--tail-after", default="5n")
     one = kinds.add_parser("loop")
     one.add_argument("file")
+    one.add_argument("--a0", default="")
+    one.add_argument("--a0-at", default="1meg")
+    one = kinds.add_parser("step")
+    one.add_argument("file")
+    one.add_argument("--edges", required=True)
+    one.add_argument("--column", default="vcas")
+    one.add_argument("--level-window", default="50n")
+    one.add_argument("--tol", default="1m")
     one = kinds.add_parser("function")
     one.add_argument("file")
     one.add_argument("op")
@@ -426,12 +516,15 @@ def run(argv):
     if args.kind == "function":
         return _function(args.file, args.op)
     if args.kind == "loop":
-        table = read_wrdata(args.file)
-        names = list(table)[1:]
+        sides = [side.strip() for side in args.a0.split(",")] if args.a0.strip() else []
+        if any(not side for side in sides) or len(set(sides)) != len(sides):
+            raise MeasureError(f"--a0 takes distinct side names separated by commas, not '{args.a0}'")
+        table = read_wrdata(args.file, [f"{side}_a0" for side in sides])
+        names = [name for name in list(table)[1:] if name not in {f"{side}_a0" for side in sides}]
         loops = [name[:-3] for name in names if name.endswith("_re")]
         if not loops or sorted(names) != sorted([f"{name}_re" for name in loops] + [f"{name}_im" for name in loops]):
-            raise MeasureError(f"{args.file}: the columns after the scale must be <loop>_re, <loop>_im pairs, "
-                               f"not {' '.join(names)}")
+            raise MeasureError(f"{args.file}: the columns after the scale must be <loop>_re, <loop>_im pairs "
+                               f"and the --a0 sides' <side>_a0, not {' '.join(list(table)[1:])}")
         freq, lines = table[list(table)[0]], []
         for name in loops:
             try:
@@ -439,9 +532,24 @@ def run(argv):
             except MeasureError as error:
                 raise MeasureError(f"loop {name}: {error}") from None
             lines += [f"# loop {name}", f"pm_deg = {found['pm_deg']:.6g}", f"fc_mhz = {found['fc_mhz']:.6g}"]
+        f_at = spice_number(args.a0_at, "--a0-at")
+        for side in sides:
+            try:
+                value = gain_at(freq, table[f"{side}_a0"], f_at)
+            except MeasureError as error:
+                raise MeasureError(f"a0 {side}: {error}") from None
+            lines += [f"# a0 {side}", f"a0 = {value:.6g}"]
         return lines
     table = read_wrdata(args.file, [args.column])
     scale = table[list(table)[0]]
+    if args.kind == "step":
+        edges = [spice_number(word, "--edges") for word in args.edges.split(",")]
+        lines = []
+        for number, (edge, found) in enumerate(zip(edges, step(scale, table[args.column], edges,
+                                                                 spice_number(args.level_window, "--level-window"),
+                                                                 spice_number(args.tol, "--tol"))), start=1):
+            lines += [f"# edge {number} at {edge:.6g} s"] + [f"{name} = {value:.6g}" for name, value in found.items()]
+        return lines
     if args.kind == "ac":
         found = ac(scale, table[args.column], spice_number(args.f_ref, "--f-ref"))
     elif args.kind == "noise":

@@ -12,8 +12,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from riglume.measure import (SETTLE_TOLS, MeasureError, ac, loop, mean_power, noise, pulse,  # noqa: E402
-                             read_op, read_wrdata, settle, spice_number)
+from riglume.measure import (SETTLE_TOLS, MeasureError, ac, gain_at, loop, mean_power, noise,  # noqa: E402
+                             pulse, read_op, read_wrdata, settle, spice_number, step)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 NS, US = 1e-9, 1e-6
@@ -470,6 +470,148 @@ def test_loop_cli_unpaired_fails(tmp_path):
     path = write_wrdata(tmp_path / "loop.txt", {"frequency": LOOP_FREQ, "fe_re": t.real, "fe_imag": t.imag})
     rc, out, err = cli("loop", path)
     assert rc == 1 and "pairs" in err
+
+
+def one_pole_gain(freq, a0, fp):
+    return a0 / np.sqrt(1 + (freq / fp) ** 2)
+
+
+def test_gain_at_known():
+    """|A| of a 16 V/V amplifier with its pole at 2 MHz, read at 1 MHz: 16 / sqrt(1.25)."""
+    found = gain_at(LOOP_FREQ, one_pole_gain(LOOP_FREQ, 16, 2e6), 1e6)
+    assert found == pytest.approx(16 / math.sqrt(1.25), rel=1e-6)
+    # between points (20 a decade, 1.1 MHz is not one): interpolated in log-log
+    assert gain_at(LOOP_FREQ, one_pole_gain(LOOP_FREQ, 16, 2e6), 1.1e6) == \
+        pytest.approx(16 / math.sqrt(1 + 0.55 ** 2), rel=1e-3)
+
+
+def test_gain_at_refuses():
+    """A gain that is not positive somewhere, or a frequency outside the data, is an error."""
+    gain = one_pole_gain(LOOP_FREQ, 16, 2e6)
+    gain[10] = 0
+    with pytest.raises(MeasureError, match="not positive"):
+        gain_at(LOOP_FREQ, gain, 1e6)
+    with pytest.raises(MeasureError, match="outside"):
+        gain_at(LOOP_FREQ, one_pole_gain(LOOP_FREQ, 16, 2e6), 20e9)
+
+
+def loop_file(tmp_path, sides):
+    """A loop file with one loop (fe) and an a0 column for each side {name: A0}."""
+    fe = poles(LOOP_FREQ, 100, 1e6, 100e6)
+    columns = {"frequency": LOOP_FREQ, "fe_re": fe.real, "fe_im": fe.imag}
+    columns.update({f"{side}_a0": one_pole_gain(LOOP_FREQ, a0, 50e6) for side, a0 in sides.items()})
+    return write_wrdata(tmp_path / "loop.txt", columns)
+
+
+@pytest.mark.parametrize("a0s", [(16.0, 12.0), (12.0, 16.0)])
+def test_loop_cli_a0_each_side(tmp_path, a0s):
+    """Each side's a0 is printed from its own column, in the order of --a0, whichever is lower."""
+    signal, replica = a0s
+    path = loop_file(tmp_path, {"signal": signal, "replica": replica})
+    rc, out, err = cli("loop", path, "--a0", "signal,replica")
+    assert rc == 0, err
+    at_1meg = 1 / math.sqrt(1 + (1e6 / 50e6) ** 2)
+    assert figures(out)["a0"] == [pytest.approx(signal * at_1meg, rel=1e-6), pytest.approx(replica * at_1meg, rel=1e-6)]
+    assert [line for line in out.splitlines() if line.startswith("# a0")] == ["# a0 signal", "# a0 replica"]
+    rc, out, err = cli("loop", path, "--a0", "replica,signal")
+    assert rc == 0, err
+    assert figures(out)["a0"] == [pytest.approx(replica * at_1meg, rel=1e-6), pytest.approx(signal * at_1meg, rel=1e-6)]
+
+
+def test_loop_cli_a0_missing_side_fails(tmp_path):
+    """A side whose column is missing fails the run; the other side never stands in for it."""
+    path = loop_file(tmp_path, {"signal": 16.0})
+    rc, out, err = cli("loop", path, "--a0", "signal,replica")
+    assert rc == 1 and out == "" and "replica_a0" in err
+
+
+def test_loop_cli_a0_garbled_fails(tmp_path):
+    """A side's gain that is zero (a failed measure) or not a number fails the run."""
+    path = loop_file(tmp_path, {"signal": 16.0, "replica": 0.0})
+    rc, out, err = cli("loop", path, "--a0", "signal,replica")
+    assert rc == 1 and out == "" and "a0 replica" in err and "not positive" in err
+    text = path.read_text().splitlines()
+    text[5] = text[5].rsplit(" ", 1)[0] + " nan"
+    path.write_text("\n".join(text) + "\n")
+    rc, out, err = cli("loop", path, "--a0", "signal,replica")
+    assert rc == 1 and out == "" and "not a finite number" in err
+
+
+def test_loop_cli_a0_stray_column_fails(tmp_path):
+    """An a0 column that --a0 does not name is refused, as is a repeated side."""
+    path = loop_file(tmp_path, {"signal": 16.0, "replica": 15.0})
+    rc, out, err = cli("loop", path, "--a0", "signal")
+    assert rc == 1 and "replica_a0" in err
+    rc, out, err = cli("loop", path, "--a0", "signal,signal")
+    assert rc == 1 and "distinct" in err
+
+
+# --- step ----------------------------------------------------------------------------
+
+TSTEP = np.linspace(0, 1100 * NS, 110001)      # 10 ps
+
+
+def rail(points):
+    """A rail voltage through the (time in ns, V) corners given, flat outside them."""
+    times, values = zip(*points)
+    return np.interp(TSTEP, np.array(times) * NS, values)
+
+
+# Edge 1 at 100 ns: 1.5 V down to 1.49 V, 2 mV past it at 102 ns, 1.5 mV back at 104 ns, in at
+# 106 ns. Edge 2 at 600 ns: up to 1.5 V, 3 mV past it at 603 ns, straight back in by 609 ns.
+RAIL = [(0, 1.5), (100, 1.5), (102, 1.488), (104, 1.4915), (106, 1.49), (600, 1.49), (603, 1.503), (609, 1.5)]
+
+
+def test_step_known():
+    """Static step, peak, overshoot, ring and settling of two unequal edges of opposite sign."""
+    first, second = step(TSTEP, rail(RAIL), [100 * NS, 600 * NS])
+    assert first["step_mv"] == pytest.approx(10, rel=1e-6)
+    assert first["peak_mv"] == pytest.approx(12, rel=1e-6)
+    assert first["overshoot_mv"] == pytest.approx(2, rel=1e-6)
+    assert first["ring_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert first["settle_ns"] == pytest.approx(4 + 2 * (0.5 / 1.5), rel=1e-4)    # 1 mV at 104.67 ns
+    assert second["step_mv"] == pytest.approx(10, rel=1e-6)
+    assert second["peak_mv"] == pytest.approx(13, rel=1e-6)
+    assert second["overshoot_mv"] == pytest.approx(3, rel=1e-6)
+    assert second["ring_mv"] == 0
+    assert second["settle_ns"] == pytest.approx(3 + 6 * (2 / 3), rel=1e-4)      # 1 mV at 607 ns
+
+
+def test_step_mirrored():
+    """The same rail upside down (a rise first): the same figures, edge by edge."""
+    plain = step(TSTEP, rail(RAIL), [100 * NS, 600 * NS])
+    mirrored = step(TSTEP, 3.0 - rail(RAIL), [100 * NS, 600 * NS])
+    for a, b in zip(plain, mirrored):
+        assert b == pytest.approx(a, rel=1e-6, abs=1e-9)
+
+
+def test_step_refuses():
+    """A flat rail, an unsettled edge, edges out of order or outside the data are errors."""
+    with pytest.raises(MeasureError, match="does not change"):
+        step(TSTEP, np.full(TSTEP.shape, 1.5), [100 * NS])
+    slow = rail([(0, 1.5), (100, 1.5), (580, 1.495), (600, 1.485)])      # still moving at the next edge
+    with pytest.raises(MeasureError, match="not level after"):
+        step(TSTEP, slow, [100 * NS, 600 * NS])
+    early = rail([(0, 1.5), (60, 1.5), (100, 1.497)] + RAIL[2:])         # moving before the first edge
+    with pytest.raises(MeasureError, match="not level before"):
+        step(TSTEP, early, [100 * NS, 600 * NS])
+    with pytest.raises(MeasureError, match="order"):
+        step(TSTEP, rail(RAIL), [600 * NS, 100 * NS])
+    with pytest.raises(MeasureError, match="outside"):
+        step(TSTEP, rail(RAIL), [20 * NS])
+
+
+def test_step_cli(tmp_path):
+    """The CLI prints the five figures an edge, in edge order; a missing column fails."""
+    path = write_wrdata(tmp_path / "step.txt", {"time": TSTEP, "vcas": rail(RAIL)})
+    rc, out, err = cli("step", path, "--edges", "100n,600n")
+    assert rc == 0, err
+    found = figures(out)
+    assert found["overshoot_mv"] == [pytest.approx(2, rel=1e-5), pytest.approx(3, rel=1e-5)]
+    assert found["ring_mv"] == [pytest.approx(1.5, rel=1e-5), 0]
+    path = write_wrdata(tmp_path / "other.txt", {"time": TSTEP, "vddf": rail(RAIL)})
+    rc, out, err = cli("step", path, "--edges", "100n,600n")
+    assert rc == 1 and out == "" and "no column vcas" in err
 
 
 # --- function ------------------------------------------------------------------------
