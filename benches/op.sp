@@ -3,6 +3,8 @@
 *   vce_min_v  smallest one (design figure: saturation margin, project row vce_min)
 *   drop_v     v(vdd) - v(vddf): the supply filter's drop, supply pin to filtered rail
 *   vbc_q3_v   Q3's base-collector voltage on the signal side (design figure, review R6)
+*   vcm_out_v  output common mode, (v(outp) + v(outn)) / 2, for the next stage's input range
+*              (design figure, review R17)
 * V_CE is read from node voltages, every HBT by its collector and emitter nets; parallel
 * instances on the same two nets are one entry.
 .include $ROOT/spice/tia.spice
@@ -41,7 +43,8 @@ let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
 let drop_v = v(vdd) - vddf
 let vbc_q3_v = vcas - v(xdut.xopen.xcore.cols)
-print vce_max_v vce_min_v drop_v vbc_q3_v
+let vcm_out_v = (v(outp) + v(outn)) / 2
+print vce_max_v vce_min_v drop_v vbc_q3_v vcm_out_v
 print vce
 .endc
 .end
