@@ -11,8 +11,10 @@ C {iopin.sym} -1200 -480 0 0 {name=p4 lab=vss}
 C {iopin.sym} -1200 -440 0 0 {name=p5 lab=rtap}
 C {iopin.sym} -1200 -400 0 0 {name=p6 lab=rset}
 C {iopin.sym} -1200 -360 0 0 {name=p7 lab=vfe}
+T {loop breaks for the loop bench (tia ties each pair): rtap/rset opens the reference loop, rtap = node a
+(MPB, MCA), rset = the gates that sense it (M1, MSO, MCV); vfe/vcas opens the follower, vfe = QF1-8 emitters} -1200 -680 0 0 0.2 0.2 {}
 T {bias: V_BE/R reference (vbp, 100 uA in one fe mirror unit) and the vcas rail} -1200 -760 0 0 0.35 0.35 {}
-T {vcas = 3 V_BE(50 uA) - V_BE(follower) = col - 0.13 to 0.16 V at every corner; <= 32 Ohm at DC} -1200 -720 0 0 0.25 0.25 {}
+T {vcas = 3 V_BE(50 uA) - V_BE(follower) = col - 0.14 to 0.18 V at every corner (op bench vbc_q3_v); <= 32 Ohm at DC} -1200 -720 0 0 0.25 0.25 {}
 T {REFERENCE CORE: I_R = V_BE(QA)/R1 = 50 uA, not following vddf} -1060 -450 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -300 0 0 {name=MPA l=1u w=10u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -20,7 +22,7 @@ C {lab_pin.sym} -980 -330 0 1 {name=l1 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} -980 -270 0 1 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -1020 -300 0 0 {name=l3 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -980 -300 0 1 {name=l4 sig_type=std_logic lab=vddf}
-T {MPA/MPB: 5 units at 10 uA each: low density, V_SG 0.79-0.98 V,
+T {MPA/MPB: 5 units at 10 uA each: low density, V_SG 0.76-0.97 V in the IP,
 so MPF (same pg) saturates with 0.25 V at slow} -940 -350 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -300 0 0 {name=MPB l=1u w=10u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -39,8 +41,8 @@ C {sg13g2_pr/rppd.sym} -980 30 0 0 {name=R1 w=2e-6 l=120e-6 model=rppd body=vss 
 C {lab_pin.sym} -980 0 0 1 {name=l13 sig_type=std_logic lab=e}
 C {lab_pin.sym} -980 60 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {R1 rppd 60 sq, 15.5 k: rppd moves with corner and
-temperature as V_BE does, so I_R stays within 3%
-(rhigh would move it by -23%/+38%)} -940 0 0 0 0.22 0.22 {}
+temperature as V_BE does, so I_R stays within 3% at tt, slow, fast
+(rhigh would move it by -23%/+38%); at fast_wcs (wcs rppd, 85 C) it is 16% low} -940 0 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -120 0 0 {name=MCA l=1u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -150 0 1 {name=l15 sig_type=std_logic lab=rtap}
@@ -60,7 +62,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l23 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 20 -270 0 1 {name=l24 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 -300 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -300 0 1 {name=l26 sig_type=std_logic lab=vddf}
-T {MPV: the reference unit (fe mirrors it x15 for 1.5 mA), 100 uA} 60 -350 0 0 0.22 0.22 {}
+T {MPV: the reference unit (each fe mirrors it x19 for 1.9 mA), 100 uA} 60 -350 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=MCV l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -150 0 1 {name=l27 sig_type=std_logic lab=vbp}
@@ -68,7 +70,7 @@ C {lab_pin.sym} 20 -90 0 1 {name=l28 sig_type=std_logic lab=cv}
 C {lab_pin.sym} -20 -120 0 0 {name=l29 sig_type=std_logic lab=rset}
 C {lab_pin.sym} 20 -120 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {MCV: cascode, 4 x M1 for 2 x its current: holds V_CE(QV) at 0.78-0.89 V
-while vbp sits at 1.25-2.09 V} 60 -160 0 0 0.22 0.22 {}
+while vbp sits at 1.27-2.00 V} 60 -160 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} -20 30 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 0 0 0 1 {name=l31 sig_type=std_logic lab=cv}
 C {lab_pin.sym} -40 30 0 0 {name=l32 sig_type=std_logic lab=e}
@@ -84,7 +86,7 @@ T {START-UP: switched, releases once node a is up} 540 -450 0 0 0.22 0.22 {}
 C {sg13g2_pr/rhigh.sym} 620 -300 0 0 {name=RS w=1e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -330 0 1 {name=l39 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 620 -270 0 1 {name=l40 sig_type=std_logic lab=s}
-T {RS rhigh 200 sq, 0.26 M: pulls s up from 0 during the ramp} 660 -330 0 0 0.22 0.22 {}
+T {RS rhigh 200 sq, 0.30 M at tt: pulls s up from 0 during the ramp} 660 -330 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -120 0 0 {name=MSO l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -150 0 1 {name=l41 sig_type=std_logic lab=s}
@@ -107,7 +109,7 @@ C {lab_pin.sym} -980 370 0 1 {name=l49 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} -980 430 0 1 {name=l50 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -1020 400 0 0 {name=l51 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -980 400 0 1 {name=l52 sig_type=std_logic lab=vddf}
-T {MPF: 10 units of MPA: 100 uA; V_SD 0.28 V at slow (saturated above 0.25 V)} -940 350 0 0 0.22 0.22 {}
+T {MPF: 10 units of MPA: 100 uA; V_SD 0.30 V at slow in the IP (saturated above 0.25 V)} -940 350 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} -1020 560 0 0 {name=QD1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1000 530 0 1 {name=l53 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -1040 560 0 0 {name=l54 sig_type=std_logic lab=vb}
@@ -138,9 +140,9 @@ C {lab_pin.sym} -800 810 0 1 {name=l73 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -840 840 0 0 {name=l74 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -800 870 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -800 840 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {QD: 2 per level at 50 uA each; col = V_BE(125 uA) + V_BE(470 uA),
-so vcas - col = V_T ln of a density ratio: -0.13/-0.14/-0.16 V
-at slow/tt/fast; two per level halve the chain impedance behind QF} -600 530 0 0 0.22 0.22 {}
+T {QD: 2 per level at 50 uA each; col = V_BE(Q1, 125 uA) + V_BE(Q2, about 395 uA),
+so vcas - col = V_T ln of a density ratio: -0.136/-0.147/-0.161/-0.175 V
+at slow/tt/fast/fast_wcs (op bench vbc_q3_v); two per level halve the chain impedance behind QF} -600 530 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 970 0 1 {name=l77 sig_type=std_logic lab=k}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 sig_type=std_logic lab=vb}
@@ -283,7 +285,7 @@ C {lab_pin.sym} 1420 840 0 0 {name=l186 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 1460 870 0 1 {name=l187 sig_type=std_logic lab=k}
 C {lab_pin.sym} 1460 840 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {QT1-20: diodes from vddf to k, 20 for a low V_BE at slow:
-V_CE(QF) = vddf - V_BE(QT) - vcas = 0.31 V at slow (2.75 V), 1.43 V at fast (3.5 V);
+V_CE(QF) = vddf - V_BE(QT) - vcas = 0.33 V at slow (vddf 2.77 V), 1.27 V at fast (vddf 3.34 V) in the IP (op bench);
 a resistor drop would follow the load current and miss one end} 1640 700 0 0 0.22 0.22 {}
 C {sg13g2_pr/rppd.sym} -980 1200 0 0 {name=RB w=1e-6 l=12.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -980 1170 0 1 {name=l189 sig_type=std_logic lab=vcas}
