@@ -15,7 +15,8 @@ T {loop breaks for the loop bench (tia ties each pair): rtap/rset opens the refe
 (MPB, MCA), rset = the gates that sense it (M1, MSO, MCV); vfe/vcas opens the follower, vfe = QF1-8 emitters} -1200 -680 0 0 0.2 0.2 {}
 T {bias: V_BE/R reference (vbp, 100 uA in one fe mirror unit) and the vcas rail} -1200 -760 0 0 0.35 0.35 {}
 T {vcas = 3 V_BE(50 uA) - V_BE(follower) = col - 0.14 to 0.18 V at every corner (op bench vbc_q3_v); <= 32 Ohm at DC} -1200 -720 0 0 0.25 0.25 {}
-T {REFERENCE CORE: I_R = V_BE(QA)/R1 = 50 uA, not following vddf} -1060 -450 0 0 0.22 0.22 {}
+T {REFERENCE CORE: I_R = V_BE(QA)/R1 = 50 uA, not following vddf; its loop (rtap/rset) has
+92-93 deg of phase margin at 390-540 MHz over the four corners (loop bench, 2026-12-23)} -1060 -450 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -300 0 0 {name=MPA l=1u w=10u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -980 -330 0 1 {name=l1 sig_type=std_logic lab=vddf}
@@ -295,7 +296,8 @@ and carries >= 1.25 mA at the lightest load (Z <= 32 Ohm)} -940 1170 0 0 0.22 0.
 C {sg13g2_pr/cap_cmim.sym} -980 1360 0 0 {name=CD model=cap_cmim w=60e-6 l=60e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} -980 1330 0 1 {name=l191 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -980 1390 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {CD cap_cmim 4 x 60 x 60 um: 21.6 pF decap on vcas} -940 1330 0 0 0.22 0.22 {}
+T {CD cap_cmim 4 x 60 x 60 um: 21.6 pF decap on vcas; with QF1-8 (vfe/vcas, Z_load/Z_follower)
+90-95 deg of phase margin at 205-355 MHz over the four corners (loop bench, 2026-12-23)} -940 1330 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cpara.sym} -500 1360 0 0 {name=CP1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} -500 1330 0 1 {name=l193 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -500 1390 0 1 {name=l194 sig_type=std_logic lab=vss}

@@ -1,13 +1,22 @@
 # bias: current reference (vbp) and cascode rail (vcas)
 
-Leaf cell `bias`, xschem schematic `xschem/bias.sch`, ports `vddf vcas vbp vss`.
+Leaf cell `bias`, xschem schematic `xschem/bias.sch`, ports `vddf vcas vbp vss rtap rset vfe`.
 It gives the front ends two things:
 
 - **vbp**: the gate of a diode-connected hv PMOS unit (sg13_hv_pmos w=10u l=1u ng=2)
-  that carries I_ref = 100 uA. Each fe mirrors it 19 times (MS, w=190u ng=38) for 1.9 mA: 1.5 mA
-  for the cascode and about 0.4 mA for R_L.
+  that carries I_ref = 100 uA. Each fe mirrors it 19 times (MS, w=190u ng=38) for 1.9 mA: about
+  1.6 mA for the cascode and about 0.3 mA for R_L.
 - **vcas**: a low-impedance rail 0.12-0.17 V below col at every corner and load. It feeds the bases of
   Q3 and the collectors of Q1 and both buffers, and sources their net 0.8-1.8 mA.
+
+The other three ports open the block's two feedback loops for the loop bench; the level above
+(tia) ties each pair, so in the product they are wires:
+
+- **rtap/rset**: the V_BE/R reference loop. rtap is node `a` (MPB's drain and the self-cascode
+  MCA on QA's collector); rset is the gate line that senses it (M1, which closes the loop; MSO of
+  the start-up branch, so the start-up branch stays in the loop; MCV).
+- **vfe/vcas**: the follower. vfe is the emitters of QF1-8; vcas keeps CD, RB, CP1 and the
+  front ends' and buffers' loads.
 
 ## Topology
 
@@ -35,7 +44,7 @@ It gives the front ends two things:
   or the vbp copy (see "Failures met").
 - **vcas.** MPF mirrors pg into a chain of three npn diode levels, two instances per level,
   each at 50 uA. The chain sets vb = 3 V_BE(50 uA). The follower QF1-8 then puts
-  vcas = 3 V_BE(50 uA) - V_BE(QF). Because col = V_BE(125 uA) + V_BE(470 uA), vcas - col is
+  vcas = 3 V_BE(50 uA) - V_BE(QF). Because col = V_BE(Q1, 125 uA) + V_BE(Q2, about 395 uA), vcas - col is
   V_T times the logarithm of a density ratio: -0.13 V at slow, -0.14 V at tt, -0.16 V at fast.
   RB is a bleed, so QF never cuts off, and CD is the decap. QF's collector hangs one diode drop
   (QT1-20) below vddf. This diode drop moves by only about 0.1 V over the corners and the load,
@@ -53,7 +62,7 @@ It gives the front ends two things:
 | QA, QV1, QV2 | npn13G2, 3 separate instances | QV is 2 x QA: 100 uA into MPV |
 | MCV | hv NMOS, 4 x M1 (m=4) | cascode for QV at twice QA's current: V_CE(QV) 0.78-0.89 V |
 | MPV | hv PMOS unit, m=1 | the reference unit itself (fixed by the fe mirror) |
-| RS | rhigh w=1u l=200u (about 0.26 MOhm) | pulls up the start-up node; 8-20 uA while running |
+| RS | rhigh w=1u l=200u (0.30 MOhm at tt) | pulls up the start-up node; 8-20 uA while running |
 | MSO, MS | hv NMOS w=2u l=1u | start-up sense and pull-down; s = 14-64 mV when running, so MS is off |
 | MPF | hv PMOS unit, m=10 | 100 uA into the chain at MPA's density; V_SD 0.28 V at slow (0.25 V at vddf 2.72 V) |
 | QD1a-QD3b | npn13G2, 6 instances | 3 levels x 2 at 50 uA each. The density sets vcas - col. Two per level halve the chain impedance seen through QF's base |
@@ -127,11 +136,13 @@ is filled by `sed` with CORNER, VSRC and IDRAW. The nominal load is IDRAW = 2.0m
 * run from the repository root
 .include build/xschem/bias.spice
 Rs src vddf 5
-Xb vddf vcas vbp 0 bias
+* the loop-break pairs tied, as tia ties them
+Xb vddf vcas vbp 0 a a vcas bias
 * vcas load: Q1 + buffers draw idraw, the fe load resistors push ipush in (net idraw - ipush)
 Bd vcas 0 I={idraw*(1-exp(-max(v(vcas),0)/0.1))}
 Bp src vcas I={ipush*(1-exp(-max(v(src)-v(vcas),0)/0.1))}
-* vbp load: 30 units of the fe mirror (2 x 15) into 0.7 V
+* vbp load: 30 units of the fe mirror (2 x 15) into 0.7 V; these decks predate the fe's
+* 19 units a side: the whole-IP figures (section "In the whole IP") carry the real load
 Vm7 m7 0 DC 0.7 PWL(0 0 10u 0.7)
 XMM m7 vbp vddf vddf sg13_hv_pmos w=300u l=1u ng=60 m=1 as=58.5p ad=57p ps=333.4u pd=322.8u
 ```
@@ -177,10 +188,47 @@ XMM m7 vbp vddf vddf sg13_hv_pmos w=300u l=1u ng=60 m=1 as=58.5p ad=57p ps=333.4
   - The mirror load's fixed 0.7 V drain forward-biased its junction into vddf at t = 0 (vddf
     at 4-7 mV). Fix: that node now ramps with the supply.
 
+## In the whole IP
+
+From `signoff sim signoff/tia.toml loop op function vcas_step --samples 0 -j 2` (schematic,
+2026-12-23), every bench at tt, slow, fast and fast_wcs (ff, 3.6 V, 85 C, wcs passives).
+
+| figure | tt | slow | fast | fast_wcs | bench |
+|---|---|---|---|---|---|
+| vcas - col (V), vbc_q3_v | -0.147 | -0.136 | -0.161 | -0.175 | op |
+| V_CE QF (V), the least of any HBT at slow | 0.773 | 0.328 | 1.268 | 1.239 | op |
+| V_CE QA / QV (V) | 0.845 / 0.842 | 0.900 / 0.891 | 0.777 / 0.778 | 0.782 / 0.785 | op |
+| reference loop (rtap/rset): pm_deg, fc_mhz | 92.9, 503 | 92.5, 539 | 92.8, 450 | 91.7, 392 | loop |
+| vcas follower (vfe/vcas): pm_deg, fc_mhz | 91.0, 355 | 89.9, 352 | 92.0, 348 | 94.5, 205 | loop |
+| 0.5 mA load step, 1 ns edges: static step (mV), draw / release | 8.10 / 8.12 | 8.00 / 8.07 | 8.74 / 8.74 | 12.33 / 12.36 | vcas_step |
+| the same: peak deviation (mV) | 8.72 / 8.71 | 9.02 / 8.38 | 9.66 / 9.64 | 13.16 / 13.14 | vcas_step |
+| the same: past the new level, then back (mV) | 0.62, 0.002 / 0.59, 0.002 | 1.02, 0.009 / 0.31, 0.009 | 0.92, 0.000 / 0.90, 0.000 | 0.83, 0.003 / 0.78, 0.004 | vcas_step |
+| the same: settling to 1 mV (ns) | 1.16 / 1.21 | 88.4 / 1.31 | 1.13 / 1.18 | 1.64 / 1.75 | vcas_step |
+
+- **How the loops are opened.** The reference loop is opened on the gate line that senses node
+  `a`, so both paths of the V_BE/R loop (QA pulling `a` down, the MPA/MPB mirror pushing it up)
+  and the start-up branch (MSO, MS) pass through the break; Tian's probe gives its return ratio.
+  The follower's loop lies inside its transistors (V_BE = vb - vcas): the vfe/vcas wire only
+  joins two one-ports, the follower's output impedance Z_f and the rail's load Z_l, and Tian's
+  formula is then 0 at every frequency (a copy of the loop deck at fast_wcs gave |T| of 3e-6 to
+  0.01). The loop bench takes the follower's return ratio as Z_l/Z_f (= gm Z_l for a
+  transconductance gm) from the current-injection run: |T| falls through 1 where CD's impedance
+  meets the follower's, and the margin says how far the rail is from ringing. The step agrees:
+  no edge swings back past the new level by more than 0.01 mV.
+- **Slow corner, draw edge.** After the fast response (1.3 ns) vcas wanders by about 0.9 mV
+  over the next 100-450 ns before it comes back to its new level; that wander, not ringing, is
+  the 88 ns settling to 1 mV. Its time scale is that of the supply filter's loop (2 MHz
+  crossover) and of the HBTs' self-heating.
+- **Reference current at fast_wcs.** The wcs rppd corner at 85 C moves R1 against V_BE, so
+  I_ref is 84 uA there (MPV's drain current, printed in a copy of the op bench) and each fe
+  carries 1.60 mA in place of 1.9 mA; row a0 still holds there (13.18).
+
 ## Open points for the integration
 
-- "Riglume TIA: architecture and budgets", section 2 lists the bias ports as `vddf vcas vss`. This cell also has
-  `vbp`, the fe mirror gate.
+- "Riglume TIA: architecture and budgets", section 2 lists the bias ports as `vddf vcas vbp vss`
+  and tia_open's as `vdd vss in fb inr fbr ftap fset pdk outp outn`. This cell also has the
+  loop-break pairs `rtap rset` and `vfe` (with `vcas`), and tia_open carries
+  `... ftap fset rtap rset vfe vcas pdk outp outn`; a bench reads the rail as `v(xdut.vcas)`.
 - Power: own current plus bleed is 0.76 mA (2.4 mW at tt). The power budget in "Riglume TIA: architecture and budgets"
   section 4 gives bias 0.3 mA. The 0.45 mA bleed buys Z <= 32 Ohm at the lightest load. With a
   0.25 mA bleed (RB l=23u, zout), Z at fast is 28 Ohm at the nominal load and 37 Ohm at 0.8 mA.
