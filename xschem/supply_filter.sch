@@ -136,14 +136,20 @@ C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CF model=cap_cmim w=18.3e-6 l=18.3
 C {lab_pin.sym} 800 -310 0 1 {name=l65 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 800 -250 0 1 {name=l66 sig_type=std_logic lab=ftap}
 T {CF 0.5 pF lead across RB1} 840 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RP w=1e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RP w=4e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l67 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 400 30 0 1 {name=l68 sig_type=std_logic lab=pdk}
-T {RP 8 k, CP 2.5 pF: 20 ns, -16 dB at 50 MHz; pdk carries uA} 440 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 140 0 0 {name=CP model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+T {RP rppd 4 x 5 um, 0.34 k (heads 5%): the photodiode's DC current drops 34 mV per 100 uA,
+so its reverse bias moves < 0.1 V to 100 uA (R14; 8.1 k dropped 0.81 V)} 440 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 140 0 0 {name=CP model=cap_cmim w=70e-6 l=70e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 400 110 0 1 {name=l69 sig_type=std_logic lab=pdk}
 C {lab_pin.sym} 400 170 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {CP 2.5 pF} 440 110 0 0 0.2 0.2 {}
+T {CP 88 pF (12 x 70 um): holds the 4 pC of a 2 mA, 2 ns pulse to a 0.1 V dip; RP x CP = 30 ns,
+as the old 8.1 k x (2.5 pF + 1.6 pF of photodiode and dummy), so pdk/vdd and psr stay as they were} 440 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 140 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 800 110 0 1 {name=l77 sig_type=std_logic lab=pdk}
+C {lab_pin.sym} 800 170 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {pdk wire} 840 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 280 0 0 {name=CO model=cap_cmim w=70e-6 l=70e-6 m=13 spiceprefix=X}
 C {lab_pin.sym} 400 250 0 1 {name=l71 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 400 310 0 1 {name=l72 sig_type=std_logic lab=vss}
