@@ -37,6 +37,8 @@ let pd_bias_shift_v = pd_bias_dark_v - b_dc
 print pd_bias_dark_v pd_bias_dc_v pd_bias_shift_v
 * the 2 mA pulse, from the dark operating point
 alter idc dc = 0
+* 10 ps maximum step: at 20 ps the HBT self-heating model failed on the 2 mA edge at fast
+* (doc/blocks/supply_filter.md, F8)
 tran 5p 40n 0 10p
 let bias = v(pdk) - v(in)
 let pk = v(pdk)

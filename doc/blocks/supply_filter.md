@@ -2,8 +2,9 @@
 
 Leaf cell `supply_filter`, xschem schematic `xschem/supply_filter.sch`, ports in order
 `vdd vddf pdk ftap fset vss`. It feeds vddf, about 5 mA (3.5-6.5 mA) into a high-impedance
-load, from the shared 3.3 V rail. vddf sits vdd/13 below vdd (0.22-0.26 V). pdk is vddf
-through a further RC. The DC loop is broken at ftap (the vddf divider tap, the driving side) and
+load, from the shared 3.3 V rail. vddf sits vdd/13 below vdd (0.22-0.26 V). pdk, the
+photodiode's cathode and the dummy's return, is vddf through a low-impedance RC (342 Ohm,
+88 pF) that holds the photodiode's reverse bias under light (review R14). The DC loop is broken at ftap (the vddf divider tap, the driving side) and
 fset (the OTA input, the driven side). The level above ties fset to ftap.
 
 ## Topology
@@ -18,7 +19,7 @@ fset (the OTA input, the driven side). The level above ties fset to ftap.
                                                            └─ tail ─┘      vss
                                                               M5 (1:1 from MB, RB 496k)
  vddf ── CO 95p;  vddf ── RB1 ── ftap ── RB2 ── vss (6 + 6 units), CF 0.5p across RB1
- x ── RZ 21k ── CX 5p, and CXH 0.3p, to vss;  vddf ── RP 8k ── pdk ── CP 2.5p;  CV 5p on vdd
+ x ── RZ 21k ── CX 5p, and CXH 0.3p, to vss;  vddf ── RP 342 ── pdk ── CP 88p;  CV 5p on vdd
 ```
 
 - **Pass device and gate.** MP (hv PMOS, 12000/0.7) runs from vdd to vddf. Its gate g sits
@@ -39,8 +40,11 @@ fset (the OTA input, the driven side). The level above ties fset to ftap.
   moves with vdd. RK injects v_vdd/RK and CK injects sC_K v_vdd into sc. Through the common
   gate MC, this lowers the gate current by the same amount, which cancels g_ds/N at low
   frequency and neutralizes C_gd higher up.
-- **pdk.** RP and CP (8 k x 2.5 pF = 20 ns) give -16 dB at 50 MHz on top of vddf. pdk carries
-  only microamps.
+- **pdk.** RP and CP (342 Ohm x 88 pF = 30 ns) filter vddf's ripple by a further 12-15 dB
+  over 20-50 MHz, and the photodiode's current flows through RP: 34 mV per 100 uA of DC
+  photocurrent, and a 2 mA, 2 ns pulse (4 pC) draws CP down by about 0.1 V. The photodiode's
+  0.8 pF and the dummy's both return to pdk, so pdk's ripple reaches both inputs alike. See
+  "Photodiode bias feed" below.
 
 ## Sizes and why
 
@@ -62,15 +66,94 @@ fset (the OTA input, the driven side). The level above ties fset to ftap.
 | CR | cap_cmim 51.6 um, m=2 (8 pF) | ref corner near 75 kHz (RA1 \|\| RA2 = 0.26 M at tt). tau 1.2-3.2 us over the corners keeps start-up short |
 | RB1, RB2 | rhigh 1 x 342 um each | ftap = vddf/2, 2-5 uA over the corners |
 | CF | cap_cmim 18.3 um (0.5 pF) | lead across RB1 |
-| RP, CP | rppd 1 x 31 um (8.1 k), cap_cmim 40.8 um (2.5 pF) | pdk RC, 20 ns |
+| RP | rppd 4 x 5 um (342 Ohm at typical; 310-374 over the corners) | the photodiode's DC current drops 34 mV per 100 uA: with the front end's own 25-35 mV move of `in`, the reverse bias falls <= 0.1 V up to 100 uA (R14). 4 um wide so that the contact heads are 5% of it |
+| CP | cap_cmim 70 x 70 um, m=12 (88 pF) | holds a 2 mA, 2 ns pulse's 4 pC to a dip of about 0.1 V; RP x CP = 30 ns, as the old 8.1 k x (2.5 pF + 1.6 pF of photodiode and dummy), so that psr stays where it was (59 pF lost 3 dB: F7) |
 | CO | cap_cmim 70 x 70 um, m=13 (95.7 pF) | vddf decap. It sets vddf/vdd above 10 MHz, where MP's C_db + C_gd and its g_ds feed vdd through |
 | CV | cap_cmim 57.7 um (5 pF) | decap at the vdd pin |
-| CW1, CW2 | cparasitic 20 fF | wire-load estimates on vddf and g |
+| CW1, CW2, CW3 | cparasitic 20 fF | wire-load estimates on vddf, g and pdk |
 
-cap_cmim in total: 96,900 um^2 = 0.097 mm^2 (145.6 pF at typical), of which CO is 66%.
+cap_cmim in total: 154,000 um^2 = 0.154 mm^2 (231 pF at typical), of which CO is 41% and CP
+38%.
 There are no HBTs in the cell.
 
+## Photodiode bias feed (review R14)
+
+**What.** pdk is the photodiode's cathode and the dummy's return. Its DC current is the
+photocurrent, from pdk into `in`. It was fed from vddf through RP 8.1 kOhm with CP 2.5 pF. It is
+now fed through RP 342 Ohm (rppd 4 x 5 um) with CP 88 pF (cap_cmim, 12 x 70 x 70 um). Nothing
+else in the cell changed, and pdk draws no bias current, so power is unchanged.
+
+**Why.** In the dark the reverse bias pdk - in is vddf less the input's two V_BE: only
+1.04 V at slow. Every ohm in the feed takes bias away under light. With 8.1 kOhm, 100 uA of
+DC light took 0.76-0.93 V of it, and a 2 mA, 2 ns pulse pulled pdk down by 0.87-0.99 V while
+`in` rose by about 0.57 V, so the photodiode was forward-biased at tt and slow. The dark bias
+is set by vddf and the front end; the feed's drop is what this cell can bound:
+- RP sets the DC fall: 34 mV per 100 uA (31-37 mV over the corners). The front end adds its
+  own 20-35 mV (`in` rises as Q2 takes the photocurrent), so the fall stays <= 0.1 V.
+- CP holds the pulse: 4 pC from 88 pF is 45 mV, and RP's share of the 2 mA while CP droops
+  brings the dip to 0.07-0.12 V.
+- RP x CP = 30 ns keeps the rejection of vddf ripple on pdk where it was. The old feed's 8.1 k
+  worked against 2.5 pF plus the photodiode's and dummy's 1.6 pF (33 ns). pdk ripple reaches
+  both inputs through equal 0.8 pF, so it is common mode except for the dummy's cap_cmim
+  corner against the fixed bench photodiode; that share sets psr at slow and fast, and it
+  would grow if the RC did not keep its time constant (F7).
+- A follower would lower the impedance further but costs a V_GS or V_BE of the 1.04 V that
+  slow leaves. A follower would also add its own noise to pdk.
+
+**Figures.** All are from the **schematic**, by the pdbias bench (benches/pdbias.sp, rows
+pd_bias_shift and pd_bias_min in signoff/tia.toml) and the other benches. "After" is the run
+`signoff sim signoff/tia.toml pdbias psr ac noise op function loop --samples 0 -j 2`
+(2026-12-23, commit b26fb42). "Before" is the same benches on the previous feed (RP 8.1 k,
+CP 2.5 pF, the cell of commit 71afa11), run the same day through a copy of the configuration
+that points at that netlist. psr over 30 mismatch samples at fast is from
+`signoff sim signoff/tia.toml psr --corner fast --samples 30` on each.
+
+| figure | tt | slow | fast | fast_wcs |
+|---|---|---|---|---|
+| dark reverse bias pdk - in (V), both | 1.418 | 1.037 | 1.829 | 1.803 |
+| reverse bias at 100 uA DC (V), before | 0.590 | 0.135 | 1.071 | 0.877 |
+| reverse bias at 100 uA DC (V), after | 1.360 | 0.975 | 1.772 | 1.732 |
+| **pd_bias_shift_v** (V), row <= 0.1: before | 0.828 | 0.902 | 0.758 | 0.926 |
+| **pd_bias_shift_v** (V), after | **0.059** | **0.062** | **0.058** | **0.071** |
+| **pd_bias_min_v**, least pdk - in through 2 mA, 2 ns (V), row >= 0: before | -0.082 | -0.403 | 0.262 | 0.384 |
+| **pd_bias_min_v** (V), after | **0.760** | **0.388** | **1.167** | **1.178** |
+| pdk dip through the pulse (V), before / after | 0.923 / 0.123 | 0.874 / 0.106 | 0.989 / 0.120 | 0.876 / 0.074 |
+| psr_db (dB), row >= 35: before / after | 103.8 / 103.7 | 54.85 / 54.64 | 53.42 / 53.29 | 55.98 / 55.92 |
+| psr_se_db, one output alone (dB), no row: before / after | 35.09 / 34.94 | 34.92 / 34.73 | 35.31 / 35.20 | 36.19 / 36.13 |
+| psr, worst of 30 samples (dB), row >= 35: before / after | | | 52.13 / 52.04 (sample 5) | |
+| zt_dbohm: before / after | 72.71 / 72.70 | 73.70 / 73.58 | 71.56 / 71.69 | 73.50 / 73.38 |
+| bw_mhz: before / after | 549.6 / 549.1 | 550.3 / 565.0 | 507.6 / 496.3 | 372.3 / 382.7 |
+| in_rms_na: before / after | 55.76 / 55.72 | 51.73 / 52.38 | 62.08 / 61.10 | 64.39 / 65.13 |
+| power p_mw (row at tt, <= 24): before / after | 20.12 / 20.12 | 17.97 / 17.97 | 21.75 / 21.75 | 18.09 / 18.09 |
+| function vpk_mv: before / after | 88.20 / 88.43 | 99.13 / 98.03 | 77.11 / 78.76 | 96.08 / 95.00 |
+| settle_us: before / after | 9.37 / 9.37 | 15.27 / 15.27 | 4.98 / 4.98 | 11.93 / 11.93 |
+| op vce_max_v / vce_min_v / drop_v, both | 1.011 / 0.627 / 0.244 | 1.050 / 0.328 / 0.226 | 1.268 / 0.546 / 0.261 | 1.239 / 0.547 / 0.261 |
+| filter loop phase margin (deg): before / after | 67.0 / 62.8 | 71.0 / 67.4 | 63.4 / 58.6 | 64.3 / 60.4 |
+| filter loop crossover (MHz): before / after | 2.47 / 2.06 | 2.02 / 1.68 | 2.86 / 2.39 | 2.20 / 1.80 |
+| front-end loops, phase margin (deg), after | 84.7, 84.7 | 83.4, 84.1 | 86.6, 86.0 | 86.9, 87.4 |
+| front-end loops, crossover (MHz): before / after (signal) | 488 / 423 | 482 / 421 | 462 / 395 | 343 / 301 |
+
+What moved, and why:
+- The filter's loop lost 4-5 degrees. RP + CP hangs on vddf: at the 2 MHz crossover
+  CP's 0.9 kOhm in series with RP nearly doubles vddf's capacitance, so the crossover falls
+  by 17% and the vddf pole moves down with it. The least margin is 58.6 degrees at fast,
+  against 45.
+- The front ends' loop crossovers fell by about 13%, at phase margins of 83-87 degrees.
+  pdk is now an AC ground, so each input sees its whole 0.8 pF to pdk. Before, the 2.5 pF
+  on pdk sat in series with it. Bandwidth moved by -2% to +3%, at 496-565 MHz against 250.
+- pdk/vdd at 49 MHz: -35.5 / -37.3 / -33.5 / -38.9 dB after, against -36.0 / -37.8 / -34.0 /
+  -39.3 dB before (tt / slow / fast / fast_wcs). pdk/vddf at 49 MHz is -17.9 to -21.2 dB
+  after and -18.7 to -21.8 dB before. These come from a scratch AC deck (psr.sp's circuit,
+  printing v(pdk) and v(vddf) against the source), not committed.
+
+Area: CP is 58,800 um^2 of cap_cmim (0.059 mm^2), against 1,665 um^2 before.
+
 ## Measured figures
+
+The figures in this section are for the block alone, with the previous pdk feed (RP 8.1 k,
+CP 2.5 pF), from its own decks. The new feed loads vddf at high frequency, which lowers the
+loop's crossover and margin (above). The figures for the whole circuit after the change are in
+"Photodiode bias feed".
 
 The decks are plain ngspice decks in the run folder, each including the kit header for its
 corner (tt: mos_tt/res_typ/cap_typ, 27 C, 3.3 V; slow: mos_ss/res_wcs/cap_wcs, -20 C, 3.0 V;
@@ -182,3 +265,26 @@ so there is no second operating point.
   with CK gave -5 to -7 dB at 10 MHz (against -15 dB without it). Cause: it delays the
   neutralizing current past the gate pole, so it adds to the C_gd feed instead of cancelling
   it. Fix: CK straight from vdd to sc.
+- **F6. The photodiode was forward-biased under light (review R14).** Seen: the pdbias bench
+  on the 8.1 kOhm feed (run "before" above): the reverse bias fell by 0.76-0.93 V from dark to
+  100 uA of DC light, and through a 2 mA, 2 ns pulse pdk - in reached -0.08 V at tt and
+  -0.40 V at slow. Cause: the photocurrent flows through RP, and 8.1 kOhm turns 100 uA into
+  0.81 V. The dark bias is only 1.04 V at slow. 2.5 pF cannot hold the pulse's 4 pC. Fix: RP 342 Ohm, CP 88 pF. The shift is now 0.058-0.071 V, and the least bias
+  through the pulse is 0.39 V (slow).
+- **F7. The first smaller feed cost 3 dB of supply rejection.** Seen: RP 342 Ohm with CP 59 pF
+  (8 x 70 um, RP x CP = 20 ns), psr bench at all four corners (2026-12-23, schematic): psr
+  50.30 dB at fast (53.42 before), 51.66 at slow, and one output alone 31.9 dB (35.3).
+  Cause: the old feed's time constant was 8.1 k x (2.5 pF + the photodiode's and dummy's
+  1.6 pF) = 33 ns, not the 20 ns written beside it. At 20 ns more vddf ripple reached pdk,
+  and through the dummy's cap_cmim corner against the photodiode, the output. Fix: CP 88 pF
+  (30 ns). psr is 53.29 dB at fast, and one output alone 35.2 dB.
+- **F8. The pdbias bench's pulse stopped at fast with "timestep too small".** Seen: the
+  first pdbias deck (`tran 5p 40n 0 20p`) on the 59 pF cut (F7) at fast stopped at 5.13 ns, on the
+  2 mA rising edge. ngspice reported "trouble with ... xbufr.xqd" and "temperature limiting
+  function received NaN", from the HBT self-heating model. tt, slow and fast_wcs ran. Cause:
+  the self-heating model failed numerically at one step sequence on the 2 mA edge, which
+  swings `in` by about 0.6 V in 200 ps. The step was not too coarse: the same deck with a
+  50 ps maximum step also ran. Fix: a 10 ps maximum step (`tran 5p 40n 0 10p`). It runs at
+  every corner. The 10 ps and 50 ps runs at fast agree within 4 mV on pd_bias_min_v (1.146
+  and 1.142 V; scratch copies of the deck).
+
