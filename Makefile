@@ -2,6 +2,7 @@
 #   make          netlist the leaves, run the typical-corner benches, print the results table
 #   make netlist  xschem leaves -> build/xschem/*.spice, cells -> build/cells/*.spice
 #   make check    everything from source, then `signoff run` on every configuration in signoff/
+#   make crossings  every bench once at each crossing of crossings/crossings.toml (outside CI)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -13,7 +14,7 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function
 
-.PHONY: all netlist check plots clean
+.PHONY: all netlist check plots crossings clean
 # The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist
 	@rm -f build/results_tt.md
@@ -52,6 +53,24 @@ build/xschem/%.spice: xschem/%.sch
 plots: netlist
 	@for b in ac pulse; do signoff sim signoff/tia.toml $$b --samples 0 | grep "^$$b " || exit 1; done
 	python3 -m riglume.plots doc/plots
+
+# The crossings run (specification, section 8), not part of check: each bench of
+# signoff/tia.toml once, without mismatch, at each corner of crossings/crossings.toml (the
+# crossings beyond the four locked corners), two simulations at a time; then
+# crossings/table.py writes doc/crossings.md from signoff's own tables and printed figures.
+# A missed row is a finding and goes into the table; a run that could not be read fails.
+CROSSINGS = $(shell python3 crossings/table.py corners)
+XBENCHES  = $(shell python3 crossings/table.py benches)
+crossings: netlist
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit.txt
+	@for x in $(CROSSINGS); do \
+	  echo "== crossing $$x"; \
+	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --samples 0 -j 2 \
+	    --out build/crossings/$$x > build/crossings/$$x.log 2>&1; \
+	  grep -v '^row ' build/crossings/$$x.log; \
+	done
+	python3 crossings/table.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build
