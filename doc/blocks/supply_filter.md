@@ -66,7 +66,7 @@ fset (the OTA input, the driven side). The level above ties fset to ftap.
 | CR | cap_cmim 51.6 um, m=2 (8 pF) | ref corner near 75 kHz (RA1 \|\| RA2 = 0.26 M at tt). tau 1.2-3.2 us over the corners keeps start-up short |
 | RB1, RB2 | rhigh 1 x 342 um each | ftap = vddf/2, 2-5 uA over the corners |
 | CF | cap_cmim 18.3 um (0.5 pF) | lead across RB1 |
-| RP | rppd 4 x 5 um (342 Ohm at typical; 310-374 over the corners) | the photodiode's DC current drops 34 mV per 100 uA: with the front end's own 25-35 mV move of `in`, the reverse bias falls <= 0.1 V up to 100 uA (R14). 4 um wide so that the contact heads are 5% of it |
+| RP | rppd 4 x 5 um (342 Ohm at typical; 310-374 over the corners, by hand from the sheet corners) | the photodiode's DC current drops 34 mV per 100 uA: with the front end's own 25-35 mV move of `in`, the reverse bias falls <= 0.1 V up to 100 uA (R14). 4 um wide so that the contact heads are 5% of it |
 | CP | cap_cmim 70 x 70 um, m=12 (88 pF) | holds a 2 mA, 2 ns pulse's 4 pC to a dip of about 0.1 V; RP x CP = 30 ns, as the old 8.1 k x (2.5 pF + 1.6 pF of photodiode and dummy), so that psr stays where it was (59 pF lost 3 dB: F7) |
 | CO | cap_cmim 70 x 70 um, m=13 (95.7 pF) | vddf decap. It sets vddf/vdd above 10 MHz, where MP's C_db + C_gd and its g_ds feed vdd through |
 | CV | cap_cmim 57.7 um (5 pF) | decap at the vdd pin |
@@ -87,7 +87,9 @@ else in the cell changed, and pdk draws no bias current, so power is unchanged.
 1.04 V at slow. Every ohm in the feed takes bias away under light. With 8.1 kOhm, 100 uA of
 DC light took 0.76-0.93 V of it, and a 2 mA, 2 ns pulse pulled pdk down by 0.87-0.99 V while
 `in` rose by about 0.57 V, so the photodiode was forward-biased at tt and slow. The dark bias
-is set by vddf and the front end; the feed's drop is what this cell can bound:
+is set by vddf and the front end; the feed's drop is what this cell can bound (RP's values
+and the 45 mV are hand estimates from the kit's corners; the other figures are from the runs
+below):
 - RP sets the DC fall: 34 mV per 100 uA (31-37 mV over the corners). The front end adds its
   own 20-35 mV (`in` rises as Q2 takes the photocurrent), so the fall stays <= 0.1 V.
 - CP holds the pulse: 4 pC from 88 pF is 45 mV, and RP's share of the 2 mA while CP droops
