@@ -150,6 +150,13 @@ What moved, and why:
 
 Area: CP is 58,800 um^2 of cap_cmim (0.059 mm^2), against 1,665 um^2 before.
 
+The whole sign-off, `signoff run signoff/tia.toml -j 2` (2026-12-23, commit 81f09d7,
+schematic), ended SIGNOFF OPEN with only model_bw open (pending: the model is not built).
+Its psr over 30 mismatch samples was worst at 63.35 dB at tt (sample 18), 53.55 dB at slow
+(sample 18) and 52.04 dB at fast (sample 5), against 35. The crossings run (doc/crossings.md)
+met both pdbias rows at its five crossings, with the least pd_bias_min_v 0.382 V and the
+largest pd_bias_shift_v 0.064 V.
+
 ## Measured figures
 
 The figures in this section are for the block alone, with the previous pdk feed (RP 8.1 k,
