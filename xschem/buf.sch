@@ -36,7 +36,3 @@ T {RE: 0.5 mA = V_OUT / 1.7 kOhm (out = col - V_BE, about 0.84 V).} 300 -360 0 0
 C {sg13g2_pr/rppd.sym} 320 -260 0 0 {name=RE w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -290 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 320 -230 0 0 {name=l18 lab=vss}
-T {Estimated wire load of the output net to the pin.} -200 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -180 -80 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -180 -110 0 0 {name=l19 lab=out}
-C {lab_pin.sym} -180 -50 0 0 {name=l20 lab=vss}

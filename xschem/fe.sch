@@ -94,17 +94,3 @@ the two contact heads are 17.5 Ohm, under 4% of it, so A0 follows the sheet's co
 C {sg13g2_pr/rppd.sym} 320 180 0 0 {name=RL w=4e-6 l=6.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 150 0 0 {name=l47 lab=col}
 C {lab_pin.sym} 320 210 0 0 {name=l48 lab=vcas}
-T {Estimated wire loads: the input wire to four Q1 bases, the collector node
-(MS drain, Q3, R_L, R_f and buffer), the cascode node and Q1's emitter net.} -200 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -180 380 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -180 350 0 0 {name=l49 lab=in}
-C {lab_pin.sym} -180 410 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -60 380 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -60 350 0 0 {name=l51 lab=col}
-C {lab_pin.sym} -60 410 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 60 380 0 0 {name=CW3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 60 350 0 0 {name=l53 lab=x}
-C {lab_pin.sym} 60 410 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 380 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 180 350 0 0 {name=l55 lab=e1}
-C {lab_pin.sym} 180 410 0 0 {name=l56 lab=vss}

@@ -39,10 +39,3 @@ C {lab_pin.sym} 60 -70 0 0 {name=l14 lab=r3}
 C {sg13g2_pr/rppd.sym} 180 -100 0 0 {name=RR4 w=2e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 180 -130 0 0 {name=l15 lab=r3}
 C {lab_pin.sym} 180 -70 0 0 {name=l16 lab=fbr}
-T {Estimated wire loads of the feedback nets back to the inputs.} -200 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -180 100 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -180 70 0 0 {name=l17 lab=fb}
-C {lab_pin.sym} -180 130 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -60 100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -60 70 0 0 {name=l19 lab=fbr}
-C {lab_pin.sym} -60 130 0 0 {name=l20 lab=vss}
