@@ -1,6 +1,7 @@
 # Riglume TIA: build, benches and sign-off.
 #   make          netlist the leaves, run the typical-corner benches, print the results table
 #   make netlist  xschem leaves -> build/xschem/*.spice, cells -> build/cells/*.spice
+#   make gds      the drawn core: layout/tia_core.py -> build/gds/tia_core.gds
 #   make check    everything from source, then `signoff run` on every configuration in signoff/
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -13,7 +14,7 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function
 
-.PHONY: all netlist check plots clean
+.PHONY: all netlist gds check plots layout-plot clean
 # The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist
 	@rm -f build/results_tt.md
@@ -25,7 +26,7 @@ all: netlist
 	@echo; cat build/results_tt.md
 
 # The test command: build everything from source, the measurement code's tests, then sign-off.
-check: netlist
+check: netlist gds
 	python3 -m pytest -q tests
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
@@ -47,6 +48,17 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*: see build/xschem/$*.log"; exit 1; }
+
+# The drawn core, from the kit's PCells by one KLayout script (signoff/tia_core.toml reads it);
+# redrawn every time (2 s), so that a patched script never meets an older GDS.
+gds:
+	@mkdir -p build/gds
+	klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds
+
+# The layout picture (doc/plots/tia_core.png is this target's output), drawn by the same script.
+layout-plot:
+	@mkdir -p build/gds
+	klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds -rd png=doc/plots/tia_core.png
 
 # The datasheet's curves (doc/plots/*.png are this target's output): ac and pulse at three corners.
 plots: netlist
