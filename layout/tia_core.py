@@ -58,7 +58,8 @@ track = {}       # net -> [y, xmin, xmax]
 
 
 def channel(y, nets):
-    """Tracks from y upward, 0.5 um apart; returns the channel's top."""
+    """Tracks from y upward, 0.5 um apart; returns the channel's top. The two sides' tracks of
+    a net sit symmetrically about a shared middle one, so that each has the same neighbours."""
     y += 0.6
     for net in nets:
         h = TRACK_H.get(net.split(".")[0], 0.6)
@@ -164,16 +165,16 @@ def re_pair(yc, nets):
         box("M1", sgn * XRE, yc - 3.43, sgn * (RING + 0.6), yc - 3.13)
 
 
-y = channel(yrf + RF_L + 2.4, ["in", "inr"])
+y = channel(yrf + RF_L + 3.0, ["in", "inr"])
 yq1 = y + GAP
-y = channel(yq1 + GAP, ["vcas.2", "e1s", "e1r"])
+y = channel(yq1 + GAP, ["e1s", "vcas.2", "e1r"])
 npn_row(yq1, ORDER, {"S": ("vcas.2", "in", "e1s"), "R": ("vcas.2", "inr", "e1r")})
 re_pair(yq1, ("e1s", "e1r"))
 
 # Q2 (centre, common centroid) and Q3 (two a side, mirrored: A signal, B replica) in one row;
 # R_L (col to vcas, rppd w=4 l=6.85) at its ends
 y2 = y + GAP
-y = channel(y2 + GAP, ["vss", "xs", "xr", "cols", "colr"])
+y = channel(y2 + GAP, ["cols", "xs", "vss", "xr", "colr"])
 npn_row(y2, "AA" + ORDER + "BB", {"S": ("xs", "e1s", "vss"), "R": ("xr", "e1r", "vss"),
                                   "A": ("cols", "vcas.2", "xs"), "B": ("colr", "vcas.2", "xr")})
 for sgn, net in ((-1, "cols"), (1, "colr")):
@@ -181,7 +182,7 @@ for sgn, net in ((-1, "cols"), (1, "colr")):
 
 # buffer followers (collector on vcas, base on col) with RE (out to vss) at the row's ends
 yb = y + GAP
-y = channel(yb + GAP, ["vcas.t", "outn", "outp"])
+y = channel(yb + GAP, ["outn", "vcas.t", "outp"])
 npn_row(yb, ORDER, {"S": ("vcas.t", "cols", "outn"), "R": ("vcas.t", "colr", "outp")})
 re_pair(yb, ("outn", "outp"))
 
