@@ -260,3 +260,25 @@ opt = pya.SaveLayoutOptions()
 opt.write_context_info = False
 ly.write(out, opt)
 print(f"tia_core: {(X2 - X1):.1f} x {(Y2 - Y1):.1f} um -> {out}")
+
+# The layout picture doc/plots/tia_core.png (make layout-plot): the kit's layer colours, metals
+# and devices only, so that the rows and buses read.
+png = globals().get("png")
+if png:
+    view = pya.LayoutView()
+    view.load_layout(out, False)
+    view.load_layer_props(os.path.dirname(kit) + "/tech/sg13g2.lyp")
+    show = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (128, 0), (19, 0), (29, 0)}
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        lp.visible = (lp.source_layer, lp.source_datatype) in show
+        view.set_layer_properties(it, lp)
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.save_image(png, 1000, 580)
+    print(f"tia_core: picture -> {png}")
