@@ -47,19 +47,19 @@ def dev(name, x, y, mirror=False, **params):
     top.insert(pya.CellInstArray(_pcells[key].cell_index(), t))
 
 
-def via(x, y, lo, hi, n=1):
-    """The kit's via_stack from Metal<lo> to Metal<hi>, n x n cuts."""
-    dev("via_stack", x, y, b_layer="Metal" + lo[1], t_layer="Metal" + hi[1], vn_columns=n, vn_rows=n)
+def via(x, y, lo, hi, cols=1, rows=1):
+    """The kit's via_stack from Metal<lo> to Metal<hi>, cols x rows cuts."""
+    dev("via_stack", x, y, b_layer="Metal" + lo[1], t_layer="Metal" + hi[1], vn_columns=cols, vn_rows=rows)
 
 
 # ---- buses: each is a horizontal Metal2 track; straps (Metal3) end on it with a via -------------
-TRACK_H = {"vcas": 2.0, "vss": 1.0}   # the rest 0.6 um
+TRACK_H = {"vcas": 2.0, "vss": 1.0, "cols": 1.0, "colr": 1.0}   # mA carried; the rest 0.6 um
 track = {}       # net -> [y, xmin, xmax]
 
 
 def channel(y, nets):
-    """Tracks from y upward, 0.5 um apart; returns the channel's top. The two sides' tracks of
-    a net sit symmetrically about a shared middle one, so that each has the same neighbours."""
+    """Tracks from y upward, 0.5 um apart; returns the channel's top. Callers list the two sides'
+    tracks of a net symmetrically about a shared middle one, so that each has the same neighbours."""
     y += 0.6
     for net in nets:
         h = TRACK_H.get(net.split(".")[0], 0.6)
@@ -68,15 +68,17 @@ def channel(y, nets):
     return y + 0.1
 
 
-def strap(net, x, y, lo="M1"):
-    """Metal3 from a terminal at (x, y) on Metal1 or Metal2 to the net's track."""
+def strap(net, x, y, lo="M1", cuts=(1, 1)):
+    """Metal3 from a terminal at (x, y) on Metal1 or Metal2 to the net's track, with cuts =
+    (columns, rows) of vias at both ends: two where a terminal carries 0.4 mA or more."""
     t = track[net]
-    via(x, y, lo, "M3")
+    hw = 0.35 if cuts[0] > 1 else 0.15
+    via(x, y, lo, "M3", *cuts)
     if lo == "M1":     # the stack's Metal2 alone is under M2.d's 0.144 um2: lengthen it along the strap
-        box("M2", x - 0.15, y - 0.1, x + 0.15, y + (0.45 if t[0] > y else -0.45))
-    box("M3", x - 0.15, y, x + 0.15, t[0])
-    via(x, t[0], "M2", "M3")
-    t[1], t[2] = min(t[1], x - 0.4), max(t[2], x + 0.4)
+        box("M2", x - hw, y - 0.1, x + hw, y + (0.45 if t[0] > y else -0.45))
+    box("M3", x - hw, y, x + hw, t[0])
+    via(x, t[0], "M2", "M3", *cuts)
+    t[1], t[2] = min(t[1], x - hw - 0.25), max(t[2], x + hw + 0.25)
 
 
 def pair(a, b):
@@ -91,15 +93,17 @@ P = 7.2            # npn13G2 pitch (>= 7.01 um, pSD.b), each with its own p+ rin
 ORDER = "SRRSSRRS"  # common centroid about x = 0
 
 
-def npn_row(yc, kinds, nets):
-    """A row of npn13G2 (Nx=1 each), centred on x = 0; nets[kind] = (c, b, e); C, E up, B down."""
+def npn_row(yc, kinds, nets, cuts={}):
+    """A row of npn13G2 (Nx=1 each), centred on x = 0; nets[kind] = (c, b, e); C, E up, B down.
+    cuts[kind] = the collector's and the emitter's via cuts (default one)."""
     n = len(kinds)
     for k, kind in enumerate(kinds):
         x = (k - (n - 1) / 2) * P
         dev("npn13G2", x, yc, Nx=1)
         c, b, e = nets[kind]
-        strap(c, x - 0.55, yc + 1.13)
-        strap(e, x + 0.55, yc, "M2")
+        cc, ce = cuts.get(kind, ((1, 1), (1, 1)))
+        strap(c, x - 0.55, yc + 1.13, "M1", cc)
+        strap(e, x + 0.55, yc, "M2", ce)
         strap(b, x, yc - 1.14)
 
 
@@ -144,7 +148,7 @@ label("M1", "fb", rfc[7], hb - 0.15)
 label("M1", "fbr", rfc[1], hb - 0.15)
 # col ends down to Metal2 tracks that run out to the col lanes; equal lengths
 ycolt = yrf - 3.2
-for k, net, lane in ((0, "cols", -LANE_COL), (6, "colr", LANE_COL)):
+for k in (0, 6):
     via(rfc[k], hb - 0.15, "M1", "M2")
     box("M2", rfc[k] - 0.3, hb - 0.15, rfc[k] + 0.3, ycolt)
 span = LANE_COL - rfc[6] + 0.5
@@ -172,11 +176,13 @@ npn_row(yq1, ORDER, {"S": ("vcas.2", "in", "e1s"), "R": ("vcas.2", "inr", "e1r")
 re_pair(yq1, ("e1s", "e1r"))
 
 # Q2 (centre, common centroid) and Q3 (two a side, mirrored: A signal, B replica) in one row;
-# R_L (col to vcas, rppd w=4 l=6.85) at its ends
+# R_L (col to vcas, rppd w=4 l=6.85) at its ends. Q3 carries 0.8 mA and Q2 0.4 mA a device:
+# two vias on Q3's collector and emitter and on Q2's emitter (stacked, beside the buffers' bases).
 y2 = y + GAP
 y = channel(y2 + GAP, ["cols", "xs", "vss", "xr", "colr"])
 npn_row(y2, "AA" + ORDER + "BB", {"S": ("xs", "e1s", "vss"), "R": ("xr", "e1r", "vss"),
-                                  "A": ("cols", "vcas.2", "xs"), "B": ("colr", "vcas.2", "xr")})
+                                  "A": ("cols", "vcas.2", "xs"), "B": ("colr", "vcas.2", "xr")},
+        {"S": ((1, 1), (1, 2)), "R": ((1, 1), (1, 2)), "A": ((2, 1), (2, 1)), "B": ((2, 1), (2, 1))})
 for sgn, net in ((-1, "cols"), (1, "colr")):
     rppd(sgn * XRL - 2.0, y2 - 3.425, 4.0, 6.85, "vcas.2", net)
 
@@ -221,15 +227,15 @@ for sgn, col in ((-1, "cols"), (1, "colr")):
     xl = sgn * LANE_COL
     box("M3", xl - 0.5, ycolt - 0.5, xl + 0.5, yms + 3.0)
     for yv in (ycolt, track[col][0], yms + 2.5):
-        via(xl, yv, "M2", "M3", 2)
+        via(xl, yv, "M2", "M3", 2, 2)
     track[col][1], track[col][2] = min(track[col][1], xl - 0.5), max(track[col][2], xl + 0.5)
     xv = sgn * LANE_VCAS
     box("M3", xv - 1.0, track["vcas.2"][0] - 1.0, xv + 1.0, track["vcas.t"][0] + 1.0)
     for t in ("vcas.2", "vcas.t"):
-        via(xv, track[t][0], "M2", "M3", 2)
+        via(xv, track[t][0], "M2", "M3", 2, 2)
         track[t][1], track[t][2] = min(track[t][1], xv - 1.0), max(track[t][2], xv + 1.0)
     xr = sgn * (RING + 0.6)
-    via(xr, track["vss"][0], "M1", "M2", 2)
+    via(xr, track["vss"][0], "M1", "M2", 2, 2)
     track["vss"][1], track["vss"][2] = min(track["vss"][1], xr - 0.6), max(track["vss"][2], xr + 0.6)
 label("M3", "vcas", -LANE_VCAS, (track["vcas.2"][0] + track["vcas.t"][0]) / 2)
 
