@@ -1,5 +1,7 @@
-* tia_core: the unit that is drawn by script. Two matched front ends (signal and replica),
-* their emitter-follower buffers, and the feedback resistors of both (rf_pair, ABBA).
+* tia_core: the unit that is drawn by script (layout/tia_core.py, `make gds`). Two matched
+* front ends (signal and replica), their emitter-follower buffers, and the feedback resistors
+* of both (rf_pair, ABBA). Its leaves hold kit devices only; the wiring's capacitance comes
+* from the extracted layout (review R15), which signoff simulates in place of this netlist.
 * The stage inverts: photocurrent into `in` makes cols and outn fall, so the signal side
 * drives outn and the replica outp, and v(outp,outn) rises with light (review R4).
 * Ports: in   - signal input (photodiode anode)     fb   - signal R_f end, tied to in by tia
