@@ -2,7 +2,7 @@
 # (library SG13_dev), as the plan's section 8 says. No router: the wires are this script's own lines.
 #   klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds     (make gds)
 #   klayout -b -r layout/tia_core.py -rd out=... -rd png=doc/plots/tia_core.png   (make layout-plot)
-# Floorplan, bottom to top: R_f row; in/inr; Q1 row; e1/vcas; Q2+Q3 row with R_L; col/x/vss;
+# Floorplan, bottom to top: R_f row; in/inr; Q1 row with RE1; e1/vcas; Q2+Q3 row with R_L; col/x/vss;
 # buffer row with RE; vcas/outn/outp; the two hv PMOS sources (vbp gate bar, vddf source bar).
 # Signal devices left of x = 0, replica right; matched rows read S R R S S R R S about x = 0.
 # Straps are Metal3 up/down from each terminal; buses are horizontal Metal2; side lanes Metal3.
