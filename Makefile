@@ -30,6 +30,12 @@ all: netlist gds
 check: netlist gds
 	python3 -m pytest -q tests
 	@echo "== open items: signoff/pending"; cat signoff/pending
+	@# Stand-in for the op rows (vce, filter_drop, vce_min), which signoff cannot probe inside
+	@# the extracted core (signoff/pending, 'tool:'): the op bench on the schematic at every
+	@# corner, which exits non-zero on a missed row. The extraction is capacitance only, so
+	@# the operating point is the schematic's.
+	@echo "== stand-in: op bench on the schematic"
+	signoff sim signoff/tia.toml op --schematic --samples 0 --out build/signoff/tia.op_schematic
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -61,14 +67,16 @@ layout-plot:
 	@mkdir -p build/gds
 	klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds -rd png=doc/plots/tia_core.png
 
-# The datasheet's curves (doc/plots/*.png are this target's output): ac and pulse at three corners.
+# The datasheet's curves (doc/plots/zt.png, pulse.png are this target's output): ac and pulse
+# at the four corners, with the core extracted.
 plots: netlist gds
 	@for b in ac pulse; do signoff sim signoff/tia.toml $$b --samples 0 | grep "^$$b " || exit 1; done
 	python3 -m riglume.plots doc/plots
 
 # The crossings run (specification, section 8), not part of check: each bench of
 # signoff/tia.toml once, without mismatch, at each corner of crossings/crossings.toml (the
-# crossings beyond the four locked corners), two simulations at a time; then
+# crossings beyond the four locked corners), on the schematic (the op bench cannot probe the
+# extracted core: signoff/pending), two simulations at a time; then
 # crossings/table.py writes doc/crossings.md from signoff's own tables and printed figures.
 # A missed row is a finding and goes into the table; a run that could not be read fails.
 CROSSINGS = $(shell python3 crossings/table.py corners)
@@ -78,7 +86,7 @@ crossings: netlist gds
 	git describe --always --dirty > build/crossings/commit.txt
 	@for x in $(CROSSINGS); do \
 	  echo "== crossing $$x"; \
-	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --samples 0 -j 2 \
+	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --schematic --samples 0 -j 2 \
 	    --out build/crossings/$$x > build/crossings/$$x.log 2>&1; \
 	  grep -v '^row ' build/crossings/$$x.log; \
 	done

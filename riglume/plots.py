@@ -2,9 +2,10 @@
 
     python3 -m riglume.plots OUTDIR
 
-reads the ac and pulse data that `signoff sim signoff/tia.toml ac|pulse --samples 0` (all three
+reads the ac and pulse data that `signoff sim signoff/tia.toml ac|pulse --samples 0` (all four
 corners in one run; each run empties its folder) leaves in build/signoff/tia.sim.BENCH/spec/BENCH/C/
-for C in tt, slow, fast (schematic netlists), and
+for C in tt, slow, fast, fast_wcs (the core extracted from its layout, the other blocks
+schematic), and
 writes OUTDIR/zt.png (differential transimpedance against frequency) and OUTDIR/pulse.png
 (v(outp,outn) less its baseline for the 20 uA, 2 ns pulse). `make plots` runs the benches
 and this; the PNGs in doc/plots are its output.
@@ -20,7 +21,7 @@ import numpy as np  # noqa: E402
 
 from riglume.measure import read_wrdata  # noqa: E402
 
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "fast_wcs")
 RUNS = pathlib.Path("build/signoff")
 
 
@@ -32,7 +33,8 @@ def data(bench, corner, name, names):
 def main(outdir):
     outdir = pathlib.Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    source = "schematic netlists; run: make plots (signoff sim signoff/tia.toml {} --samples 0; tt, slow, fast)"
+    source = ("core extracted from its layout, other blocks schematic; run: make plots "
+              "(signoff sim signoff/tia.toml {} --samples 0; tt, slow, fast, fast_wcs)")
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:

@@ -61,3 +61,81 @@ to 29%, vcas impedance over 30 Ohm; a capacitance multiplier that gave about 0 d
 (pass-device g_ds at 0.2 V V_SD), a PI network that needed 150 pF, a -12 dB plateau from the
 pass device's C_gd, a faster loop that peaked the rejection, a series resistor that delayed
 the C_gd cancellation.
+
+## F6. The photodiode's reverse bias collapsed under DC light (review R14)
+- Seen: the new pdbias bench on the old feed (RP 8.1 kOhm, CP 2.5 pF; a scratch copy of the
+  configuration at commit 71afa11, schematic): pdk - in fell by 0.76-0.93 V from dark to
+  100 uA over the four corners, and its least value through the 2 mA, 2 ns pulse was
+  -0.08 V at tt and -0.40 V at slow (the photodiode forward-biased).
+- Cause: 100 uA through 8.1 kOhm is 0.81 V, out of a dark bias of about 1.0 V at slow, and
+  2.5 pF cannot hold the pulse's 4 pC.
+- Fix: supply_filter feeds pdk through RP 342 Ohm (rppd 4 x 5 um) with CP 88 pF (cap_cmim).
+  `signoff sim signoff/tia.toml pdbias --samples 0`: shift 0.058-0.071 V, least bias
+  0.388 V (slow); kept as the project rows pd_bias_shift and pd_bias_min.
+
+## F7. The first smaller pdk feed cost 3 dB of supply rejection
+- Seen: RP 342 Ohm with CP 59 pF (20 ns): psr 50.30 dB at fast against 53.42 dB before, and
+  one output alone 31.9 dB against 35.3 dB (psr bench, all four corners, schematic).
+- Cause: the old feed's real time constant was 33 ns (8.1 kOhm against 2.5 pF plus the
+  photodiode's and the dummy's 1.6 pF), not the 20 ns noted beside it, so 20 ns passed more
+  vddf ripple to pdk.
+- Fix: CP 88 pF, 30 ns: psr 53.29 dB at fast.
+
+## F8. The pdbias bench stopped at the 2 mA edge
+- Seen: on the 59 pF feed, `tran 5p 40n 0 20p` stopped at 5.13 ns at fast ("Timestep too
+  small", the HBT self-heating model reporting NaN).
+- Cause: a numerical failure of the self-heating model on one sequence of steps; a 50 ps
+  largest step ran, so the step was not simply too coarse.
+- Fix: a 10 ps largest step; it runs at every corner and crossing and agrees with the 50 ps
+  run within 4 mV.
+
+## F9. Tian's formula gave a zero return ratio for the vcas follower
+- Seen: a copy of the loop deck with a Tian probe between the follower's emitters (vfe) and
+  the vcas rail, at fast_wcs: |T| from 3e-6 to 0.01 at every frequency.
+- Cause: that wire joins two one-ports, the follower's output impedance Z_f and the rail's
+  load Z_l; for any such pair 2 (I1 V2 - V1 I2) + V1 + I2 is exactly 0, so the formula gives
+  T = 0. The follower's loop is inside its transistors.
+- Fix: the loop bench takes the follower's return ratio as T = Z_l / Z_f = 1 / I2 - 1 from the
+  current-injection run of the same probe (gm Z_l for a follower); the voltage-injection run
+  gives the same ratio at DC (7.067 against 7.067). benches/loop.sp says how.
+
+## F10. DRC: 64 Metal2 areas under the minimum (layout)
+- Seen: the first `signoff run signoff/tia_core.toml --only drc,lvs -j 2`: M2.d ("Min. Metal2
+  area 0.144"), 64 errors.
+- Cause: the Metal2 of a one-cut Metal1-to-Metal3 via_stack is 0.058 um2 where it stands alone
+  (npn collector and base bars, resistor heads).
+- Fix: layout/tia_core.py lengthens that Metal2 along each strap, to 0.165 um2.
+
+## F11. The two sides' tracks had different neighbours (layout)
+- Seen: the first extraction: x to vss 11.7 fF on the signal side against 6.7 fF on the
+  replica, outn to vcas 8.1 against 3.3 fF, e1s to vcas 8.2 against 3.3 fF.
+- Cause: each channel listed its tracks in one order, so one side's track sat next to the
+  shared one.
+- Fix: the tracks of each channel are ordered symmetrically about a shared middle track, and
+  col is kept away from vss. Extracted after the fix: in/inr 10.0/9.6 fF, cols/colr
+  53.5/49.3 fF, outn/outp 13.5/14.8 fF.
+
+## F12. core_bw failed as "no layout yet" (configuration)
+- Seen: the first whole `signoff run signoff/tia_core.toml -j 2`: core_bw failed because
+  supply_filter, bias and pd_dummy, listed as cells with layout = "", had no layout.
+- Cause: a row is held to every listed cell's layout; those three blocks are not drawn.
+- Fix: signoff/tia_core.toml lists tia_core alone and brings the other three blocks' schematic
+  netlists in through spice.include, so the row is on the drawn core inside the whole IP.
+
+## F13. A KLayout PCell error left a GDS without vias (layout trap)
+- Seen: the first via_stack calls (layer names "M1", numbers as strings) printed tracebacks,
+  and KLayout still wrote a GDS, without the vias.
+- Cause: KLayout goes on after a PCell's error.
+- Fix: the kit's parameter names (b_layer "Metal1") and values; LVS (a match) shows every
+  via in place.
+
+## F14. The op bench gave no value on the extracted core (sign-off tool)
+- Seen: `signoff sim signoff/tia.toml op --corner tt` after tia_core got its layout key:
+  'RHS "vcas - v(xdut.xopen.xcore.xfes.e1)" invalid'; rows vce, filter_drop and vce_min
+  not measured.
+- Cause: signoff renames the probes of nets inside an extracted cell only where the path
+  starts at the cell's instance; the benches reach tia_core through tia and tia_open.
+- What stands: the three rows and the fault cascode_base_on_vddf are pending with a 'tool:'
+  reason; make check runs the op bench on the schematic at every corner as the stand-in.
+  A copy of the op deck with the flat names (xfes_e1) gave vce_max 1.011 V, vce_min 0.627 V,
+  drop 0.244 V at tt, equal to the schematic's.
