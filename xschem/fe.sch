@@ -38,7 +38,7 @@ C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=vcas}
 C {lab_pin.sym} 160 -300 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=e1}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {RE1: 0.5 mA for Q1 = V_BE2 / 1.7 kOhm;
+T {RE1: 0.5 mA for Q1 = V_BE2 / RE1; rppd 1 x 6 um is 1.61 kOhm at tt (1.78 kOhm at fast_wcs);
 its current is I_B2-free bias, so Q1's r_e (52 Ohm) is small
 against C_in's reactance at 250 MHz.} 300 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 -260 0 0 {name=RE1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -79,7 +79,7 @@ C {lab_pin.sym} -80 180 0 0 {name=l40 lab=vcas}
 C {lab_pin.sym} -40 210 0 0 {name=l41 lab=x}
 C {lab_pin.sym} -40 180 0 0 {name=l42 lab=vss}
 T {MS: 19 copies of the bias block's reference unit (w=10u l=1u ng=2 at 100 uA): 1.9 mA,
-about 1.6 mA for the cascode and 0.3 mA for R_L. L = 1 um for output resistance and matching;
+about 1.6 mA for the cascode and 0.3 mA for R_L at tt (1.60 mA in all at fast_wcs, where the reference runs 16% low). L = 1 um for output resistance and matching;
 5 um fingers (junctions as drawn: 20 source, 19 drain strips). V_SD = vddf - col >= 1.0 V at slow against a V_ov of about 0.6 V.} 100 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 180 0 0 {name=MS l=1u w=190u ng=38 m=1 model=sg13_hv_pmos spiceprefix=X
 as=37.6p ad=36.1p ps=215u pd=204u

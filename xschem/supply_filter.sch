@@ -101,7 +101,7 @@ C {lab_pin.sym} -480 0 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} -500 140 0 0 {name=RB w=1e-6 l=350e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 110 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 170 0 1 {name=l48 sig_type=std_logic lab=nb}
-T {RB rhigh 496 k: tail 4.6 uA at tt (2.9-7.8 over the corners)} -460 110 0 0 0.2 0.2 {}
+T {RB rhigh 518 k at tt: tail 4.6 uA at tt (2.9-7.8 over the corners)} -460 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 280 0 0 {name=RZ w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 250 0 1 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} -500 310 0 1 {name=l50 sig_type=std_logic lab=xz}

@@ -10,9 +10,10 @@ output, so that supply, bias and temperature move both sides alike. An hv PMOS
 capacitance-multiplier filter feeds the IP from the shared rail.
 
 ```
- VDD (3.0-3.6 V) --1 nH--0.5 Ohm--> vdd --[supply_filter: hv PMOS pass, loop to vdd/13]--> vddf --RC--> pdk
+ VDD (3.0-3.6 V) --1 nH--0.5 Ohm--> vdd --[supply_filter: hv PMOS pass, loop to vdd/13]--> vddf --342 Ohm, 88 pF--> pdk
                                                           |
                                  [bias: V_BE/R reference -> vbp; 3-diode chain + npn follower -> vcas]
+                                 (tia_open breaks the five loops at fb/in, fbr/inr, fset/ftap, rset/rtap, vfe/vcas)
                                                           |
   photodiode (bench): Ipd pdk->in, 0.8 pF in-pdk, pad 0.3 pF in-vss
   in  --> fe: Q1 (4x CC) -> Q2 (4x CE) / Q3 (2x CB, base vcas) -> cols --> buf (4x EF) --> outn  150 fF
@@ -27,65 +28,92 @@ with light, and every figure is taken on it.
 
 ## Results
 
-Every figure below is from the **schematic** (xschem leaves netlisted from source, hand-written
-SPICE above them, kit models; no layout is drawn yet), made by the run
-`signoff run signoff/tia.toml` of 2026-12-22 (the run `make check` makes; its table is
-build/signoff/tia/spec/table.md). "Typical" is the tt corner (3.3 V, 27 C); the corners are tt,
-slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C); mismatch rows take 30 fixed-seed
-samples at each corner.
+Every figure below is from the run `make check` of 2026-12-23 (`signoff run
+signoff/tia.toml` and `signoff run signoff/tia_core.toml`; their tables are
+build/signoff/tia/spec/table.md and build/signoff/tia_core/spec/table.md). View
+**extracted**: tia_core (both front ends, both buffers, rf_pair) is simulated from the netlist
+extracted from its drawn layout (capacitance only), the supply filter, bias and pd_dummy from
+their schematics (they are not drawn). View **schematic**: the three op rows, which signoff
+cannot probe inside the extracted core (signoff/pending, 'tool:'); make check's stand-in, the op
+bench on the schematic at every corner, gives them. "Typical" is tt (3.3 V, 27 C); the corners
+are tt, slow (ss, wcs, 3.0 V, -20 C), fast (ff, bcs, 3.6 V, 85 C) and fast_wcs (ff, wcs,
+3.6 V, 85 C); the mismatch rows take 30 fixed-seed samples at tt, slow and fast.
 
-| row | limit | typical | worst (where) | corners met | bench |
-|---|---|---|---|---|---|
-| zt: differential transimpedance | >= 70 dBOhm | 72.70 | 71.55 (fast) | tt, slow, fast | ac |
-| bw: -3 dB bandwidth | >= 250 MHz | 540.0 | 500.4 (fast) | tt, slow, fast | ac |
-| noise: input noise, 1-250 MHz, replica included | <= 85 nA | 55.8 | 62.1 (fast) | tt, slow, fast | noise |
-| psr: supply rejection, 100 kHz-50 MHz | >= 35 dB | 103.8 | 53.4 (fast) | tt, slow, fast | psr |
-| psr_mismatch: worst of 30 samples | >= 35 dB | 63.1 (tt samples) | 52.3 (fast, sample 21) | tt, slow, fast | psr |
-| overshoot, 20 uA 2 ns pulse | <= 15 % | 0.0 | 0.70 (slow) | tt, slow, fast | pulse |
-| tail, 5 ns after the falling edge | <= 2 % | 0.016 | 0.125 (fast) | tt, slow, fast | pulse |
-| offset: worst of 30 samples | <= 20 mV | 9.75 (tt samples) | 10.34 (fast, sample 18) | tt, slow, fast | offset |
-| power, idle after start-up | <= 24 mW | 20.09 | (tt only) | tt | function |
-| a0: open-loop gain at 1 MHz, each side | >= 11 | 16.17 | 13.72 (fast) | tt, slow, fast | loop |
-| vce: largest HBT V_CE | <= 1.5 V | 1.011 | 1.268 (fast) | tt, slow, fast | op |
-| filter_drop: vdd - vddf | <= 0.3 V | 0.244 | 0.261 (fast) | tt, slow, fast | op |
-| function_tt: whole circuit from a supply ramp, pulse peak | >= 56.9 mV | 88.1 | (tt only) | tt | function |
-| function: the same at every corner | >= 56.9 mV | 88.1 | 77.0 (fast) | tt, slow, fast | function |
-| phase_margin: both front ends, supply filter | >= 45 deg | 84.5 / 84.5 / 66.6 | 63.7 (fast, filter) | tt, slow, fast | loop |
-| startup: ramp end to settled (vddf, vcas, outputs) | <= 100 us | 9.37 | 15.27 (slow) | tt, slow, fast | function |
-| model_bw: model bandwidth against transistors | <= 10 % | not built | | none | (model, pending) |
-| bw_stretch (stretch) | >= 350 MHz | 540.0 | 500.4 (fast) | tt, slow, fast | ac |
-| sensitivity (stretch) | <= -30 dBm | not built | | none | (model, pending) |
-| vce_min (project row): smallest HBT V_CE | >= 0.3 V | 0.627 | 0.328 (slow) | tt, slow, fast | op |
-| a0_max (project row): A0 bounded from above | <= 40 | 16.17 | 17.67 (slow) | tt, slow, fast | loop |
+| row | limit | typical | worst (where) | corners met | view | bench |
+|---|---|---|---|---|---|---|
+| zt: differential transimpedance | >= 70 dBOhm | 72.70 | 71.68 (fast) | all four | extracted | ac |
+| bw: -3 dB bandwidth | >= 250 MHz | 578.7 | 397.1 (fast_wcs) | all four | extracted | ac |
+| noise: input noise, 1-250 MHz, replica included | <= 85 nA | 55.4 | 64.6 (fast_wcs) | all four | extracted | noise |
+| psr: supply rejection, 100 kHz-50 MHz | >= 35 dB | 105.3 | 53.3 (fast) | all four | extracted | psr |
+| psr_mismatch: worst of 30 samples | >= 35 dB | 70.7 (tt samples) | 52.5 (fast, sample 19) | tt, slow, fast | extracted | psr |
+| overshoot, 20 uA 2 ns pulse | <= 15 % | 0.0 | 0.009 (fast) | all four | extracted | pulse |
+| tail, 5 ns after the falling edge | <= 2 % | 0.017 | 0.034 (slow) | all four | extracted | pulse |
+| offset: worst of 30 samples | <= 20 mV | 8.78 (tt samples) | 9.68 (fast, sample 9) | tt, slow, fast | extracted | offset |
+| power, idle after start-up | <= 24 mW | 20.12 | (tt only) | tt | extracted | function |
+| a0: open-loop gain at 1 MHz, each side | >= 11 | 16.34 | 11.64 (fast; see below) | all four | extracted | loop |
+| vce: largest HBT V_CE | <= 1.5 V | 1.011 | 1.268 (fast) | all four | schematic (pending, tool) | op |
+| filter_drop: vdd - vddf | <= 0.3 V | 0.244 | 0.261 (fast_wcs) | all four | schematic (pending, tool) | op |
+| function_tt: whole circuit from a supply ramp, pulse peak | >= 56.9 mV | 86.8 | (tt only) | tt | extracted | function |
+| function: the same at every corner | >= 56.9 mV | 86.8 | 77.3 (fast) | all four | extracted | function |
+| phase_margin: front ends, supply filter, bias reference, vcas follower | >= 45 deg | 83.6 / 84.0 / 63.3 / 93.0 / 90.5 | 60.5 (fast_wcs, filter) | all four | extracted | loop |
+| startup: ramp end to settled (vddf, vcas, outputs) | <= 100 us | 9.37 | 15.27 (slow) | all four | extracted | function |
+| model_bw: model bandwidth against transistors | <= 10 % | not built | | none | (model, pending) | model |
+| core_bw: the drawn core alone (tia_core.toml) | >= 250 MHz | 578.7 | 397.1 (fast_wcs) | all four | extracted | ac |
+| bw_stretch (stretch) | >= 350 MHz | 578.7 | 397.1 (fast_wcs) | all four | extracted | ac |
+| sensitivity (stretch) | <= -30 dBm | not built | | none | (model, pending) | model |
+| vce_min (project row): smallest HBT V_CE | >= 0.3 V | 0.627 | 0.328 (slow) | all four | schematic (pending, tool) | op |
+| a0_max (project row): A0 bounded from above | <= 40 | 16.34 | 18.03 (slow) | all four | extracted | loop |
+| pd_bias_shift (project row): pdk - in, dark to 100 uA DC | <= 0.1 V | 0.059 | 0.071 (fast_wcs) | all four | extracted | pdbias |
+| pd_bias_min (project row): least pdk - in through a 2 mA, 2 ns pulse | >= 0 V | 0.761 | 0.389 (slow) | all four | extracted | pdbias |
 
-![Differential transimpedance at tt, slow and fast](doc/plots/zt.png)
-![Response to the 20 uA, 2 ns pulse at tt, slow and fast](doc/plots/pulse.png)
+At fast the extracted core's loop-bench figures depend on how ngspice finds the operating point
+(doc/failures.md, F15): a0 is 11.64 there, against 13.90 on the schematic and 13.93 from the
+same extracted netlist with a Newton operating point, and the filter loop's margin 73.5 deg
+against 58.6 deg on the schematic. The other corners agree with the schematic within 1%.
 
-The two curves are from the schematic, made by `make plots` (signoff sim of the ac and pulse
-benches at the three corners, 2026-12-22; riglume/plots.py draws them from the benches' data
-files). Their figures equal the table's: zt 72.70 / 73.66 / 71.55 dBOhm and bw 540.0 / 532.0 /
-500.4 MHz at tt / slow / fast.
+The drawn core (layout/tia_core.py, `make gds`): 130.4 x 75.8 um, 9884 um2 (signoff's
+tia_core.area_um2), 342.3 fF of extracted wiring; DRC clean, LVS match (44 devices, 10
+ports), by `signoff run signoff/tia_core.toml` of the same make check, which ends SIGNOFF PASS.
 
-What is not built yet stands in signoff/pending, which `make check` prints through signoff:
-the Python model (row model_bw, review R3), the drawn and extracted core, and two of the
-three planted faults. The rows ask for extracted transistors; until the core is drawn they are
-held on the schematic.
+![Layout of tia_core, drawn by layout/tia_core.py](doc/plots/tia_core.png)
+
+The picture is made by `make layout-plot` (the same script, with KLayout's LayoutView).
+
+![Differential transimpedance at the four corners](doc/plots/zt.png)
+![Response to the 20 uA, 2 ns pulse at the four corners](doc/plots/pulse.png)
+
+The two curves are made by `make plots` (signoff sim of the ac and pulse benches at the four
+corners, the core extracted; riglume/plots.py draws them from the benches' data files).
+
+What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
+prints: the Python model (row model_bw, review R3) and the second circuit fault; and, with a
+'tool:' reason, the three op rows and the fault that they carry (cascode_base_on_vddf), which
+signoff cannot probe inside the extracted core. Today `signoff run signoff/tia.toml` ends SIGNOFF
+OPEN.
 
 ## Tools this project needs
 
 - `signoff` (the machine's sign-off command): `make check` runs `signoff run` on every
   configuration in signoff/. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-  off; today the run ends SIGNOFF OPEN, because the rows and parts above are pending.
-- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), xschem 3.4, GNU make,
-  patch, python3 with numpy and pytest. `.ci/run` installs what pip and apt give and checks the rest.
+  off; today signoff/tia.toml ends SIGNOFF OPEN, because the rows and parts above are pending,
+  and signoff/tia_core.toml ends SIGNOFF PASS.
+- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), xschem 3.4, KLayout 0.30
+  (draws the core with the kit's PCells), GNU make, patch, python3 with numpy and pytest
+  (matplotlib for `make plots`). `.ci/run` installs what pip and apt give and checks the rest.
 
 ## Use
 
-- `make`: netlists the leaves, runs each bench once at the typical corner (no mismatch) and
-  prints one table (build/results_tt.md).
-- `make check`: the test command. Builds everything from source, runs the measurement code's
-  tests (pytest), then `signoff run signoff/tia.toml` (corners, 30-sample mismatch runs, the
-  planted fault). About 4 minutes on 8 cores.
+- `make`: netlists the leaves, draws the core, runs each bench once at the typical corner (no
+  mismatch) and prints one table (build/results_tt.md).
+- `make check`: the test command. Builds everything from source (netlists, GDS), runs the
+  measurement code's tests (pytest), the op bench on the schematic at every corner (the op rows'
+  stand-in), then `signoff run` on signoff/tia.toml (corners, 30-sample mismatch runs, the
+  planted fault) and signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
+  About 8 minutes on 8 cores.
+- `make gds`, `make layout-plot`, `make plots`: the core's GDS (build/gds, never committed), its
+  picture, the datasheet's curves.
+- `make crossings`: every bench once at the five crossings outside CI (crossings/crossings.toml,
+  on the schematic); writes doc/crossings.md.
 - While designing: `signoff sim signoff/tia.toml BENCH --corner tt`.
 
 ## Where things are
@@ -93,12 +121,14 @@ held on the schematic.
 | path | what |
 |---|---|
 | xschem/ | leaf cells: fe, buf, rf_pair, bias, supply_filter, pd_dummy (sizes and reasons beside the devices) |
-| spice/ | tia_core (the unit to be drawn), tia_open (three loops open), tia (the product) |
-| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function |
-| riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin); tests in tests/test_measure.py |
-| signoff/ | tia.toml (kind models), tia.limits.toml (the specification's locked rows, copied), pending |
+| spice/ | tia_core (the unit that is drawn), tia_open (five loops open), tia (the product) |
+| layout/tia_core.py | the core drawn by script from the kit's PCells (make gds) |
+| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias; harness.sp holds the package, photodiode and output loads that every deck includes |
+| riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step); tests in tests/test_measure.py |
+| signoff/ | tia.toml (kind models, the whole IP with the core extracted), tia_core.toml (kind analog, the drawn core), the locked limits files (copied), pending |
+| crossings/ | the crossings run's configuration, its table generator and its notes |
 | tests/faults/ | planted faults, applied to a copy by signoff's faults check |
-| doc/ | failures.md (design failures, cause and fix), review.md (review findings and the runs that show them), design_review.rst (second review of the plan), blocks/ (bias and supply filter design notes) |
+| doc/ | failures.md (design failures, cause and fix), review.md (review findings and the runs that show them), crossings.md (generated), design_review.rst, blocks/ (bias and supply filter notes) |
 
 ## Departures from the plan
 
@@ -108,5 +138,11 @@ held on the schematic.
 - vcas is driven by an npn follower whose collector hangs one diode drop below vddf, above a
   three-level diode chain fed from the V_BE/R reference (doc/blocks/bias.md); the plan's
   two-HBT stack has no headroom at slow (second review, case 1).
+- bias carries three more ports, rtap/rset (its reference loop) and vfe (the follower's
+  emitters), so that the loop bench can open its two loops (R13); tia_open exposes them and
+  tia ties them (rset to rtap, vfe to vcas). The follower's return ratio is Z_l/Z_f from the
+  probe's current-injection run, since Tian's formula is zero across a wire between two
+  one-ports (doc/failures.md, F9).
 - R_f is 4.8 kOhm, not 4.4 kOhm: at 4.33 kOhm the fast corner gave 70.7 dBOhm (doc/failures.md, F2).
 - Every operating point is a 100 us pseudo-transient from rest (doc/failures.md, F4).
+- The crossings run is on the schematic: the op bench cannot be probed inside the extracted core.

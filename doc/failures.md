@@ -139,3 +139,26 @@ the C_gd cancellation.
   reason; make check runs the op bench on the schematic at every corner as the stand-in.
   A copy of the op deck with the flat names (xfes_e1) gave vce_max 1.011 V, vce_min 0.627 V,
   drop 0.244 V at tt, equal to the schematic's.
+
+## F15. At fast, the extracted core's small-signal figures depend on how the operating point is found
+- Seen: `signoff run signoff/tia.toml` (make check, 2026-12-23): a0 11.64 at fast with the
+  extracted core, against 13.90 from `signoff sim signoff/tia.toml loop --corner fast
+  --schematic`, with the same operating point to 0.1 mV on every node printed (scratch copy of
+  the loop bench with op prints). The same run's filter-loop margin at fast was 73.5 deg
+  against 58.6 deg on the schematic, and its reference-loop gain at 1 kHz 2.7 against 596.
+- What the scratch runs of that deck in plain ngspice showed (outside the project, not kept):
+  the extracted netlist with its wiring capacitors gave a0 11.64; without them 13.90; without
+  only the capacitors that touch the rppd bodies' floating nodes (each tied to ground by
+  1e15 Ohm) 13.91; with all capacitors but the operating point by Newton iteration in place of
+  the configuration's pseudo-transient (optran) 13.93. Raising the floating nodes' 1e15 Ohm to
+  1e9 Ohm did not help (11.45). A Newton operating point in the whole configuration moved ac
+  at fast by 2% (bw 518.8 against 531 MHz), but left the loop bench's bias reference loop at
+  another solution at tt, fast and fast_wcs.
+- Cause: not found. The figures that move are small-signal ones at fast (ff, bcs) only; tt,
+  slow and fast_wcs agree with the schematic within 1% (a0 16.34, 18.03, 13.24). A
+  capacitance of femtofarads cannot change a gain at 1 kHz, so the fast-corner extracted
+  figures of the loop bench (a0, phase margins) are numerical, from ngspice's pseudo-transient
+  operating point with the floating body nodes.
+- What stands: every row is met either way (a0 11.64 against 11; least phase margin 60.5 deg
+  at fast_wcs, 58.6 deg on the schematic at fast). The configuration keeps optran (F4). The
+  figures in the README say which view gave them; this is the open question of the drawn core.

@@ -9,7 +9,7 @@ names another run.
 | id | finding | what the design does | shown by | typical figure (run) | status |
 |---|---|---|---|---|---|
 | R1 (serious) | offset budget three times too small | Q1, Q2 and each buffer are four separate one-emitter npn13G2 instances (xschem/fe.sch, buf.sch), never Nx or m | row offset, 30 samples at each corner | worst of 30 at tt 9.75 mV; worst at any corner 10.34 mV (fast, sample 18), limit 20 | handled |
-| R2 (serious) | no V_CE window for HBTs fed from vddf through a drop | collectors of Q1 and both buffers on vcas; the only HBT fed from vddf is the vcas follower, whose collector hangs one diode drop (QT1-20) below vddf | rows vce and vce_min at every corner; op prints vce_min_v | vce_max 1.011 V, vce_min 0.627 V at tt; vce_max 1.268 V at fast; vce_min 0.328 V at slow (the follower) | handled; the crossings run (3.6 V at slow, 3.0 V at fast) is not run yet for the whole IP: the bias alone was run at crossed corners (doc/blocks/bias.md) |
+| R2 (serious) | no V_CE window for HBTs fed from vddf through a drop | collectors of Q1 and both buffers on vcas; the only HBT fed from vddf is the vcas follower, whose collector hangs one diode drop (QT1-20) below vddf | rows vce and vce_min at every corner; op prints vce_min_v | vce_max 1.011 V, vce_min 0.627 V at tt; vce_max 1.268 V at fast; vce_min 0.328 V at slow (the follower) | handled; the crossings run (`make crossings`, doc/crossings.md: ss at 3.6 V, ff at 3.0 V and three more, schematic) met every row, vce_min least at 0.314 V (ss, 3.0 V, -20 C, bcs passives) |
 | R3 (serious) | model put the amplifier pole outside the loop | not built | row model_bw | none | open: the model is not built (signoff/pending) |
 | R4 (serious) | figures written for a positive pulse on an inverting stage | the signal side drives outn, the replica outp; every figure is on v(outp,outn) less its baseline; riglume.measure refuses a response whose peak is not positive | rows function_tt, function, overshoot, tail; tests/test_measure.py (test_pulse_negative_fails, test_pulse_cli_negative_exits) | function_tt 88.1 mV; overshoot 0.0 %; tail 0.016 % | handled |
 | R5 (serious) | supply filter cannot start within 100 us | the pass device's gate sits on a diode-connected copy (MD, 1/100) pulled by MC, with no slow gate RC; loop crossover 2.0-2.9 MHz (doc/blocks/supply_filter.md); final values from a separate operating point; idle 300 us, at least three times the limit | row startup at every corner; row phase_margin (filter loop) | startup 9.37 us (tt), 15.27 us (slow); filter phase margin 66.6 deg (tt), 63.7 deg (fast) | handled |
@@ -18,3 +18,23 @@ names another run.
 | R8 | supply-rejection budget optimistic | the filter alone gives -15 dB at worst from 1 to 50 MHz (doc/blocks/supply_filter.md); the front ends and the replica carry the rest | rows psr, psr_mismatch | psr 103.8 dB at tt without mismatch; 52.3 dB worst of 90 samples (fast) | handled; the filter's own -20 dB target is missed by 5-6 dB (doc/blocks/supply_filter.md) |
 | R9 | noise terms left out | Q1 and Q2 as four instances (r_bb/4); the buffers are inside the .noise run | row noise; a scratch .noise run of one rppd (w 2 um, l 32.4 um, about 4.23 kOhm) at tt | 55.8 nA (tt), 62.1 nA (fast); the rppd gave 1.98 pA/rtHz, equal to sqrt(4kT/R) for 4.23 kOhm, so the kit's poly resistors are noisy in .noise | handled |
 | R10 (serious) | slow corner starts every HBT cold at zero current | the bias chain is fed by a V_BE/R reference mirror (97 uA at slow against 100 uA at tt), never by a resistor from vddf; the function bench uses gear, reltol 1e-4 and a computed t=0 point | rows function and startup at slow | function 98.97 mV, startup 15.27 us at slow | handled |
+
+## Review of the first circuit: R11-R19
+
+"Riglume TIA: design review of the plan", second table ("Review of the first circuit"), found
+nine more, R11-R19, four of them serious. Figures marked "extracted" are from `make check` of
+2026-12-23 (`signoff run signoff/tia.toml`, build/signoff/tia/spec/values.csv), with tia_core
+simulated from its extracted layout and the other blocks from their schematics; "schematic"
+figures name their own run.
+
+| id | finding | what the design does | shown by | typical figure (run) | status |
+|---|---|---|---|---|---|
+| R11 (serious) | the three corners miss the worst bandwidth, A0 and noise | the locked fourth corner fast_wcs (ff, 3.6 V, 85 C, wcs passives and HBTs); every row runs there | every row at fast_wcs | extracted at fast_wcs: bw 397.1 MHz, a0 13.24, noise 64.6 nA, zt 73.38 dBOhm, psr 55.9 dB; all rows met | handled |
+| R12 (serious) | the function bench read its pulse with a 5 ns step | benches/function.sp: a bench-only breakpoint source (Vgrid) puts a time point every 20 ps from 310 us, the pulse bench's largest step | function and pulse peaks at tt | extracted: function 86.77 mV, pulse 86.75 mV (0.03%; `signoff sim signoff/tia.toml pulse --corner tt`); schematic: 86.752 against 86.753 mV | handled |
+| R13 (serious) | the bias block's own loops had no stability shown | bias ports rtap/rset (V_BE/R reference loop, start-up branch inside it) and vfe (vcas follower), exposed by tia_open and tied by tia; the loop bench probes both; benches/vcas_step.sp steps vcas's load by 0.5 mA | row phase_margin on all five loops; vcas_step figures | schematic (`signoff sim signoff/tia.toml loop vcas_step --samples 0`, 2026-12-23): reference 92.9 deg, follower 91.0 deg at tt, least 89.9 deg (follower, slow); vcas step 8.1 mV, 0.6 mV past the new level, settled to 1 mV in 1.2 ns at tt | handled; the follower's return ratio is Z_l/Z_f, not Tian's formula (doc/failures.md, F9) |
+| R14 (serious) | the photodiode bias pdk fed through 8.1 kOhm | supply_filter feeds pdk through RP 342 Ohm with CP 88 pF (30 ns, as before, so psr holds) | project rows pd_bias_shift (<= 0.1 V) and pd_bias_min (>= 0 V), bench pdbias, every corner | extracted: shift 0.059 V at tt, 0.071 V worst (fast_wcs); least bias through the 2 mA pulse 0.76 V at tt, 0.389 V worst (slow) | handled (doc/failures.md, F6-F8) |
+| R15 | wire loads inside the leaves that are drawn | fe, buf and rf_pair lose their cparasitic; the core's capacitance comes from extraction | lvs | 44 devices and 10 ports match; 342.3 fF of wiring (`signoff run signoff/tia_core.toml`) | handled |
+| R16 | R_L's contact heads about 15% of it | R_L is rppd 4 x 6.85 um: heads 17.5 Ohm of about 460 (3.8%), the same cell on both sides | a0 at every corner | extracted: a0 16.34 at tt, 11.64-18.03 over the corners | handled |
+| R17 | output common mode nowhere stated | the op bench prints vcm_out_v | op | schematic (make check's op stand-in): 0.839 V tt, 0.889 V slow, 0.776 V fast, 0.795 V fast_wcs | handled (the datasheet, not built yet, states it) |
+| R18 | loop.sp printed a0 twice under one name | each side's a0 is its own column; riglume.measure loop --a0 signal,replica checks each and fails on a missing, zero or garbled side | tests/test_measure.py (the a0 tests) | extracted: 16.3447 and 16.3446 at tt | handled |
+| R19 | comments contradicted the netlist | bias.sch (mirror x19 for 1.9 mA, and the other figures), buf.sch (V_CE 0.57-0.71 V, RE 1.61 kOhm), fe.sch (RE1, MS at fast_wcs), supply_filter.sch (RB 518 kOhm) follow the netlist | reading each comment against the netlist and the op bench | | handled |
