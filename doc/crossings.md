@@ -15,7 +15,7 @@ through it the locked limits) and adds these corners:
 | x_tt_cold | tt, 3.3 V, -20 C, typical passives and HBTs |
 | x_tt_hot | tt, 3.3 V, 85 C, typical passives and HBTs |
 
-**Run:** for each crossing X, `signoff sim crossings/crossings.toml ac noise psr offset loop pulse function op pdbias --corner X --samples 0 -j 2 --out build/crossings/X`; finished 2026-12-23 00:19 UTC, on the circuit of commit 81f09d7. **View: schematic** (xschem leaves netlisted from source, the hand-written SPICE above them, kit models), as every row of signoff/tia.toml is today. Without mismatch: the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's figure is the nominal one.
+**Run:** for each crossing X, `signoff sim crossings/crossings.toml ac noise psr offset loop pulse function op vcas_step pdbias --corner X --schematic --samples 0 -j 2 --out build/crossings/X`; finished 2026-12-23 02:45 UTC, on the circuit of commit 1fa719e. **View: schematic** (xschem leaves netlisted from source, the hand-written SPICE above them, kit models; --schematic, so the drawn core too is simulated from its schematic: signoff cannot probe the op bench's nets inside the extracted core, see signoff/pending, and the extraction adds capacitance only). Without mismatch: the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's figure is the nominal one.
 
 Each cell is the figure at that crossing and signoff's status of the row there (its own
 spec/table.md for that crossing alone). The rows bounded at tt only by the specification
@@ -25,25 +25,25 @@ spec/table.md for that crossing alone). The rows bounded at tt only by the speci
 
 | row | limit | unit | x_ss_3v6_cold | x_ff_3v0_hot | x_ss_3v0_cold_bcs | x_tt_cold | x_tt_hot |
 |---|---|---|---|---|---|---|---|
-| zt | at least 70 | dBOhm | 73.588 met | 71.686 met | 71.79 met | 72.792 met | 72.574 met |
-| bw | at least 250 | MHz | 574.52 met | 489.13 met | 618.91 met | 660.65 met | 428.67 met |
-| noise | at most 85 | nA | 52.455 met | 61.14 met | 53.718 met | 50.295 met | 62.639 met |
-| psr | at least 35 | dB | 54.78 met | 52.259 met | 51.895 met | 109.3 met | 99.681 met |
-| overshoot | at most 15 | % | 0.0023444 met | 0.011229 met | 0.016442 met | 0 met | 0 met |
-| tail | at most 2 | % | 0.035309 met | 0.0055266 met | 0.0015053 met | 0.018941 met | 0.014165 met |
+| zt | at least 70 | dBOhm | 73.587 met | 71.687 met | 71.79 met | 72.79 met | 72.563 met |
+| bw | at least 250 | MHz | 575.87 met | 492.4 met | 621.71 met | 661.04 met | 430.58 met |
+| noise | at most 85 | nA | 52.022 met | 60.724 met | 53.255 met | 50.038 met | 62.11 met |
+| psr | at least 35 | dB | 54.779 met | 52.256 met | 51.893 met | 109.3 met | 99.707 met |
+| overshoot | at most 15 | % | 0.0023073 met | 0.010607 met | 0.014665 met | 0 met | 0 met |
+| tail | at most 2 | % | 0.035694 met | 0.0051244 met | 0.0010388 met | 0.019351 met | 0.014495 met |
 | power | at most 24 | mW | 21.812 met | 17.931 met | 21.954 met | 21.779 met | 17.938 met |
-| a0 | at least 11 |  | 18.314 met | 13.672 met | 16.334 met | 18.952 met | 13.408 met |
-| vce | at most 1.5 | V | 1.0488 met | 0.96398 met | 1.0654 met | 1.0342 met | 0.97687 met |
+| a0 | at least 11 |  | 18.309 met | 13.569 met | 16.321 met | 18.952 met | 13.378 met |
+| vce | at most 1.5 | V | 1.0488 met | 0.96398 met | 1.0655 met | 1.0342 met | 0.97687 met |
 | filter_drop | at most 0.3 | V | 0.26642 met | 0.22113 met | 0.22589 met | 0.24478 met | 0.24265 met |
-| function_tt | at least 56.9 | mV | 97.919 met | 78.735 met | 80.052 met | 89.616 met | 87.128 met |
-| function | at least 56.9 | mV | 97.919 met | 78.735 met | 80.052 met | 89.616 met | 87.128 met |
-| phase_margin | at least 45 | deg | 63.981 met | 63.794 met | 66.567 met | 64.291 met | 60.974 met |
+| function_tt | at least 56.9 | mV | 95.911 met | 77.24 met | 78.274 met | 87.686 met | 85.232 met |
+| function | at least 56.9 | mV | 95.911 met | 77.24 met | 78.274 met | 87.686 met | 85.232 met |
+| phase_margin | at least 45 | deg | 64 met | 64.756 met | 66.657 met | 64.284 met | 61.293 met |
 | startup | at most 100 | us | 15.876 met | 4.7527 met | 6.4291 met | 10.658 met | 7.9433 met |
-| bw_stretch | at least 350 | MHz | 574.52 met | 489.13 met | 618.91 met | 660.65 met | 428.67 met |
-| vce_min | at least 0.3 | V | 0.68981 met | 0.54478 met | 0.31365 met | 0.62 met | 0.5448 met |
-| a0_max | at most 40 | V/V | 18.314 met | 13.673 met | 16.335 met | 18.953 met | 13.408 met |
+| bw_stretch | at least 350 | MHz | 575.87 met | 492.4 met | 621.71 met | 661.04 met | 430.58 met |
+| vce_min | at least 0.3 | V | 0.68982 met | 0.54478 met | 0.31363 met | 0.62005 met | 0.5448 met |
+| a0_max | at most 40 | V/V | 18.309 met | 13.57 met | 16.321 met | 18.952 met | 13.378 met |
 | pd_bias_shift | at most 0.1 | V | 0.061913 met | 0.057469 met | 0.053673 met | 0.055449 met | 0.06427 met |
-| pd_bias_min | at least 0 | V | 0.93622 met | 0.60806 met | 0.38157 met | 0.65892 met | 0.89235 met |
+| pd_bias_min | at least 0 | V | 0.93619 met | 0.60804 met | 0.38164 met | 0.65886 met | 0.89233 met |
 
 ## Every bench's figures at each crossing
 
@@ -53,91 +53,101 @@ As signoff printed them (name=value); an error text where a run failed.
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | zt_dbohm=73.588, bw_mhz=574.52, peaking_db=0 |
-| x_ff_3v0_hot | zt_dbohm=71.686, bw_mhz=489.13, peaking_db=0.0047555 |
-| x_ss_3v0_cold_bcs | zt_dbohm=71.79, bw_mhz=618.91, peaking_db=0.0090658 |
-| x_tt_cold | zt_dbohm=72.792, bw_mhz=660.65, peaking_db=0.0020633 |
-| x_tt_hot | zt_dbohm=72.574, bw_mhz=428.67, peaking_db=0 |
+| x_ss_3v6_cold | zt_dbohm=73.587, bw_mhz=575.87, peaking_db=0 |
+| x_ff_3v0_hot | zt_dbohm=71.687, bw_mhz=492.4, peaking_db=0.0048853 |
+| x_ss_3v0_cold_bcs | zt_dbohm=71.79, bw_mhz=621.71, peaking_db=0.0091593 |
+| x_tt_cold | zt_dbohm=72.79, bw_mhz=661.04, peaking_db=0.002172 |
+| x_tt_hot | zt_dbohm=72.563, bw_mhz=430.58, peaking_db=1.8093e-06 |
 
 **noise**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | in_rms_na=52.455 |
-| x_ff_3v0_hot | in_rms_na=61.14 |
-| x_ss_3v0_cold_bcs | in_rms_na=53.718 |
-| x_tt_cold | in_rms_na=50.295 |
-| x_tt_hot | in_rms_na=62.639 |
+| x_ss_3v6_cold | in_rms_na=52.022 |
+| x_ff_3v0_hot | in_rms_na=60.724 |
+| x_ss_3v0_cold_bcs | in_rms_na=53.255 |
+| x_tt_cold | in_rms_na=50.038 |
+| x_tt_hot | in_rms_na=62.11 |
 
 **psr**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | psr_db=54.78, psr_se_db=34.679 |
-| x_ff_3v0_hot | psr_db=52.259, psr_se_db=34.217 |
-| x_ss_3v0_cold_bcs | psr_db=51.895, psr_se_db=34.026 |
-| x_tt_cold | psr_db=109.3, psr_se_db=34.482 |
-| x_tt_hot | psr_db=99.681, psr_se_db=35.464 |
+| x_ss_3v6_cold | psr_db=54.779, psr_se_db=34.696 |
+| x_ff_3v0_hot | psr_db=52.256, psr_se_db=34.225 |
+| x_ss_3v0_cold_bcs | psr_db=51.893, psr_se_db=34.046 |
+| x_tt_cold | psr_db=109.3, psr_se_db=34.51 |
+| x_tt_hot | psr_db=99.707, psr_se_db=35.546 |
 
 **offset**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vos_mv=0.0077881 |
-| x_ff_3v0_hot | vos_mv=0.0048723 |
-| x_ss_3v0_cold_bcs | vos_mv=0.004539 |
-| x_tt_cold | vos_mv=0.0058367 |
-| x_tt_hot | vos_mv=0.0065727 |
+| x_ss_3v6_cold | vos_mv=0.0087659 |
+| x_ff_3v0_hot | vos_mv=0.0047044 |
+| x_ss_3v0_cold_bcs | vos_mv=0.011 |
+| x_tt_cold | vos_mv=0.0058355 |
+| x_tt_hot | vos_mv=0.0065728 |
 
 **loop**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | a0=18.314..18.314, pm_deg=63.981..84.113, fc_mhz=2.0567..431.37 |
-| x_ff_3v0_hot | a0=13.672..13.673, pm_deg=63.794..86.536, fc_mhz=1.9125..426.02 |
-| x_ss_3v0_cold_bcs | a0=16.334..16.335, pm_deg=66.567..84.2, fc_mhz=2.2348..518.08 |
-| x_tt_cold | a0=18.952..18.953, pm_deg=64.291..83.185, fc_mhz=2.217..495.93 |
-| x_tt_hot | a0=13.408..13.408, pm_deg=60.974..86.698, fc_mhz=1.8393..338.78 |
+| x_ss_3v6_cold | pm_deg=64..92.164, fc_mhz=2.0563..554, a0=18.309..18.309 |
+| x_ff_3v0_hot | pm_deg=64.756..93.904, fc_mhz=1.8872..432.81, a0=13.569..13.57 |
+| x_ss_3v0_cold_bcs | pm_deg=66.657..93.625, fc_mhz=2.2324..595.03, a0=16.321 |
+| x_tt_cold | pm_deg=64.284..93.367, fc_mhz=2.2172..585.22, a0=18.952..18.952 |
+| x_tt_hot | pm_deg=61.293..92.423, fc_mhz=1.8328..416.2, a0=13.378..13.378 |
 
 **pulse**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vpk_mv=95.92, overshoot_pct=0.0023444, tail_pct=0.035309 |
-| x_ff_3v0_hot | vpk_mv=77.241, overshoot_pct=0.011229, tail_pct=0.0055266 |
-| x_ss_3v0_cold_bcs | vpk_mv=78.279, overshoot_pct=0.016442, tail_pct=0.0015053 |
-| x_tt_cold | vpk_mv=87.691, overshoot_pct=0, tail_pct=0.018941 |
-| x_tt_hot | vpk_mv=85.23, overshoot_pct=0, tail_pct=0.014165 |
+| x_ss_3v6_cold | vpk_mv=95.912, overshoot_pct=0.0023073, tail_pct=0.035694 |
+| x_ff_3v0_hot | vpk_mv=77.241, overshoot_pct=0.010607, tail_pct=0.0051244 |
+| x_ss_3v0_cold_bcs | vpk_mv=78.274, overshoot_pct=0.014665, tail_pct=0.0010388 |
+| x_tt_cold | vpk_mv=87.686, overshoot_pct=0, tail_pct=0.019351 |
+| x_tt_hot | vpk_mv=85.235, overshoot_pct=0, tail_pct=0.014495 |
 
 **function**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | settle_us=15.876, p_mw=21.812, vpk_mv=97.919, overshoot_pct=1.7284, tail_pct=0.085882 |
-| x_ff_3v0_hot | settle_us=4.7527, p_mw=17.931, vpk_mv=78.735, overshoot_pct=1.2756, tail_pct=0.042079 |
-| x_ss_3v0_cold_bcs | settle_us=6.4291, p_mw=21.954, vpk_mv=80.052, overshoot_pct=1.8754, tail_pct=0.039131 |
-| x_tt_cold | settle_us=10.658, p_mw=21.779, vpk_mv=89.616, overshoot_pct=1.6164, tail_pct=0.051727 |
-| x_tt_hot | settle_us=7.9433, p_mw=17.938, vpk_mv=87.128, overshoot_pct=1.0819, tail_pct=0.038442 |
+| x_ss_3v6_cold | settle_us=15.876, p_mw=21.812, vpk_mv=95.911, overshoot_pct=0.0023264, tail_pct=0.035471 |
+| x_ff_3v0_hot | settle_us=4.7527, p_mw=17.931, vpk_mv=77.24, overshoot_pct=0.010819, tail_pct=0.0053423 |
+| x_ss_3v0_cold_bcs | settle_us=6.4291, p_mw=21.954, vpk_mv=78.274, overshoot_pct=0.014877, tail_pct=0.0013252 |
+| x_tt_cold | settle_us=10.658, p_mw=21.779, vpk_mv=87.686, overshoot_pct=0, tail_pct=0.01907 |
+| x_tt_hot | settle_us=7.9433, p_mw=17.938, vpk_mv=85.232, overshoot_pct=0, tail_pct=0.014329 |
 
 **op**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vce_max_v=1.0488, vce_min_v=0.68981, drop_v=0.26642, vbc_q3_v=-0.13439 |
-| x_ff_3v0_hot | vce_max_v=0.96398, vce_min_v=0.54478, drop_v=0.22113, vbc_q3_v=-0.16258 |
-| x_ss_3v0_cold_bcs | vce_max_v=1.0654, vce_min_v=0.31365, drop_v=0.22589, vbc_q3_v=-0.14136 |
-| x_tt_cold | vce_max_v=1.0342, vce_min_v=0.62, drop_v=0.24478, vbc_q3_v=-0.12912 |
-| x_tt_hot | vce_max_v=0.97687, vce_min_v=0.5448, drop_v=0.24265, vbc_q3_v=-0.16768 |
+| x_ss_3v6_cold | vce_max_v=1.0488, vce_min_v=0.68982, drop_v=0.26642, vbc_q3_v=-0.13436, vcm_out_v=0.88958 |
+| x_ff_3v0_hot | vce_max_v=0.96398, vce_min_v=0.54478, drop_v=0.22113, vbc_q3_v=-0.16258, vcm_out_v=0.77529 |
+| x_ss_3v0_cold_bcs | vce_max_v=1.0655, vce_min_v=0.31363, drop_v=0.22589, vbc_q3_v=-0.14137, vcm_out_v=0.89679 |
+| x_tt_cold | vce_max_v=1.0342, vce_min_v=0.62005, drop_v=0.24478, vbc_q3_v=-0.12909, vcm_out_v=0.88088 |
+| x_tt_hot | vce_max_v=0.97687, vce_min_v=0.5448, drop_v=0.24265, vbc_q3_v=-0.16768, vcm_out_v=0.78315 |
+
+**vcas_step**
+
+| crossing | figures |
+|---|---|
+| x_ss_3v6_cold | step_mv=7.653..7.6742, peak_mv=8.2539..8.2557, overshoot_mv=0.57968..0.6027, ring_mv=0.0035602..0.0036041, settle_ns=1.1728..1.2163 |
+| x_ff_3v0_hot | step_mv=9.0525..9.0566, peak_mv=9.6947..9.7134, overshoot_mv=0.63811..0.66086, ring_mv=0.00080726..0.003083, settle_ns=1.179..1.2349 |
+| x_ss_3v0_cold_bcs | step_mv=7.0389..7.0628, peak_mv=7.4874..8.0189, overshoot_mv=0.42462..0.98, ring_mv=0.0029958..0.0045169, settle_ns=1.065..1.0935 |
+| x_tt_cold | step_mv=6.6449..6.6599, peak_mv=7.1482..7.1513, overshoot_mv=0.48835..0.50643, ring_mv=0.0019686..0.0023084, settle_ns=1.0548..1.088 |
+| x_tt_hot | step_mv=10.493..10.51, peak_mv=11.233..11.253, overshoot_mv=0.72326..0.75979, ring_mv=0.0025297..0.011753, settle_ns=1.3575..1.4342 |
 
 **pdbias**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | pd_bias_dark_v=1.5958, pd_bias_dc_v=1.5339, pd_bias_shift_v=0.061913, pd_bias_min_v=0.93622, pdk_min=3.2117, pdk_dip_v=0.11882 |
-| x_ff_3v0_hot | pd_bias_dark_v=1.2693, pd_bias_dc_v=1.2118, pd_bias_shift_v=0.057469, pd_bias_min_v=0.60806, pdk_min=2.6587, pdk_dip_v=0.11718 |
-| x_ss_3v0_cold_bcs | pd_bias_dark_v=1.023, pd_bias_dc_v=0.96929, pd_bias_shift_v=0.053673, pd_bias_min_v=0.38157, pdk_min=2.6584, pdk_dip_v=0.11209 |
-| x_tt_cold | pd_bias_dark_v=1.3297, pd_bias_dc_v=1.2743, pd_bias_shift_v=0.055449, pd_bias_min_v=0.65892, pdk_min=2.8934, pdk_dip_v=0.15856 |
-| x_tt_hot | pd_bias_dark_v=1.5371, pd_bias_dc_v=1.4728, pd_bias_shift_v=0.06427, pd_bias_min_v=0.89235, pdk_min=2.962, pdk_dip_v=0.092648 |
+| x_ss_3v6_cold | pd_bias_dark_v=1.5958, pd_bias_dc_v=1.5339, pd_bias_shift_v=0.061913, pd_bias_min_v=0.93619, pdk_min=3.2125, pdk_dip_v=0.11803 |
+| x_ff_3v0_hot | pd_bias_dark_v=1.2693, pd_bias_dc_v=1.2118, pd_bias_shift_v=0.057469, pd_bias_min_v=0.60804, pdk_min=2.6592, pdk_dip_v=0.11664 |
+| x_ss_3v0_cold_bcs | pd_bias_dark_v=1.023, pd_bias_dc_v=0.96929, pd_bias_shift_v=0.053673, pd_bias_min_v=0.38164, pdk_min=2.6587, pdk_dip_v=0.11172 |
+| x_tt_cold | pd_bias_dark_v=1.3297, pd_bias_dc_v=1.2743, pd_bias_shift_v=0.055449, pd_bias_min_v=0.65886, pdk_min=2.894, pdk_dip_v=0.15794 |
+| x_tt_hot | pd_bias_dark_v=1.5371, pd_bias_dc_v=1.4728, pd_bias_shift_v=0.06427, pd_bias_min_v=0.89233, pdk_min=2.9625, pdk_dip_v=0.092102 |
 
 ## Misses and failures
 
@@ -153,20 +163,20 @@ which, miss by miss.
 Run of 2026-12-23 (the one written above unless its date differs): no row was missed and no
 bench failed at any crossing, so nothing was mended, added or listed.
 
-Closest to a limit at the crossings, against the same rows at the four locked corners (run
-`signoff sim signoff/tia.toml pdbias psr ac noise op function loop --samples 0 -j 2`,
-2026-12-23, commit b26fb42, schematic):
+Closest to a limit at the crossings (run above, schematic), against the same rows at the four
+locked corners (`make check` of 2026-12-23, the core extracted; op rows from its schematic
+stand-in):
 - vce_min (>= 0.3 V): 0.314 V at x_ss_3v0_cold_bcs, below the locked corners' least
   (0.328 V, slow). The vcas follower at ss and -20 C runs nearest saturation when the
-  passives are at bcs. This is the crossing to watch while the bias block changes.
-- pd_bias_min (>= 0 V): 0.382 V at x_ss_3v0_cold_bcs, against 0.388 V at slow.
-- phase_margin (>= 45 deg): 61.0 deg at x_tt_hot (the supply filter's loop); the locked
-  corners' least is 58.6 deg (fast).
-- bw (>= 250 MHz): 428.7 MHz at x_tt_hot; the locked corners' least is 382.7 MHz (fast_wcs).
+  passives are at bcs.
+- pd_bias_min (>= 0 V): 0.382 V at x_ss_3v0_cold_bcs, against 0.389 V at slow.
+- phase_margin (>= 45 deg): 61.3 deg at x_tt_hot (the supply filter's loop); the locked
+  corners' least is 60.5 deg (fast_wcs), and 58.6 deg on the schematic at fast.
+- bw (>= 250 MHz): 430.6 MHz at x_tt_hot; the locked corners' least is 397.1 MHz (fast_wcs).
 - power (bounded at tt only): 21.95 mW at x_ss_3v0_cold_bcs and 21.81 mW at x_ss_3v6_cold.
   tt gives 20.12 mW against 24.
 
 Not rows: one output alone (psr_se_db) rejects the supply by 34.0-35.5 dB at the crossings, as
-at the corners (34.7-36.1 dB). That matters only where one output is used alone. The offset
-bench's figure here is the nominal one, without mismatch: 0.005-0.008 mV. The offset rows
+at the locked corners. That matters only where one output is used alone. The offset
+bench's figure here is the nominal one, without mismatch: 0.005-0.011 mV. The offset rows
 take 30 samples at the locked corners. The sf and fs process crossings are not in this run.
