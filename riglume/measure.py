@@ -419,20 +419,14 @@ def step(t, v, edges, level_window=50e-9, tol=1e-3):
         top = int(np.argmax(d))
         overshoot = max(0.0, float(d[top]))
         ring = max(0.0, float(-d[top:].min())) if overshoot > 0 else 0.0
-        outside = np.nonzero(np.abs(vw - after) > tol)[0]
-        if len(outside) and outside[-1] == len(vw) - 1:
-            raise MeasureError(f"edge {number}: the rail is still more than {tol:.3g} V from its "
-                               f"level {after:.6g} V at {tw[-1]:.6g} s")
-        if len(outside):
-            k = outside[-1]
-            g0, g1 = abs(vw[k] - after) - tol, abs(vw[k + 1] - after) - tol
-            settle = tw[k] + (tw[k + 1] - tw[k]) * g0 / (g0 - g1) - edge
-        else:
-            settle = 0.0
+        try:
+            settled = settle(tw, {"rail": vw}, {"rail": after}, {"rail": tol}, edge)["settle_us"]
+        except MeasureError as error:
+            raise MeasureError(f"edge {number}: {error}") from None
         found.append({"step_mv": abs(after - before) * 1e3,
                       "peak_mv": float(np.abs(vw - before).max()) * 1e3,
                       "overshoot_mv": overshoot * 1e3, "ring_mv": ring * 1e3,
-                      "settle_ns": settle * 1e9})
+                      "settle_ns": settled * 1e3})
     return found
 
 
