@@ -162,3 +162,41 @@ the C_gd cancellation.
 - What stands: every row is met either way (a0 11.64 against 11; least phase margin 60.5 deg
   at fast_wcs, 58.6 deg on the schematic at fast). The configuration keeps optran (F4). The
   figures in the README say which view gave them; this is the open question of the drawn core.
+
+## F16. The model's noise deck could not find its operating point from rest (model bench)
+- Seen: a scratch copy of benches/model/noise.sp at tt (both front ends' inputs and R_f ends
+  held by sources at their closed-loop levels, 1.6345 V): "Transient op failed, timestep too
+  small", and "The temperature limiting function received NaN" from the HBTs' self-heating.
+  A 20 us supply ramp in the pseudo-transient (optran's last argument) did not finish either.
+- Cause: the configuration's operating point is a pseudo-transient from rest with every source
+  at its value; with the inputs held at 1.63 V from t = 0, Q1's base is driven while vcas and
+  vddf are still at 0 V.
+- Fix: the noise deck alone finds its operating point by Newton iteration with gmin and source
+  stepping (`optran 1 1 1 ...` in its control block), and riglume/model_bench.py checks that
+  point against the closed loop's (frontend.sp, the configuration's own optran): the
+  collectors and vcas within 2 mV, else the bench fails. At tt they agree within 0.01 mV.
+  Every figure that the row model_bw reads comes from frontend.sp and ac.sp, both on the
+  configuration's operating point.
+
+## F17. The first model's noise was 6-14% above the transistors' (model bench)
+- Seen: `signoff sim signoff/tia.toml model` at the four corners (first version): the model's
+  in_rms 60.9, 59.4, 64.7 and 71.6 nA against 55.4, 52.0, 60.8 and 64.6 nA from the whole
+  IP's .noise (tt, slow, fast, fast_wcs); its sensitivity at fast_wcs -29.99 dBm, just short
+  of the stretch row's -30 dBm.
+- Cause: e_n was the input-referred noise of v(cols) alone. That holds the bias rails' noise
+  (vcas, vbp), which reaches both collectors alike and leaves the differential output; the
+  model doubles each side's noise for the replica, so it counted the shared part twice.
+- Fix: the noise deck takes the collectors' difference v(cols, colr) and the outputs'
+  v(outn, outp), and half of each power is one side's own noise. Then the model's in_rms is
+  54.3 nA at tt (-2.0%) and 63.7 nA at fast_wcs (-1.4%), sensitivity -31.2 and -30.5 dBm.
+
+## F18. A control-language loop altered nothing (model bench, ngspice trap)
+- Seen: a scratch run of benches/model/frontend.sp whose runs loop over the probe sources
+  (`foreach src vps ips ...`) with `alter @$src[acmag] = 1`: every AC file held zeros, and two
+  of the five operating points failed with "timestep too small".
+- Cause: ngspice does not expand a variable inside `@...[...]`; `show` gave acmag 0 after the
+  alter. The form `alter $src acmag = 1` expands it. A second slip, leaving each source at ac 1
+  after its run, put two sources into one run; riglume/model_bench.py's check that the sum of
+  the injections holds R_f's end at 0 V caught it ("the sum of the injections leaves R_f's end
+  at 0.0691 V").
+- Fix: `alter $src acmag = 1`, then `alter $src acmag = 0` after each run.
