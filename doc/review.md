@@ -10,7 +10,7 @@ names another run.
 |---|---|---|---|---|---|
 | R1 (serious) | offset budget three times too small | Q1, Q2 and each buffer are four separate one-emitter npn13G2 instances (xschem/fe.sch, buf.sch), never Nx or m | row offset, 30 samples at each corner | worst of 30 at tt 9.75 mV; worst at any corner 10.34 mV (fast, sample 18), limit 20 | handled |
 | R2 (serious) | no V_CE window for HBTs fed from vddf through a drop | collectors of Q1 and both buffers on vcas; the only HBT fed from vddf is the vcas follower, whose collector hangs one diode drop (QT1-20) below vddf | rows vce and vce_min at every corner; op prints vce_min_v | vce_max 1.011 V, vce_min 0.627 V at tt; vce_max 1.268 V at fast; vce_min 0.328 V at slow (the follower) | handled; the crossings run (`make crossings`, doc/crossings.md: ss at 3.6 V, ff at 3.0 V and three more, schematic) met every row, vce_min least at 0.314 V (ss, 3.0 V, -20 C, bcs passives) |
-| R3 (serious) | model put the amplifier pole outside the loop | not built | row model_bw | none | open: the model is not built (signoff/pending) |
+| R3 (serious) | model put the amplifier pole outside the loop | riglume/model.py: Zt = -R_f A(s) / (1 + A(s) + R_f/R_in + s R_f C_in) with A(s) = A0/(1 + s tau_A) inside the loop, the buffer's G_b(s) after it; noise power of both sides added (the replica's factor 2) with the buffer's term; parameters from block simulations at each corner (riglume/model_bench.py: the front ends opened by sums of injection runs, their own .noise), never from the transimpedance run they are compared with | row model_bw at every corner (command bench model, extracted core); tests/test_model.py: a second-order case at Q = 0.7 with its poles in both orders, and the pole-outside-the-loop form falling more than 30% short of it | bw_err 3.32% (tt: model 559.6 MHz against 578.7), 5.19% (slow), 0.08% (fast), 1.73% (fast_wcs); sensitivity -31.19 dBm (tt), -30.50 dBm (fast_wcs) (`signoff sim signoff/tia.toml model --samples 0`, 2026-12-23, core extracted) | handled |
 | R4 (serious) | figures written for a positive pulse on an inverting stage | the signal side drives outn, the replica outp; every figure is on v(outp,outn) less its baseline; riglume.measure refuses a response whose peak is not positive | rows function_tt, function, overshoot, tail; tests/test_measure.py (test_pulse_negative_fails, test_pulse_cli_negative_exits) | function_tt 88.1 mV; overshoot 0.0 %; tail 0.016 % | handled |
 | R5 (serious) | supply filter cannot start within 100 us | the pass device's gate sits on a diode-connected copy (MD, 1/100) pulled by MC, with no slow gate RC; loop crossover 2.0-2.9 MHz (doc/blocks/supply_filter.md); final values from a separate operating point; idle 300 us, at least three times the limit | row startup at every corner; row phase_margin (filter loop) | startup 9.37 us (tt), 15.27 us (slow); filter phase margin 66.6 deg (tt), 63.7 deg (fast) | handled |
 | R6 (serious) | cascode current spreads 2.5x and squeezes Q2/Q3 at fast | a bias-referenced hv PMOS source (19 reference units, 1.9 mA) feeds col; R_L returns col to vcas, 0.13-0.16 V below it, so R_L's current only trims the cascode current (second review, case 2) | rows a0, a0_max, zt, bw at every corner; op prints vce_min_v and vbc_q3_v | a0 16.17 (tt), 13.72 (fast), 17.67 (slow); zt 72.70 dBOhm (tt), 71.55 (fast); vbc_q3_v -0.146 V (`signoff sim signoff/tia.toml op --corner tt`) | handled |
