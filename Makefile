@@ -67,10 +67,10 @@ layout-plot:
 	@mkdir -p build/gds
 	klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds -rd png=doc/plots/tia_core.png
 
-# The datasheet's curves (doc/plots/zt.png, pulse.png are this target's output): ac and pulse
+# The datasheet's curves (doc/plots/zt.png, pulse.png are this target's output): ac, pulse and model
 # at the four corners, with the core extracted.
 plots: netlist gds
-	@for b in ac pulse; do signoff sim signoff/tia.toml $$b --samples 0 | grep "^$$b " || exit 1; done
+	@for b in ac pulse model; do signoff sim signoff/tia.toml $$b --samples 0 | grep "^$$b " || exit 1; done
 	python3 -m riglume.plots doc/plots
 
 # The crossings run (specification, section 8), not part of check: each bench of
