@@ -86,10 +86,13 @@ The two curves are made by `make plots` (signoff sim of the ac and pulse benches
 corners, the core extracted; riglume/plots.py draws them from the benches' data files).
 
 What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
-prints: the Python model (row model_bw, review R3) and the second circuit fault; and, with a
-'tool:' reason, the three op rows and the fault that they carry (cascode_base_on_vddf), which
-signoff cannot probe inside the extracted core. Today `signoff run signoff/tia.toml` ends SIGNOFF
-OPEN.
+prints: the Python model (row model_bw, review R3); and, with a 'tool:' reason, the three op
+rows and the fault that they carry (cascode_base_on_vddf), which signoff cannot probe inside the
+extracted core. The second circuit fault, fault_rf_rhigh (tests/faults/rf_rhigh.patch: R_f drawn
+in rhigh in place of rppd, in the schematic and the layout script alike), is caught by row bw:
+71.9 MHz at fast_wcs and below 250 MHz at every corner, by `signoff run signoff/tia.toml --only
+faults` on commit 35c933c with the entry added. Today `signoff run signoff/tia.toml` ends
+SIGNOFF OPEN.
 
 ## Tools this project needs
 
@@ -108,7 +111,7 @@ OPEN.
 - `make check`: the test command. Builds everything from source (netlists, GDS), runs the
   measurement code's tests (pytest), the op bench on the schematic at every corner (the op rows'
   stand-in), then `signoff run` on signoff/tia.toml (corners, 30-sample mismatch runs, the
-  planted fault) and signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
+  planted faults) and signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
   About 8 minutes on 8 cores.
 - `make gds`, `make layout-plot`, `make plots`: the core's GDS (build/gds, never committed), its
   picture, the datasheet's curves.
