@@ -22,7 +22,8 @@ $SIGNOFF_DIR, three ngspice decks of benches/model/, each after the header and t
                  I_B1   the operating point's current through R_f into the input
                and each side's open-loop supply paths (H_s, I_sc, H_b) from the supply run.
   noise.sp     both loops open, inputs held at their closed-loop levels (Newton operating
-               point, checked against frontend.sp's within OP_TOL); .noise of the collectors'
+               point from .nodeset lines at frontend.sp's node levels, m_op.raw, and checked
+               against them within OP_TOL); .noise of the collectors'
                difference v(cols, colr) and of the outputs' v(outn, outp) to the signal input's
                source. Half of each difference's power is one side's own noise: what both
                sides share (the bias rails') leaves the differential output.
@@ -78,12 +79,38 @@ def _env(name):
     return value
 
 
-def simulate(name, folder, header, netlist, params=None):
-    """Run benches/model/NAME.sp in folder after the header and netlist; the log's printed values."""
+def read_raw_op(path):
+    """{node: volts} of the node voltages, v(NAME), in an ngspice ASCII raw file of one point."""
+    try:
+        lines = Path(path).read_text(errors="replace").split("\n")
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        words = " ".join(lines[values_at:values_at + count]).split()
+        values = [float(word) for word in words[1:count + 1]]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ngspice ASCII raw file") from None
+    if points != 1 or len(values) != count or words[0] != "0":
+        raise BenchError(f"{path}: not one operating point")
+    found = {name[2:-1]: value for name, value in zip(names, values)
+             if name.startswith("v(") and name.endswith(")")}
+    if not found or not all(math.isfinite(value) for value in found.values()):
+        raise BenchError(f"{path}: no node voltages, or one that is not finite")
+    return found
+
+
+def simulate(name, folder, header, netlist, params=None, nodeset=None):
+    """Run benches/model/NAME.sp in folder after the header, the netlist, .param lines and
+    .nodeset lines; the log's printed values."""
     body = (DECKS / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
     title, _, rest = body.partition("\n")
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
     lines += [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
+    lines += [f".nodeset v({node})={value:.10g}" for node, value in (nodeset or {}).items()]
     deck = folder / f"model_{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + rest)
     log = folder / f"model_{name}.log"
@@ -214,7 +241,7 @@ def bench():
     header, netlist = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST")
     folder = Path(_env("SIGNOFF_DIR"))
     temp_c = measure.spice_number(_env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-    for stale in ["model_params.json"] + [f"m_{run}" for run in RUNS] + ["n_gain", "n_col", "n_out", "w_ac", "w_noise"]:
+    for stale in ["model_params.json", "m_op.raw"] + [f"m_{run}" for run in RUNS] + ["n_gain", "n_col", "n_out", "w_ac", "w_noise"]:
         (folder / stale).unlink(missing_ok=True)
 
     op = simulate("frontend", folder, header, netlist)
@@ -232,7 +259,12 @@ def bench():
     signal = side_params(freq, curves["signal"], op["op_ib1"])
     replica = side_params(freq, curves["replica"], op["op_ib1r"])
 
-    held = simulate("noise", folder, header, netlist, {"vin_op": op["op_vin"], "vinr_op": op["op_vinr"]})
+    # the noise deck starts its Newton iteration at the closed loop's levels, every node but
+    # the held ones and the devices' own internal nodes (named with '#')
+    levels = read_raw_op(folder / "m_op.raw")
+    start = {node: value for node, value in levels.items()
+             if "#" not in node and node not in {"in", "fb", "inr", "fbr", "vsup"}}
+    held = simulate("noise", folder, header, netlist, {"vin_op": op["op_vin"], "vinr_op": op["op_vinr"]}, start)
     for name in ("vcols", "vcolr", "vcas"):
         if f"nop_{name}" not in held:
             raise BenchError(f"model_noise.log printed no nop_{name}")

@@ -38,6 +38,9 @@ let op_vcas = v(vcas)
 let op_voutn = v(outn)
 let op_voutp = v(outp)
 print op_vin op_vinr op_ib1 op_ib1r op_vcols op_vcolr op_vcas op_voutn op_voutp
+* every node's level, from which the noise deck's Newton iteration starts (.nodeset)
+set filetype=ascii
+write m_op.raw all
 * each run: one source at ac 1, the others at 0; its file m_<source>
 foreach src vps ips vpr ipr vsup
   alter $src acmag = 1

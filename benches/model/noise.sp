@@ -10,9 +10,10 @@
 *          end's input voltage noise, less what the two sides share (the bias rails' noise,
 *          which reaches both collectors alike and leaves the differential output)
 *   buffer the noise of v(outn, outp) less the buffers' gain times that of v(cols, colr)
-* The operating point is found by Newton iteration (with gmin and source stepping): the
+* The operating point is found by Newton iteration, from .nodeset lines (which the bench
+* writes ahead of this body) at every node's closed-loop level from model/frontend.sp: the
 * configuration's pseudo-transient one, from rest with the inputs held at 1.63 V, stops with
-* 'timestep too small' (doc/failures.md, F16).
+* 'timestep too small', and Newton from zero failed with R_f in rhigh (doc/failures.md, F16).
 .include $ROOT/spice/tia_open.spice
 .include $ROOT/benches/harness.sp
 
