@@ -30,12 +30,6 @@ all: netlist gds
 check: netlist gds
 	python3 -m pytest -q tests
 	@echo "== open items: signoff/pending"; cat signoff/pending
-	@# Stand-in for the op rows (vce, filter_drop, vce_min), which signoff cannot probe inside
-	@# the extracted core (signoff/pending, 'tool:'): the op bench on the schematic at every
-	@# corner, which exits non-zero on a missed row. The extraction is capacitance only, so
-	@# the operating point is the schematic's.
-	@echo "== stand-in: op bench on the schematic"
-	signoff sim signoff/tia.toml op --schematic --samples 0 --out build/signoff/tia.op_schematic
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

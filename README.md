@@ -34,8 +34,9 @@ build/signoff/tia/spec/table.md and build/signoff/tia_core/spec/table.md). View
 **extracted**: tia_core (both front ends, both buffers, rf_pair) is simulated from the netlist
 extracted from its drawn layout (capacitance only), the supply filter, bias and pd_dummy from
 their schematics (they are not drawn). View **schematic**: the three op rows, which signoff
-cannot probe inside the extracted core (signoff/pending, 'tool:'); make check's stand-in, the op
-bench on the schematic at every corner, gives them. "Typical" is tt (3.3 V, 27 C); the corners
+could not then probe inside the extracted core; that run's stand-in, the op bench on the
+schematic at every corner, gave them (the op bench now places the blocks itself and runs on the
+extracted core: doc/failures.md, F14). "Typical" is tt (3.3 V, 27 C); the corners
 are tt, slow (ss, wcs, 3.0 V, -20 C), fast (ff, bcs, 3.6 V, 85 C) and fast_wcs (ff, wcs,
 3.6 V, 85 C); the mismatch rows take 30 fixed-seed samples at tt, slow and fast.
 
@@ -86,10 +87,8 @@ The two curves are made by `make plots` (signoff sim of the ac and pulse benches
 corners, the core extracted; riglume/plots.py draws them from the benches' data files).
 
 What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
-prints: the Python model (row model_bw, review R3) and the second circuit fault; and, with a
-'tool:' reason, the three op rows and the fault that they carry (cascode_base_on_vddf), which
-signoff cannot probe inside the extracted core. Today `signoff run signoff/tia.toml` ends SIGNOFF
-OPEN.
+prints: the Python model (row model_bw, review R3) and the second circuit fault. Today
+`signoff run signoff/tia.toml` ends SIGNOFF OPEN.
 
 ## Tools this project needs
 
@@ -106,9 +105,9 @@ OPEN.
 - `make`: netlists the leaves, draws the core, runs each bench once at the typical corner (no
   mismatch) and prints one table (build/results_tt.md).
 - `make check`: the test command. Builds everything from source (netlists, GDS), runs the
-  measurement code's tests (pytest), the op bench on the schematic at every corner (the op rows'
-  stand-in), then `signoff run` on signoff/tia.toml (corners, 30-sample mismatch runs, the
-  planted fault) and signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
+  measurement code's and the op bench's wiring tests (pytest), then `signoff run` on
+  signoff/tia.toml (corners, 30-sample mismatch runs, the planted fault) and
+  signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
   About 8 minutes on 8 cores.
 - `make gds`, `make layout-plot`, `make plots`: the core's GDS (build/gds, never committed), its
   picture, the datasheet's curves.
@@ -123,7 +122,7 @@ OPEN.
 | xschem/ | leaf cells: fe, buf, rf_pair, bias, supply_filter, pd_dummy (sizes and reasons beside the devices) |
 | spice/ | tia_core (the unit that is drawn), tia_open (five loops open), tia (the product) |
 | layout/tia_core.py | the core drawn by script from the kit's PCells (make gds) |
-| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias; harness.sp holds the package, photodiode and output loads that every deck includes |
+| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias; harness.sp holds the package, photodiode and output loads that every deck includes; op places the four blocks itself, wired as tia_open and tia (tests/test_op_wiring.py) |
 | riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step); tests in tests/test_measure.py |
 | signoff/ | tia.toml (kind models, the whole IP with the core extracted), tia_core.toml (kind analog, the drawn core), the locked limits files (copied), pending |
 | crossings/ | the crossings run's configuration, its table generator and its notes |

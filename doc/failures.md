@@ -135,10 +135,21 @@ the C_gd cancellation.
   not measured.
 - Cause: signoff renames the probes of nets inside an extracted cell only where the path
   starts at the cell's instance; the benches reach tia_core through tia and tia_open.
-- What stands: the three rows and the fault cascode_base_on_vddf are pending with a 'tool:'
-  reason; make check runs the op bench on the schematic at every corner as the stand-in.
+- What stood first: the three rows and the fault cascode_base_on_vddf pending with a 'tool:'
+  reason, and the op bench on the schematic at every corner in make check as the stand-in.
   A copy of the op deck with the flat names (xfes_e1) gave vce_max 1.011 V, vce_min 0.627 V,
   drop 0.244 V at tt, equal to the schematic's.
+- Fix: benches/op.sp places the four blocks itself (xfilt, xbias, xcore, xdum), wired as
+  tia_open wires them with the loops closed as tia closes them, and probes inside the core from
+  its own instance, v(xcore.xfes.e1), which signoff renames to v(xcore.xfes_e1). A scratch deck
+  so placed showed the renaming first (`signoff sim signoff/tia.toml op --corner tt`:
+  v(xcore.xfes_e1) = 0.836 V). tests/test_op_wiring.py fails if the deck's instances and nets
+  stop matching spice/tia_open.spice and spice/tia.spice. `signoff sim signoff/tia.toml op
+  --samples 0` on the extracted core against the same with `--schematic`: every figure and
+  every entry of the vce vector within 0.07 mV at the four corners (vce_max 1.0109, 1.0495,
+  1.2681, 1.2390 V at tt, slow, fast, fast_wcs); the old deck through tia on the schematic gave
+  the schematic's figures bit for bit. The three rows and the fault left signoff/pending, and
+  the stand-in left make check.
 
 ## F15. At fast, the extracted core's small-signal figures depend on how the operating point is found
 - Seen: `signoff run signoff/tia.toml` (make check, 2026-12-23): a0 11.64 at fast with the
@@ -162,3 +173,21 @@ the C_gd cancellation.
 - What stands: every row is met either way (a0 11.64 against 11; least phase margin 60.5 deg
   at fast_wcs, 58.6 deg on the schematic at fast). The configuration keeps optran (F4). The
   figures in the README say which view gave them; this is the open question of the drawn core.
+
+## F16. The planted fault cascode_base_on_vddf did not reach the extracted core (test fault)
+- Seen: once the op bench ran on the extracted core (F14), the fault's patch, which changed
+  xschem/fe.sch only, left the simulated core as drawn: every bench simulates the extraction of
+  layout/tia_core.py, and on a copy with the schematic patched and the layout not,
+  `signoff run signoff/tia_core.toml --only lvs` failed. Its header also said the slip "puts
+  about vddf - V_BE across Q2"; the op bench shows Q3 saturated instead (V_CE 0.12-0.22 V),
+  Q2's V_CE 1.47-1.65 V over the four corners, and vddf pulled down by the bases' current
+  (filter drop 0.23-0.70 V).
+- Cause: the fault was written when the benches simulated the schematic.
+- Fix: the patch edits layout/tia_core.py alike (Q3's base straps end on a new vddf track below
+  the Q2/Q3 row, joined by a Metal3 lane to the sources' vddf bar), its [[fault]] build is
+  "make netlist gds", and its header states the measured figures. On a patched copy:
+  `signoff run signoff/tia_core.toml --only drc,lvs` DRC clean, LVS match; `signoff sim
+  signoff/tia.toml op --samples 0` on the extracted core: vce_max 1.5595, 1.6464, 1.4734,
+  1.4836 V at tt, slow, fast, fast_wcs (row vce missed at tt and slow; filter_drop and vce_min
+  missed too), the same as --schematic within 0.1 mV. `signoff run signoff/tia.toml --only
+  spec,faults -j 2`: faults PASS, "caught by spec:vce: 1.646381 V (at most 1.5) at slow".
