@@ -38,3 +38,16 @@ figures name their own run.
 | R17 | output common mode nowhere stated | the op bench prints vcm_out_v | op | schematic (make check's op stand-in): 0.839 V tt, 0.889 V slow, 0.776 V fast, 0.795 V fast_wcs | handled (the datasheet, not built yet, states it) |
 | R18 | loop.sp printed a0 twice under one name | each side's a0 is its own column; riglume.measure loop --a0 signal,replica checks each and fails on a missing, zero or garbled side | tests/test_measure.py (the a0 tests) | extracted: 16.3447 and 16.3446 at tt | handled |
 | R19 | comments contradicted the netlist | bias.sch (mirror x19 for 1.9 mA, and the other figures), buf.sch (V_CE 0.57-0.71 V, RE 1.61 kOhm), fe.sch (RE1, MS at fast_wcs), supply_filter.sch (RB 518 kOhm) follow the netlist | reading each comment against the netlist and the op bench | | handled |
+
+## Planted circuit faults
+
+The specification's section 7 of the plan ("Riglume TIA architecture", section 7) asks for two
+circuit faults, one of which moves a figure of the model. Both are [[fault]] entries of
+signoff/tia.toml, patches in tests/faults/ that change the schematic and the layout script
+alike (so that LVS still matches on the patched copy).
+
+| fault | what it plants | caught by | how far it moves the figures (run) |
+|---|---|---|---|
+| cascode_base_on_vddf | Q3's bases on vddf in place of vcas (xschem/fe.sch, layout/tia_core.py) | row vce (op bench, extracted core) | vce_max 1.56, 1.65, 1.47, 1.48 V at tt, slow, fast, fast_wcs against 1.01-1.27 V clean (op bench on a patched copy; doc/failures.md, F19) |
+| fault_rf_rhigh | the eight R_f segments of rf_pair in rhigh in place of rppd, same w and l (xschem/rf_pair.sch, layout/tia_core.py) | row bw | transistors: bw 578.7 -> 102.3 MHz at tt, below 250 MHz at every corner (71.9 MHz at fast_wcs); the model at tt: R_f 4792 -> 25820 Ohm, bandwidth 559.6 -> 98.5 MHz, within 3.7% of the transistors' (`signoff sim signoff/tia.toml model --corner tt` on a patched clone of commit b795d4a) |
+
