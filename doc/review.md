@@ -41,7 +41,7 @@ figures name their own run.
 
 ## Planted circuit faults
 
-The specification's section 7 of the plan ("Riglume TIA architecture", section 7) asks for two
+"Riglume TIA: architecture and budgets", section 7, and the Riglume TIA specification, section 8, ask for two
 circuit faults, one of which moves a figure of the model. Both are [[fault]] entries of
 signoff/tia.toml, patches in tests/faults/ that change the schematic and the layout script
 alike (so that LVS still matches on the patched copy).
