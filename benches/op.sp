@@ -5,6 +5,8 @@
 *   vbc_q3_v   Q3's base-collector voltage on the signal side (design figure, review R6)
 *   vcm_out_v  output common mode, (v(outp) + v(outn)) / 2, for the next stage's input range
 *              (design figure, review R17)
+*   vin_v, vpdk_v, vddf_v, vcas_v  the levels of in (the photodiode's anode), pdk (its
+*              cathode), the filtered rail and the cascode rail, for the datasheet's pins
 * V_CE is read from node voltages, every HBT by its collector and emitter nets; parallel
 * instances on the same two nets are one entry.
 *
@@ -52,7 +54,12 @@ let vce_min_v = vecmin(vce)
 let drop_v = v(vdd) - v(vddf)
 let vbc_q3_v = v(vcas) - v(xcore.cols)
 let vcm_out_v = (v(outp) + v(outn)) / 2
+let vin_v = v(in)
+let vpdk_v = v(pdk)
+let vddf_v = v(vddf)
+let vcas_v = v(vcas)
 print vce_max_v vce_min_v drop_v vbc_q3_v vcm_out_v
+print vin_v vpdk_v vddf_v vcas_v
 print vce
 .endc
 .end
