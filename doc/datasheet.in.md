@@ -1,0 +1,137 @@
+# Riglume TIA datasheet
+
+{{source}}
+
+## What it is
+
+Riglume is a photodiode transimpedance front end for time-of-flight ranging chips, on IHP
+SG13G2: about 72.7 dBOhm and 580 MHz (typical) into a 0.8 pF photodiode with a 0.3 pF pad, with
+a pseudo-differential output, from a 3.0-3.6 V rail shared with logic. Each side is a
+common-collector shunt-feedback front end: an npn13G2 emitter follower (Q1, four emitters)
+drives a cascode CE/CB stage (Q2, four emitters; Q3, two), fed by an hv PMOS source, and R_f
+(rppd, four segments, about 4.8 kOhm) returns from the cascode collector to the input. The
+replica side is the same circuit with a cap_cmim dummy of the photodiode and pad and no signal;
+the two emitter-follower buffers drive the pair outp/outn. An hv PMOS capacitance-multiplier
+filter makes the filtered rail vddf from the shared rail and feeds the photodiode's cathode;
+a V_BE/R reference and a diode-chain follower bias the cascode bases (vcas) and the PMOS
+sources (vbp).
+
+The stage inverts: photocurrent into `in` makes outn fall, so v(outp, outn) rises with light.
+Every figure below is on v(outp, outn).
+
+Views: **extracted core** means tia_core (both front ends, both buffers and rf_pair, drawn by
+layout/tia_core.py) simulated from its extracted netlist (capacitance only), with the supply
+filter, bias and pd_dummy from their schematics (they are not drawn). **Model** means
+riglume/model.py with its parameters from block simulations at the same corner (section
+"Model"). Nothing here is from a laboratory measurement.
+
+## Pins
+
+The levels are the op bench's (`signoff run signoff/tia.toml`, bench op, no light), at tt and
+over the four corners.
+
+{{pins}}
+
+## Operating conditions
+
+| condition | range | note |
+|---|---|---|
+| supply vdd | 3.0 to 3.6 V, 3.3 V typical | through 1 nH and 0.5 Ohm of package in every bench; shared with logic |
+| temperature | -20 to 85 C | |
+| photodiode | 0.8 pF, anode on in, cathode on pdk; pad 0.3 pF from in to vss | the benches' photodiode model, 1 GOhm of leakage |
+| photodiode bias | pdk - in, about 1.4 V at tt in the dark (op bench) | pdk is fed from vddf inside; see the rows pd_bias_shift and pd_bias_min |
+| load | 150 fF on each output | the comparator's input |
+| process corners | tt (tt, 3.3 V, 27 C); slow (ss, wcs passives and HBTs, 3.0 V, -20 C); fast (ff, bcs, 3.6 V, 85 C); fast_wcs (ff, wcs passives and HBTs, 3.6 V, 85 C) | the locked corners of signoff/tia.limits.toml |
+
+## Electrical characteristics
+
+Every row of the specification and of the project, with its least, typical (tt) and largest
+figure over the corners where it is judged (the worst item or sample at each corner: a0 takes
+the lower of the two sides, phase_margin the least of the five loops, the mismatch rows the
+worst of 30 samples), its limit, its view and the run that made it. The last column is
+signoff's own status of the row.
+
+{{rows}}
+
+## Output level, drift and linear range
+
+The outputs sit one V_BE below the collectors. The common mode and the rails at each corner
+(op bench, extracted core):
+
+{{op}}
+
+The drift of the output common mode over the four corners is the spread of its first line. The
+same levels from a deck that reads only the outputs:
+
+{{vcm}}
+
+DC light up to and past the linear range (bench dclight, `make datasheet-runs`): the
+differential output against DC photocurrent, its 1 dB compression, and the photodiode's bias.
+The comparator's input must accept the common mode from its dark value down to its value at
+the largest light expected.
+
+{{dclight}}
+
+## Supply rejection
+
+The row psr judges the differential output. A single output rejects the supply far less, since
+only the two sides' mismatch is left in the difference (psr bench, extracted core):
+
+{{psr}}
+
+## Recovery from overload
+
+A 2 mA, 2 ns photocurrent pulse with 200 ps edges, 100 times the pulse of the rows overshoot
+and tail (bench recovery, `make datasheet-runs`):
+
+{{recovery}}
+
+## Offset over 300 mismatch samples
+
+The row offset takes 30 samples at each of three corners; `make datasheet-offset300` takes 300
+at tt:
+
+{{offset300}}
+
+## Model
+
+riglume/model.py gives the transimpedance Zt(s) = -R_f A(s) / (1 + A(s) + R_f/R_in +
+s R_f C_in), A(s) = A0 / (1 + s tau_A), behind the buffer's gain G_b(s); each side's input noise
+i_n^2 = 4kT/R_f + 2q I_B1 + e_n^2 (2 pi f C_in)^2 + v_nb^2 / |Zt|^2, the two sides' powers
+added; the sensitivity 10 log10(Q i_n,rms / R / 1 mW) with Q = 7 and R = 0.5 A/W over 1 to
+250 MHz; and each side's supply gain from its open-loop supply paths. Its parameters come from
+block simulations at each corner (riglume/model_bench.py: the front ends opened by sums of
+injection runs at their R_f returns, and their own .noise), never from the transimpedance run
+that it is compared with. The command bench `model` of `signoff run signoff/tia.toml` printed:
+
+{{model}}
+
+## The drawn core
+
+{{core}}
+
+## Curves
+
+Each curve names the run that made it in its footnote.
+
+![Differential transimpedance at the four corners, extracted core, with the model's curves](plots/zt.png)
+
+![Response to a 20 uA, 2 ns pulse at the four corners](plots/pulse.png)
+
+![Input noise density at the four corners](plots/noise.png)
+
+![Supply rejection against frequency, differential and single-ended](plots/psr.png)
+
+![Recovery from a 2 mA, 2 ns pulse](plots/recovery.png)
+
+![DC transfer](plots/dc.png)
+
+![Layout of tia_core, drawn by layout/tia_core.py (make layout-plot)](plots/tia_core.png)
+
+## Reruns
+
+`make datasheet` reruns everything that this datasheet shows: the netlists and the GDS, `signoff
+run` on both configurations, the datasheet's own benches at the four corners and the 300-sample
+offset (`make datasheet-runs`, results kept in doc/datasheet/results/, failures too), the curves
+(`make plots`, `make datasheet-plots`, `make layout-plot`), and then this file and the README's
+results table (`python3 -m riglume.sheet`).
