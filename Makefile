@@ -4,6 +4,9 @@
 #   make gds      the drawn core: layout/tia_core.py -> build/gds/tia_core.gds
 #   make check    everything from source, then `signoff run` on every configuration in signoff/
 #   make crossings  every bench once at each crossing of crossings/crossings.toml (outside CI)
+#   make datasheet-runs   the datasheet's benches at the four corners and the 300-sample offset
+#                         (outside CI); doc/datasheet/results/
+#   make datasheet-plots  the datasheet's curves from those runs; doc/plots/
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +18,8 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
-.PHONY: all netlist gds check plots layout-plot crossings clean
+.PHONY: all netlist gds check plots layout-plot crossings datasheet-runs datasheet-offset300 \
+        datasheet-plots clean
 # The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist gds
 	@rm -f build/results_tt.md
@@ -91,6 +95,36 @@ crossings: netlist gds
 	  grep -v '^row ' build/crossings/$$x.log; \
 	done
 	python3 crossings/table.py build/crossings doc/crossings.md
+
+# The datasheet's runs, not part of check: each bench of datasheet/datasheet.toml (the figures
+# and curves that no row covers) at the four corners, with the core extracted, three
+# simulations at a time; then the 300-sample offset at tt. riglume/datasheet.py keeps each
+# run's printed lines, failures too, in doc/datasheet/results/NAME.txt with the command, commit
+# and date, and collects them into doc/datasheet/results/summary.md. Every run is made even
+# when one fails; the target fails at the end if any did.
+DS_BENCHES := recovery dclight psr_curve noise_curve vcm
+DS_RUN     := python3 -m riglume.datasheet run
+datasheet-runs: netlist gds
+	@rc=0; for b in $(DS_BENCHES); do \
+	  echo "== datasheet $$b"; \
+	  $(DS_RUN) $$b -- signoff sim datasheet/datasheet.toml $$b --samples 0 -j 3 \
+	    --out build/datasheet/$$b || rc=1; \
+	done; \
+	$(MAKE) --no-print-directory datasheet-offset300 || rc=1; \
+	python3 -m riglume.datasheet summary || rc=1; \
+	exit $$rc
+
+# The untrimmed offset over 300 mismatch samples at tt (row offset's bench; about 15 minutes
+# with three simulations at a time); part of datasheet-runs.
+datasheet-offset300: netlist gds
+	@echo "== datasheet offset300"
+	$(DS_RUN) offset300 -- signoff sim signoff/tia.toml offset --corner tt --samples 300 -j 3 \
+	  --out build/datasheet/offset300
+
+# The datasheet's curves from the runs above (build/datasheet/): noise density, supply
+# rejection, the 2 mA recovery and the DC transfer at the four corners, in doc/plots/.
+datasheet-plots:
+	python3 -m riglume.plots --datasheet doc/plots
 
 clean:
 	rm -rf build
