@@ -18,8 +18,8 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
-.PHONY: all netlist gds check plots layout-plot crossings datasheet-runs datasheet-offset300 \
-        datasheet-plots clean
+.PHONY: all netlist gds check plots layout-plot crossings datasheet-runs datasheet-benches \
+        datasheet-offset300 datasheet-summary datasheet-plots clean
 # The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist gds
 	@rm -f build/results_tt.md
@@ -105,21 +105,31 @@ crossings: netlist gds
 DS_BENCHES := recovery dclight psr_curve noise_curve vcm
 DS_RUN     := python3 -m riglume.datasheet run
 datasheet-runs: netlist gds
+	@rc=0; $(MAKE) --no-print-directory datasheet-benches || rc=1; \
+	$(MAKE) --no-print-directory datasheet-offset300 || rc=1; \
+	$(MAKE) --no-print-directory datasheet-summary || rc=1; \
+	exit $$rc
+
+# The datasheet's benches alone, each at the four corners (part of datasheet-runs).
+datasheet-benches: netlist gds
 	@rc=0; for b in $(DS_BENCHES); do \
 	  echo "== datasheet $$b"; \
 	  $(DS_RUN) $$b -- signoff sim datasheet/datasheet.toml $$b --samples 0 -j 3 \
 	    --out build/datasheet/$$b || rc=1; \
-	done; \
-	$(MAKE) --no-print-directory datasheet-offset300 || rc=1; \
-	python3 -m riglume.datasheet summary || rc=1; \
-	exit $$rc
+	done; exit $$rc
 
-# The untrimmed offset over 300 mismatch samples at tt (row offset's bench; about 15 minutes
-# with three simulations at a time); part of datasheet-runs.
+# doc/datasheet/results/summary.md from the results files there (part of datasheet-runs).
+datasheet-summary:
+	python3 -m riglume.datasheet summary
+
+# The untrimmed offset over 300 mismatch samples at tt (row offset's bench; about 12 minutes
+# with three simulations at a time), and signoff's value for each sample
+# (doc/datasheet/results/offset300.values.csv); part of datasheet-runs.
 datasheet-offset300: netlist gds
 	@echo "== datasheet offset300"
 	$(DS_RUN) offset300 -- signoff sim signoff/tia.toml offset --corner tt --samples 300 -j 3 \
 	  --out build/datasheet/offset300
+	python3 -m riglume.datasheet keep offset300 build/datasheet/offset300/spec/values.csv
 
 # The datasheet's curves from the runs above (build/datasheet/): noise density, supply
 # rejection, the 2 mA recovery and the DC transfer at the four corners, in doc/plots/.

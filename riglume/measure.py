@@ -24,8 +24,10 @@ Times and frequencies in options take SPICE suffixes (f p n u m k meg g t): 5n, 
     ac FILE [--column zmag] [--f-ref 10meg]
         columns frequency, zmag (|Z| in Ohm)            -> zt_dbohm, bw_mhz, peaking_db
         The bandwidth is where |Z| is 3.0 dB below its 10 MHz value.
-    noise FILE [--column inoise_spectrum] [--f1 1meg] [--f2 250meg]
+    noise FILE [--column inoise_spectrum] [--f1 1meg] [--f2 250meg] [--density-at F,F...]
         columns frequency, inoise_spectrum (A/sqrt(Hz)) -> in_rms_na
+        and, for each F of --density-at, in_pa_F = the density at F in pA/sqrt(Hz) (log-log
+        interpolated; F as written, e.g. in_pa_10meg).
     pulse FILE [--column vout] [--base-start T] [--base-end 5n] [--window-end 40n]
                [--fall-half 7.1n] [--settled 75n,80n | --settled none] [--tail-after 5n]
         columns time, vout (v(outp,outn) in V)          -> vpk_mv, overshoot_pct, tail_pct
@@ -59,6 +61,20 @@ Times and frequencies in options take SPICE suffixes (f p n u m k meg g t): 5n, 
             settle_ns     from the edge to the last time v is more than --tol from the after level
         An edge that leaves the level unchanged, edges out of order or outside the data, or a
         rail that is not within --tol of its mean over each level window, is an error.
+    recovery FILE [--column vout] [--base-end 5n] [--fall-half 7.1n]
+        columns time, vout (v(outp,outn) in V), voutp, voutn, vin, vpdk (V): the response to
+        an overload pulse whose input falls through half height at --fall-half, from the dark
+        baseline (the mean of vout up to --base-end)   -> vpk_mv, t_fall_ns, undershoot_mv,
+            t_rec_1mv_ns, t_rec_1pct_ns, then the dark value and the extreme of each node:
+            outn_dark_v outn_min_v, outp_dark_v outp_max_v, in_dark_v in_max_v,
+            pd_bias_dark_v pd_bias_min_v (pd_bias = vpdk - vin)
+        See recovery() and extremes() for the definitions.
+    dclight FILE [--column vout] [--at 100u]
+        columns current (DC photocurrent in A, from 0), vout (V), vcm, vbias, voutn (V)
+                                                        -> rt_kohm, i_1db_ua, v_1db_mv,
+            vout_100u_mv, comp_100u_db, vcm_0_v, vcm_100u_v, vbias_0_v, vbias_100u_v,
+            outn_min_v (least v(outn) over the sweep), vout_max_mv; '100u' is the current --at
+            as written. See dc_transfer(); vcm and vbias at --at are interpolated linearly.
     function FILE OPFILE
         columns time, vddf, vcas, voutp, voutn, isup (the supply's current, either sign)
                                                         -> settle_us, p_mw, vpk_mv,
@@ -430,6 +446,93 @@ def step(t, v, edges, level_window=50e-9, tol=1e-3):
     return found
 
 
+def recovery(t, v, t_base_end, t_fall_half, tol=1e-3, rel=0.01):
+    """Recovery of v(outp,outn) (V, positive with light) from an overload pulse whose input
+    falls through half height at t_fall_half. y = v less its mean from the first point to
+    t_base_end (the dark baseline).
+    vpk_mv = the peak of y after t_base_end.
+    t_fall_ns = from t_fall_half until y first falls through vpk / 2 after its peak (how long
+    the output stays up after the input has gone: a clipped stage's delay).
+    undershoot_mv = the most that y goes below 0 after its peak (0 if never).
+    t_rec_1mv_ns = from t_fall_half until y last leaves +-tol (1 mV) of the baseline, taken
+    where it re-enters (settle()'s rule); 0 if it is inside from t_fall_half on.
+    t_rec_1pct_ns = the same within +-rel x vpk (1% of the peak).
+    A peak that is not positive, a dip before the peak deeper than the peak (a swapped sign),
+    a t_fall_half before t_base_end or outside the data, or a y still outside a band at the
+    last point (not recovered within the run), is an error."""
+    t, v = _arrays(t, v)
+    if not t_base_end < t_fall_half:
+        raise MeasureError(f"the falling edge {t_fall_half:.6g} s is not after the baseline's end {t_base_end:.6g} s")
+    _inside(t_fall_half, t[0], t[-1], "falling edge")
+    y = v - _mean(t, v, t[0], t_base_end)
+    after = np.nonzero(t >= t_base_end)[0]
+    top = int(after[np.argmax(y[after])])
+    peak = float(y[top])
+    if peak <= 0:
+        raise MeasureError(f"the response has no positive peak (largest y {peak * 1e3:.4g} mV): "
+                           "no signal, or a swapped sign")
+    if -y[after[0]:top + 1].min() > peak:
+        raise MeasureError(f"the response dips to {y[after[0]:top + 1].min() * 1e3:.4g} mV before its peak of "
+                           f"{peak * 1e3:.4g} mV: a swapped sign")
+    fall = _crossing(t[top:], y[top:] - peak / 2)
+    if fall is None:
+        raise MeasureError(f"y never falls to half its peak of {peak * 1e3:.4g} mV by {t[-1]:.6g} s")
+    found = {"vpk_mv": peak * 1e3, "t_fall_ns": (fall - t_fall_half) * 1e9,
+             "undershoot_mv": max(0.0, float(-y[top:].min())) * 1e3}
+    for name, band in (("t_rec_1mv_ns", tol), ("t_rec_1pct_ns", rel * peak)):
+        try:
+            back = settle(t, {"y": y}, {"y": 0.0}, {"y": band}, t_fall_half)
+        except MeasureError as error:
+            raise MeasureError(f"not recovered to +-{band * 1e3:.4g} mV: {error}") from None
+        found[name] = back["settle_us"] * 1e3
+    return found
+
+
+def extremes(t, v, t_base_end):
+    """(dark, least, largest) of a node voltage v: dark = its mean from the first point to
+    t_base_end, least and largest over the whole run."""
+    t, v = _arrays(t, v)
+    return _mean(t, v, t[0], t_base_end), float(v.min()), float(v.max())
+
+
+def dc_transfer(current, vout, at=100e-6, drop_db=1.0):
+    """DC transfer of v(outp,outn) (V) against the DC photocurrent (A), the first point at 0
+    (dark). y = vout less its dark value.
+    rt_kohm = y at the first current above 0 over that current: the small-signal DC
+    transimpedance, the slope at the dark point.
+    Compression c(I) = 20 log10(y(I) / (rt I)) in dB, 0 for a linear transfer, negative as it
+    compresses. i_1db_ua = the first current where c falls to -drop_db (1 dB), linear between
+    points; v_1db_mv = y there (interpolated), the top of the linear range.
+    vout_at_mv = y at the current at, comp_at_db = c there.
+    vout_max_mv = the largest y over the sweep (the clipped level).
+    A first current that is not 0, a slope that is not positive (no signal or a swapped
+    sign), an at outside the data, or an output that never compresses by drop_db within the
+    sweep, is an error."""
+    current, vout = _arrays(current, vout)
+    if current[0] != 0:
+        raise MeasureError(f"the sweep starts at {current[0]:.6g} A, not at 0 (the dark point)")
+    y = vout - vout[0]
+    rt = y[1] / current[1]
+    if rt <= 0:
+        raise MeasureError(f"the output falls by {-y[1] * 1e3:.4g} mV with light: no signal, or a swapped sign")
+    _inside(at, current[0], current[-1], "current")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        comp = np.where(y[1:] > 0, 20 * np.log10(np.maximum(y[1:], 1e-300) / (rt * current[1:])), -np.inf)
+    g = comp + drop_db
+    below = np.nonzero(g <= 0)[0]
+    if len(below) == 0:
+        raise MeasureError(f"the output does not compress {drop_db:g} dB up to {current[-1] * 1e6:.4g} uA "
+                           f"(least {comp.min():.3g} dB)")
+    k = int(below[0]) + 1            # index into current, y
+    i_db = float(current[k - 1] + (current[k] - current[k - 1]) * g[k - 2] / (g[k - 2] - g[k - 1])) \
+        if k >= 2 else float(current[1])
+    y_at = float(np.interp(at, current, y))
+    return {"rt_kohm": rt / 1e3, "i_1db_ua": i_db * 1e6, "v_1db_mv": float(np.interp(i_db, current, y)) * 1e3,
+            "vout_at_mv": y_at * 1e3,
+            "comp_at_db": 20 * math.log10(y_at / (rt * at)) if at > 0 and y_at > 0 else float("-inf"),
+            "vout_max_mv": float(y.max()) * 1e3}
+
+
 # --- Command line -----------------------------------------------------------------------
 
 def _pulse_times(text):
@@ -470,6 +573,42 @@ def _function(path, op_path):
     return [f"# last to settle: {found['worst'] or 'none'}"] + [f"{name} = {value:.6g}" for name, value in lines]
 
 
+def _label(word):
+    """A current or frequency as written (digits, '.', suffix letters), for a figure's name."""
+    if not re.fullmatch(r"[0-9.]+[a-z]*", word.strip().lower()):
+        raise argparse.ArgumentTypeError(f"'{word}' is not a number with an optional suffix")
+    return word
+
+
+def _recovery(args):
+    table = read_wrdata(args.file, [args.column, "voutp", "voutn", "vin", "vpdk"])
+    t = table[next(iter(table))]
+    base_end = spice_number(args.base_end, "--base-end")
+    found = recovery(t, table[args.column], base_end, spice_number(args.fall_half, "--fall-half"))
+    nodes = (("outn", table["voutn"], "min"), ("outp", table["voutp"], "max"),
+             ("in", table["vin"], "max"), ("pd_bias", table["vpdk"] - table["vin"], "min"))
+    for name, v, which in nodes:
+        dark, least, largest = extremes(t, v, base_end)
+        found[f"{name}_dark_v"] = dark
+        found[f"{name}_{which}_v"] = least if which == "min" else largest
+    return [f"{name} = {value:.6g}" for name, value in found.items()]
+
+
+def _dclight(args):
+    table = read_wrdata(args.file, [args.column, "vcm", "vbias", "voutn"])
+    current = table[next(iter(table))]
+    at = spice_number(args.at, "--at")
+    label = args.at.strip().lower().replace(".", "p")
+    found = dc_transfer(current, table[args.column], at)
+    lines = [(name, found[name]) for name in ("rt_kohm", "i_1db_ua", "v_1db_mv")]
+    lines += [(f"vout_{label}_mv", found["vout_at_mv"]), (f"comp_{label}_db", found["comp_at_db"]),
+              ("vcm_0_v", table["vcm"][0]), (f"vcm_{label}_v", float(np.interp(at, current, table["vcm"]))),
+              ("vbias_0_v", table["vbias"][0]),
+              (f"vbias_{label}_v", float(np.interp(at, current, table["vbias"]))),
+              ("outn_min_v", float(table["voutn"].min())), ("vout_max_mv", found["vout_max_mv"])]
+    return [f"{name} = {value:.6g}" for name, value in lines]
+
+
 def run(argv):
     """The lines that the command line prints for argv; MeasureError on any error."""
     parser = _Parser(prog="python3 -m riglume.measure", description="Riglume figures from wrdata files.")
@@ -483,6 +622,7 @@ def run(argv):
     one.add_argument("--column", default="inoise_spectrum")
     one.add_argument("--f1", default="1meg")
     one.add_argument("--f2", default="250meg")
+    one.add_argument("--density-at", default="")
     one = kinds.add_parser("pulse")
     one.add_argument("file")
     one.add_argument("--column", default="vout")
@@ -502,6 +642,15 @@ def run(argv):
     one.add_argument("--column", default="vcas")
     one.add_argument("--level-window", default="50n")
     one.add_argument("--tol", default="1m")
+    one = kinds.add_parser("recovery")
+    one.add_argument("file")
+    one.add_argument("--column", default="vout")
+    one.add_argument("--base-end", default="5n")
+    one.add_argument("--fall-half", default="7.1n")
+    one = kinds.add_parser("dclight")
+    one.add_argument("file")
+    one.add_argument("--column", default="vout")
+    one.add_argument("--at", default="100u", type=_label)
     one = kinds.add_parser("function")
     one.add_argument("file")
     one.add_argument("op")
@@ -509,6 +658,10 @@ def run(argv):
 
     if args.kind == "function":
         return _function(args.file, args.op)
+    if args.kind == "recovery":
+        return _recovery(args)
+    if args.kind == "dclight":
+        return _dclight(args)
     if args.kind == "loop":
         sides = [side.strip() for side in args.a0.split(",")] if args.a0.strip() else []
         if any(not side for side in sides) or len(set(sides)) != len(sides):
@@ -548,6 +701,14 @@ def run(argv):
         found = ac(scale, table[args.column], spice_number(args.f_ref, "--f-ref"))
     elif args.kind == "noise":
         found = noise(scale, table[args.column], spice_number(args.f1, "--f1"), spice_number(args.f2, "--f2"))
+        words = [word.strip() for word in args.density_at.split(",")] if args.density_at.strip() else []
+        for word in words:
+            if not re.fullmatch(r"[0-9a-z.]+", word.lower()):
+                raise MeasureError(f"--density-at takes frequencies separated by commas, not '{args.density_at}'")
+            name = f"in_pa_{word.lower().replace('.', 'p')}"
+            if name in found:
+                raise MeasureError(f"--density-at names {word} twice")
+            found[name] = gain_at(scale, table[args.column], spice_number(word, "--density-at")) * 1e12
     else:
         found = pulse(scale, table[args.column], spice_number(args.base_end, "--base-end"),
                       spice_number(args.window_end, "--window-end"), spice_number(args.fall_half, "--fall-half"),

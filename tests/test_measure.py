@@ -12,8 +12,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from riglume.measure import (SETTLE_TOLS, MeasureError, ac, gain_at, loop, mean_power, noise,  # noqa: E402
-                             pulse, read_op, read_wrdata, settle, spice_number, step)
+from riglume.measure import (SETTLE_TOLS, MeasureError, ac, dc_transfer, extremes, gain_at, loop,  # noqa: E402
+                             mean_power, noise, pulse, read_op, read_wrdata, recovery, settle,
+                             spice_number, step)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 NS, US = 1e-9, 1e-6
@@ -173,6 +174,23 @@ def test_noise_cli(tmp_path):
     rc, out, err = cli("noise", path)
     assert rc == 0, err
     assert figures(out) == {"in_rms_na": [pytest.approx(5e-12 * math.sqrt(249e6) * 1e9, rel=1e-6)]}
+
+
+def test_noise_cli_density_at(tmp_path):
+    """--density-at prints the density at each frequency in pA/rtHz, log-log interpolated,
+    under a name that carries the frequency as written; a garbled list is refused."""
+    density = 1e-12 * (NOISE_FREQ / 1e6)              # 1 pA/rtHz at 1 MHz, rising as f
+    path = write_wrdata(tmp_path / "noise.txt", {"frequency": NOISE_FREQ, "inoise_spectrum": density})
+    rc, out, err = cli("noise", path, "--density-at", "10meg,250meg,1g")
+    assert rc == 0, err
+    found = figures(out)
+    assert found["in_pa_10meg"] == [pytest.approx(10, rel=1e-5)]
+    assert found["in_pa_250meg"] == [pytest.approx(250, rel=1e-5)]
+    assert found["in_pa_1g"] == [pytest.approx(1000, rel=1e-5)]
+    rc, out, err = cli("noise", path, "--density-at", "10meg,,1g")
+    assert rc == 1 and "--density-at" in err
+    rc, out, err = cli("noise", path, "--density-at", "10g")
+    assert rc == 1 and "outside" in err
 
 
 # --- pulse ---------------------------------------------------------------------------
@@ -612,6 +630,163 @@ def test_step_cli(tmp_path):
     path = write_wrdata(tmp_path / "other.txt", {"time": TSTEP, "vddf": rail(RAIL)})
     rc, out, err = cli("step", path, "--edges", "100n,600n")
     assert rc == 1 and out == "" and "no column vcas" in err
+
+
+# --- recovery ------------------------------------------------------------------------
+
+TREC = np.arange(0, 90 * NS + 1e-15, 10e-12)
+REC_BASE = -2e-3                                  # dark differential output, taken off
+
+
+def overload(tau=3 * NS, dip=0.1):
+    """Clipped at 0.9 V from 5.2 ns, held until 9 ns (1.9 ns past the input's fall at 7.1 ns),
+    falling to -dip at 9.2 ns, then back as -dip exp(-(t - 9.2 ns) / tau)."""
+    y = np.interp(TREC, [0, 5 * NS, 5.2 * NS, 9 * NS, 9.2 * NS], [0, 0, 0.9, 0.9, -dip])
+    late = TREC > 9.2 * NS
+    y[late] = -dip * np.exp(-(TREC[late] - 9.2 * NS) / tau)
+    return y + REC_BASE
+
+
+def test_recovery_known():
+    """Peak, the fall's lag, the undershoot and both recovery times of a known overload."""
+    found = recovery(TREC, overload(), 5 * NS, 7.1 * NS)
+    assert found["vpk_mv"] == pytest.approx(900, rel=1e-9)
+    assert found["t_fall_ns"] == pytest.approx(9.09 - 7.1, rel=1e-6)       # 0.45 V on the ramp
+    assert found["undershoot_mv"] == pytest.approx(100, rel=1e-9)
+    # -0.1 exp(-x / 3 ns) re-enters +-1 mV at x = 3 ns ln 100, +-9 mV at 3 ns ln(100 / 9)
+    assert found["t_rec_1mv_ns"] == pytest.approx(9.2 + 3 * math.log(100) - 7.1, rel=1e-4)
+    assert found["t_rec_1pct_ns"] == pytest.approx(9.2 + 3 * math.log(100 / 9) - 7.1, rel=1e-4)
+
+
+def test_recovery_own_bands():
+    """The bands are arguments; a response already inside a band at the fall gives 0."""
+    found = recovery(TREC, overload(dip=0), 5 * NS, 7.1 * NS, tol=1e-3, rel=0.02)
+    # the ramp from 0.9 V at 9 ns to 0 at 9.2 ns passes 1 mV 0.2 ns x 1 mV / 900 mV early
+    assert found["t_rec_1mv_ns"] == pytest.approx(9.2 - 0.2 * 1e-3 / 0.9 - 7.1, rel=1e-6)
+    assert found["t_rec_1pct_ns"] == pytest.approx(9.2 - 0.2 * 18e-3 / 0.9 - 7.1, rel=1e-6)
+    assert found["undershoot_mv"] == pytest.approx(0, abs=1e-9)
+    found = recovery(TREC, overload(), 5 * NS, 7.1 * NS, tol=0.2)
+    assert found["undershoot_mv"] == pytest.approx(100, rel=1e-9)
+    assert found["t_rec_1mv_ns"] == pytest.approx(9.0 + 0.2 * 0.7 / 1.0 - 7.1, rel=1e-6)
+
+
+def test_recovery_refuses():
+    """No recovery by the end of the run, a swapped sign, no positive peak, or a fall before
+    the baseline's end or outside the data is an error."""
+    with pytest.raises(MeasureError, match="not recovered to \\+-1 mV"):
+        recovery(TREC, overload(tau=30 * NS), 5 * NS, 7.1 * NS)
+    with pytest.raises(MeasureError, match="swapped sign"):
+        recovery(TREC, 2 * REC_BASE - overload(), 5 * NS, 7.1 * NS)
+    with pytest.raises(MeasureError, match="no positive peak"):
+        recovery(TREC, np.full(TREC.shape, REC_BASE) - (TREC > 5 * NS) * 1e-3, 5 * NS, 7.1 * NS)
+    with pytest.raises(MeasureError, match="not after"):
+        recovery(TREC, overload(), 8 * NS, 7.1 * NS)
+    with pytest.raises(MeasureError, match="outside"):
+        recovery(TREC, overload(), 5 * NS, 95 * NS)
+
+
+def test_extremes():
+    """Dark mean up to the baseline's end, least and largest over the run."""
+    v = 0.84 + 0.05 * np.sin(2 * math.pi * TREC / (10 * NS)) * (TREC > 5 * NS)
+    dark, least, largest = extremes(TREC, v, 5 * NS)
+    assert dark == pytest.approx(0.84, rel=1e-12)
+    assert least == pytest.approx(0.79, rel=1e-6) and largest == pytest.approx(0.89, rel=1e-6)
+
+
+def test_recovery_cli(tmp_path):
+    """The CLI prints the five response figures and each node's dark value and extreme."""
+    y = overload() - REC_BASE
+    columns = {"time": TREC, "vout": y + REC_BASE, "voutp": 0.84 + 0.1 * y, "voutn": 0.84 - 0.9 * y,
+               "vin": 1.63 + 0.5 * y, "vpdk": 3.05 - 0.2 * y}
+    rc, out, err = cli("recovery", write_wrdata(tmp_path / "recovery.txt", columns))
+    assert rc == 0, err
+    found = figures(out)
+    assert list(found) == ["vpk_mv", "t_fall_ns", "undershoot_mv", "t_rec_1mv_ns", "t_rec_1pct_ns",
+                           "outn_dark_v", "outn_min_v", "outp_dark_v", "outp_max_v", "in_dark_v", "in_max_v",
+                           "pd_bias_dark_v", "pd_bias_min_v"]
+    assert found["vpk_mv"] == [pytest.approx(900, rel=1e-6)]
+    assert found["outn_min_v"] == [pytest.approx(0.84 - 0.81, rel=1e-6)]
+    assert found["outp_max_v"] == [pytest.approx(0.93, rel=1e-6)]
+    assert found["in_max_v"] == [pytest.approx(1.63 + 0.45, rel=1e-6)]
+    assert found["pd_bias_dark_v"] == [pytest.approx(3.05 - 1.63, rel=1e-6)]
+    assert found["pd_bias_min_v"] == [pytest.approx(3.05 - 1.63 - 0.7 * 0.9, rel=1e-6)]
+    del columns["vin"]
+    rc, out, err = cli("recovery", write_wrdata(tmp_path / "short.txt", columns))
+    assert rc == 1 and "no column vin" in err
+
+
+# --- dclight ---------------------------------------------------------------------------
+
+IDC = np.arange(0, 400e-6 + 1e-12, 1e-6)          # 0 to 400 uA in 1 uA steps
+
+
+def tanh_1db(drop_db=1.0):
+    """x where tanh(x) / x = 10^(-drop_db / 20), by bisection."""
+    target, lo, hi = 10 ** (-drop_db / 20), 1e-6, 3.0
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if math.tanh(mid) / mid > target else (lo, mid)
+    return lo
+
+
+def test_dc_transfer_tanh():
+    """v = 0.85 tanh(4.3 kOhm I / 0.85 V): slope 4.3 kOhm, 1 dB where tanh(x) / x is -1 dB."""
+    rt, vs = 4.3e3, 0.85
+    v = 0.01 + vs * np.tanh(rt * IDC / vs)                 # a dark output of 10 mV, taken off
+    found = dc_transfer(IDC, v)
+    x = tanh_1db()
+    assert found["rt_kohm"] == pytest.approx(4.3, rel=1e-4)
+    assert found["i_1db_ua"] == pytest.approx(x * vs / rt * 1e6, rel=2e-3)
+    assert found["v_1db_mv"] == pytest.approx(vs * math.tanh(x) * 1e3, rel=2e-3)
+    assert found["vout_at_mv"] == pytest.approx(vs * math.tanh(rt * 100e-6 / vs) * 1e3, rel=1e-9)
+    assert found["comp_at_db"] == pytest.approx(20 * math.log10(math.tanh(rt * 100e-6 / vs) / (rt * 100e-6 / vs)),
+                                                abs=2e-3)
+    assert found["vout_max_mv"] == pytest.approx(vs * math.tanh(rt * 400e-6 / vs) * 1e3, rel=1e-9)
+
+
+def test_dc_transfer_hard_clip():
+    """Linear to a hard clip at 0.84 V: 1 dB where 0.84 V is 10^(-1/20) of rt I."""
+    rt, clip = 4.3e3, 0.84
+    found = dc_transfer(IDC, np.minimum(rt * IDC, clip), at=50e-6)
+    assert found["i_1db_ua"] == pytest.approx(clip / (rt * 10 ** (-1 / 20)) * 1e6, rel=2e-3)
+    assert found["v_1db_mv"] == pytest.approx(840, rel=1e-9)
+    assert found["comp_at_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dc_transfer_refuses():
+    """A sweep not from 0, a falling output, no 1 dB within the sweep or an at outside it."""
+    rt = 4.3e3
+    with pytest.raises(MeasureError, match="not at 0"):
+        dc_transfer(IDC[1:], rt * IDC[1:])
+    with pytest.raises(MeasureError, match="swapped sign"):
+        dc_transfer(IDC, -rt * IDC)
+    with pytest.raises(MeasureError, match="does not compress 1 dB up to 400 uA"):
+        dc_transfer(IDC, rt * IDC)
+    with pytest.raises(MeasureError, match="outside"):
+        dc_transfer(IDC, np.minimum(rt * IDC, 0.84), at=500e-6)
+
+
+def test_dclight_cli(tmp_path):
+    """The CLI prints the transfer's figures and the common mode, bias and outn from their
+    columns, at 0 and at --at."""
+    vout = np.minimum(4.3e3 * IDC, 0.84)
+    columns = {"current": IDC, "vout": vout, "vcm": 0.84 - vout / 2, "vbias": 1.42 - 600 * IDC,
+               "voutn": 0.84 - vout}
+    rc, out, err = cli("dclight", write_wrdata(tmp_path / "dclight.txt", columns))
+    assert rc == 0, err
+    found = figures(out)
+    assert list(found) == ["rt_kohm", "i_1db_ua", "v_1db_mv", "vout_100u_mv", "comp_100u_db", "vcm_0_v",
+                           "vcm_100u_v", "vbias_0_v", "vbias_100u_v", "outn_min_v", "vout_max_mv"]
+    assert found["vcm_0_v"] == [pytest.approx(0.84)] and found["vcm_100u_v"] == [pytest.approx(0.84 - 0.215)]
+    assert found["vbias_0_v"] == [pytest.approx(1.42)] and found["vbias_100u_v"] == [pytest.approx(1.36)]
+    assert found["outn_min_v"] == [pytest.approx(0, abs=1e-12)]
+    assert found["vout_100u_mv"] == [pytest.approx(430)]
+    rc, out, err = cli("dclight", tmp_path / "dclight.txt", "--at", "50u")
+    assert rc == 0 and figures(out)["vout_50u_mv"] == [pytest.approx(215)]
+    rc, out, err = cli("dclight", tmp_path / "dclight.txt", "--at", "5e-5")
+    assert rc == 1 and "--at" in err
+    rc, out, err = cli("dclight", write_wrdata(tmp_path / "linear.txt", {**columns, "vout": 4.3e3 * IDC}))
+    assert rc == 1 and out == "" and "does not compress" in err
 
 
 # --- function ------------------------------------------------------------------------
