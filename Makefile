@@ -102,7 +102,7 @@ crossings: netlist gds
 # run's printed lines, failures too, in doc/datasheet/results/NAME.txt with the command, commit
 # and date, and collects them into doc/datasheet/results/summary.md. Every run is made even
 # when one fails; the target fails at the end if any did.
-DS_BENCHES := recovery dclight psr_curve noise_curve vcm
+DS_BENCHES ?= recovery dclight psr_curve noise_curve vcm
 DS_RUN     := python3 -m riglume.datasheet run
 datasheet-runs: netlist gds
 	@rc=0; $(MAKE) --no-print-directory datasheet-benches || rc=1; \
@@ -110,7 +110,8 @@ datasheet-runs: netlist gds
 	$(MAKE) --no-print-directory datasheet-summary || rc=1; \
 	exit $$rc
 
-# The datasheet's benches alone, each at the four corners (part of datasheet-runs).
+# The datasheet's benches alone, each at the four corners (part of datasheet-runs); one of them
+# alone with `make datasheet-benches DS_BENCHES=NAME`.
 datasheet-benches: netlist gds
 	@rc=0; for b in $(DS_BENCHES); do \
 	  echo "== datasheet $$b"; \

@@ -162,3 +162,17 @@ the C_gd cancellation.
 - What stands: every row is met either way (a0 11.64 against 11; least phase margin 60.5 deg
   at fast_wcs, 58.6 deg on the schematic at fast). The configuration keeps optran (F4). The
   figures in the README say which view gave them; this is the open question of the drawn core.
+
+## F16. The dclight bench's operating points failed at the fast corners (datasheet bench)
+- Seen: a first deck with `dc idc 0 500u 2u` at tt: "Transient op failed, timestep too small"
+  after NaN in the HBT self-heating, no point solved. Then `make datasheet-benches` on commit
+  c6e5f57 (doc/datasheet/results/dclight.txt in commit 6a022f0): one `op` a step, trapezoidal
+  integration; at fast 4 of the 81 points (100, 135, 140, 160 uA) and at fast_wcs 1 (100 uA)
+  failed the same way, and signoff voided both runs. tt and slow solved every point.
+- Cause: the pseudo-transient operating point (F4) with the default trapezoidal integration
+  under large DC photocurrent; the dc sweep's first point goes through ngspice's DC path
+  (Newton, then optran), not the configuration's. The pdbias bench, which solves the same
+  100 uA point at every corner, runs with method=gear.
+- Fix: benches/dclight.sp sets `.option method=gear`, as pdbias does; a scratch copy over 95 to
+  160 uA at fast and fast_wcs solved every point, and where the trapezoidal run had solved
+  (95, 105, 150 uA at fast) the two agree within 2 uV.
