@@ -132,10 +132,12 @@ datasheet-offset300: netlist gds
 	  --out build/datasheet/offset300
 	python3 -m riglume.datasheet keep offset300 build/datasheet/offset300/spec/values.csv
 
-# The datasheet's curves from the runs above (build/datasheet/): noise density, supply
-# rejection, the 2 mA recovery and the DC transfer at the four corners, in doc/plots/.
+# The datasheet's curves from the runs above (build/datasheet/ and their records in
+# doc/datasheet/results/): noise density, supply rejection, the 2 mA recovery and the DC
+# transfer at the four corners, as doc/plots/noise.png, psr.png, recovery.png and dc.png
+# (riglume/curves.py). The pulse response stays `make plots`'s doc/plots/pulse.png.
 datasheet-plots:
-	python3 -m riglume.plots --datasheet doc/plots
+	python3 -m riglume.curves doc/plots
 
 clean:
 	rm -rf build

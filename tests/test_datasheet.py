@@ -136,3 +136,19 @@ def test_keep(tmp_path):
         keep("m", source, results=tmp_path)
     with pytest.raises(SummaryError, match="No such file"):
         keep("none", source, results=tmp_path)
+
+
+def test_curve_footnote_names_the_run(tmp_path, monkeypatch):
+    """A curve's footnote names its run's command and commit; a run that failed, or has no
+    record, draws nothing."""
+    from riglume import curves
+    monkeypatch.setattr(curves, "RESULTS", tmp_path)
+    shutil.copy(CASES / "corners.txt", tmp_path / "vcm.txt")
+    note = curves.record("vcm")
+    assert "signoff sim datasheet/datasheet.toml vcm --samples 0" in note and "commit 0000000" in note
+    assert note.startswith("core extracted from its layout")
+    shutil.copy(CASES / "failed.txt", tmp_path / "dclight.txt")
+    with pytest.raises(curves.PlotError, match="exited 1"):
+        curves.record("dclight")
+    with pytest.raises(curves.PlotError, match="no record"):
+        curves.record("recovery")

@@ -85,6 +85,12 @@ The picture is made by `make layout-plot` (the same script, with KLayout's Layou
 The two curves are made by `make plots` (signoff sim of the ac and pulse benches at the four
 corners, the core extracted; riglume/plots.py draws them from the benches' data files).
 
+The figures and curves that no row covers (recovery from a 2 mA overload, the DC transfer and
+its 1 dB compression, the output common mode and its drift, the noise and supply-rejection
+spectra to 1 GHz, the offset over 300 samples) are in
+[doc/datasheet/datasheet.md](doc/datasheet/datasheet.md), from `make datasheet-runs`, with the
+core extracted.
+
 What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
 prints: the Python model (row model_bw, review R3) and the second circuit fault; and, with a
 'tool:' reason, the three op rows and the fault that they carry (cascode_base_on_vddf), which
@@ -114,6 +120,10 @@ OPEN.
   picture, the datasheet's curves.
 - `make crossings`: every bench once at the five crossings outside CI (crossings/crossings.toml,
   on the schematic); writes doc/crossings.md.
+- `make datasheet-runs`: the datasheet's benches (datasheet/datasheet.toml) at the four corners
+  and the offset over 300 samples at tt, outside CI (about an hour on 3 cores); keeps each run's
+  printed lines in doc/datasheet/results/ and writes results/summary.md. `make
+  datasheet-benches DS_BENCHES=NAME` reruns one bench. `make datasheet-plots`: their curves.
 - While designing: `signoff sim signoff/tia.toml BENCH --corner tt`.
 
 ## Where things are
@@ -123,10 +133,13 @@ OPEN.
 | xschem/ | leaf cells: fe, buf, rf_pair, bias, supply_filter, pd_dummy (sizes and reasons beside the devices) |
 | spice/ | tia_core (the unit that is drawn), tia_open (five loops open), tia (the product) |
 | layout/tia_core.py | the core drawn by script from the kit's PCells (make gds) |
-| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias; harness.sp holds the package, photodiode and output loads that every deck includes |
-| riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step); tests in tests/test_measure.py |
+| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias, and the datasheet's recovery, dclight, psr_curve, noise_curve, vcm; harness.sp holds the package, photodiode and output loads that every deck includes |
+| riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step, overload recovery, DC transfer); tests in tests/test_measure.py |
 | signoff/ | tia.toml (kind models, the whole IP with the core extracted), tia_core.toml (kind analog, the drawn core), the locked limits files (copied), pending |
 | crossings/ | the crossings run's configuration, its table generator and its notes |
+| datasheet/ | datasheet.toml: signoff/tia.toml plus the datasheet's benches (recovery, dclight, psr_curve, noise_curve, vcm), no rows |
+| riglume/datasheet.py, riglume/curves.py | the datasheet runs' records and summary (tests in tests/test_datasheet.py); the datasheet's curves |
+| doc/datasheet/ | datasheet.md (figures and curves beyond the rows), results/ (generated: each run's printed lines, summary.md) |
 | tests/faults/ | planted faults, applied to a copy by signoff's faults check |
 | doc/ | failures.md (design failures, cause and fix), review.md (review findings and the runs that show them), crossings.md (generated), design_review.rst, blocks/ (bias and supply filter notes) |
 
