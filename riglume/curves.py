@@ -25,12 +25,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
-from riglume.datasheet import RESULTS, SummaryError, read_header  # noqa: E402
+from riglume.datasheet import RESULTS, SummaryError, footnote  # noqa: E402
 from riglume.measure import MeasureError, dc_transfer, read_wrdata, recovery  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "fast_wcs")
 RUNS = pathlib.Path("build/datasheet")
-VIEW = "core extracted from its layout, other blocks schematic"
 
 
 class PlotError(Exception):
@@ -38,16 +37,11 @@ class PlotError(Exception):
 
 
 def record(bench):
-    """The run's footnote: its command, commit and date from doc/datasheet/results/BENCH.txt."""
-    path = RESULTS / f"{bench}.txt"
+    """The run's footnote (riglume.datasheet.footnote)."""
     try:
-        head = read_header(path)
-    except (OSError, SummaryError) as error:
-        raise PlotError(f"{bench}: no record of its run: {error}") from None
-    if head["exit status"] != "0":
-        raise PlotError(f"{bench}: its run exited {head['exit status']} ({path})")
-    return (f"{VIEW}. Run: make datasheet-runs, {head['command']}, commit {head['commit']}, "
-            f"{head['date']}; plot: make datasheet-plots")
+        return footnote(bench, RESULTS)
+    except SummaryError as error:
+        raise PlotError(str(error)) from None
 
 
 def data(bench, corner, name, names):

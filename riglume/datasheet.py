@@ -47,6 +47,7 @@ RESULTS = ROOT / "doc" / "datasheet" / "results"
 CORNERS = ("tt", "slow", "fast", "fast_wcs")
 GENERATOR = "make datasheet-runs (riglume/datasheet.py {})"
 HEADER_KEYS = ("command", "commit", "date", "exit status")
+VIEW = "core extracted from its layout, other blocks schematic"
 
 RUN_LINE = re.compile(r"^(\w+) ([\w.-]+): (.*)$")
 MISMATCH_LINE = re.compile(r"^(\w+) ([\w.-]+) mismatch: (.*)$")
@@ -124,6 +125,21 @@ def keep(name, source, results=RESULTS):
     path = results / f"{name}.values.csv"
     path.write_text("\n".join(head + lines) + "\n")
     return path
+
+
+def footnote(bench, results=RESULTS):
+    """A curve's footnote naming the run of BENCH that made its data: the view, and the command,
+    commit and date from results/BENCH.txt. A missing record, or a run that exited non-zero,
+    is an error: no curve is drawn from a failed run."""
+    path = results / f"{bench}.txt"
+    try:
+        head = read_header(path)
+    except OSError as error:
+        raise SummaryError(f"{bench}: no record of its run: {error.strerror} ({path})") from None
+    if head["exit status"] != "0":
+        raise SummaryError(f"{bench}: its run exited {head['exit status']} ({path})")
+    return (f"{VIEW}. Run: make datasheet-runs, {head['command']}, commit {head['commit']}, "
+            f"{head['date']}; plot: make datasheet-plots")
 
 
 # --- reading ----------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from riglume.datasheet import (SummaryError, keep, main, parse_figures, parse_spreads,  # noqa: E402
-                               read_results, run, summarise)
+from riglume.datasheet import (SummaryError, footnote, keep, main, parse_figures,  # noqa: E402
+                               parse_spreads, read_results, run, summarise)
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
@@ -138,17 +138,15 @@ def test_keep(tmp_path):
         keep("none", source, results=tmp_path)
 
 
-def test_curve_footnote_names_the_run(tmp_path, monkeypatch):
+def test_footnote_names_the_run(tmp_path):
     """A curve's footnote names its run's command and commit; a run that failed, or has no
-    record, draws nothing."""
-    from riglume import curves
-    monkeypatch.setattr(curves, "RESULTS", tmp_path)
+    record, gives no footnote (riglume.curves then draws nothing)."""
     shutil.copy(CASES / "corners.txt", tmp_path / "vcm.txt")
-    note = curves.record("vcm")
+    note = footnote("vcm", tmp_path)
     assert "signoff sim datasheet/datasheet.toml vcm --samples 0" in note and "commit 0000000" in note
     assert note.startswith("core extracted from its layout")
     shutil.copy(CASES / "failed.txt", tmp_path / "dclight.txt")
-    with pytest.raises(curves.PlotError, match="exited 1"):
-        curves.record("dclight")
-    with pytest.raises(curves.PlotError, match="no record"):
-        curves.record("recovery")
+    with pytest.raises(SummaryError, match="exited 1"):
+        footnote("dclight", tmp_path)
+    with pytest.raises(SummaryError, match="no record"):
+        footnote("recovery", tmp_path)
