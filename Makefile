@@ -4,6 +4,10 @@
 #   make gds      the drawn core: layout/tia_core.py -> build/gds/tia_core.gds
 #   make check    everything from source, then `signoff run` on every configuration in signoff/
 #   make crossings  every bench once at each crossing of crossings/crossings.toml (outside CI)
+#   make datasheet-runs   the datasheet's benches at the four corners and the 300-sample offset
+#                         (outside CI); doc/datasheet/results/
+#   make datasheet-plots  the datasheet's curves from those runs; doc/plots/
+#   make datasheet  reruns all that doc/datasheet.md shows and writes it (outside CI, about an hour)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +19,8 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
-.PHONY: all netlist gds check plots layout-plot crossings clean
+.PHONY: all netlist gds check plots layout-plot crossings datasheet datasheet-runs datasheet-benches \
+        datasheet-offset300 datasheet-summary datasheet-plots clean
 # The main job: every bench once at the typical corner (no mismatch samples), one table.
 all: netlist gds
 	@rm -f build/results_tt.md
@@ -69,8 +74,9 @@ plots: netlist gds
 
 # The crossings run (specification, section 8), not part of check: each bench of
 # signoff/tia.toml once, without mismatch, at each corner of crossings/crossings.toml (the
-# crossings beyond the four locked corners), on the schematic (the op bench cannot probe the
-# extracted core: signoff/pending), two simulations at a time; then
+# crossings beyond the four locked corners), on the schematic, as it was last run (commit 1fa719e,
+# doc/crossings.md, when the op bench could not yet probe the extracted core), two simulations
+# at a time; then
 # crossings/table.py writes doc/crossings.md from signoff's own tables and printed figures.
 # A missed row is a finding and goes into the table; a run that could not be read fails.
 CROSSINGS = $(shell python3 crossings/table.py corners)
@@ -85,6 +91,63 @@ crossings: netlist gds
 	  grep -v '^row ' build/crossings/$$x.log; \
 	done
 	python3 crossings/table.py build/crossings doc/crossings.md
+
+# The datasheet's runs, not part of check: each bench of datasheet/datasheet.toml (the figures
+# and curves that no row covers) at the four corners, with the core extracted, three
+# simulations at a time; then the 300-sample offset at tt. riglume/datasheet.py keeps each
+# run's printed lines, failures too, in doc/datasheet/results/NAME.txt with the command, commit
+# and date, and collects them into doc/datasheet/results/summary.md. Every run is made even
+# when one fails; the target fails at the end if any did.
+DS_BENCHES ?= recovery dclight psr_curve noise_curve vcm
+DS_RUN     := python3 -m riglume.datasheet run
+datasheet-runs: netlist gds
+	@rc=0; $(MAKE) --no-print-directory datasheet-benches || rc=1; \
+	$(MAKE) --no-print-directory datasheet-offset300 || rc=1; \
+	$(MAKE) --no-print-directory datasheet-summary || rc=1; \
+	exit $$rc
+
+# The datasheet's benches alone, each at the four corners (part of datasheet-runs); one of them
+# alone with `make datasheet-benches DS_BENCHES=NAME`.
+datasheet-benches: netlist gds
+	@rc=0; for b in $(DS_BENCHES); do \
+	  echo "== datasheet $$b"; \
+	  $(DS_RUN) $$b -- signoff sim datasheet/datasheet.toml $$b --samples 0 -j 3 \
+	    --out build/datasheet/$$b || rc=1; \
+	done; exit $$rc
+
+# doc/datasheet/results/summary.md from the results files there (part of datasheet-runs).
+datasheet-summary:
+	python3 -m riglume.datasheet summary
+
+# The untrimmed offset over 300 mismatch samples at tt (row offset's bench; about 12 minutes
+# with three simulations at a time), and signoff's value for each sample
+# (doc/datasheet/results/offset300.values.csv); part of datasheet-runs.
+datasheet-offset300: netlist gds
+	@echo "== datasheet offset300"
+	$(DS_RUN) offset300 -- signoff sim signoff/tia.toml offset --corner tt --samples 300 -j 3 \
+	  --out build/datasheet/offset300
+	python3 -m riglume.datasheet keep offset300 build/datasheet/offset300/spec/values.csv
+
+# The datasheet's curves from the runs above (build/datasheet/ and their records in
+# doc/datasheet/results/): noise density, supply rejection, the 2 mA recovery and the DC
+# transfer at the four corners, as doc/plots/noise.png, psr.png, recovery.png and dc.png
+# (riglume/curves.py). The pulse response stays `make plots`'s doc/plots/pulse.png.
+datasheet-plots:
+	python3 -m riglume.curves doc/plots
+
+# The datasheet, doc/datasheet.md, and the README's results table, rerunning all that they
+# show: sign-off of both configurations (their reports and values), the datasheet's runs, the
+# curves, the layout picture, then riglume/sheet.py. A sign-off that misses a row still
+# leaves its report, which the datasheet shows with signoff's status; a run that cannot be
+# read stops the sheet.
+datasheet: netlist gds
+	@mkdir -p build/datasheet
+	git describe --always --dirty > build/datasheet/commit.txt
+	-signoff run signoff/tia.toml
+	-signoff run signoff/tia_core.toml
+	-$(MAKE) --no-print-directory datasheet-runs
+	$(MAKE) --no-print-directory plots datasheet-plots layout-plot
+	python3 -m riglume.sheet
 
 clean:
 	rm -rf build

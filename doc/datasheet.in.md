@@ -65,26 +65,54 @@ same levels from a deck that reads only the outputs:
 
 {{vcm}}
 
-DC light up to and past the linear range (bench dclight, `make datasheet-runs`): the
-differential output against DC photocurrent, its 1 dB compression, and the photodiode's bias.
-The comparator's input must accept the common mode from its dark value down to its value at
-the largest light expected.
+DC light up to and past the linear range (bench dclight, `make datasheet-runs`): a DC
+photocurrent from 0 to 400 uA in 5 uA steps, one operating point a step (each the
+configuration's own pseudo-transient, gear integration; doc/failures.md, F20). The slope at 0
+is (v(5 uA) - v(0)) / 5 uA; the 1 dB compression point is the first current where v(outp,outn)
+falls 1 dB below that slope times the current, and its level is the output there.
 
 {{dclight}}
+
+Up to 100 uA the transfer is linear within 0.05 dB at every corner. The compression is a hard
+clip: v(outn), the signal side's output, falls to 0 V while v(outp) barely moves, so **the
+linear range of v(outp, outn) is the outputs' dark level, the common mode above** (0.78 to
+0.89 V over the corners in these runs). The common mode falls with light by half the
+differential signal, since only outn moves; the comparator's input must accept it from its
+dark value down to that at the largest light expected. The photodiode's bias falls by 0.06 to
+0.07 V from dark to 100 uA (row pd_bias_shift).
 
 ## Supply rejection
 
 The row psr judges the differential output. A single output rejects the supply far less, since
-only the two sides' mismatch is left in the difference (psr bench, extracted core):
+the difference cancels what both sides share (psr bench, extracted core, 100 kHz to 50 MHz):
 
 {{psr}}
+
+Each output alone rejects the supply by about 34 to 37 dB, least at 22 to 32 MHz, and below
+35 dB at some corners: no row binds a single output, and a single-ended next stage would see
+it. The differential figure at the corners is set by how well the dummy photodiode's
+capacitance (cap_cmim, which moves with the cap corner) matches the photodiode's (a fixed
+0.8 pF in the benches): at tt they match exactly and the difference is 105 dB; at the other
+corners the mismatch leaves 53 to 56 dB. A real photodiode's capacitance spread against the
+dummy's sets the product's figure. The spectra to 1 GHz are in doc/datasheet/results
+(psr_curve) and the curve below.
 
 ## Recovery from overload
 
 A 2 mA, 2 ns photocurrent pulse with 200 ps edges, 100 times the pulse of the rows overshoot
-and tail (bench recovery, `make datasheet-runs`):
+and tail, from the dark operating point (bench recovery, `make datasheet-runs`). The recovery
+time counts from the input's falling edge at half height until v(outp, outn) last leaves
++-1 mV of its dark value (1 mV is about 1% of the 20 uA pulse's peak), or 1% of this pulse's
+own peak:
 
 {{recovery}}
+
+What clips is the output: v(outn) falls from its dark level to 0 V and stays there through the
+pulse, so the peak is outn's dark level plus the replica output's rise. The input does not
+clip: v(in) rises by about 0.6 V and the photodiode stays reverse-biased (row pd_bias_min).
+The output stays clipped about 2.5 ns after the light has gone, then swings below dark (by up
+to about 140 mV at tt) and returns; a tail of a few millivolts decays over tens of
+nanoseconds. What sets the hold and the tail was not isolated.
 
 ## Offset over 300 mismatch samples
 

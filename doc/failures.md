@@ -235,3 +235,17 @@ the C_gd cancellation.
   1.4836 V at tt, slow, fast, fast_wcs (row vce missed at tt and slow; filter_drop and vce_min
   missed too), the same as --schematic within 0.1 mV. `signoff run signoff/tia.toml --only
   spec,faults -j 2`: faults PASS, "caught by spec:vce: 1.646381 V (at most 1.5) at slow".
+
+## F20. The dclight bench's operating points failed at the fast corners (datasheet bench)
+- Seen: a first deck with `dc idc 0 500u 2u` at tt: "Transient op failed, timestep too small"
+  after NaN in the HBT self-heating, no point solved. Then `make datasheet-benches` on commit
+  c6e5f57 (doc/datasheet/results/dclight.txt in commit 6a022f0): one `op` a step, trapezoidal
+  integration; at fast 4 of the 81 points (100, 135, 140, 160 uA) and at fast_wcs 1 (100 uA)
+  failed the same way, and signoff voided both runs. tt and slow solved every point.
+- Cause: the pseudo-transient operating point (F4) with the default trapezoidal integration
+  under large DC photocurrent; the dc sweep's first point goes through ngspice's DC path
+  (Newton, then optran), not the configuration's. The pdbias bench, which solves the same
+  100 uA point at every corner, runs with method=gear.
+- Fix: benches/dclight.sp sets `.option method=gear`, as pdbias does; a scratch copy over 95 to
+  160 uA at fast and fast_wcs solved every point, and where the trapezoidal run had solved
+  (95, 105, 150 uA at fast) the two agree within 2 uV.
