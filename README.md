@@ -28,44 +28,22 @@ with light, and every figure is taken on it.
 
 ## Results
 
-Every figure below is from the run `make check` of 2026-12-23 (`signoff run
-signoff/tia.toml` and `signoff run signoff/tia_core.toml`; their tables are
-build/signoff/tia/spec/table.md and build/signoff/tia_core/spec/table.md). View
-**extracted**: tia_core (both front ends, both buffers, rf_pair) is simulated from the netlist
-extracted from its drawn layout (capacitance only), the supply filter, bias and pd_dummy from
-their schematics (they are not drawn). View **schematic**: the three op rows, which signoff
-could not then probe inside the extracted core; that run's stand-in, the op bench on the
-schematic at every corner, gave them (the op bench now places the blocks itself and runs on the
-extracted core: doc/failures.md, F14). "Typical" is tt (3.3 V, 27 C); the corners
-are tt, slow (ss, wcs, 3.0 V, -20 C), fast (ff, bcs, 3.6 V, 85 C) and fast_wcs (ff, wcs,
-3.6 V, 85 C); the mismatch rows take 30 fixed-seed samples at tt, slow and fast.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical
+and largest figure over the corners, the pins and operating conditions, the model, the output
+level and linear range, single-ended supply rejection, recovery from overload, the 300-sample
+offset, the drawn core and the curves. The table below is the datasheet's row table, written
+by the same generator (`make datasheet`, riglume/sheet.py) from the same runs. View
+**extracted core**: tia_core (both front ends, both buffers, rf_pair) is simulated from the
+netlist extracted from its drawn layout (capacitance only), the supply filter, bias and
+pd_dummy from their schematics (they are not drawn); **model**: riglume/model.py with its
+parameters from block simulations at the same corner. The corners are tt (3.3 V, 27 C), slow
+(ss, wcs, 3.0 V, -20 C), fast (ff, bcs, 3.6 V, 85 C) and fast_wcs (ff, wcs, 3.6 V, 85 C); the
+mismatch rows take 30 fixed-seed samples at tt, slow and fast. The last column is signoff's
+own status; signoff's tables call every row "met on the schematic", meaning the three blocks
+that are not drawn.
 
-| row | limit | typical | worst (where) | corners met | view | bench |
-|---|---|---|---|---|---|---|
-| zt: differential transimpedance | >= 70 dBOhm | 72.70 | 71.68 (fast) | all four | extracted | ac |
-| bw: -3 dB bandwidth | >= 250 MHz | 578.7 | 397.1 (fast_wcs) | all four | extracted | ac |
-| noise: input noise, 1-250 MHz, replica included | <= 85 nA | 55.4 | 64.6 (fast_wcs) | all four | extracted | noise |
-| psr: supply rejection, 100 kHz-50 MHz | >= 35 dB | 105.3 | 53.3 (fast) | all four | extracted | psr |
-| psr_mismatch: worst of 30 samples | >= 35 dB | 70.7 (tt samples) | 52.5 (fast, sample 19) | tt, slow, fast | extracted | psr |
-| overshoot, 20 uA 2 ns pulse | <= 15 % | 0.0 | 0.009 (fast) | all four | extracted | pulse |
-| tail, 5 ns after the falling edge | <= 2 % | 0.017 | 0.034 (slow) | all four | extracted | pulse |
-| offset: worst of 30 samples | <= 20 mV | 8.78 (tt samples) | 9.68 (fast, sample 9) | tt, slow, fast | extracted | offset |
-| power, idle after start-up | <= 24 mW | 20.12 | (tt only) | tt | extracted | function |
-| a0: open-loop gain at 1 MHz, each side | >= 11 | 16.34 | 11.64 (fast; see below) | all four | extracted | loop |
-| vce: largest HBT V_CE | <= 1.5 V | 1.011 | 1.268 (fast) | all four | schematic (pending, tool) | op |
-| filter_drop: vdd - vddf | <= 0.3 V | 0.244 | 0.261 (fast_wcs) | all four | schematic (pending, tool) | op |
-| function_tt: whole circuit from a supply ramp, pulse peak | >= 56.9 mV | 86.8 | (tt only) | tt | extracted | function |
-| function: the same at every corner | >= 56.9 mV | 86.8 | 77.3 (fast) | all four | extracted | function |
-| phase_margin: front ends, supply filter, bias reference, vcas follower | >= 45 deg | 83.6 / 84.0 / 63.3 / 93.0 / 90.5 | 60.5 (fast_wcs, filter) | all four | extracted | loop |
-| startup: ramp end to settled (vddf, vcas, outputs) | <= 100 us | 9.37 | 15.27 (slow) | all four | extracted | function |
-| model_bw: model bandwidth against transistors | <= 10 % | not built | | none | (model, pending) | model |
-| core_bw: the drawn core alone (tia_core.toml) | >= 250 MHz | 578.7 | 397.1 (fast_wcs) | all four | extracted | ac |
-| bw_stretch (stretch) | >= 350 MHz | 578.7 | 397.1 (fast_wcs) | all four | extracted | ac |
-| sensitivity (stretch) | <= -30 dBm | not built | | none | (model, pending) | model |
-| vce_min (project row): smallest HBT V_CE | >= 0.3 V | 0.627 | 0.328 (slow) | all four | schematic (pending, tool) | op |
-| a0_max (project row): A0 bounded from above | <= 40 | 16.34 | 18.03 (slow) | all four | extracted | loop |
-| pd_bias_shift (project row): pdk - in, dark to 100 uA DC | <= 0.1 V | 0.059 | 0.071 (fast_wcs) | all four | extracted | pdbias |
-| pd_bias_min (project row): least pdk - in through a 2 mA, 2 ns pulse | >= 0 V | 0.761 | 0.389 (slow) | all four | extracted | pdbias |
+<!-- results: generated by python3 -m riglume.sheet -->
+<!-- /results -->
 
 At fast the extracted core's loop-bench figures depend on how ngspice finds the operating point
 (doc/failures.md, F15): a0 is 11.64 there, against 13.90 on the schematic and 13.93 from the

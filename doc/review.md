@@ -35,7 +35,7 @@ figures name their own run.
 | R14 (serious) | the photodiode bias pdk fed through 8.1 kOhm | supply_filter feeds pdk through RP 342 Ohm with CP 88 pF (30 ns, as before, so psr holds) | project rows pd_bias_shift (<= 0.1 V) and pd_bias_min (>= 0 V), bench pdbias, every corner | extracted: shift 0.059 V at tt, 0.071 V worst (fast_wcs); least bias through the 2 mA pulse 0.76 V at tt, 0.389 V worst (slow) | handled (doc/failures.md, F6-F8) |
 | R15 | wire loads inside the leaves that are drawn | fe, buf and rf_pair lose their cparasitic; the core's capacitance comes from extraction | lvs | 44 devices and 10 ports match; 342.3 fF of wiring (`signoff run signoff/tia_core.toml`) | handled |
 | R16 | R_L's contact heads about 15% of it | R_L is rppd 4 x 6.85 um: heads 17.5 Ohm of about 460 (3.8%), the same cell on both sides | a0 at every corner | extracted: a0 16.34 at tt, 11.64-18.03 over the corners | handled |
-| R17 | output common mode nowhere stated | the op bench prints vcm_out_v | op | schematic (make check's op stand-in): 0.839 V tt, 0.889 V slow, 0.776 V fast, 0.795 V fast_wcs | handled (the datasheet, not built yet, states it) |
+| R17 | output common mode nowhere stated | the op bench prints vcm_out_v; the datasheet (doc/datasheet.md, 'Output level, drift and linear range') states the level at each corner, its drift over the corners and the linear range from the dclight bench (a hard clip at the dark output level, v(outn) reaching 0 V), and the single-ended supply rejection | op (extracted core), dclight and vcm (`make datasheet-runs`) | extracted: 0.839 V tt, 0.889 V slow, 0.776 V fast, 0.795 V fast_wcs (a drift of 113 mV); 1 dB compression at 188-222 uA and 767-886 mV (doc/datasheet/results/dclight.txt, commit edbae41) | handled |
 | R18 | loop.sp printed a0 twice under one name | each side's a0 is its own column; riglume.measure loop --a0 signal,replica checks each and fails on a missing, zero or garbled side | tests/test_measure.py (the a0 tests) | extracted: 16.3447 and 16.3446 at tt | handled |
 | R19 | comments contradicted the netlist | bias.sch (mirror x19 for 1.9 mA, and the other figures), buf.sch (V_CE 0.57-0.71 V, RE 1.61 kOhm), fe.sch (RE1, MS at fast_wcs), supply_filter.sch (RB 518 kOhm) follow the netlist | reading each comment against the netlist and the op bench | | handled |
 
