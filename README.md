@@ -46,13 +46,14 @@ that are not drawn.
 <!-- /results -->
 
 At fast the extracted core's loop-bench figures depend on how ngspice finds the operating point
-(doc/failures.md, F15): a0 is 11.64 there, against 13.90 on the schematic and 13.93 from the
-same extracted netlist with a Newton operating point, and the filter loop's margin 73.5 deg
-against 58.6 deg on the schematic. The other corners agree with the schematic within 1%.
+(doc/failures.md, F15, from a make check of 2026-12-23): a0 there is 11.64,
+against 13.90 on the schematic and 13.93 from the same extracted netlist with a Newton
+operating point. The other corners agree with the schematic within 1%. The model bench reads
+its parameters and its comparison on the same operating point, and agrees at fast within 0.1%
+in bandwidth.
 
-The drawn core (layout/tia_core.py, `make gds`): 130.4 x 75.8 um, 9884 um2 (signoff's
-tia_core.area_um2), 342.3 fF of extracted wiring; DRC clean, LVS match (44 devices, 10
-ports), by `signoff run signoff/tia_core.toml` of the same make check, which ends SIGNOFF PASS.
+The drawn core (layout/tia_core.py, `make gds`): 130.4 x 75.8 um; its area, extracted wiring
+and checks are in the datasheet's "The drawn core", from `signoff run signoff/tia_core.toml`.
 
 ![Layout of tia_core, drawn by layout/tia_core.py](doc/plots/tia_core.png)
 
@@ -61,8 +62,9 @@ The picture is made by `make layout-plot` (the same script, with KLayout's Layou
 ![Differential transimpedance at the four corners](doc/plots/zt.png)
 ![Response to the 20 uA, 2 ns pulse at the four corners](doc/plots/pulse.png)
 
-The two curves are made by `make plots` (signoff sim of the ac and pulse benches at the four
-corners, the core extracted; riglume/plots.py draws them from the benches' data files).
+The two curves are made by `make plots` (signoff sim of the ac, pulse and model benches at the
+four corners, the core extracted; riglume/plots.py draws them from the benches' data files,
+with the model's transimpedance dashed beside the transistors').
 
 The figures and curves that no row covers (recovery from a 2 mA overload, the DC transfer and
 its 1 dB compression, the output common mode and its drift, the noise and supply-rejection
@@ -136,5 +138,12 @@ ends SIGNOFF PASS.
   probe's current-injection run, since Tian's formula is zero across a wire between two
   one-ports (doc/failures.md, F9).
 - R_f is 4.8 kOhm, not 4.4 kOhm: at 4.33 kOhm the fast corner gave 70.7 dBOhm (doc/failures.md, F2).
-- Every operating point is a 100 us pseudo-transient from rest (doc/failures.md, F4).
-- The crossings run is on the schematic: the op bench cannot be probed inside the extracted core.
+- Every operating point is a 100 us pseudo-transient from rest (doc/failures.md, F4); the model
+  bench's noise deck alone starts a Newton iteration from the closed loop's node levels (F16).
+- The op bench places the IP's four blocks itself, wired as tia_open and tia, so that signoff can
+  read the nets inside the extracted core (F14); tests/test_op_wiring.py keeps the copy true.
+- The crossings run (doc/crossings.md) was made on the schematic, when the op bench could not
+  yet read the extracted core; it has not been rerun on the extracted core.
+- The model's parameters come from the front ends opened by sums of the loop probes' injection
+  runs at the closed loop's operating point, rather than from a separate deck with the loop cut
+  (riglume/model_bench.py): the same operating point as the run that it is compared with.
