@@ -142,7 +142,7 @@ datasheet-plots:
 # read stops the sheet.
 datasheet: netlist gds
 	@mkdir -p build/datasheet
-	git describe --always --dirty > build/datasheet/commit.txt
+	python3 -c "from riglume.datasheet import commit; print(commit())" > build/datasheet/commit.txt
 	-signoff run signoff/tia.toml
 	-signoff run signoff/tia_core.toml
 	-$(MAKE) --no-print-directory datasheet-runs

@@ -3,7 +3,7 @@
     python3 -m riglume.datasheet run NAME -- COMMAND...
         runs COMMAND (a `signoff sim ...` of the datasheet), echoes what it prints, and writes
         doc/datasheet/results/NAME.txt: a header of '# ' lines (the make target and this script
-        as its generator, the command, the commit as `git describe --always --dirty` gives it,
+        as its generator, the command, the commit of the sources (commit(): -dirty only for changes outside the runs' own outputs),
         the date in UTC, the command's exit status) and then every line that it printed,
         stdout and stderr together, in order. The file is written whatever the command's
         outcome, so a missed figure or a failed run is kept; the exit status is the command's.
@@ -61,10 +61,22 @@ class SummaryError(Exception):
 
 # --- run and keep ---------------------------------------------------------------------
 
+# What the datasheet's runs write themselves: a change there is the run's own output, not a
+# change of the sources that it ran on.
+OUTPUTS = ("doc/datasheet/results", "doc/plots", "doc/datasheet.md")
+
+
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown (git failed)"
+    """The commit of the sources, `git describe --always --abbrev=7`, with '-dirty' when a tracked
+    file other than the runs' own outputs (OUTPUTS) differs from it."""
+    done = subprocess.run(["git", "describe", "--always", "--abbrev=7"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        return "unknown (git failed)"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."]
+                             + [f":(exclude){path}" for path in OUTPUTS], cwd=ROOT, capture_output=True, text=True)
+    if changed.returncode != 0:
+        return "unknown (git failed)"
+    return done.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def run(name, command, results=RESULTS):

@@ -21,6 +21,8 @@ $SIGNOFF_DIR, three ngspice decks of benches/model/, each after the header and t
                  G_b0   |v_out / v_col| at 1 MHz; tau_b from its phase at F_FIT
                  I_B1   the operating point's current through R_f into the input
                and each side's open-loop supply paths (H_s, I_sc, H_b) from the supply run.
+               Its runs start at 1 MHz, so the model's supply rejection is the least over
+               1 to 50 MHz (the row psr's band starts at 100 kHz; its least lies at 22-34 MHz).
   noise.sp     both loops open, inputs held at their closed-loop levels (Newton operating
                point from .nodeset lines at frontend.sp's node levels, m_op.raw, and checked
                against them within OP_TOL); .noise of the collectors'

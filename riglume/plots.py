@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from riglume import model  # noqa: E402
+from riglume import datasheet, model  # noqa: E402
 from riglume.measure import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "fast_wcs")
@@ -32,10 +32,8 @@ def data(bench, corner, name, names):
 
 
 def commit():
-    """', commit X' of the checkout that the runs were made from, or '' outside git."""
-    import subprocess
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return f", commit {done.stdout.strip()}" if done.returncode == 0 and done.stdout.strip() else ""
+    """', commit X' of the sources that the runs were made from (riglume.datasheet.commit)."""
+    return f", commit {datasheet.commit()}"
 
 
 def main(outdir):

@@ -6,7 +6,7 @@ they show.
 reads doc/datasheet.in.md (the datasheet's text) and replaces each line that holds only
 {{NAME}} with the table of that name, built from these runs' own files:
 
-  build/datasheet/commit.txt            `git describe --always --dirty` of the checkout, written
+  build/datasheet/commit.txt            the sources' commit (riglume.datasheet.commit), written
                                         by `make datasheet` before its runs
   build/signoff/tia/report.json         `signoff run signoff/tia.toml`: verdict, each row's status
   build/signoff/tia/spec/values.csv     every row's value at each corner and sample
@@ -253,8 +253,8 @@ def model_table(context):
               "transistors: transimpedance, dBOhm", "model: -3 dB bandwidth, MHz",
               "transistors: -3 dB bandwidth, MHz", "bw_err, % (row model_bw)",
               "model: input noise 1-250 MHz, nA", "transistors (.noise): input noise, nA",
-              "model: sensitivity, dBm (stretch row)", "model: single-ended supply rejection, dB",
-              "model: differential supply rejection (the sides' mismatch), dB"]
+              "model: sensitivity, dBm (stretch row)", "model: single-ended supply rejection, least over 1-50 MHz, dB",
+              "model: differential supply rejection (the sides' mismatch), least over 1-50 MHz, dB"]
     return corner_table("model", names, labels)
 
 

@@ -80,11 +80,12 @@ ends SIGNOFF PASS.
 
 - `signoff` (the machine's sign-off command): `make check` runs `signoff run` on every
   configuration in signoff/. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-  off; today signoff/tia.toml ends SIGNOFF OPEN, because the rows and parts above are pending,
-  and signoff/tia_core.toml ends SIGNOFF PASS.
+  off; today both signoff/tia.toml and signoff/tia_core.toml end SIGNOFF PASS, with
+  signoff/pending empty.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), xschem 3.4, KLayout 0.30
   (draws the core with the kit's PCells), GNU make, patch, python3 with numpy and pytest
-  (matplotlib for `make plots`). `.ci/run` installs what pip and apt give and checks the rest.
+  (matplotlib for `make plots`, `make datasheet-plots` and `make datasheet`). `.ci/run` installs
+  what pip and apt give and checks the rest.
 
 ## Use
 
@@ -94,7 +95,7 @@ ends SIGNOFF PASS.
   measurement code's and the op bench's wiring tests (pytest), then `signoff run` on
   signoff/tia.toml (corners, 30-sample mismatch runs, the planted faults and the model bench) and
   signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
-  About 8 minutes on 8 cores.
+  About 9 minutes on 8 cores.
 - `make gds`, `make layout-plot`, `make plots`: the core's GDS (build/gds, never committed), its
   picture, the datasheet's curves.
 - `make crossings`: every bench once at the five crossings outside CI (crossings/crossings.toml,
@@ -103,6 +104,11 @@ ends SIGNOFF PASS.
   and the offset over 300 samples at tt, outside CI (about an hour on 3 cores); keeps each run's
   printed lines in doc/datasheet/results/ and writes results/summary.md. `make
   datasheet-benches DS_BENCHES=NAME` reruns one bench. `make datasheet-plots`: their curves.
+- `make datasheet`: reruns all that the datasheet shows (both sign-off runs, the datasheet's
+  runs, every curve, the layout picture) and writes doc/datasheet.md and this README's results
+  table (riglume/sheet.py, from doc/datasheet.in.md); outside CI, about an hour.
+- `python3 -m riglume.model PARAMS.json`: the model's figures from a parameter file, such as
+  the model bench's build/signoff/tia/spec/model/CORNER/model_params.json.
 - While designing: `signoff sim signoff/tia.toml BENCH --corner tt`.
 
 ## Where things are
