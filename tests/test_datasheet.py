@@ -109,7 +109,10 @@ def test_summary_cli_exit(tmp_path):
 def test_run_keeps_failures(tmp_path):
     """The results file holds the header, every printed line and the exit status, also when
     the command fails or cannot start."""
-    status = run("x", [sys.executable, "-c", "import sys; print('vcm tt: a=1'); "
+    # the child flushes its stdout before it writes to stderr: a piped stdout is block-buffered,
+    # and the order of the two streams is then the child's own (with PYTHONUNBUFFERED unset, as
+    # in .ci/run's empty environment, 'oops' came first)
+    status = run("x", [sys.executable, "-c", "import sys; print('vcm tt: a=1', flush=True); "
                        "print('oops', file=sys.stderr); sys.exit(3)"], results=tmp_path)
     assert status == 3
     lines = (tmp_path / "x.txt").read_text().splitlines()
