@@ -249,3 +249,15 @@ the C_gd cancellation.
 - Fix: benches/dclight.sp sets `.option method=gear`, as pdbias does; a scratch copy over 95 to
   160 uA at fast and fast_wcs solved every point, and where the trapezoidal run had solved
   (95, 105, 150 uA at fast) the two agree within 2 uV.
+
+## F21. A fault's build failed when two KLayout runs met in the kit's temporary files (kit trap)
+- Seen: `.ci/run` in a fresh clone (commit 4231d44): "ERROR faults: fault_rf_rhigh: the fault's
+  build failed ... FileNotFoundError: '/tmp/via_stack_code_pre.py'" from the kit's
+  sg13g2_pycell_lib/__init__.py, line 244, while the cascode fault was caught; SIGNOFF FAIL.
+  The same check had passed in two earlier runs.
+- Cause: the kit's PCell library preprocesses its modules into tempfile.gettempdir() under
+  fixed names (<module>_pre.py), imports them and deletes them. Since the cascode fault's
+  patch edits the layout script too, both faults' builds run `make gds` in their copies at the
+  same time, and one KLayout deleted the file that the other was about to import.
+- Fix: the Makefile's gds and layout-plot targets give each KLayout run its own TMPDIR (mktemp
+  -d, removed after). Three `make gds` at once then drew three GDS files without error.
