@@ -60,16 +60,17 @@ build/xschem/%.spice: xschem/%.sch
 # Each KLayout run gets a temporary folder of its own: the kit's PCell library writes its
 # preprocessed modules to $TMPDIR under fixed names and deletes them, so two KLayout runs at
 # once (the faults' builds in parallel copies) took each other's files (doc/failures.md, F21).
+# $(call DRAW_CORE,extra -rd arguments)
+DRAW_CORE = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r layout/tia_core.py \
+	  -rd out=build/gds/tia_core.gds $(1); rc=$$?; rm -rf "$$tmp"; exit $$rc
 gds:
 	@mkdir -p build/gds
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds; \
-	  rc=$$?; rm -rf "$$tmp"; exit $$rc
+	$(call DRAW_CORE,)
 
 # The layout picture (doc/plots/tia_core.png is this target's output), drawn by the same script.
 layout-plot:
 	@mkdir -p build/gds
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r layout/tia_core.py -rd out=build/gds/tia_core.gds \
-	  -rd png=doc/plots/tia_core.png; rc=$$?; rm -rf "$$tmp"; exit $$rc
+	$(call DRAW_CORE,-rd png=doc/plots/tia_core.png)
 
 # The datasheet's curves (doc/plots/zt.png, pulse.png are this target's output): ac, pulse and model
 # at the four corners, with the core extracted.

@@ -3,8 +3,8 @@
     python3 -m riglume.datasheet run NAME -- COMMAND...
         runs COMMAND (a `signoff sim ...` of the datasheet), echoes what it prints, and writes
         doc/datasheet/results/NAME.txt: a header of '# ' lines (the make target and this script
-        as its generator, the command, the commit of the sources (commit(): -dirty only for changes outside the runs' own outputs),
-        the date in UTC, the command's exit status) and then every line that it printed,
+        as its generator, the command, the commit of the sources (commit(): '-dirty' only
+        for changes outside the runs' own outputs), the date in UTC, the command's exit status) and then every line that it printed,
         stdout and stderr together, in order. The file is written whatever the command's
         outcome, so a missed figure or a failed run is kept; the exit status is the command's.
 
@@ -256,6 +256,12 @@ def _corner_table(bench, rows):
     return out + [""]
 
 
+def percentile_99(values):
+    """The 99th percentile of the samples by nearest rank: the ceil(0.99 n)-th smallest."""
+    ordered = sorted(values)
+    return ordered[max(0, math.ceil(0.99 * len(ordered)) - 1)]
+
+
 def _spread_table(bench, corner, spreads, kept, kept_name):
     """Markdown lines for one mismatch run."""
     out = [f"{bench} at {corner} over mismatch samples: least, largest and sigma as signoff printed them"
@@ -269,7 +275,7 @@ def _spread_table(bench, corner, spreads, kept, kept_name):
             row, items = rows[0]
             values = sorted(value for value, _ in items)
             worst = max(items)
-            p99 = values[max(0, math.ceil(0.99 * len(values)) - 1)]
+            p99 = percentile_99(values)
             extra = [str(len(values)), _fmt(statistics.fmean(values)), _fmt(statistics.median(values)),
                      _fmt(p99), f"{_fmt(worst[0])} ({worst[1]}, row {row})"]
         out.append(f"| {name} | {_fmt(low)} | {_fmt(high)} | {_fmt(sigma)} | " + " | ".join(extra) + " |")

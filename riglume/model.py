@@ -183,15 +183,20 @@ def _number(value, where):
     return float(value)
 
 
-def _side(block, where):
-    if not isinstance(block, dict):
-        raise ModelError(f"{where}: not an object of parameters")
-    unknown = sorted(set(block) - set(PARAMS))
-    missing = [name for name in PARAMS if name not in block]
-    if unknown or missing:
+def _names(block, required, allowed, where):
+    """ModelError unless block holds every required name and no name outside allowed."""
+    missing = [name for name in required if name not in block]
+    unknown = sorted(set(block) - set(allowed))
+    if missing or unknown:
         raise ModelError(f"{where}: " + "; ".join(
             part for part in (f"missing {', '.join(missing)}" if missing else "",
                               f"unknown {', '.join(unknown)}" if unknown else "") if part))
+
+
+def _side(block, where):
+    if not isinstance(block, dict):
+        raise ModelError(f"{where}: not an object of parameters")
+    _names(block, PARAMS, PARAMS, where)
     side = {}
     for name, (what, low, high) in PARAMS.items():
         value = _number(block[name], f"{where}.{name}")
@@ -250,12 +255,8 @@ def read_params(path):
         raise ModelError(f"{path}: not JSON: {error}") from None
     if not isinstance(data, dict):
         raise ModelError(f"{path}: not a JSON object")
-    expected = {"signal", "replica", "temp_c", "supply", "about"}
-    unknown, missing = sorted(set(data) - expected), sorted({"signal", "replica", "temp_c", "supply"} - set(data))
-    if unknown or missing:
-        raise ModelError(f"{path}: " + "; ".join(
-            part for part in (f"missing {', '.join(missing)}" if missing else "",
-                              f"unknown {', '.join(unknown)}" if unknown else "") if part))
+    required = ("replica", "signal", "supply", "temp_c")
+    _names(data, required, required + ("about",), str(path))
     temp_c = _number(data["temp_c"], f"{path}: temp_c")
     if not -273.15 < temp_c < 400:
         raise ModelError(f"{path}: temp_c = {temp_c:g} is no temperature")

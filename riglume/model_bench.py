@@ -226,7 +226,7 @@ def noise_params(folder):
     gain = measure.read_wrdata(folder / "n_gain", ["gb_re", "gb_im"])
     col = measure.read_wrdata(folder / "n_col", ["en", "ncol"])
     out = measure.read_wrdata(folder / "n_out", ["nout"])
-    freq = gain["frequency"] if "frequency" in gain else gain[next(iter(gain))]
+    freq = gain[next(iter(gain))]
     for table in (col, out):
         if not np.allclose(table[next(iter(table))], freq, rtol=1e-9):
             raise BenchError("the noise deck's files differ in frequency")

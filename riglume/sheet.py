@@ -345,17 +345,20 @@ TABLES = {
 
 
 def offset300_text(context):
-    path = ROOT / "doc" / "datasheet" / "results" / "offset300.values.csv"
-    header = datasheet.read_header(ROOT / "doc" / "datasheet" / "results" / "offset300.txt")
-    values = [float(line["value"]) for line in csv.DictReader(
-        (line for line in _read(path).splitlines() if not line.startswith("#")))]
-    if len(values) < 2:
-        raise SheetError(f"{path}: fewer than two samples")
-    p99 = statistics.quantiles(values, n=100, method="inclusive")[98]
+    results = ROOT / "doc" / "datasheet" / "results"
+    try:
+        header = datasheet.read_header(results / "offset300.txt")
+        kept = datasheet.read_values(_path_exists(results / "offset300.values.csv"))
+    except datasheet.SummaryError as error:
+        raise SheetError(str(error)) from None
+    values = [value for items in kept.values() for value, _ in items]
+    if len(kept) != 1 or len(values) < 2:
+        raise SheetError("offset300.values.csv: not one row at one corner with two samples or more")
     return ["| samples | mean of the magnitude | its sigma | median | 99th percentile | worst |",
             "|---|---|---|---|---|---|",
             f"| {len(values)} | {fmt(statistics.mean(values))} mV | {fmt(statistics.stdev(values))} mV | "
-            f"{fmt(statistics.median(values))} mV | {fmt(p99)} mV | {fmt(max(values))} mV |", "",
+            f"{fmt(statistics.median(values))} mV | {fmt(datasheet.percentile_99(values))} mV | "
+            f"{fmt(max(values))} mV |", "",
             f"From `{header['command']}` on commit {header['commit']}, {header['date']} "
             "(doc/datasheet/results/offset300.txt and offset300.values.csv); |v(outp,outn)| in the dark."]
 
