@@ -1,7 +1,7 @@
 # Riglume TIA: build, benches and sign-off.
 #   make          netlist the leaves, run the typical-corner benches, print the results table
 #   make netlist  xschem leaves -> build/xschem/*.spice, cells -> build/cells/*.spice
-#   make gds      the drawn core: layout/tia_core.py -> build/gds/tia_core.gds
+#   make gds      the drawn blocks: layout/BLOCK.py -> build/gds/BLOCK.gds
 #   make check    everything from source, then `signoff run` on every configuration in signoff/
 #   make crossings  every bench once at each crossing of crossings/crossings.toml (outside CI)
 #   make datasheet-runs   the datasheet's benches at the four corners and the 300-sample offset
@@ -55,22 +55,25 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*: see build/xschem/$*.log"; exit 1; }
 
-# The drawn core, from the kit's PCells by one KLayout script (signoff/tia_core.toml reads it);
-# redrawn every time (2 s), so that a patched script never meets an older GDS.
-# Each KLayout run gets a temporary folder of its own: the kit's PCell library writes its
-# preprocessed modules to $TMPDIR under fixed names and deletes them, so two KLayout runs at
-# once (the faults' builds in parallel copies) took each other's files (doc/failures.md, F21).
-# $(call DRAW_CORE,extra -rd arguments)
-DRAW_CORE = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r layout/tia_core.py \
-	  -rd out=build/gds/tia_core.gds $(1); rc=$$?; rm -rf "$$tmp"; exit $$rc
+# The drawn blocks, each from the kit's PCells by one KLayout script layout/BLOCK.py (with the
+# shared helpers of layout/kitdraw.py) into build/gds/BLOCK.gds, which signoff/BLOCK.toml and
+# signoff/tia.toml read; redrawn every time (seconds), so that a patched script never meets an
+# older GDS. Each KLayout run gets a temporary folder of its own: the kit's PCell library
+# writes its preprocessed modules to $TMPDIR under fixed names and deletes them, so two
+# KLayout runs at once (the faults' builds in parallel copies) took each other's files
+# (doc/failures.md, F21).
+LAYOUTS = $(filter-out kitdraw,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+# $(call DRAW,block,extra -rd arguments)
+DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r layout/$(1).py \
+	  -rd out=build/gds/$(1).gds $(2); rc=$$?; rm -rf "$$tmp"; exit $$rc
 gds:
 	@mkdir -p build/gds
-	$(call DRAW_CORE,)
+	@for b in $(LAYOUTS); do ( $(call DRAW,$$b,) ) || exit 1; done
 
 # The layout picture (doc/plots/tia_core.png is this target's output), drawn by the same script.
 layout-plot:
 	@mkdir -p build/gds
-	$(call DRAW_CORE,-rd png=doc/plots/tia_core.png)
+	$(call DRAW,tia_core,-rd png=doc/plots/tia_core.png)
 
 # The datasheet's curves (doc/plots/zt.png, pulse.png are this target's output): ac, pulse and model
 # at the four corners, with the core extracted.
