@@ -98,6 +98,43 @@ class Drawing:
         return self.dev("via_stack", x, y, b_layer=KIT_NAME[lo], t_layer=KIT_NAME[hi],
                         vn_columns=cols, vn_rows=rows)
 
+    def contacts(self, x1, y1, x2, y2, pitch=0.6):
+        """A row of 0.16 um Cont squares along the long axis of the box (x1, y1, x2, y2),
+        0.3 um in from its ends, on its centre line."""
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        horiz = x2 - x1 >= y2 - y1
+        n = int((((x2 - x1) if horiz else (y2 - y1)) - 0.6) / pitch)
+        for k in range(n + 1):
+            cx, cy = ((x1 + 0.3 + k * pitch + 0.08, (y1 + y2) / 2) if horiz
+                      else ((x1 + x2) / 2, y1 + 0.3 + k * pitch + 0.08))
+            self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+    def ptap(self, x1, y1, x2, y2):
+        """A substrate tie (vss): p+ Activ 0.2 um inside the box, contacts, Metal1 over the box.
+        At least 0.8 um across."""
+        self.box("M1", x1, y1, x2, y2)
+        self.box("pSD", x1, y1, x2, y2)
+        self.box("Activ", min(x1, x2) + 0.2, min(y1, y2) + 0.2, max(x1, x2) - 0.2, max(y1, y2) - 0.2)
+        self.contacts(min(x1, x2) + 0.2, min(y1, y2) + 0.2, max(x1, x2) - 0.2, max(y1, y2) - 0.2)
+
+    def ntap(self, x1, y1, x2, y2):
+        """An n-well tie: n+ Activ with contacts under Metal1 (the box); the caller draws the
+        NWell (and ThickGateOx for hv devices) around it with 0.62 um margin (NW.e1). The kit's
+        ntap1 PCell draws nBuLay, so taps are drawn by hand (tool notes)."""
+        self.box("M1", x1, y1, x2, y2)
+        self.box("Activ", x1, y1, x2, y2)
+        self.contacts(x1, y1, x2, y2)
+
+    def ring(self, x1, y1, x2, y2, w=1.2):
+        """A vss substrate ring of width w whose inner edge is the box (x1, y1, x2, y2); returns
+        its outer box: four ties that abut, so that pSD and Metal1 are one ring."""
+        X1, Y1, X2, Y2 = x1 - w, y1 - w, x2 + w, y2 + w
+        self.ptap(X1, Y1, X2, y1)
+        self.ptap(X1, y2, X2, Y2)
+        self.ptap(X1, y1, x1, y2)
+        self.ptap(x2, y1, X2, y2)
+        return X1, Y1, X2, Y2
+
     def size(self):
         """The top cell's width and height in microns."""
         b = self.top.dbbox()
