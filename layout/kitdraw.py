@@ -11,10 +11,12 @@
 #   d.em("inr_feed", "M2", 5, 0.3)
 #   d.write(d.arg(globals(), "out", "build/gds/pd_dummy.gds"))
 #
-# Current-density marks (riglume/em.py, doc/em.md): d.em(NAME, LAYER, x, y) writes the text
-# "em NAME LAYER" on TEXT (63/0), which LVS and extraction ignore, at a point of a strap (LAYER
-# a metal: M1..M5, TM1) or at the centre of a via array (LAYER a cut: Cont, V1..V4, TV1). The
-# em bench prints NAME's current; em.py measures the width or counts the cuts there in the GDS.
+# Current-density marks (riglume/em.py, doc/em.md): d.em(NAME, LAYER, x, y, current) writes the
+# text "em NAME LAYER CURRENT" on TEXT (63/0), which LVS and extraction ignore, at a point of a
+# strap (LAYER a metal: M1..M5, TM1) or at the centre of a via array (LAYER a cut: Cont,
+# V1..V4, TV1). CURRENT names the figure that the em bench (benches/em.sp) prints for the
+# current through that strap (default: NAME with dots as underscores); em.py measures the width
+# or counts the cuts there in the GDS and sets them against the worst corner's current.
 import os
 import sys
 
@@ -31,6 +33,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "M1
           "Vmim": (129, 0)}
 PIN_DATATYPE = 25          # a port's label: text on its metal's pin datatype (tool notes)
 METALS = ("M1", "M2", "M3", "M4", "M5", "TM1")
+EM_LAYERS = METALS + ("Cont", "V1", "V2", "V3", "V4", "TV1")
 KIT_NAME = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
             "TM1": "TopMetal1"}
 
@@ -67,11 +70,13 @@ class Drawing:
         """A port: text on the metal's pin datatype, in the top cell, over that metal."""
         self.top.shapes(self.layer(metal, PIN_DATATYPE)).insert(pya.Text(text, pya.Trans(um(x), um(y))))
 
-    def em(self, name, layer, x, y):
+    def em(self, name, layer, x, y, current=None):
         """A current-density mark for riglume/em.py (see the file's head)."""
-        if layer not in LAYERS or " " in name:
-            raise ValueError(f"em mark {name!r} on {layer!r}")
-        self.top.shapes(self.layer("TEXT")).insert(pya.Text(f"em {name} {layer}", pya.Trans(um(x), um(y))))
+        current = current or name.replace(".", "_")
+        if layer not in EM_LAYERS or " " in name or not current.isidentifier():
+            raise ValueError(f"em mark {name!r} on {layer!r} for {current!r}")
+        self.top.shapes(self.layer("TEXT")).insert(
+            pya.Text(f"em {name} {layer} {current}", pya.Trans(um(x), um(y))))
 
     def pcell(self, name, **params):
         """The kit's PCell NAME with these parameters (one variant cell each)."""
