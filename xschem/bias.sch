@@ -84,10 +84,14 @@ C {lab_pin.sym} 200 60 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 30 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {QV1, QV2: two copies of QA: 2 x 50 uA into MPV} 240 0 0 0 0.22 0.22 {}
 T {START-UP: switched, releases once node a is up} 540 -450 0 0 0.22 0.22 {}
-C {sg13g2_pr/rhigh.sym} 620 -300 0 0 {name=RS w=1e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 620 -300 0 0 {name=RSa w=1e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -330 0 1 {name=l39 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 620 -270 0 1 {name=l40 sig_type=std_logic lab=s}
-T {RS rhigh 200 sq, 0.30 M at tt: pulls s up from 0 during the ramp} 660 -330 0 0 0.22 0.22 {}
+C {lab_pin.sym} 620 -270 0 1 {name=l40 sig_type=std_logic lab=rsm}
+C {sg13g2_pr/rhigh.sym} 940 -300 0 0 {name=RSb w=1e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 -330 0 1 {name=l197 sig_type=std_logic lab=rsm}
+C {lab_pin.sym} 940 -270 0 1 {name=l198 sig_type=std_logic lab=s}
+T {RSa + RSb: rhigh 2 x 100 sq in series (two straight segments in the layout), 0.30 M at tt:
+pulls s up from 0 during the ramp} 660 -380 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -120 0 0 {name=MSO l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -150 0 1 {name=l41 sig_type=std_logic lab=s}
@@ -298,10 +302,3 @@ C {lab_pin.sym} -980 1330 0 1 {name=l191 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -980 1390 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {CD cap_cmim 4 x 60 x 60 um: 21.6 pF decap on vcas; with QF1-8 (vfe/vcas, Z_load/Z_follower)
 90-95 deg of phase margin at 205-355 MHz over the four corners (loop bench, 2026-12-23)} -940 1330 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} -500 1360 0 0 {name=CP1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -500 1330 0 1 {name=l193 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} -500 1390 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 1360 0 0 {name=CP2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -300 1330 0 1 {name=l195 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -300 1390 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {wire-load estimates} -460 1410 0 0 0.22 0.22 {}

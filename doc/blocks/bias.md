@@ -15,14 +15,14 @@ The other three ports open the block's two feedback loops for the loop bench; th
 - **rtap/rset**: the V_BE/R reference loop. rtap is node `a` (MPB's drain and the self-cascode
   MCA on QA's collector); rset is the gate line that senses it (M1, which closes the loop; MSO of
   the start-up branch, so the start-up branch stays in the loop; MCV).
-- **vfe/vcas**: the follower. vfe is the emitters of QF1-8; vcas keeps CD, RB, CP1 and the
+- **vfe/vcas**: the follower. vfe is the emitters of QF1-8; vcas keeps CD, RB and the
   front ends' and buffers' loads.
 
 ## Topology
 
 ```
  vddf ──┬───────┬────────────┬──────────────┬──────────────┬──────────────┐
-       MPA(d)  MPB          MPV(d)         RS rhigh        MPF            QT1-20 (diodes)
+       MPA(d)  MPB          MPV(d)       RSa+RSb rhigh     MPF            QT1-20 (diodes)
         │pg     │a           │vbp           │s              │vb            │k
        M1      MCA(d)       MCV(g=a)       MSO(g=a)       QD1a,b         QF1-8 (b=vb)
         │e      │ca          │cv            │               │n1            │
@@ -39,7 +39,7 @@ The other three ports open the block's two feedback loops for the loop bench; th
 - **vbp.** QV1 and QV2 are copies of QA: they sink 2 x 50 uA from MPV, the 100 uA unit that
   the fe mirrors. MCV is a cascode with its gate on `a`, so V_CE(QV) is about V_BE while vbp
   sits anywhere in 1.2-2.1 V.
-- **Start-up, switched.** During the ramp RS pulls `s` up, and MS pulls pg down until MPB
+- **Start-up, switched.** During the ramp RS (RSa + RSb) pulls `s` up, and MS pulls pg down until MPB
   lifts `a`. Then MSO pulls `s` below 0.07 V and MS turns off. No start-up current reaches QA
   or the vbp copy (see "Failures met").
 - **vcas.** MPF mirrors pg into a chain of three npn diode levels, two instances per level,
@@ -62,7 +62,7 @@ The other three ports open the block's two feedback loops for the loop bench; th
 | QA, QV1, QV2 | npn13G2, 3 separate instances | QV is 2 x QA: 100 uA into MPV |
 | MCV | hv NMOS, 4 x M1 (m=4) | cascode for QV at twice QA's current: V_CE(QV) 0.78-0.89 V |
 | MPV | hv PMOS unit, m=1 | the reference unit itself (fixed by the fe mirror) |
-| RS | rhigh w=1u l=200u (0.30 MOhm at tt) | pulls up the start-up node; 8-20 uA while running |
+| RSa, RSb | rhigh w=1u l=100u each, in series (200 sq, 0.30 MOhm at tt) | pulls up the start-up node; 8-20 uA while running in the block decks, 6.7-16.9 uA in the whole IP (slow to fast, op probe of 2026-12-23). Two straight segments so that the layout fits the block's width (the two extra heads add 160 Ohm, 0.05%) |
 | MSO, MS | hv NMOS w=2u l=1u | start-up sense and pull-down; s = 14-64 mV when running, so MS is off |
 | MPF | hv PMOS unit, m=10 | 100 uA into the chain at MPA's density; V_SD 0.28 V at slow (0.25 V at vddf 2.72 V) |
 | QD1a-QD3b | npn13G2, 6 instances | 3 levels x 2 at 50 uA each. The density sets vcas - col. Two per level halve the chain impedance seen through QF's base |
@@ -70,7 +70,6 @@ The other three ports open the block's two feedback loops for the loop bench; th
 | QT1-20 | npn13G2, 20 diodes | low V_BE at slow. V_CE(QF) = vddf - V_BE(QT) - vcas: 0.31 V at slow, 1.435 V at fast |
 | RB | rppd w=1u l=12.5u (3.3 k) | 0.45 mA bleed: QF carries at least 1.25 mA at the lightest load, Z <= 32 Ohm |
 | CD | cap_cmim 60u x 60u, m=4 | 21.6 pF on vcas |
-| CP1, CP2 | cparasitic 15 fF | wire-load estimates on vcas and vbp |
 
 ## Measured figures
 
@@ -223,6 +222,103 @@ From `signoff sim signoff/tia.toml loop op function vcas_step --samples 0 -j 2` 
   I_ref is 84 uA there (MPV's drain current, printed in a copy of the op bench) and each fe
   carries 1.60 mA in place of 1.9 mA; row a0 still holds there (13.18).
 
+## Layout
+
+Drawn by `layout/bias.py` (`make gds`, build/gds/bias.gds) from the kit's PCells with the
+script's own straight wires and the shared helpers of layout/kitdraw.py; signed off by
+`signoff run signoff/bias.toml` (DRC, LVS, capacitance extraction, row bias_startup on the
+extracted block inside the whole IP). The schematic lost its two wire-load estimates (CP1, CP2):
+the drawn block takes its wiring from extraction. RS became RSa + RSb in series (both views).
+
+131.0 x 177.2 um outside the vss ring (23 213 um2). Bottom to top, inside one 2 um vss ring:
+
+- **CD**: four cmim 60 x 60 um tiled 2 x 2 (pitch 62 um); top plates (TopMetal1, vcas) joined by
+  TopMetal1 bridges, each bottom plate (Metal5, vss) stacked down to the ring.
+- **Resistors**: a vss tie strip; R1 (rppd 2 x 120 um) lying along the block; RSa and RSb (rhigh
+  1 x 100 um each) side by side, joined at their right ends; RB (rppd 1 x 12.5 um) upright under
+  the vcas lane.
+- **MOS**: MPA, MPB and MPF as one 40-finger hv PMOS row of twenty two-finger units, ABFF five
+  times (each device's drains on its own Metal2 bar), MPV beside them, all in one NWell and
+  ThickGateOx with the hand-drawn n+ tap under the vddf bar; the hv NMOS (M1, MCA, MCV, MSO, MS)
+  in one ThickGateOx over a substrate tie.
+- **Channel**: one Metal2 track a net (s, rset, pg, rtap, vbp, ca, cv, e, vb), Metal3 straps to it.
+- **Row F** (npn13G2 at 5.8 um, neighbours sharing the p+ ring): QF1-8 | QD1a QD1b QD2a QD2b QD3a
+  QD3b | QV1 QA QV2. The eight follower emitters are one row under one Metal2 bar (vfe); their
+  collectors rise on a Metal1 plate into the k plate; each diode pair sits together, base to
+  collector by a Metal1 strap, each pair's emitter bar reaching the next pair; QA between its two
+  copies QV1 and QV2, bases on one bar.
+- **Row T**: QT1-20, collectors and bases under one Metal1 vddf plate (6 um), emitters in the
+  Metal2 k plate that reaches down to the followers' collectors.
+- **Left edge**: the vcas lane (Metal3, from CD's top plates and RB up to row F), the vddf lane
+  (from the vddf plate down to the PMOS and RSa) and the s strap. vfe (Metal2) and vcas (Metal3)
+  are labelled side by side there at row F's height, for the level above to join them.
+
+Ports: vddf (Metal1, the plate), vss (Metal1, the tie strip), vcas (Metal3), vfe, vbp, rtap,
+rset (Metal2). Extracted wiring: 376 fF (vcas-vss 48 fF besides CD; vddf-vss 40 fF; pg-vddf 38 fF).
+Each resistor body becomes a floating net of its own in the extraction (four: R1, RB, RSa, RSb).
+
+### Current density
+
+Every strap and via array drawn that carries 50 uA or more at some corner carries a mark
+(`d.em`), with the ngspice expression of its current beside it in the script;
+`klayout -b -r layout/bias.py -rd out=... -rd emlist=FILE` writes them (93 marks: name, layer,
+expression). Currents: the schematic's operating point (op bench instances, `signoff sim ...
+--schematic`) at tt, slow, fast and fast_wcs, dark and with 100 uA of DC photocurrent. Ratings:
+"SG13G2 Process Specification", Rev. 1.2, section 2.15 (Metal1 0.36 mA to 0.36 um, 1 mA/um above;
+Metal2-5 0.6 mA to 0.3 um, 2 mA/um above; Via1-4 0.4 mA a cut); the mark holds if the current is
+at most 0.8 of the rating. Widths and cut counts below were measured on the GDS at each mark
+by a scratch check, not by riglume/em.py. QF_N = QF1..QF8; SUM_QT = the sum over QT1-20 of
+ic + ib; PMOS = |ids| of MPA + MPB + MPV + MPF.
+
+| marks | layer | width / cuts | current | worst | I | rating | I / rating |
+|---|---|---|---|---|---|---|---|
+| vddf_m1 (the plate) | M1 | 5.99 um | SUM_QT + PMOS + RSa | slow, light | 2.916 mA | 5.99 mA | 49% |
+| k_m1, k_m2 (plates) | M1, M2 | 5.59, 7.17 um | SUM_QT | slow, light | 2.619 mA | 5.59, 14.3 mA | 47%, 18% |
+| vfe_m2 | M2 | 3.37 um | ic + ib of QF1-8 | slow, light | 2.622 mA | 6.74 mA | 39% |
+| qfN_c_v1, qfN_c_m1 | V1, M1 | 4 cuts, 5.59 um | ic(QF_N) | slow, light | 0.327 mA | 1.6, 5.59 mA | 20%, 6% |
+| rb_vcas_v1, _v2 | V1, V2 | 2 cuts | RB | tt, dark | 0.454 mA | 0.8 mA | 57% |
+| rb_vss_m1 | M1 | 0.96 um | RB | tt, dark | 0.454 mA | 0.96 mA | 47% |
+| vcas_m3 | M3 | 1.0 um | RB | tt, dark | 0.454 mA | 2.0 mA | 23% |
+| vss_tie_m1 | M1 | 2.0 um | QD3, QA, QV emitters + MSO + RB + R1 | fast, dark | 0.766 mA | 2.0 mA | 38% |
+| vss_ring_m1 | M1 | 2.0 um | QD3, QA, QV emitters + MSO | fast, dark | 0.266 mA | 2.0 mA | 13% |
+| vss_e_v1, vss_e_m2 | V1, M2 | 4 cuts, 1.55 um | QD3a/b, QV1, QA, QV2 emitters | fast, dark | 0.249 mA | 1.6, 3.1 mA | 16%, 8% |
+| vddf_lane_m3 | M3 | 1.0 um | PMOS + RSa | fast, dark | 0.317 mA | 2.0 mA | 16% |
+| vddf_lane_top_v1/_v2, pmos_vddf_v1/_v2, pmos_vddf_m1 | V1, V2, M1 | 4 cuts, 2.0 um | PMOS | fast, dark | 0.300 mA | 1.6, 2.0 mA | 19%, 15% |
+| mpv_d_m1 (drain into gate) | M1 | 0.16 um | MPV | fast, dark | 0.100 mA | 0.36 mA | 28% |
+| mpv_g_*, mpf_d_*, mcv_d_*, mcv_s_*, vb_* (straps: v1, v2 at each end, m3) | V1, V2, M3 | 1 cut, 0.3 um | MPV, MPF, MCV, MCV, MPF | fast, dark | 0.100 mA | 0.4, 0.6 mA | 25%, 17% |
+| vb_m1 (base bar to QD1) | M1 | 0.24 um | MPF | fast, dark | 0.100 mA | 0.36 mA | 28% |
+| mcv_s_m1, mcv_d_m2, mpf_d_m2 (device bars) | M1, M2 | 0.6, 0.5 um | MCV, MCV, MPF | fast, dark | 0.100 mA | 0.6, 1.0 mA | 17%, 10% |
+| vbp_m2, vb_track_m2, cv_m2 (tracks) | M2 | 0.6 um | MCV, MPF, ic(QV1) + ic(QV2) | fast | 0.100 mA | 1.2 mA | 8% |
+| n1_*, n2_* (pair emitter bar, link via, link) | M2, V1, M1 | 1.55 um, 1 cut, 0.6 um | ic + ib of the pair | fast, dark | 0.098 mA | 3.1, 0.4, 0.6 mA | 3%, 25%, 16% |
+| qa_c_*, qv1_c_*, qv2_c_*, mca_g_*, mca_s_*, mpb_d_* (straps) | V1, V2, M3 | 1 cut, 0.3 um | ic(QA), ic(QV), MCA, MCA, MPB | fast | 0.050 mA | 0.4, 0.6 mA | 13%, 8% |
+| ca_m2, rtap_m2, mpb_d_m2, mca_s_m1 | M2, M1 | 0.6, 0.5 um | ic(QA), MPB, MPB, MCA | fast | 0.050 mA | 1.2, 1.0, 0.6 mA | 4-8% |
+
+QT's collectors and emitters need no strap: the vddf and k plates lie on their terminals. QD,
+M1, MPA, R1 and the pg, e, rset and s lines carry under 50 uA at every corner (QD 49.1 uA, MPA
+and M1 49.8 uA at most); MPB, MCA, QA and QV reach 50.08 uA at fast and are marked.
+
+### Sign-off and the whole IP with the block extracted
+
+`signoff run signoff/bias.toml -j 2`: SIGNOFF PASS; drc no violation (kit and maximal decks,
+LU.a and LU.b included); lvs 51 devices and 7 ports match; pex 376.4 fF of wiring; row
+bias_startup (function.settle_us) 9.365 us at tt, 15.27 at slow, 4.978 at fast, 11.93 at
+fast_wcs (at most 100).
+
+signoff/tia.toml with the block's layout key added (a scratch copy), `signoff sim ... function
+op loop --corner tt` and `--corner slow`, against the same benches with the schematic block:
+
+| figure | tt, extracted | tt, schematic | slow, extracted | slow, schematic |
+|---|---|---|---|---|
+| function: settle_us / vpk_mv / p_mw | 9.365 / 86.77 / 20.12 | 9.365 / 86.77 / 20.12 | 15.27 / 95.81 / 17.97 | (README) 15.27 / 95.81 / - |
+| op: vce_max_v / vce_min_v / drop_v / vbc_q3_v | 1.011 / 0.6268 / 0.244 / -0.1467 | the same | 1.050 / 0.3278 / 0.2256 / -0.1360 | the same |
+| loop reference (rtap/rset): pm_deg, fc_mhz | 87.6, 457 | 92.5, 508 | 87.6, 487 | 92.8, 537 |
+| loop vcas (vfe/vcas): pm_deg, fc_mhz | 89.6, 360 | 90.0, 362 | 89.3, 350 | 89.7, 350 |
+| loop filter: pm_deg, fc_mhz | 62.7, 2.05 | 62.9, 2.06 | 67.2, 1.68 | 67.6, 1.68 |
+| loop signal / replica: pm_deg; a0 | 83.5 / 83.8; 16.40 | 83.5 / 83.9; 16.41 | 82.2 / 83.4; 18.02 | 82.3 / 83.5; 18.00 |
+
+The channel's long rtap and rset tracks take 5 degrees from the reference loop (still 87 at
+both corners); every other figure moves by less than 0.5%.
+
 ## Open points for the integration
 
 - "Riglume TIA: architecture and budgets", section 2 lists the bias ports as `vddf vcas vbp vss`
@@ -241,3 +337,16 @@ From `signoff sim signoff/tia.toml loop op function vcas_step --samples 0 -j 2` 
 In the whole IP (`signoff run signoff/tia.toml`, 2026-12-22, schematic) the vbp port is kept
 (fe, bias and tia_core carry it), the op bench's vce_min_v is this follower's at slow, 0.328 V
 (project row vce_min, at least 0.3 V), and the idle power is 20.1 mW at tt against 24 mW.
+
+With the block's layout key in signoff/tia.toml (a scratch copy, 2026-12-23), the op bench
+fails at fast_wcs: the configuration's pseudo-transient operating point (`optran 0 0 0 30n 100u
+0`) ends in "Transient op failed, timestep too small", with the HBT self-heating's temperature
+function receiving NaN (a core npn) - the F4 failure again. The schematic block passes there.
+On the same deck and netlist, optran at 10n/100u and 1u/200u both converge (vce_min_v 0.5470),
+and so does 30n/100u once the extraction's four floating resistor-body nets of the block (each
+tied to ground by 1e15 Ohm, with 15-32 fF to vss) are joined to vss. The loop, function and
+other op runs at tt, slow, fast and fast_wcs converge. The operating-point recipe is the
+configuration's (signoff/tia.toml), so the choice is the integration's: a recipe under which
+all four corners converge with the block extracted, shown on the other benches too (the tool
+notes' two-setting check). Note that 1u/200u reads the reference loop's return ratio at
+-178 degrees at 1 kHz, on the schematic block as well, so that setting is not a remedy by itself.
