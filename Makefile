@@ -19,16 +19,16 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
-.PHONY: all netlist gds check plots layout-plot crossings datasheet datasheet-runs datasheet-benches \
+.PHONY: all netlist gds em leaves-plot op-check check plots layout-plot crossings datasheet datasheet-runs datasheet-benches \
         datasheet-offset300 datasheet-summary datasheet-plots clean
-# The main job: every bench once at the typical corner (no mismatch samples), one table.
+# The main job: every bench once at the typical corner (no mismatch samples), side by side on
+# the machine's cores, one table.
+JOBS ?= $(shell nproc)
 all: netlist gds
-	@rm -f build/results_tt.md
-	@for b in $(BENCHES); do \
-	  signoff sim signoff/tia.toml $$b --corner tt --samples 0 | grep "^$$b tt:" || exit 1; \
-	  if [ -f build/results_tt.md ]; then tail -n +3 build/signoff/tia.sim.$$b/spec/table.md >> build/results_tt.md; \
-	  else cp build/signoff/tia.sim.$$b/spec/table.md build/results_tt.md; fi; \
-	done
+	signoff sim signoff/tia.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) \
+	  --out build/signoff/tia.sim.tt > build/results_tt.log 2>&1; rc=$$?; \
+	  grep -E "^[a-z_]+ tt:" build/results_tt.log; [ $$rc -eq 0 ] || { tail -n 5 build/results_tt.log; exit 1; }
+	@cp build/signoff/tia.sim.tt/spec/table.md build/results_tt.md
 	@echo; cat build/results_tt.md
 
 # The test command: build everything from source, the measurement code's tests, then sign-off.
@@ -37,6 +37,7 @@ check: netlist gds
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== current density (make em)"; $(MAKE) --no-print-directory em
 
 netlist: $(NETLISTS) $(CELLNETS)
 
@@ -69,6 +70,42 @@ DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r layout/$(1).py \
 gds:
 	@mkdir -p build/gds
 	@for b in $(LAYOUTS); do ( $(call DRAW,$$b,) ) || exit 1; done
+
+# The current-density table (review R20): every drawn block redrawn with its list of em marks,
+# the em bench (em/em.toml) on the schematic at every corner, dark and with 100 uA of light,
+# then riglume/em.py against the GDS files. It fails on a margin under 20% or on anything it
+# cannot read. make check writes build/em/em.md; `make em EM_OUT=doc/em.md` the committed table.
+EM_OUT ?= build/em/em.md
+em: netlist
+	@mkdir -p build/gds build/em
+	@rm -f build/em/*.marks
+	@for b in $(LAYOUTS); do ( $(call DRAW,$$b,-rd emlist=build/em/$$b.marks) ) || exit 1; done
+	python3 -m riglume.em figures build/em/*.marks > build/em/figures.inc
+	signoff sim em/em.toml em --schematic --at ipd=0,100u -j 4 --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
+	python3 -m riglume.em build/em/sim/spec/em $(LAYOUTS:%=build/gds/%.gds) --corners tt,slow,fast,fast_wcs \
+	  --unmarked pd_dummy --out $(EM_OUT) | tail -n 3
+
+# Does a small-signal row depend on the operating-point recipe? (doc/failures.md, F15; review
+# R24) Not part of check: the small-signal benches of signoff/tia.toml at every corner, with
+# their mismatch samples, under the configuration's optran setting and under OPCHECK_B; then
+# riglume/opcheck.py compares every row at every corner and sample (within 0.5%) and writes
+# build/opcheck/table.md (kept in doc/failures.md, F15, with the runs that made it).
+OPCHECK_BENCHES ?= ac noise psr loop offset model
+OPCHECK_B ?= 0 0 0 50n 200u 0
+op-check: netlist gds
+	@mkdir -p build/opcheck
+	signoff sim signoff/tia.toml $(OPCHECK_BENCHES) -j $(JOBS) --out build/opcheck/a > build/opcheck/a.log 2>&1 || true
+	signoff sim signoff/tia.toml $(OPCHECK_BENCHES) -j $(JOBS) -D optran="$(OPCHECK_B)" --out build/opcheck/b > build/opcheck/b.log 2>&1 || true
+	@! grep -E "not measured|gave no value" build/opcheck/a.log build/opcheck/b.log
+	python3 -m riglume.opcheck build/opcheck/a/spec/values.csv build/opcheck/b/spec/values.csv \
+	  --names "optran $$(sed -n 's/^optran = "\(.*\)"/\1/p' signoff/tia.toml)" "optran $(OPCHECK_B)" --out build/opcheck/table.md
+
+# The four drawn leaves side by side, each named with its size (doc/plots/leaves.png is this
+# target's output); the leaves are named one by one, so a missing one fails.
+LEAVES_GDS = build/gds/tia_core.gds build/gds/bias.gds build/gds/supply_filter.gds build/gds/pd_dummy.gds
+leaves-plot: gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r riglume/leaves_plot.py -rd out=doc/plots/leaves.png \
+	  -rd gds="$(LEAVES_GDS)"; rc=$$?; rm -rf "$$tmp"; exit $$rc
 
 # The layout picture (doc/plots/tia_core.png is this target's output), drawn by the same script.
 layout-plot:

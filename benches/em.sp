@@ -6,6 +6,7 @@
 * strap for several devices, the figure is the largest of them, both sides included. A strap
 * that gathers several devices' currents (a track, a port) is given the whole sum, so every
 * figure bounds the current in every piece of its strap.
+* The core's figures are below; the other blocks' come from their layout scripts (make em).
 * Currents come from the schematic (`signoff sim ... --schematic`): the sign-off extracts
 * capacitance only, so the extracted netlists carry the same DC currents, and the schematic's
 * device names are the ones that a probe can reach.
@@ -137,5 +138,8 @@ let core_vss = core_vddf + vc2_s + vc2_r + vct_s + vct_r + @ipd[dc]
 print core_q1_c core_q1_e core_q2_c core_q2_e core_q3_c core_q3_e core_buf_c core_buf_e
 print core_e1 core_out core_x core_rl core_ms core_ms_strip core_col
 print core_vcas core_vddf core_vss
+* ---- the other drawn blocks: each layout script lists its marks with the ngspice expression of
+* their currents (-rd emlist=...); `make em` turns the lists into these lines (riglume.em figures)
+.include $ROOT/build/em/figures.inc
 .endc
 .end

@@ -76,6 +76,11 @@ def test_op_places_tia_open_blocks_with_the_loops_closed():
     assert instances(OP) == expected_blocks()
 
 
+def test_em_places_tia_open_blocks_with_the_loops_closed():
+    """benches/em.sp places the blocks as op.sp does, so its currents are the IP's."""
+    assert instances(ROOT / "benches" / "em.sp") == expected_blocks()
+
+
 def test_op_has_no_second_copy_of_the_levels_above():
     """The deck must not include tia or tia_open as well: the blocks would then be placed twice,
     or the probes would again reach tia_core through them."""

@@ -1,0 +1,101 @@
+"""Do the small-signal rows depend on the operating-point recipe? (doc/failures.md, F15)
+
+`make op-check` runs the small-signal benches (ac, noise, psr, loop, offset, model) of
+signoff/tia.toml at every corner, with their mismatch samples, under two optran settings
+(the configuration's [vars] optran and another given with -D optran=...), each into its own
+folder. This compares the two runs' spec/values.csv (signoff's value of every row at every
+corner and sample) and writes a table: for each row, the largest relative difference and where.
+
+    python3 -m riglume.opcheck A/values.csv B/values.csv --names "A label" "B label" [--out FILE]
+
+Exits 0 when every row agrees within 0.5% at every corner and sample; 1 when one does not, or
+on a missing or garbled file, a row or place that only one run has, or an unmeasured value.
+"""
+
+import argparse
+import csv
+import math
+import pathlib
+import sys
+
+TOLERANCE = 0.005
+
+
+class OpCheckError(Exception):
+    pass
+
+
+def read_values(path):
+    """{(row, where): value} from signoff's values.csv."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise OpCheckError(f"no values file {path}")
+    with path.open(newline="") as f:
+        reader = csv.DictReader(f)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise OpCheckError(f"{path}: not signoff's values.csv (columns {reader.fieldnames})")
+        out = {}
+        for n, rec in enumerate(reader, 2):
+            try:
+                value = float(rec["value"])
+            except (TypeError, ValueError):
+                raise OpCheckError(f"{path}:{n}: {rec['row']} at {rec['where']}: value {rec['value']!r}") from None
+            if not math.isfinite(value):
+                raise OpCheckError(f"{path}:{n}: {rec['row']} at {rec['where']}: {value}")
+            key = (rec["row"], rec["where"])
+            if key in out:
+                raise OpCheckError(f"{path}:{n}: {key} twice")
+            out[key] = value
+    if not out:
+        raise OpCheckError(f"{path}: no values")
+    return out
+
+
+def compare(a, b):
+    """Rows (row, places, worst relative difference, where, value in a, value in b), worst first."""
+    if set(a) != set(b):
+        only = sorted(set(a) ^ set(b))
+        raise OpCheckError(f"the runs differ in what they measured: {only[:5]}")
+    worst = {}
+    for (row, where), va in a.items():
+        vb = b[(row, where)]
+        rel = abs(va - vb) / max(abs(va), abs(vb)) if (va or vb) else 0.0
+        n, best = worst.get(row, (0, None))
+        if best is None or rel > best[0]:
+            best = (rel, where, va, vb)
+        worst[row] = (n + 1, best)
+    rows = [(row, n, rel, where, va, vb) for row, (n, (rel, where, va, vb)) in worst.items()]
+    rows.sort(key=lambda r: (-r[2], r[0]))
+    return rows
+
+
+def markdown(rows, names):
+    lines = [f"| row | places | largest difference | where | {names[0]} | {names[1]} | within {TOLERANCE:.1%} |",
+             "|---|---|---|---|---|---|---|"]
+    for row, n, rel, where, va, vb in rows:
+        lines.append(f"| {row} | {n} | {rel:.3%} | {where} | {va:.6g} | {vb:.6g} | "
+                     f"{'yes' if rel <= TOLERANCE else 'NO'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python3 -m riglume.opcheck")
+    p.add_argument("a")
+    p.add_argument("b")
+    p.add_argument("--names", nargs=2, default=("A", "B"))
+    p.add_argument("--out")
+    args = p.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        rows = compare(read_values(args.a), read_values(args.b))
+    except OpCheckError as exc:
+        print(f"opcheck: error: {exc}", file=sys.stderr)
+        return 1
+    text = markdown(rows, args.names)
+    sys.stdout.write(text)
+    if args.out:
+        pathlib.Path(args.out).write_text(text)
+    return 0 if all(r[2] <= TOLERANCE for r in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
