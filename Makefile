@@ -120,9 +120,8 @@ plots: netlist gds
 
 # The crossings run (specification, section 8), not part of check: each bench of
 # signoff/tia.toml once, without mismatch, at each corner of crossings/crossings.toml (the
-# crossings beyond the four locked corners), on the schematic, as it was last run (commit 1fa719e,
-# doc/crossings.md, when the op bench could not yet probe the extracted core), two simulations
-# at a time; then
+# crossings beyond the four locked corners), with every drawn leaf simulated from its extraction
+# as signoff/tia.toml does, three simulations at a time; then
 # crossings/table.py writes doc/crossings.md from signoff's own tables and printed figures.
 # A missed row is a finding and goes into the table; a run that could not be read fails.
 CROSSINGS = $(shell python3 crossings/table.py corners)
@@ -132,7 +131,7 @@ crossings: netlist gds
 	git describe --always --dirty > build/crossings/commit.txt
 	@for x in $(CROSSINGS); do \
 	  echo "== crossing $$x"; \
-	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --schematic --samples 0 -j 2 \
+	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --samples 0 -j 3 \
 	    --out build/crossings/$$x > build/crossings/$$x.log 2>&1; \
 	  grep -v '^row ' build/crossings/$$x.log; \
 	done

@@ -13,6 +13,10 @@
 *   pd_bias_min_v   least pdk - in, the photodiode's reverse bias (pd_bias_dark_v)
 *   in_max_v        largest v(in), the input node (in_dark_v)
 * The trace is read to 400 ns; one that has not recovered by then is an error.
+* The deck itself prints the shared rails' sag (review R22), each from its dark value at t = 0:
+*   vddf_sag_mv, vcas_sag_mv, pdk_sag_mv   the deepest dip of vddf, vcas and pdk
+*   vddf_50ns_mv                           how far vddf is still below its dark value 50 ns
+*                                          after the pulse's falling edge (57.1 ns)
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/harness.sp
 .option method=gear
@@ -33,5 +37,13 @@ let voutn = v(outn)
 let vin = v(in)
 let vpdk = v(pdk)
 wrdata recovery.txt vout voutp voutn vin vpdk
+let rail_vddf = v(xdut.xopen.vddf)
+let rail_vcas = v(xdut.vcas)
+let vddf_sag_mv = 1000 * (rail_vddf[0] - vecmin(rail_vddf))
+let vcas_sag_mv = 1000 * (rail_vcas[0] - vecmin(rail_vcas))
+let pdk_sag_mv = 1000 * (vpdk[0] - vecmin(vpdk))
+meas tran vddf_at_57n find v(xdut.xopen.vddf) at=57.1n
+let vddf_50ns_mv = 1000 * (rail_vddf[0] - vddf_at_57n)
+print vddf_sag_mv vcas_sag_mv pdk_sag_mv vddf_50ns_mv
 .endc
 .end

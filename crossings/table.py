@@ -4,7 +4,7 @@
     python3 crossings/table.py corners|benches    (the names, for the Makefile)
 
 RUNDIR holds one folder per crossing, each the --out folder of one
-`signoff sim crossings/crossings.toml BENCH... --corner CROSSING --schematic --samples 0`, with
+`signoff sim crossings/crossings.toml BENCH... --corner CROSSING --samples 0`, with
 signoff's own spec/table.md in it, and beside them the same command's printed output as
 CROSSING.log, and commit.txt (`git describe --always --dirty` when the run began).
 Nothing here judges a figure: the status of each row (met, missed, not
@@ -155,11 +155,10 @@ def main(argv):
         w(f"| {c['name']} | {corner_words(c)} |")
     w("")
     w(f"**Run:** for each crossing X, `signoff sim crossings/crossings.toml {' '.join(benches)} "
-      "--corner X --schematic --samples 0 -j 2 --out build/crossings/X`; finished "
-      f"{date}, on the circuit of commit {commit}. **View: schematic** (xschem leaves netlisted from source, the hand-written SPICE "
-      "above them, kit models; --schematic, so the drawn core too is simulated from its schematic: "
-      "signoff cannot probe the op bench's nets inside the extracted core, see signoff/pending, and "
-      "the extraction adds capacitance only). Without mismatch: "
+      "--corner X --samples 0 -j 3 --out build/crossings/X`; finished "
+      f"{date}, on the circuit of commit {commit}. **View: extracted layout** (every drawn leaf of "
+      "signoff/tia.toml simulated from its Magic extraction, capacitance only, as the sign-off "
+      "does; kit models). Without mismatch: "
       "the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's "
       "figure is the nominal one.")
     w("")

@@ -261,3 +261,45 @@ the C_gd cancellation.
   same time, and one KLayout deleted the file that the other was about to import.
 - Fix: the Makefile's gds and layout-plot targets give each KLayout run its own TMPDIR (mktemp
   -d, removed after). Three `make gds` at once then drew three GDS files without error.
+
+## F22. The redrawn core's LVS merged col with x (layout, core)
+- Seen: `signoff run signoff/tia_core.toml --only drc,lvs` on the first redraw for R20: "15 nets
+  in the layout, 16 in the schematic", cols and xfes/x one net, colr and xfer/x the other.
+- Cause: Q2's collector strap had moved onto the device's axis to centre its 3 x 1 via array on
+  the collector bar; the buffer directly above has its base strap (cols, colr) on the same axis,
+  coming down past the x tracks, and it crossed the Q2 strap's via pad at the x track.
+- Fix: the Q2 collector strap jogs 0.95 um off the axis in Metal3 after its via array
+  (layout/tia_core.py, npn_row); DRC and LVS clean.
+
+## F23. Minimum Metal2 and Metal3 area at the drops to Metal4 (layout, core and bias)
+- Seen: the same run: M2.d and M3.d at the RE resistors' drops to the Metal4 vss straps and at
+  the ring's tie; the bias block's first DRC gave M2.d, M3.d and M4.d at its single-cut stacks.
+- Cause: the kit's via_stack leaves the intermediate metals as pads of one or two cuts, under
+  0.144 um2.
+- Fix: each drop draws Metal2 and Metal3 pads of 0.8 x 0.4 um (tia_core.py, drop); bias.py's
+  via helper pads every intermediate metal.
+
+## F24. The bias block's vcas stack landed on CD's bottom plate (layout, bias)
+- Seen: the first LVS of layout/bias.py: vcas and vss one net.
+- Cause: the via stack from CD's TopMetal1 top plates down to the Metal3 vcas lane sat over the
+  Metal5 bottom plate (vss).
+- Fix: the stack moved 1 um above the plate's edge.
+
+## F25. Operating points after the leaves were drawn (bias and pd_dummy extracted)
+- Seen: with the bias block extracted, the op bench at fast_wcs failed ("Transient op failed,
+  timestep too small", HBT temperature limiting NaN) under optran 30n/100u; with pd_dummy
+  extracted, psr_mismatch at fast read 43.3 dB at sample 7 (52.97 dB under 100n/100u, 30n/300u
+  and a Newton point: vcas moved 0.13 V/V at 100 kHz in the bad run, 0.0003 in the others, with
+  the DC node voltages equal within 3 uV).
+- Cause: the same as F15: the extraction's floating resistor-body nets under a 30 ns, 100 us
+  pseudo-transient.
+- Fix: the configurations' operating point is optran 0 0 0 100n 300u 0 (F15); op and function
+  at fast and fast_wcs converge with bias and pd_dummy extracted (`signoff sim signoff/tia.toml
+  op function --corner fast_wcs,fast`, 2026-12-23: vce_max 1.239/1.268 V, settle 11.9/5.0 us).
+
+## F26. The em bench's first runs printed nothing (bench, ngspice traps)
+- Seen: `signoff sim em/em.toml em --schematic`: "no such device or model name q.xcore.", then
+  'RHS "ipd - q1b_s" invalid'.
+- Cause: ngspice does not expand a control-language variable ($side) inside an @device name,
+  and a .param ({ipd}) is not substituted inside .control.
+- Fix: every device is named in full; the photocurrent is read as @ipd[dc].
