@@ -48,7 +48,7 @@ echo "pulse_window_end 310.035e-6" >> op.txt
 echo "pulse_fall_half 310.0021e-6" >> op.txt
 * t=0 point: every source at its t=0 value, the supply at 0 V; back to the configuration's
 * own optran line (signoff/tia.toml, [vars] optran), which this must equal
-optran 0 0 0 100n 300u 0
+optran 0 0 0 30n 100u 0
 tran 1n 310.04u 0 5n
 let vddf = v(xdut.xopen.vddf)
 let vcas = v(xdut.vcas)

@@ -26,7 +26,8 @@ class OpCheckError(Exception):
 
 
 def read_values(path):
-    """{(row, where): value} from signoff's values.csv."""
+    """{(row, where, k): value} from signoff's values.csv; k counts a row's values at one place
+    (row a0 has one a side)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise OpCheckError(f"no values file {path}")
@@ -42,10 +43,10 @@ def read_values(path):
                 raise OpCheckError(f"{path}:{n}: {rec['row']} at {rec['where']}: value {rec['value']!r}") from None
             if not math.isfinite(value):
                 raise OpCheckError(f"{path}:{n}: {rec['row']} at {rec['where']}: {value}")
-            key = (rec["row"], rec["where"])
-            if key in out:
-                raise OpCheckError(f"{path}:{n}: {key} twice")
-            out[key] = value
+            k = 0
+            while (rec["row"], rec["where"], k) in out:
+                k += 1
+            out[(rec["row"], rec["where"], k)] = value
     if not out:
         raise OpCheckError(f"{path}: no values")
     return out
@@ -57,8 +58,8 @@ def compare(a, b):
         only = sorted(set(a) ^ set(b))
         raise OpCheckError(f"the runs differ in what they measured: {only[:5]}")
     worst = {}
-    for (row, where), va in a.items():
-        vb = b[(row, where)]
+    for (row, where, k), va in a.items():
+        vb = b[(row, where, k)]
         rel = abs(va - vb) / max(abs(va), abs(vb)) if (va or vb) else 0.0
         n, best = worst.get(row, (0, None))
         if best is None or rel > best[0]:

@@ -28,7 +28,7 @@ Vfbr fbr 0 dc {vinr_op} ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-optran 1 1 1 100n 300u 0
+optran 1 1 1 30n 100u 0
 op
 let nop_vcols = v(xdut.xcore.cols)
 let nop_vcolr = v(xdut.xcore.colr)
