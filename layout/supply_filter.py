@@ -174,6 +174,13 @@ ymid = YMP + MP_W / 2
 label("M2", "vdd", (XVDD[0] + XVDD[1]) / 2, ymid)
 label("M2", "vddf", (XVDDF[0] + XVDDF[1]) / 2, ymid)
 em("filt.vdd_m2", "M2", (XVDD[0] + XVDD[1]) / 2, ymid)
+em("filt.vdd_low_m2", "M2", (XVDD[0] + XVDD[1]) / 2, YMP - 60.0)       # the device rows' vdd
+# each strip's contact column (the PCell's, 588 cuts): drains and inner sources carry two
+# fingers' current, the groups' outer sources one
+for k, x in enumerate(src):
+    em(f"filt.mp_cont_s{k}", "Cont", x, YMP + 100.11)
+for k, x in enumerate(drn):
+    em(f"filt.mp_cont_d{k}", "Cont", x, YMP + 100.11)
 em("filt.vddf_m2", "M2", (XVDDF[0] + XVDDF[1]) / 2, ymid)
 
 # =====================================================================================================
@@ -240,6 +247,7 @@ for x in s_md[1::2] + [s_mc[1]]:
     box("M1", x - 0.08, YMD + 19.9, x + 0.08, yg)
 em("filt.g_m1", "M1", (s_md[-1] + s_mc[1]) / 2, yg)                   # MD's drains to MC's
 em("filt.g_mc_m1", "M1", s_mc[1], YMD + 20.1)
+em("filt.mc_d_cont", "Cont", s_mc[1], YMD + 10.01)
 mdt = [xmd - 1.6, xmd + 6 * 1.08 + 0.3 + 1.0]
 for x in mdt:
     d.ntap(x, YMD, x + 0.6, YMD + 20.0)
