@@ -170,9 +170,49 @@ the C_gd cancellation.
   capacitance of femtofarads cannot change a gain at 1 kHz, so the fast-corner extracted
   figures of the loop bench (a0, phase margins) are numerical, from ngspice's pseudo-transient
   operating point with the floating body nodes.
-- What stands: every row is met either way (a0 11.64 against 11; least phase margin 60.5 deg
-  at fast_wcs, 58.6 deg on the schematic at fast). The configuration keeps optran (F4). The
-  figures in the README say which view gave them; this is the open question of the drawn core.
+- What stands (before this issue): every row is met either way (a0 11.64 against 11; least
+  phase margin 60.5 deg at fast_wcs, 58.6 deg on the schematic at fast).
+- Found since (2026-12-23, this issue): scratch copies of the loop deck at fast (plain ngspice,
+  not kept) gave a0 11.46 with optran 30n/100u and the floating nets, 13.93 with 100n/100u,
+  13.89 with the floating nets tied by 1 kOhm, 13.91 with them removed, and 13.92 with
+  30n/100u and gear integration (`.option method=gear`). The node voltages of the 30n/100u and
+  100n/100u runs agree within 0.1 mV, including the floating nets. So the cause lies in the
+  trapezoidal rule's pseudo-transient with the floating resistor-body nets: its final state, which
+  ngspice keeps as the operating point, linearises wrongly; gear integration removes it. With
+  all four leaves extracted the trapezoidal pseudo-transient also failed ("timestep too
+  small") in 8 of 90 mismatch samples (tt 7, 18; fast 15, 22, 24, 25, 27, 29) at 100n/300u;
+  with gear, 30n/100u, 50n/200u and 200n/300u converged on all nine samples tried, and 100n/300u
+  and 100n/200u failed on tt sample 1 (offset deck, plain ngspice, build/scratch/conv2).
+- Fix: every configuration's operating point is `optran 0 0 0 30n 100u 0` with `method=gear`
+  ([vars] optran and [spice] options of each signoff/*.toml). Under it the 30-sample runs converge
+  at tt, slow and fast (psr_mismatch and offset, 90 samples each).
+- `make op-check` (outside CI): every small-signal bench of signoff/tia.toml (ac, noise, psr,
+  loop, offset, model) at every corner with its samples, under the configuration's setting
+  and under OPCHECK_B, compared row by row by riglume/opcheck.py within 0.5%. The table below is
+  from two such runs of 2026-12-23 with tia_core, bias and pd_dummy extracted (the supply filter
+  was not yet merged), run a = optran 100n/300u with gear, run b = optran 30n/100u with gear
+  (`signoff sim signoff/tia.toml ac noise psr loop offset model -D optran=...`). Run a lost tt
+  sample 1 to a failed operating point, so signoff left psr_mismatch and offset without values
+  there, and the table compares the rows that both runs measured:
+
+| row | places | largest difference | where | 30n/100u, gear | 100n/300u, gear | within 0.5% |
+|---|---|---|---|---|---|---|
+| model_bw | 4 | 32.966% | fast_wcs | 1.88768 | 1.26539 | NO |
+| phase_margin | 20 | 1.589% | fast_wcs | 88.1059 | 86.7057 | NO |
+| bw | 4 | 0.972% | fast_wcs | 397.848 | 401.755 | NO |
+| bw_stretch | 4 | 0.972% | fast_wcs | 397.848 | 401.755 | NO |
+| a0 | 8 | 0.728% | fast_wcs | 13.1442 | 13.2406 | NO |
+| a0_max | 8 | 0.728% | fast_wcs | 13.1442 | 13.2406 | NO |
+| psr | 4 | 0.144% | fast_wcs | 55.7163 | 55.6362 | yes |
+| noise | 4 | 0.137% | fast_wcs | 64.646 | 64.5574 | yes |
+| zt | 4 | 0.050% | fast_wcs | 73.3463 | 73.3827 | yes |
+| sensitivity | 4 | 0.006% | fast_wcs | -30.4966 | -30.4947 | yes |
+
+- Status: **open.** At fast_wcs the two settings still differ by up to 1.6% in a loop's phase
+  margin, 1.0% in bandwidth and 0.7% in a0 (model_bw's row is an error in percent, so its
+  relative change is large: 1.27% against 1.89%); ac's zt, noise, psr and the model's
+  sensitivity agree within 0.15%. Every row is met under both. The comparison has not been rerun
+  with all four leaves extracted, and psr_mismatch and offset were compared under neither pair.
 
 ## F16. The model's noise deck could not find its operating point from rest (model bench)
 - Seen: a scratch copy of benches/model/noise.sp at tt (both front ends' inputs and R_f ends
