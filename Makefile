@@ -88,6 +88,7 @@ em: netlist
 	signoff sim em/em.toml em --schematic --at ipd=0,100u -j 4 --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
 	python3 -m riglume.em build/em/sim/spec/em $(EM_BLOCKS:%=build/gds/%.gds) --corners tt,slow,fast,fast_wcs \
 	  --unmarked pd_dummy --out $(EM_OUT) | tail -n 3
+	@printf '\nNot in this table: the supply filter (layout/supply_filter.py) is drawn with its em marks, but the em bench prints no current for them yet, so its straps are not checked here.\n' >> $(EM_OUT)
 
 # Does a small-signal row depend on the operating-point recipe? (doc/failures.md, F15; review
 # R24) Not part of check: the small-signal benches of signoff/tia.toml at every corner, with

@@ -77,15 +77,43 @@ Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia
 | core_bw | -3 dB bandwidth of the differential transimpedance, the core simulated from its extracted layout: the figure that the layout's capacitance moves first | >= 250 MHz | 397.1 (fast_wcs) | 578.7 | 599.7 (slow) | MHz | tt, slow, fast, fast_wcs | extracted core | signoff run signoff/tia_core.toml, cc4b1dc | pass |
 <!-- /results -->
 
-At fast the extracted core's loop-bench figures depend on how ngspice finds the operating point
-(doc/failures.md, F15, from a make check of 2026-12-23): a0 there is 11.64,
-against 13.90 on the schematic and 13.93 from the same extracted netlist with a Newton
-operating point. The other corners agree with the schematic within 1%. The model bench reads
-its parameters and its comparison on the same operating point, and agrees at fast within 0.1%
-in bandwidth.
+## The drawn IP
 
-The drawn core (layout/tia_core.py, `make gds`): 130.4 x 75.8 um; its area, extracted wiring
-and checks are in the datasheet's "The drawn core", from `signoff run signoff/tia_core.toml`.
+Each leaf is drawn by one KLayout script from the kit's PCells, with the script's own straight
+wires and the few helpers of layout/kitdraw.py (a PCell, a box, a via stack, a port label, a
+substrate tie, a current-density mark); `make gds` draws all four into build/gds/. Sizes as drawn
+(the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, clean-clone run of
+`.ci/run`, 2026-12-23):
+
+| block | script | outline (um) | area (um2) | own row (its signoff/BLOCK.toml) |
+|---|---|---|---|---|
+| tia_core | layout/tia_core.py | 130.4 x 80.2 | 10458 | core_bw |
+| bias | layout/bias.py | 131.0 x 177.2 | 23213 | bias_startup |
+| supply_filter | layout/supply_filter.py | 548.9 x 448.4 | 246127 | filter_psr |
+| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1146.5 | dummy_psr |
+| sum | | | 280945 (0.281 mm2) | |
+
+The supply filter's cap_cmim arrays (CP 88 pF, CO 95 pF, CG 25 pF and the smaller ones) take most
+of its area. Its pass device MP is drawn as 60 fingers of 200 um (the extraction writes each
+finger as a device, so fewer, wider fingers keep the whole-IP transients short).
+
+![The four drawn leaves side by side, each named with its size](doc/plots/leaves.png)
+
+The picture is made by `make leaves-plot` (riglume/leaves_plot.py, KLayout).
+
+Current density (review R20): every strap and via array that carries 50 uA or more is marked in
+the GDS; `make em` (run by `make check`) sets the em bench's currents, at every corner dark and
+with 100 uA of DC light, against the widths and cuts that riglume/em.py reads from the GDS, under
+the kit's current-density rules ("SG13G2 Process Specification", Rev. 1.2, section 2.15) with at
+least 20% margin: [doc/em.md](doc/em.md). The supply filter's straps are marked but its currents
+are not yet in the em bench, so they are not in that table (doc/em.md says so).
+
+The operating point (doc/failures.md, F15): every configuration finds it by a 100 us
+pseudo-transient in 30 ns steps with gear integration. Under the trapezoidal rule the extracted
+leaves' floating resistor-body nets left wrong small-signal figures at fast (a0 11.46 against
+13.92) and 8 of 90 mismatch samples without an operating point. `make op-check` compares every
+small-signal row under a second setting: at fast_wcs they still differ by up to 1.6% (phase
+margin), 1.0% (bandwidth) and 0.7% (a0), against the 0.5% sought; F15 stays open with its table.
 
 ![Layout of tia_core, drawn by layout/tia_core.py](doc/plots/tia_core.png)
 
@@ -105,31 +133,46 @@ the datasheet, [doc/datasheet.md](doc/datasheet.md), from `make datasheet-runs`,
 core extracted.
 
 What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
-prints. Today it is empty: every row is built and measured, and `signoff run signoff/tia.toml`
-ends SIGNOFF PASS.
+prints. Today it holds the four ambient-light cancellation rows and the block alc, which are the
+next work, so `signoff run signoff/tia.toml` ends SIGNOFF OPEN; the four drawn blocks' own
+configurations end SIGNOFF PASS.
 
 ## Tools this project needs
 
 - `signoff` (the machine's sign-off command): `make check` runs `signoff run` on every
   configuration in signoff/. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-  off; today both signoff/tia.toml and signoff/tia_core.toml end SIGNOFF PASS, with
-  signoff/pending empty.
+  off; tia.toml ends SIGNOFF OPEN with only the cancellation rows and alc pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), xschem 3.4, KLayout 0.30
-  (draws the core with the kit's PCells), GNU make, patch, python3 with numpy and pytest
+  (draws the blocks with the kit's PCells), GNU make, patch, python3 with numpy, pytest and
+  klayout (the module, which riglume/em.py reads the GDS with)
   (matplotlib for `make plots`, `make datasheet-plots` and `make datasheet`). `.ci/run` installs
   what pip and apt give and checks the rest.
 
+## Set-up
+
+A system Python may refuse pip installs (PEP 668), so the Python packages go into a virtual
+environment under build/, as `.ci/run` does:
+
+    python3 -m venv build/venv && build/venv/bin/python -m pip install numpy pytest klayout
+    export PATH="$PWD/build/venv/bin:$PATH"
+
 ## Use
 
-- `make`: netlists the leaves, draws the core, runs each bench once at the typical corner (no
-  mismatch) and prints one table (build/results_tt.md).
+- `make`: netlists the leaves, draws the four blocks, runs each bench once at the typical corner
+  (no mismatch), side by side on the machine's cores (JOBS, default all), and prints one table
+  (build/results_tt.md).
 - `make check`: the test command. Builds everything from source (netlists, GDS), runs the
   measurement code's and the op bench's wiring tests (pytest), then `signoff run` on
   signoff/tia.toml (corners, 30-sample mismatch runs, the planted faults and the model bench) and
   signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
   About 9 minutes on 8 cores.
-- `make gds`, `make layout-plot`, `make plots`: the core's GDS (build/gds, never committed), its
-  picture, the datasheet's curves.
+- `make gds`, `make layout-plot`, `make leaves-plot`, `make plots`: the four blocks' GDS
+  (build/gds, never committed), the core's picture, the four leaves side by side, the
+  datasheet's curves.
+- `make em`: the current-density table (build/em/em.md; `make em EM_OUT=doc/em.md` for the
+  committed one); part of `make check`.
+- `make op-check`: the small-signal rows under two operating-point settings (outside CI;
+  build/opcheck/table.md, doc/failures.md F15).
 - `make crossings`: every bench once at the five crossings outside CI (crossings/crossings.toml,
   on the schematic); writes doc/crossings.md.
 - `make datasheet-runs`: the datasheet's benches (datasheet/datasheet.toml) at the four corners
@@ -149,11 +192,14 @@ ends SIGNOFF PASS.
 |---|---|
 | xschem/ | leaf cells: fe, buf, rf_pair, bias, supply_filter, pd_dummy (sizes and reasons beside the devices) |
 | spice/ | tia_core (the unit that is drawn), tia_open (five loops open), tia (the product) |
-| layout/tia_core.py | the core drawn by script from the kit's PCells (make gds) |
+| layout/ | tia_core.py, bias.py, supply_filter.py, pd_dummy.py: each block drawn by script from the kit's PCells (make gds); kitdraw.py, the helpers they share |
+| em/em.toml, benches/em.sp, riglume/em.py | the current-density run: the straps' currents at every corner and the table against the GDS (tests in tests/test_em.py) |
+| riglume/opcheck.py | make op-check's comparison of two runs' rows (tests in tests/test_opcheck.py) |
+| riglume/leaves_plot.py | the picture of the four drawn leaves |
 | benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias, and the datasheet's recovery, dclight, psr_curve, noise_curve, vcm; harness.sp holds the package, photodiode and output loads that every deck includes; op places the four blocks itself, wired as tia_open and tia (tests/test_op_wiring.py); model/ holds the model bench's decks |
 | riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step, overload recovery, DC transfer); tests in tests/test_measure.py |
 | riglume/model.py, riglume/model_bench.py | the Python model as its equations; its command bench (parameters from block simulations, comparison with the whole IP); tests in tests/test_model.py |
-| signoff/ | tia.toml (kind models, the whole IP with the core extracted), tia_core.toml (kind analog, the drawn core), the locked limits files (copied), pending |
+| signoff/ | tia.toml (kind models, the whole IP with every leaf extracted), tia_core.toml, bias.toml, supply_filter.toml, pd_dummy.toml (kind analog, each drawn block with its own row), the locked limits files (copied), pending |
 | crossings/ | the crossings run's configuration, its table generator and its notes |
 | datasheet/ | datasheet.toml: signoff/tia.toml plus the datasheet's benches (recovery, dclight, psr_curve, noise_curve, vcm), no rows |
 | riglume/datasheet.py, riglume/curves.py | the datasheet runs' records and summary (tests in tests/test_datasheet.py); the datasheet's curves |
