@@ -60,8 +60,8 @@ drawn leaf simulated from its extraction.
 
 | id | finding | what the design does | shown by | figure (run) | status |
 |---|---|---|---|---|---|
-| R20 (serious) | the source current passed through 2 x 2 Via2 arrays rated for 1.6 mA; other straps on the limit | layout/tia_core.py sizes every strap and via array for the worst corner with 100 uA of DC light: Q3 5 x 1 collector and 2 x 3 emitter cuts with 1 um straps, Q2 3 x 1 collector cuts and its emitter straight to a 5 um Metal4 vss bar, 2 um col and x tracks, 1.6 um drain bar and col lanes with 3 x 3 cuts, a 3 um Metal2 vddf bar with a via at every source strip, R_L and RE heads with 3 and 2 cuts; vss leaves by Metal4, the substrate ring touches it at one point. The bias block's straps are sized the same way (layout/bias.py). Every strap carrying 50 uA or more is marked in the GDS | riglume/em.py (tests/test_em.py) in `make check` (`make em`): the em bench's currents at every corner, dark and with 100 uA, against the widths and cuts read from the GDS; doc/em.md | see doc/em.md for the worst margin and its run | handled |
+| R20 (serious) | the source current passed through 2 x 2 Via2 arrays rated for 1.6 mA; other straps on the limit | layout/tia_core.py sizes every strap and via array for the worst corner with 100 uA of DC light: Q3 5 x 1 collector and 2 x 3 emitter cuts with 1 um straps, Q2 3 x 1 collector cuts and its emitter straight to a 5 um Metal4 vss bar, 2 um col and x tracks, 1.6 um drain bar and col lanes with 3 x 3 cuts, a 3 um Metal2 vddf bar with a via at every source strip, R_L and RE heads with 3 and 2 cuts; vss leaves by Metal4, the substrate ring touches it at one point. The bias block's straps are sized the same way (layout/bias.py). Every strap carrying 50 uA or more is marked in the GDS | riglume/em.py (tests/test_em.py) in `make check` (`make em`): the em bench's currents at every corner, dark and with 100 uA, against the widths and cuts read from the GDS; doc/em.md | worst margin 26.5% (core.col_lane_track.v2, 2.647 of 3.600 mA, slow with 100 uA), 163 marks of tia_core and bias, none under 20% (`make em EM_OUT=doc/em.md`, currents from the schematic, 2026-12-23) | handled for tia_core and bias; the supply filter's straps are marked in its layout but its currents are not in the em bench yet |
 | R21 | the two halves' straps were translated copies | the matched rows read S R R S R S S R, each side a common centroid and the mirror image of the other; every device is placed mirrored with its half and its straps' offsets change sign with the side (npn_row), so the replica's wiring is the signal's reflected. The R_f row stays ABBAABBA, since a mirrored order's head joins cross (its joins are Metal1 heads of fractions of an ohm) | layout/tia_core.py; row offset | see the sign-off run in the README | handled in the capacitance view; the wiring resistance (parasitics rc) was not rerun |
-| R22 | a 2 mA, 2 ns pulse saturates Q3 and Q1 and pulls the rails down | no clamp yet: it comes with the second channel, which shares the rails | the recovery bench (datasheet) | the rails' sag under the pulse is in the datasheet's recovery section | open: the clamp comes with the second channel |
+| R22 | a 2 mA, 2 ns pulse saturates Q3 and Q1 and pulls the rails down | no clamp yet: it comes with the second channel, which shares the rails | benches/recovery.sp now prints vddf_sag_mv, vcas_sag_mv, pdk_sag_mv and vddf_50ns_mv | tt, tia_core, bias and pd_dummy extracted, the supply filter on its schematic (`signoff sim datasheet/datasheet.toml recovery --corner tt`, 2026-12-23): vddf dips 325 mV, vcas 138 mV, pdk 122 mV, vddf still 38 mV low 50 ns after the pulse; in reaches 2.25 V from 1.63 V | open: the clamp comes with the second channel; the other corners and the datasheet's table were not rerun |
 | R23 | the operating point failed at fast with 100 uA of DC light | the configurations' operating point is now a 300 us pseudo-transient in 100 ns steps ([vars] optran); the em bench solves every corner with 0 and 100 uA on the schematic, and the pdbias bench (gear) with the leaves extracted | `make em` (8 runs), pdbias in `signoff run signoff/tia.toml` | every corner converges | handled for the benches run here; the datasheet's dclight bench was not rerun |
-| R24 (serious) | the extracted core's small-signal figures at fast depended on the operating-point recipe (F15) | optran 0 0 0 100n 300u 0 in place of 30n/100u for every configuration; `make op-check` compares every small-signal row at every corner and mismatch sample against optran 0 0 0 50n 200u 0 | `make op-check`, its table in doc/failures.md, F15 | see F15 | see F15 |
+| R24 (serious) | the extracted core's small-signal figures at fast depended on the operating-point recipe (F15) | optran 0 0 0 100n 300u 0 in place of 30n/100u for every configuration; `make op-check` compares every small-signal row at every corner and mismatch sample against optran 0 0 0 50n 200u 0 | `make op-check`, its table in doc/failures.md, F15 | at fast_wcs the settings 30n/100u and 100n/300u (both gear) differ by up to 1.6% (phase margin), 1.0% (bw), 0.7% (a0); zt, noise, psr within 0.15% | open: the 0.5% agreement is not reached (F15) |
