@@ -31,7 +31,9 @@ with light, and every figure is taken on it.
 Every leaf is now drawn by script and signed off on its extraction: tia_core (both front ends,
 both buffers, rf_pair), bias, supply_filter and pd_dummy each have a configuration of kind analog
 (signoff/BLOCK.toml: DRC, LVS, capacitance extraction and the block's own row), and
-signoff/tia.toml simulates all four from their Magic extractions (capacitance only). The figures
+signoff/tia.toml simulates tia_core, bias and pd_dummy from their Magic extractions (capacitance
+only) and the supply filter still from its schematic: with the filter extracted too, one
+mismatch sample at fast found no operating point (doc/failures.md, F27). The figures
 of this work's runs are in "The drawn IP" below, each naming its run and view.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), and the table below are **not yet
@@ -199,7 +201,7 @@ environment under build/, as `.ci/run` does:
 | benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias, and the datasheet's recovery, dclight, psr_curve, noise_curve, vcm; harness.sp holds the package, photodiode and output loads that every deck includes; op places the four blocks itself, wired as tia_open and tia (tests/test_op_wiring.py); model/ holds the model bench's decks |
 | riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step, overload recovery, DC transfer); tests in tests/test_measure.py |
 | riglume/model.py, riglume/model_bench.py | the Python model as its equations; its command bench (parameters from block simulations, comparison with the whole IP); tests in tests/test_model.py |
-| signoff/ | tia.toml (kind models, the whole IP with every leaf extracted), tia_core.toml, bias.toml, supply_filter.toml, pd_dummy.toml (kind analog, each drawn block with its own row), the locked limits files (copied), pending |
+| signoff/ | tia.toml (kind models, the whole IP with tia_core, bias and pd_dummy extracted), tia_core.toml, bias.toml, supply_filter.toml, pd_dummy.toml (kind analog, each drawn block with its own row), the locked limits files (copied), pending |
 | crossings/ | the crossings run's configuration, its table generator and its notes |
 | datasheet/ | datasheet.toml: signoff/tia.toml plus the datasheet's benches (recovery, dclight, psr_curve, noise_curve, vcm), no rows |
 | riglume/datasheet.py, riglume/curves.py | the datasheet runs' records and summary (tests in tests/test_datasheet.py); the datasheet's curves |

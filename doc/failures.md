@@ -179,7 +179,7 @@ the C_gd cancellation.
   100n/100u runs agree within 0.1 mV, including the floating nets. So the cause lies in the
   trapezoidal rule's pseudo-transient with the floating resistor-body nets: its final state, which
   ngspice keeps as the operating point, linearises wrongly; gear integration removes it. With
-  all four leaves extracted the trapezoidal pseudo-transient also failed ("timestep too
+  tia_core, bias and pd_dummy extracted the trapezoidal pseudo-transient also failed ("timestep too
   small") in 8 of 90 mismatch samples (tt 7, 18; fast 15, 22, 24, 25, 27, 29) at 100n/300u;
   with gear, 30n/100u, 50n/200u and 200n/300u converged on all nine samples tried, and 100n/300u
   and 100n/200u failed on tt sample 1 (offset deck, plain ngspice, build/scratch/conv2).
@@ -343,3 +343,15 @@ the C_gd cancellation.
 - Cause: ngspice does not expand a control-language variable ($side) inside an @device name,
   and a .param ({ipd}) is not substituted inside .control.
 - Fix: every device is named in full; the photocurrent is read as @ipd[dc].
+
+## F27. With the supply filter extracted too, one mismatch sample found no operating point
+- Seen: clean-clone `.ci/run` of commit 74f54fd (2026-12-23), `signoff run signoff/tia.toml`
+  with all four leaves extracted: psr_mismatch and offset gave no value at fast sample 29
+  ("Transient op failed, timestep too small"), optran 30n/100u with gear. The same benches with
+  tia_core, bias and pd_dummy extracted and the filter on its schematic converged on all 90
+  samples (`make op-check`'s run b, F15). The filter's own configuration passes
+  (signoff/supply_filter.toml: drc, lvs, pex, filter_psr at four corners).
+- Cause: not found. The filter's extraction adds 3.4 pF of wiring and 60 MP fingers as devices
+  of their own; which of these stalls the pseudo-transient in that sample was not isolated.
+- Fix: none yet. signoff/tia.toml simulates the supply filter from its schematic until an
+  operating-point recipe converges on every sample with it extracted; every row stays met there.
