@@ -95,6 +95,11 @@ substrate tie, a current-density mark); `make gds` draws all four into build/gds
 | pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1146.5 | dummy_psr |
 | sum | | | 280945 (0.281 mm2) | |
 
+The redrawn core (`signoff run signoff/tia_core.toml`, 2026-12-23, commit 4cb66f7; the core
+extracted, the other blocks on their schematics): 376.4 fF of extracted wiring (342.3 fF before
+its straps were widened), core_bw 586.6 MHz at tt, 608.2 at slow, 524.7 at fast and 401.6 at
+fast_wcs (limit 250), DRC clean, LVS matched, the layout fault caught.
+
 The supply filter's cap_cmim arrays (CP 88 pF, CO 95 pF, CG 25 pF and the smaller ones) take most
 of its area. Its pass device MP is drawn as 60 fingers of 200 um (the extraction writes each
 finger as a device, so fewer, wider fingers keep the whole-IP transients short).
