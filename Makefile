@@ -76,9 +76,7 @@ gds:
 # then riglume/em.py against the GDS files. It fails on a margin under 20% or on anything it
 # cannot read. make check writes build/em/em.md; `make em EM_OUT=doc/em.md` the committed table.
 EM_OUT ?= build/em/em.md
-# The blocks whose marks the em bench covers. supply_filter is drawn with its marks, but the em
-# bench prints no current for them yet (layout/supply_filter.py writes no mark list), so its
-# straps are not in the table: doc/em.md says so.
+# The drawn blocks whose marks the em bench covers (the supply filter is not drawn on main).
 EM_BLOCKS = tia_core bias pd_dummy
 em: netlist
 	@mkdir -p build/gds build/em
@@ -88,7 +86,7 @@ em: netlist
 	signoff sim em/em.toml em --schematic --at ipd=0,100u -j 4 --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
 	python3 -m riglume.em build/em/sim/spec/em $(EM_BLOCKS:%=build/gds/%.gds) --corners tt,slow,fast,fast_wcs \
 	  --unmarked pd_dummy --out $(EM_OUT) | tail -n 3
-	@printf '\nNot in this table: the supply filter (layout/supply_filter.py) is drawn with its em marks, but the em bench prints no current for them yet, so its straps are not checked here.\n' >> $(EM_OUT)
+	@printf '\nNot in this table: the supply filter, which is not drawn yet (doc/failures.md, F27).\n' >> $(EM_OUT)
 
 # Does a small-signal row depend on the operating-point recipe? (doc/failures.md, F15; review
 # R24) Not part of check: the small-signal benches of signoff/tia.toml at every corner, with
@@ -107,7 +105,7 @@ op-check: netlist gds
 
 # The four drawn leaves side by side, each named with its size (doc/plots/leaves.png is this
 # target's output); the leaves are named one by one, so a missing one fails.
-LEAVES_GDS = build/gds/tia_core.gds build/gds/bias.gds build/gds/supply_filter.gds build/gds/pd_dummy.gds
+LEAVES_GDS = build/gds/tia_core.gds build/gds/bias.gds build/gds/pd_dummy.gds
 leaves-plot: gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r riglume/leaves_plot.py -rd out=doc/plots/leaves.png \
 	  -rd gds="$(LEAVES_GDS)"; rc=$$?; rm -rf "$$tmp"; exit $$rc

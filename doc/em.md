@@ -174,4 +174,4 @@ Worst margin: 26.5% (core.col_lane_track.v2, 2.647 mA of 3.600 mA, run slow_ipd_
 
 pd_dummy: no marks; it carries no DC current (named with --unmarked).
 
-Not in this table: the supply filter (layout/supply_filter.py) is drawn with its em marks, but the em bench prints no current for them yet, so its straps are not checked here.
+Not in this table: the supply filter, which is not drawn yet (doc/failures.md, F27).
