@@ -28,12 +28,12 @@ with light, and every figure is taken on it.
 
 ## Results
 
-Every leaf is now drawn by script and signed off on its extraction: tia_core (both front ends,
-both buffers, rf_pair), bias, supply_filter and pd_dummy each have a configuration of kind analog
+Three of the four leaves are drawn by script and signed off on their extraction: tia_core (both
+front ends, both buffers, rf_pair), bias and pd_dummy each have a configuration of kind analog
 (signoff/BLOCK.toml: DRC, LVS, capacitance extraction and the block's own row), and
-signoff/tia.toml simulates tia_core, bias and pd_dummy from their Magic extractions (capacitance
-only) and the supply filter still from its schematic: with the filter extracted too, one
-mismatch sample at fast found no operating point (doc/failures.md, F27). The figures
+signoff/tia.toml simulates all three from their Magic extractions (capacitance only). The supply
+filter was drawn too, and signed off on its own, but taken off main again: with it, mismatch
+samples found no operating point in the whole IP (doc/failures.md, F27). The figures
 of this work's runs are in "The drawn IP" below, each naming its run and view.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), and the table below are **not yet
@@ -81,9 +81,10 @@ Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia
 
 ## The drawn IP
 
-Each leaf is drawn by one KLayout script from the kit's PCells, with the script's own straight
+Each drawn leaf comes from one KLayout script and the kit's PCells, with the script's own straight
 wires and the few helpers of layout/kitdraw.py (a PCell, a box, a via stack, a port label, a
-substrate tie, a current-density mark); `make gds` draws all four into build/gds/. Sizes as drawn
+substrate tie, a current-density mark); `make gds` draws them into build/gds/. The supply
+filter's row below is the drawn version kept on the branch filter-layout (F27). Sizes as drawn
 (the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, clean-clone run of
 `.ci/run`, 2026-12-23):
 
@@ -91,7 +92,7 @@ substrate tie, a current-density mark); `make gds` draws all four into build/gds
 |---|---|---|---|---|
 | tia_core | layout/tia_core.py | 130.4 x 80.2 | 10458 | core_bw |
 | bias | layout/bias.py | 131.0 x 177.2 | 23213 | bias_startup |
-| supply_filter | layout/supply_filter.py | 548.9 x 448.4 | 246127 | filter_psr |
+| supply_filter (branch filter-layout) | layout/supply_filter.py | 548.9 x 448.4 | 246127 | filter_psr |
 | pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1146.5 | dummy_psr |
 | sum | | | 280945 (0.281 mm2) | |
 
@@ -106,14 +107,14 @@ finger as a device, so fewer, wider fingers keep the whole-IP transients short).
 
 ![The four drawn leaves side by side, each named with its size](doc/plots/leaves.png)
 
-The picture is made by `make leaves-plot` (riglume/leaves_plot.py, KLayout).
+The picture was made by `make leaves-plot` (riglume/leaves_plot.py, KLayout) before the supply
+filter was taken off main; on main the target draws the three leaves there.
 
 Current density (review R20): every strap and via array that carries 50 uA or more is marked in
 the GDS; `make em` (run by `make check`) sets the em bench's currents, at every corner dark and
 with 100 uA of DC light, against the widths and cuts that riglume/em.py reads from the GDS, under
 the kit's current-density rules ("SG13G2 Process Specification", Rev. 1.2, section 2.15) with at
-least 20% margin: [doc/em.md](doc/em.md). The supply filter's straps are marked but its currents
-are not yet in the em bench, so they are not in that table (doc/em.md says so).
+least 20% margin: [doc/em.md](doc/em.md). The supply filter is not in that table.
 
 The operating point (doc/failures.md, F15): every configuration finds it by a 100 us
 pseudo-transient in 30 ns steps with gear integration. Under the trapezoidal rule the extracted

@@ -353,5 +353,12 @@ the C_gd cancellation.
   (signoff/supply_filter.toml: drc, lvs, pex, filter_psr at four corners).
 - Cause: not found. The filter's extraction adds 3.4 pF of wiring and 60 MP fingers as devices
   of their own; which of these stalls the pseudo-transient in that sample was not isolated.
-- Fix: none yet. signoff/tia.toml simulates the supply filter from its schematic until an
-  operating-point recipe converges on every sample with it extracted; every row stays met there.
+- Then: with the filter on its new schematic in tia.toml (60 fingers of 200 um for MP, its
+  resistors as the drawn series units) and the filter not extracted, the next clean-clone run
+  (commit 4cb66f7) lost tt sample 21 the same way.
+- Fix: none yet. The drawn filter (layout/supply_filter.py, signoff/supply_filter.toml, which
+  passed DRC, LVS and filter_psr at four corners in both clean-clone runs, and its schematic) is
+  taken off main again and kept on the branch filter-layout; main keeps the filter's earlier
+  schematic, under which every row is met (`signoff sim signoff/tia.toml function pulse op
+  pdbias vcas_step --samples 0` and make op-check's run b, 2026-12-23). The filter comes back
+  when an operating-point recipe converges on every sample with it.
