@@ -134,13 +134,16 @@ def measure_gds(path):
             if shape.is_text() and shape.text_string.split()[:1] == ["em"]:
                 t = shape.text_trans.disp
                 marks.append(parse_mark(shape.text_string, t.x * dbu, t.y * dbu, top.name))
-    merged = {}
+    regions = {}
 
-    def layer_region(names):
-        key = tuple(names)
-        if key not in merged:
-            merged[key] = _region(kdb, layout, top, names).merged()
-        return merged[key]
+    def layer_region(names, merge=True):
+        """The shapes of these layers, flattened (merged for metals; cuts stay one a polygon),
+        read once per file."""
+        key = (tuple(names), merge)
+        if key not in regions:
+            region = _region(kdb, layout, top, names)
+            regions[key] = region.merged() if merge else region
+        return regions[key]
 
     out = []
     for m in marks:
@@ -161,7 +164,7 @@ def measure_gds(path):
             if piece.is_empty():
                 raise EmError(f"{top.name}: em mark {m.name} at ({m.x:.3f}, {m.y:.3f}) is on no "
                               f"{'/'.join(lower)} under {'/'.join(upper)}")
-            cuts = _region(kdb, layout, top, [m.layer]).inside(piece).count()
+            cuts = layer_region([m.layer], merge=False).inside(piece).count()
             if cuts == 0:
                 raise EmError(f"{top.name}: em mark {m.name} at ({m.x:.3f}, {m.y:.3f}) has no {m.layer} cut")
             out.append((m, cuts, cut_capacity_ma(m.layer, cuts), f"{cuts} cuts"))
