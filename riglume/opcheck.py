@@ -4,7 +4,11 @@
 signoff/tia.toml at every corner, with their mismatch samples, under two optran settings
 (the configuration's [vars] optran and another given with -D optran=...), each into its own
 folder. This compares the two runs' spec/values.csv (signoff's value of every row at every
-corner and sample) and writes a table: for each row, the largest relative difference and where.
+corner and sample) and writes a table: for each row, the largest difference and where. A
+row's difference is relative (|a - b| / max(|a|, |b|)), except for a row whose figure is itself
+a relative error in percent (unit "%", such as model_bw: the model's bandwidth against the
+transistors'): a 0.5% move of the transistors' figure moves it by about 0.5 points, so its
+difference is taken in percentage points, |a - b| / 100.
 
     python3 -m riglume.opcheck A/values.csv B/values.csv --names "A label" "B label" [--out FILE]
 
@@ -26,8 +30,8 @@ class OpCheckError(Exception):
 
 
 def read_values(path):
-    """{(row, where, k): value} from signoff's values.csv; k counts a row's values at one place
-    (row a0 has one a side)."""
+    """{(row, where, k): (value, unit)} from signoff's values.csv; k counts a row's values at one
+    place (row a0 has one a side)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise OpCheckError(f"no values file {path}")
@@ -46,10 +50,17 @@ def read_values(path):
             k = 0
             while (rec["row"], rec["where"], k) in out:
                 k += 1
-            out[(rec["row"], rec["where"], k)] = value
+            out[(rec["row"], rec["where"], k)] = (value, (rec.get("unit") or "").strip())
     if not out:
         raise OpCheckError(f"{path}: no values")
     return out
+
+
+def difference(va, vb, unit):
+    """The difference that is held against TOLERANCE: in points for a figure in percent."""
+    if unit == "%":
+        return abs(va - vb) / 100.0
+    return abs(va - vb) / max(abs(va), abs(vb)) if (va or vb) else 0.0
 
 
 def compare(a, b):
@@ -58,14 +69,16 @@ def compare(a, b):
         only = sorted(set(a) ^ set(b))
         raise OpCheckError(f"the runs differ in what they measured: {only[:5]}")
     worst = {}
-    for (row, where, k), va in a.items():
-        vb = b[(row, where, k)]
-        rel = abs(va - vb) / max(abs(va), abs(vb)) if (va or vb) else 0.0
+    for (row, where, k), (va, unit) in a.items():
+        vb, unit_b = b[(row, where, k)]
+        if unit != unit_b:
+            raise OpCheckError(f"{row} at {where}: unit {unit!r} in one run, {unit_b!r} in the other")
+        rel = difference(va, vb, unit)
         n, best = worst.get(row, (0, None))
         if best is None or rel > best[0]:
-            best = (rel, where, va, vb)
+            best = (rel, where, va, vb, unit)
         worst[row] = (n + 1, best)
-    rows = [(row, n, rel, where, va, vb) for row, (n, (rel, where, va, vb)) in worst.items()]
+    rows = [(row, n, rel, where, va, vb, unit) for row, (n, (rel, where, va, vb, unit)) in worst.items()]
     rows.sort(key=lambda r: (-r[2], r[0]))
     return rows
 
@@ -73,8 +86,9 @@ def compare(a, b):
 def markdown(rows, names):
     lines = [f"| row | places | largest difference | where | {names[0]} | {names[1]} | within {TOLERANCE:.1%} |",
              "|---|---|---|---|---|---|---|"]
-    for row, n, rel, where, va, vb in rows:
-        lines.append(f"| {row} | {n} | {rel:.3%} | {where} | {va:.6g} | {vb:.6g} | "
+    for row, n, rel, where, va, vb, unit in rows:
+        diff = f"{100 * rel:.3f} points" if unit == "%" else f"{rel:.3%}"
+        lines.append(f"| {row} | {n} | {diff} | {where} | {va:.6g} | {vb:.6g} | "
                      f"{'yes' if rel <= TOLERANCE else 'NO'} |")
     return "\n".join(lines) + "\n"
 

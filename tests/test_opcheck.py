@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from riglume.opcheck import OpCheckError, compare, main, read_values  # noqa: E402
+from riglume.opcheck import OpCheckError, compare, main, markdown, read_values  # noqa: E402
 
 
 def values(path, rows):
@@ -57,3 +57,24 @@ def test_missing_and_unmatched_fail(tmp_path):
     b = read_values(values(tmp_path / "b.csv", A[:2]))
     with pytest.raises(OpCheckError, match="differ in what they measured"):
         compare(a, b)
+
+
+def test_percent_rows_compare_in_points(tmp_path):
+    """model_bw is the model's bandwidth error in percent: 1.20 against 1.60 is 0.4 points (within
+    0.5), not 25%; 1.2 against 1.8 is 0.6 points (outside)."""
+    def pct(path, v):
+        path.write_text("row,where,value,unit,netlist\n" f"model_bw,fast,{v},%,extracted\n")
+        return read_values(path)
+    a = pct(tmp_path / "a.csv", 1.20)
+    (row,) = compare(a, pct(tmp_path / "b.csv", 1.60))
+    assert row[2] == pytest.approx(0.004)
+    (row,) = compare(a, pct(tmp_path / "c.csv", 1.80))
+    assert row[2] == pytest.approx(0.006)
+    assert "0.600 points" in markdown([row], ("a", "b")) and "| NO |" in markdown([row], ("a", "b"))
+
+
+def test_unit_mismatch_fails(tmp_path):
+    (tmp_path / "a.csv").write_text("row,where,value,unit,netlist\nx,tt,1,%,s\n")
+    (tmp_path / "b.csv").write_text("row,where,value,unit,netlist\nx,tt,1,V,s\n")
+    with pytest.raises(OpCheckError, match="unit"):
+        compare(read_values(tmp_path / "a.csv"), read_values(tmp_path / "b.csv"))
