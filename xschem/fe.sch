@@ -9,7 +9,8 @@ Q1 follower keeps C_pi2 off the input; Q2/Q3 cascode CE/CB of open-loop gain A0 
 R_f (in rf_pair) returns from col to the input, so in = col = V_BE1 + V_BE2 (about 1.64 V at tt).
 Collectors of Q1 sit on vcas, a ground-referred rail: V_CE1 = vcas - V_BE2, never vddf (review R2).
 MS, a bias-referenced hv PMOS source, carries the cascode's DC current into col; R_L returns col to vcas,
-0.1-0.2 V below it, so A0 does not follow vddf (review R6; second review, case 2).} -420 -620 0 0 0.25 0.25 {}
+0.1-0.2 V below it, so A0 does not follow vddf (review R6; second review, case 2).
+QC, MR, RR: the overload clamp (review R22, S4; doc/blocks/clamp.md), which carries a large photocurrent from in to col.} -420 -620 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=col}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=vddf}
@@ -94,3 +95,37 @@ the two contact heads are 17.5 Ohm, under 4% of it, so A0 follows the sheet's co
 C {sg13g2_pr/rppd.sym} 320 180 0 0 {name=RL w=4e-6 l=6.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 150 0 0 {name=l47 lab=col}
 C {lab_pin.sym} 320 210 0 0 {name=l48 lab=vcas}
+T {OVERLOAD CLAMP (review R22, S4; doc/blocks/clamp.md). QCA, QCB: collector on in, emitter on col, base on vr,
+0.27-0.36 V above col in the dark. They stay off for the signal, and conduct once col falls about 0.3 V.
+Then the photocurrent runs from in to col and on through Q3 and Q2 to vss, so Q3 and Q1 never saturate and
+in rises less than 0.1 V through a 2 mA pulse. There are two one-emitter instances, so that at 2 mA each carries
+about 0.9 mA, under the high-injection knee. Off in the dark: V_CE = in - col = 0 and both junctions
+about 0.3 V forward, at picoamps. They add about 7 fF of C_bc + C_cs at in. The replica's fe carries
+the same devices, so inr matches in.} -420 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -180 560 0 0 {name=QCA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -160 530 0 0 {name=l49 lab=in}
+C {lab_pin.sym} -200 560 0 0 {name=l50 lab=vr}
+C {lab_pin.sym} -160 590 0 0 {name=l51 lab=col}
+C {lab_pin.sym} -160 560 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -60 560 0 0 {name=QCB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -40 530 0 0 {name=l53 lab=in}
+C {lab_pin.sym} -80 560 0 0 {name=l54 lab=vr}
+C {lab_pin.sym} -40 590 0 0 {name=l55 lab=col}
+C {lab_pin.sym} -40 560 0 0 {name=l56 lab=vss}
+T {MR: one copy of the bias block's reference unit (w=10u l=1u ng=2), gate on vbp, 100 uA into vr.
+It is drawn as the two outer fingers of MS's row. The current is V_BE/R in rppd (bias block),
+so I_MR x RR tracks V_BE over the corners. V_SD = vddf - vr >= 0.68 V at slow.} 100 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 560 0 0 {name=MR l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 140 530 0 0 {name=l57 lab=vddf}
+C {lab_pin.sym} 100 560 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 140 590 0 0 {name=l59 lab=vr}
+C {lab_pin.sym} 140 560 0 0 {name=l60 lab=vddf}
+T {RR: the clamp's level. vr = vcas + I_MR RR, and vcas = col - 0.13 to 0.17 V, so vr - col = 0.27-0.36 V.
+rppd 1 x 18 um (18 sq, about 4.7 kOhm at tt): 2 ns pulses compress at most 0.07 dB at 60 uA and 0.65 dB at
+80 uA over the corners. At 2 mA col falls 0.66-0.76 V. With 21 sq the 80 uA pulse compresses 1.16 dB at tt,
+and with 15 sq col falls 0.78 V at tt (schematic runs).} 300 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 560 0 0 {name=RR w=1e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 530 0 0 {name=l61 lab=vr}
+C {lab_pin.sym} 320 590 0 0 {name=l62 lab=vcas}
