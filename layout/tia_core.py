@@ -190,6 +190,44 @@ npn_row(yq1, ORDER, {"S": ("vcas.2", "in", "e1s"), "R": ("vcas.2", "inr", "e1r")
         marks={"S": ("core_q1_c", "core_q1_e")})
 re_pair(yq1, ("e1s", "e1r"), "core_e1")
 
+# The overload clamp (fe QCA, QCB, MR, RR; doc/blocks/clamp.md), at the Q1 row's outer ends,
+# mirrored with its half. QCA and QCB (npn13G2) stand 1.2 um outside RE1's body, turned by 180
+# degrees, so that the collector (in) faces the in channel below and the base (vr) faces up.
+# The collectors take 0.3 um straps to the in track. The emitters share a 1 um Metal2 bar out to
+# the col lane, with 2 x 2 cuts there. At 2 mA each device carries about 0.9 mA for 2 ns; the em
+# bench's DC currents are microamps. RR (rppd w=1 l=18) stands upright at XRR, outside the row.
+# Its top head lies under the vcas.2 track, with 2 cuts up to it. Its bottom head (vr) takes a
+# Metal3 branch to the vr line. The vr line is a 0.3 um Metal3 line down from MR's drain, which
+# is the outer finger pair of the MS row. A Metal3 branch at the bases' height feeds both bases.
+XQC = [XRE + 0.5 + 1.2 + 3.35, XRE + 0.5 + 1.2 + 3.35 + P]   # QCA, QCB centres
+XRR = XQC[1] + 3.35 + 5.65 + 0.5                               # RR body centre
+RR_L = 18.0
+QC_VR = []         # (x of the vr line, y of the bases' branch, y of RR's bottom head) a side
+for sgn, inet, col in ((-1, "in", "cols"), (1, "inr", "colr")):
+    for k, xq in enumerate(XQC):
+        x = sgn * xq
+        d.dev("npn13G2", x, yq1, sgn > 0, rot=180, Nx=1)
+        mark = "core_qc_c" if sgn < 0 and k == 0 else None
+        strap(inet, x - sgn * 0.55, yq1 - 1.13, "M1", mark=mark)
+        via(x, yq1 + 1.14, "M1", "M3")
+        box("M2", x - 0.15, yq1 + 1.14 + 0.1, x + 0.15, yq1 + 1.14 + 0.45)   # M2.d, as strap() does
+    # emitters: a Metal2 bar from the inner device out to the col lane
+    box("M2", sgn * XQC[0], yq1 - 0.5, sgn * (LANE_COL + 0.8), yq1 + 0.5)
+    via(sgn * LANE_COL, yq1, "M2", "M3", 2, 2)
+    # RR: top head (vcas) under the vcas.2 track, bottom head to the vr line
+    y0 = track["vcas.2"][0] - RR_L - 0.28
+    d.dev("rppd", sgn * XRR - 0.5, y0, w="1.0u", l=f"{RR_L}u", b=0)
+    via(sgn * XRR, track["vcas.2"][0], "M1", "M2", 2, 1)
+    via(sgn * XRR, y0 - 0.28, "M1", "M3")
+    box("M2", sgn * XRR - 0.4, y0 - 0.43, sgn * XRR + 0.4, y0 - 0.13)
+    if sgn < 0:
+        em("core.qc_e.m2", "M2", -(XQC[1] + 4.0), yq1, "core_qc")
+        em("core.qc_lane.v2", "V2", -LANE_COL, yq1, "core_qc")
+        em("core.rr_top.v1", "V1", -XRR, track["vcas.2"][0], "core_mr")
+        em("core.rr_bottom.v1", "V1", -XRR, y0 - 0.28, "core_mr")
+        em("core.rr_bottom.v2", "V2", -XRR, y0 - 0.28, "core_mr")
+    QC_VR.append((sgn, yq1 + 1.14, y0 - 0.28))
+
 # Q2 (centre, common centroid) and Q3 (two a side, mirrored: A signal, B replica) in one row;
 # R_L (col to vcas, rppd w=4 l=6.85) at its ends. With 100 uA of light Q3 carries 1.32 mA and
 # Q2 0.66 mA a device: Q3 5 x 1 collector cuts on its Metal1 bar and 2 x 3 on its emitter, 1 um
@@ -246,32 +284,49 @@ for x, yh, mark in RE_BOTTOM:
             em(f"{name}.{cut.lower()}", cut, x, yh, mark)
         em(f"{name}.m4", "M4", x, (yh + y2) / 2 + (1.5 if yh < y2 else -1.5), mark)
 
-# hv PMOS sources MS (pmosHV w=190u l=1u ng=38: 5 um fingers at 1.38 um), mirrored about x = 0.
+# hv PMOS sources MS (w=190u l=1u ng=38: 5 um fingers at 1.38 um), mirrored about x = 0.
 # Gates joined by GatPoly under the Activ, one Metal1 vbp bar for both; drains (odd strips) on a
 # 1.6 um Metal2 bar out to the col lanes (1.91 mA: 3.2 mA); sources (even strips) up to the
 # Metal1 vddf bar, which also covers the n+ body tap drawn inside the same NWell and ThickGateOx
 # (0.62 um margin), with a via at every source strip up to a 3 um Metal2 vddf bar (3.82 mA of
 # both sides: 6 mA), so that the Metal1 bar carries no more than one strip's current.
 yms = y + 1.6
-NG, FP, AW = 38, 1.38, 38 * 1.38 + 0.3
+# The row has 40 fingers: 38 are MS, and the outer two are the clamp's MR (w=10u ng=2). MR shares
+# the gate bar, the NWell and the vddf bars. Its drain strip (KMR) takes no via to the col bar.
+# A 1-cut stack goes up to Metal3 above the bar instead, and starts the vr line (100 uA).
+NG, FP = 40, 1.38
+AW = NG * FP + 0.3
 for sgn in (-1, 1):
     x0 = -1.5 - AW if sgn < 0 else 1.5          # left edge of the Activ
-    d.dev("pmosHV", x0 if sgn < 0 else x0 + AW, yms, sgn > 0, w="190u", l="1u", ng=NG)
+    d.dev("pmosHV", x0 if sgn < 0 else x0 + AW, yms, sgn > 0, w="200u", l="1u", ng=NG)
     box("NWell", x0 - 0.62, yms - 1.3, x0 + AW + 0.62, yms + 7.2)
     box("TGO", x0 - 0.62, yms - 1.3, x0 + AW + 0.62, yms + 7.2)
     box("GatPoly", x0 + 0.34, yms - 0.7, x0 + AW - 0.34, yms - 0.18)
     for k in range(NG):
         box("Cont", x0 + 0.76 + k * FP, yms - 0.56, x0 + 0.92 + k * FP, yms - 0.40)
+    kmr = 1 if sgn < 0 else NG - 1        # MR's drain strip: the outer pair of fingers
     for k in range(NG + 1):
         xs = x0 + 0.15 + k * FP
-        if k % 2:
+        if k == kmr:
+            via(xs, yms + 4.0, "M1", "M3")
+            box("M2", xs - 0.15, yms + 3.75, xs + 0.15, yms + 4.35)
+            xvr = QC_VR[0 if sgn < 0 else 1]
+            _, ybase, yrr = xvr
+            box("M3", xs - 0.15, yrr - 0.15, xs + 0.15, yms + 4.15)
+            box("M3", sgn * XQC[0], ybase - 0.15, xs, ybase + 0.15)
+            box("M3", sgn * XRR, yrr - 0.15, xs, yrr + 0.15)
+            if sgn < 0:
+                em("core.mr_drain.v1", "V1", xs, yms + 4.0, "core_mr")
+                em("core.mr_drain.v2", "V2", xs, yms + 4.0, "core_mr")
+                em("core.vr.m3", "M3", xs, (yrr + yms) / 2, "core_mr")
+        elif k % 2:
             via(xs, yms + 2.5, "M1", "M2")
-            if sgn < 0 and k == 1:
+            if sgn < 0 and k == 3:
                 em("core.ms_drain.v1", "V1", xs, yms + 2.5, "core_ms_strip")
         else:
             box("M1", xs - 0.08, yms + 5.0, xs + 0.08, yms + 5.3)
             via(xs, yms + 6.9, "M1", "M2")
-            if sgn < 0 and k == 2:
+            if sgn < 0 and k == 4:
                 em("core.ms_source.m1", "M1", xs, yms + 5.15, "core_ms_strip")
                 em("core.vddf_vias.v1", "V1", xs, yms + 6.9, "core_vddf")
     box("Activ", x0, yms + 5.9, x0 + AW, yms + 6.5)
