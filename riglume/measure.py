@@ -67,7 +67,9 @@ Times and frequencies in options take SPICE suffixes (f p n u m k meg g t): 5n, 
         baseline (the mean of vout up to --base-end)   -> vpk_mv, t_fall_ns, undershoot_mv,
             t_rec_1mv_ns, t_rec_1pct_ns, then the dark value and the extreme of each node:
             outn_dark_v outn_min_v, outp_dark_v outp_max_v, in_dark_v in_max_v,
-            pd_bias_dark_v pd_bias_min_v (pd_bias = vpdk - vin)
+            pd_bias_dark_v pd_bias_min_v (pd_bias = vpdk - vin), and
+            in_rise_v = in_max_v - in_dark_v, how far the input rises above its dark level
+            (the overload clamp's row, review R22)
         See recovery() and extremes() for the definitions.
     dclight FILE [--column vout] [--at 100u]
         columns current (DC photocurrent in A, from 0), vout (V), vcm, vbias, voutn (V)
@@ -591,6 +593,7 @@ def _recovery(args):
         dark, least, largest = extremes(t, v, base_end)
         found[f"{name}_dark_v"] = dark
         found[f"{name}_{which}_v"] = least if which == "min" else largest
+    found["in_rise_v"] = found["in_max_v"] - found["in_dark_v"]
     return [f"{name} = {value:.6g}" for name, value in found.items()]
 
 

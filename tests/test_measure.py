@@ -703,16 +703,33 @@ def test_recovery_cli(tmp_path):
     found = figures(out)
     assert list(found) == ["vpk_mv", "t_fall_ns", "undershoot_mv", "t_rec_1mv_ns", "t_rec_1pct_ns",
                            "outn_dark_v", "outn_min_v", "outp_dark_v", "outp_max_v", "in_dark_v", "in_max_v",
-                           "pd_bias_dark_v", "pd_bias_min_v"]
+                           "pd_bias_dark_v", "pd_bias_min_v", "in_rise_v"]
     assert found["vpk_mv"] == [pytest.approx(900, rel=1e-6)]
     assert found["outn_min_v"] == [pytest.approx(0.84 - 0.81, rel=1e-6)]
     assert found["outp_max_v"] == [pytest.approx(0.93, rel=1e-6)]
     assert found["in_max_v"] == [pytest.approx(1.63 + 0.45, rel=1e-6)]
     assert found["pd_bias_dark_v"] == [pytest.approx(3.05 - 1.63, rel=1e-6)]
     assert found["pd_bias_min_v"] == [pytest.approx(3.05 - 1.63 - 0.7 * 0.9, rel=1e-6)]
+    assert found["in_rise_v"] == [pytest.approx(0.45, rel=1e-6)]
     del columns["vin"]
     rc, out, err = cli("recovery", write_wrdata(tmp_path / "short.txt", columns))
     assert rc == 1 and "no column vin" in err
+
+
+def test_recovery_in_rise(tmp_path):
+    """in_rise_v is the input's largest value less its dark mean: a dip deeper than the rise
+    does not count (a swapped sign or an absolute value would read 0.3 V), and a dark level
+    that is not 0 is taken off."""
+    vin = np.full(TREC.shape, 1.60)
+    vin[(TREC > 6 * NS) & (TREC < 7 * NS)] = 1.68            # rises 80 mV
+    vin[(TREC > 10 * NS) & (TREC < 11 * NS)] = 1.30          # dips 300 mV
+    columns = {"time": TREC, "vout": overload(), "voutp": np.full(TREC.shape, 0.84),
+               "voutn": np.full(TREC.shape, 0.84), "vin": vin, "vpdk": np.full(TREC.shape, 3.05)}
+    rc, out, err = cli("recovery", write_wrdata(tmp_path / "recovery.txt", columns))
+    assert rc == 0, err
+    found = figures(out)
+    assert found["in_rise_v"] == [pytest.approx(0.08, rel=1e-6)]
+    assert found["in_dark_v"] == [pytest.approx(1.60, rel=1e-9)]
 
 
 # --- dclight ---------------------------------------------------------------------------
