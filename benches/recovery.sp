@@ -12,7 +12,10 @@
 *   outp_max_v      largest v(outp), the replica side's output (outp_dark_v)
 *   pd_bias_min_v   least pdk - in, the photodiode's reverse bias (pd_bias_dark_v)
 *   in_max_v        largest v(in), the input node (in_dark_v)
-* The trace is read to 400 ns; one that has not recovered by then is an error.
+* The trace is read to 100 ns; one that has not recovered by then is an error. (It ran to 400 ns
+* before the overload clamp. With the clamp, v(outp,outn) stays within 0.006 mV of its dark value
+* from 50 to 400 ns at tt, extracted core, commit 407cea3. The shorter run costs a quarter of the
+* time at each corner, and the bench carries three rows of signoff/tia.toml.)
 * The deck itself prints the shared rails' sag (review R22), each from its dark value at t = 0:
 *   vddf_sag_mv, vcas_sag_mv, pdk_sag_mv   the deepest dip of vddf, vcas and pdk
 *   vddf_50ns_mv                           how far vddf is still below its dark value 50 ns
@@ -30,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 * 10 ps largest step: the pdbias bench's, for the self-heating model on the 2 mA edge at fast
 * (doc/failures.md, F8)
-tran 5p 400n 0 10p
+tran 5p 100n 0 10p
 let vout = v(outp,outn)
 let voutp = v(outp)
 let voutn = v(outn)
