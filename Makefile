@@ -146,7 +146,7 @@ crossings: netlist gds
 # run's printed lines, failures too, in doc/datasheet/results/NAME.txt with the command, commit
 # and date, and collects them into doc/datasheet/results/summary.md. Every run is made even
 # when one fails; the target fails at the end if any did.
-DS_BENCHES ?= recovery dclight psr_curve noise_curve vcm
+DS_BENCHES ?= recovery dclight psr_curve noise_curve vcm linearity
 DS_RUN     := python3 -m riglume.datasheet run
 datasheet-runs: netlist gds
 	@rc=0; $(MAKE) --no-print-directory datasheet-benches || rc=1; \

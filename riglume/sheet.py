@@ -338,6 +338,11 @@ TABLES = {
         ["DC transimpedance (slope at 0), kOhm", "v(outp,outn) at 100 uA, mV", "compression at 100 uA, dB",
          "1 dB compression current, uA", "1 dB compression output, mV", "output common mode dark, V",
          "output common mode at 100 uA, V", "pdk - in dark, V", "pdk - in at 100 uA, V"]),
+    "linearity": lambda context: results_table(
+        "linearity", ["vpk_20u_mv", "comp_40u_db", "comp_60u_db", "comp_80u_db", "comp_100u_db", "comp_120u_db",
+                      "comp_160u_db"],
+        ["peak of v(outp,outn) for 20 uA, mV", "compression at 40 uA, dB", "at 60 uA, dB", "at 80 uA, dB",
+         "at 100 uA, dB", "at 120 uA, dB", "at 160 uA, dB"]),
     "vcm": lambda context: results_table(
         "vcm", ["vcm_out_v", "voutp_v", "voutn_v", "vdiff_mv"],
         ["output common mode, V", "v(outp), V", "v(outn), V", "dark differential output (no mismatch), mV"]),
