@@ -31,16 +31,18 @@ let b_in = v(in)
 let b_vr = v(xdut.xopen.xcore.xfes.vr)
 let b_col = v(xdut.xopen.xcore.cols)
 let clamp_v = b_vr - b_col
+* each figure printed while its analysis is the current plot
+print clamp_v
 alter vtc dc = $&b_in
 alter vtb dc = $&b_vr
 alter vte dc = $&b_col
 op
 let qc_ic_pa = -1e12 * i(vtc)
-ac lin 1 100meg 100meg
-let cin = abs(imag(i(vtc))) / (2 * pi * frequency)
-let qc_cin_ff = 1e15 * cin[0]
-print clamp_v
 print qc_ic_pa
+ac lin 1 100meg 100meg
+* one frequency point: ngspice takes the vectors as scalars, which cannot be indexed
+let cin = abs(imag(i(vtc))) / (2 * pi * real(frequency))
+let qc_cin_ff = 1e15 * cin
 print qc_cin_ff
 .endc
 .end
