@@ -362,3 +362,39 @@ the C_gd cancellation.
   schematic, under which every row is met (`signoff sim signoff/tia.toml function pulse op
   pdbias vcas_step --samples 0` and make op-check's run b, 2026-12-23). The filter comes back
   when an operating-point recipe converges on every sample with it.
+
+## F28a. The core's vcas strap is about twice review S8's 2 Ohm (layout, core)
+- Seen: by hand from layout/tia_core.py's drawn widths (commit ae55d66) and the kit's sheet
+  resistance (88 mOhm/sq for Metal2 and Metal3, 9 Ohm a Via2 cut, ihp-sg13g2-extract.tech):
+  3.82 Ohm from the core's vcas pin to the foot of the farthest collector strap (the replica
+  side's outer Q1, 87 um along the vcas.2 track), 5.27 Ohm at the kit's high corner, against the
+  budget of 2 Ohm from the follower; each collector's own one-cut Via1/Via2 stacks add 28.7 Ohm.
+  The arithmetic is in doc/blocks/clamp.md.
+- Cause: vcas enters the core at one pin on the signal side's lane, and the tracks are 2 um of
+  Metal2 (sized for current density, review R20), so the far half of the row sits 43 squares
+  away; the 3 x 3 via array at the lane is 1 Ohm by itself. No check of resistance was made
+  when the straps were sized.
+- Fix: not made on this branch. What the figures point to: feed vcas at both lanes (a second pin,
+  or the lanes joined outside the rows), widen the vcas tracks or double them on Metal4 where
+  the vss bar leaves room, and larger via arrays at the lanes; then the hand check again.
+
+## F28b. The dclight bench's operating point failed at slow at 380 uA with the clamp (bench)
+- Seen: `signoff sim datasheet/datasheet.toml dclight --samples 0 -j 2`, commit ae55d66, core,
+  bias and pd_dummy extracted: at slow the 77th of 81 operating points (380 uA) stopped with
+  "Transient op failed, timestep too small" after "The temperature limiting function received
+  NaN"; the points from 0 to 375 uA and 385 to 400 uA converged, and the run exited 1. tt, fast
+  and fast_wcs converged at every point. Before the clamp (commit cc4b1dc) every point converged.
+- Cause: not isolated. Far past the clamp's level (the 1 dB point is 96 uA at slow) the clamp
+  devices carry the light at -20 C, the HBT self-heating stall of the tool notes.
+- Fix: none yet. The slow figures of the DC range come from riglume.measure dclight on the run's
+  own points without the failed row (doc/blocks/clamp.md), and say so; the bench is unchanged.
+
+## F28c. The clamp_cin bench printed nothing (bench, ngspice traps)
+- Seen: `signoff sim datasheet/datasheet.toml clamp_cin --schematic --samples 0 -j 2`, commit
+  ae55d66: "indexing a scalar (cin)" at every corner; after that was fixed, "vector clamp_v is
+  not available".
+- Cause: an AC run of one frequency gives vectors of length one, which ngspice will not index;
+  and a vector made in one plot (the first op) is not visible once a later analysis (the second
+  op, the AC run) has made a new current plot.
+- Fix: cin is taken whole, and each figure is printed straight after the analysis that makes it
+  (commit 0b3a78a): the bench prints at all four corners.
