@@ -73,13 +73,41 @@ falls 1 dB below that slope times the current, and its level is the output there
 
 {{dclight}}
 
-Up to 100 uA the transfer is linear within 0.05 dB at every corner. The compression is a hard
-clip: v(outn), the signal side's output, falls to 0 V while v(outp) barely moves, so **the
-linear range of v(outp, outn) is the outputs' dark level, the common mode above** (0.78 to
-0.89 V over the corners in these runs). The common mode falls with light by half the
-differential signal, since only outn moves; the comparator's input must accept it from its
-dark value down to that at the largest light expected. The photodiode's bias falls by 0.06 to
-0.07 V from dark to 100 uA (row pd_bias_shift).
+**DC linear range: 87 to 101 uA of DC photocurrent to 1 dB compression** (97.7 uA at tt, 96.2
+at slow, 100.5 at fast, 87.4 at fast_wcs; 348 to 411 mV of v(outp, outn) there). It is set by
+the overload clamp (below), which starts to take current once col has fallen about 0.3 V, so
+at 100 uA the transfer is 1.0 to 1.7 dB compressed. Figures from `python3 -m riglume.datasheet
+run dclight -- signoff sim datasheet/datasheet.toml dclight --samples 0 -j 2` on commit ae55d66,
+core, bias and pd_dummy extracted. At slow the operating point at 380 uA failed
+(doc/failures.md, F28b), so that run exited 1; its slow figures are riglume.measure dclight on
+the run's own 0-375 uA points (doc/blocks/clamp.md). Before the clamp (commit cc4b1dc) the
+transfer stayed within 0.05 dB to 100 uA and compressed at 188-222 uA, where v(outn), the signal
+side's output, fell to 0 V. With the clamp the output no longer clips: v(outn) stays 0.3-0.4 V
+above vss up to 400 uA. The common mode falls with light by half the differential signal, since
+only outn moves; the comparator's input must accept it from its dark value down to that at the
+largest light expected. The photodiode's bias falls by 0.055 to 0.066 V from dark to 100 uA (row
+pd_bias_shift; pdbias bench, commit ae55d66).
+
+The 2 ns pulse against its height, 20 to 160 uA, each peak's compression against the 20 uA
+pulse scaled (bench linearity, `python3 -m riglume.datasheet run linearity -- signoff sim
+datasheet/datasheet.toml linearity --samples 0 -j 2`, commit ae55d66, core extracted):
+
+{{linearity}}
+
+**Pulse linear range:** within 0.07 dB to 60 uA at every corner (three times the rows' 20 uA);
+1 dB compression between 100 and 120 uA at tt, slow and fast, and at about 93 uA at fast_wcs.
+
+## Overload clamp
+
+Each front end carries a clamp (QCA and QCB, npn13G2, collector on in, emitter on col, base on
+vr; vr = vcas + 100 uA x RR, RR rppd 18 squares; doc/blocks/clamp.md) that keeps Q1 and Q3 out
+of saturation. **The clamp's level**, how far its bases sit above col in the dark, is 0.323 V at
+tt, 0.355 V at slow, 0.271 V at fast and 0.268 V at fast_wcs; it follows V_BE, as the devices'
+turn-on does. Off, the two devices carry 1.4 to 70 pA and add 5.7 to 7.0 fF at in, 8.4 to 9.6 fF
+with their extracted wiring. Figures from `signoff sim datasheet/datasheet.toml clamp_cin
+--schematic --samples 0 -j 2` on commit 0b3a78a (schematic: the extraction has no node vr) and
+the extracted core's capacitance on in (11.19 fF against 8.54 fF without the clamp). It costs
+2 x 100 uA from vddf, which return into vcas.
 
 ## Supply rejection
 
@@ -107,12 +135,15 @@ own peak:
 
 {{recovery}}
 
-What clips is the output: v(outn) falls from its dark level to 0 V and stays there through the
-pulse, so the peak is outn's dark level plus the replica output's rise. The input does not
-clip: v(in) rises by about 0.6 V and the photodiode stays reverse-biased (row pd_bias_min).
-The output stays clipped about 2.5 ns after the light has gone, then swings below dark (by up
-to about 140 mV at tt) and returns; a tail of a few millivolts decays over tens of
-nanoseconds. What sets the hold and the tail was not isolated.
+The overload clamp takes the pulse: the photocurrent runs from in through QCA and QCB into col,
+so v(in) rises by only 0.074-0.099 V over the corners (row overload_in_rise, at most 0.25 V),
+the filtered rail vddf dips by 16-22 mV (row overload_vddf_sag, at most 100 mV) and vcas by
+14-23 mV, and v(outp, outn) is back within 1 mV of its dark value 1.6 to 2.5 ns after the
+falling edge (row overload_recovery, at most 10 ns). v(outn) stays 0.21-0.32 V above vss. The
+photodiode stays reverse-biased by at least 0.94 V (slow; row pd_bias_min). Run: `python3 -m
+riglume.datasheet run recovery -- signoff sim datasheet/datasheet.toml recovery --samples 0
+-j 2` on commit ae55d66, core, bias and pd_dummy extracted. Before the clamp (commit a18e16c,
+tt) in rose 0.62 V, vddf dipped 325 mV, and recovery to 1 mV took 14.7 ns.
 
 ## Offset over 300 mismatch samples
 
