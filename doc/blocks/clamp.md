@@ -42,8 +42,11 @@ filter and the bias block.
 
 ## What it costs
 
-- Power: MR draws 2 x 100 uA from vddf (about 0.6 mW at tt). It returns through RR into vcas,
-  so the vcas follower sources 0.2 mA less (below).
+- Power: MR draws 2 x 100 uA from vddf. It returns through RR into vcas, so the vcas follower
+  sources 0.2 mA less (below), and the net cost is small: row power reads 20.175 mW at tt
+  (`signoff sim signoff/tia.toml function --corner tt --samples 0 -j 1`, commit 0b3a78a, core,
+  bias and pd_dummy extracted; function_tt 86.80 mV and startup 9.37 us met too), against
+  20.12 mW in the README's table (commit cc4b1dc, core extracted, bias and pd_dummy schematic).
 - Input capacitance: the two devices add 6.1 fF at in at tt (5.7-7.0 fF over the corners), and
   the extracted wiring adds 2.65 fF. That gives about 9 fF against the budget of 20 fF. How it was
   read: the device share came from an AC run of a copy of QCA and QCB alone, held at the
@@ -99,7 +102,10 @@ extracted, supply filter schematic.
 Before the clamp, the same bench at tt (commit a18e16c, 400 ns run, not kept) gave 0.617 V,
 325.3 mV, 14.7 ns, 137.6 mV and 0.762 V. The planted fault clamp_off (tests/faults/clamp_off.patch,
 a patched copy of commit 407cea3, `signoff sim signoff/tia.toml recovery --corner tt`) gave
-0.618 V, 326.5 mV and 14.7 ns (signoff/tia.toml's comment on the fault).
+0.618 V, 326.5 mV and 14.7 ns (signoff/tia.toml's comment on the fault). Again on a patched copy of commit ae55d66
+(`signoff sim signoff/tia.toml recovery --corner tt --samples 0 -j 1`): 0.6175 V, 326.5 mV,
+14.73 ns, vcas 139.9 mV, so all three rows miss and the fault's row overload_in_rise catches it.
+The patch still applies to fe.sch and tia_core.py as they are (`git apply --check` on a copy).
 
 Linearity of the 2 ns pulse: the datasheet bench linearity (benches/linearity.sp), 2 ns pulses
 of 20 to 160 uA, each peak's compression against the 20 uA pulse scaled (dB). The run is
