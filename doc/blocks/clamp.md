@@ -177,8 +177,14 @@ Other rows after the clamp, commit ae55d66, core, bias and pd_dummy extracted, e
 | noise (noise), nA | 55.572 | 52.215 | 60.887 | 64.837 | <= 85 |
 | noise without the clamp (same bench, clone of a18e16c), nA | 55.412 | 52.061 | 60.742 | 64.646 | |
 
-The earlier runs of pulse, ac and loop (commit 5ea529b) were not kept, and were not repeated
-here; they, and the rest of signoff/tia.toml, are left to the run after the merge.
+The same benches on commit 3ccb786 (the circuit of ae55d66; `signoff sim signoff/tia.toml
+pulse`, `loop`, `op`, each `--samples 0 -j 2`), least to largest over the four corners, all met:
+overshoot 0 to 0.0086% (<= 15), tail 0.0041 to 0.035% (<= 2), a0 13.30 (fast_wcs) to 18.07
+(slow) (>= 11 and a0_max <= 40), phase margin 58.7 deg least (fast; >= 45), vce 1.268 V largest
+(fast; <= 1.5), vce_min 0.327 V least (slow; >= 0.3), filter_drop 0.261 V largest (fast_wcs;
+<= 0.3). core_bw is above (What it costs). The mismatch rows (psr_mismatch, offset) and psr, ac
+and model through signoff/tia.toml were not run here; they, and the whole of signoff/tia.toml,
+are left to the run after the merge.
 
 ## The core's vcas strap (review S8)
 
