@@ -9,7 +9,8 @@ first bullet of the architecture's section 10.
 Before the clamp, a 2 mA, 2 ns photocurrent pulse (benches/recovery.sp) saturated Q3 and Q1. At
 tt, col fell 0.94 V under vcas and in rose 0.62 V. About 30 pC left vddf and vcas through the
 vcas follower: vddf dipped 325 mV and vcas 138 mV. The output took 14.7 ns to come back within
-1 mV (extracted core, commit a18e16c). That charge, not the signal, set the decaps of the supply
+1 mV (recovery bench, extracted core, commit a18e16c, run not kept; the same figures within
+1% come back with the fault clamp_off, Measured below). That charge, not the signal, set the decaps of the supply
 filter and the bias block.
 
 ```
@@ -23,7 +24,9 @@ filter and the bias block.
   0.27-0.36 V above col. Both junctions are about 0.3 V forward, so each device carries
   picoamps. Once col falls about 0.3 V, the devices conduct. The photocurrent then runs from in
   through them into col, and on through Q3 and Q2 to vss. The loop still holds in near its dark
-  level, and Q3's and Q1's base-collector junctions are never forward by more than about 0.5 V.
+  level, and Q3's and Q1's base-collector junctions are never forward by more than about 0.5 V
+  (col falls 0.66-0.76 V at 2 mA in the scratch runs of the sizes below, vcas sits 0.13-0.17 V
+  under col in the dark; an estimate, not a printed figure).
 - vr = vcas + I_MR RR. MR is one copy of the bias block's 100 uA reference unit (gate on vbp).
   Its current is V_BE/R1 with R1 in rppd, so I_MR RR is a fixed fraction of a V_BE (rppd over
   rppd). vcas = col - 0.13 to 0.17 V (bias block). So the clamp's level follows V_BE, as the
@@ -176,14 +179,16 @@ Other rows after the clamp, commit ae55d66, core, bias and pd_dummy extracted, e
 | pd_bias_min (pdbias), V | 1.316 | 0.937 | 1.720 | 1.685 | >= 0 |
 | noise (noise), nA | 55.572 | 52.215 | 60.887 | 64.837 | <= 85 |
 | noise without the clamp (same bench, clone of a18e16c), nA | 55.412 | 52.061 | 60.742 | 64.646 | |
+| psr (psr), dB | 83.167 | 54.358 | 53.540 | 55.679 | >= 35 |
+| psr without the clamp (same bench, clone of a18e16c), dB | 83.029 | 54.365 | 53.538 | 55.716 | |
 
 The same benches on commit 3ccb786 (the circuit of ae55d66; `signoff sim signoff/tia.toml
 pulse`, `loop`, `op`, each `--samples 0 -j 2`), least to largest over the four corners, all met:
 overshoot 0 to 0.0086% (<= 15), tail 0.0041 to 0.035% (<= 2), a0 13.30 (fast_wcs) to 18.07
 (slow) (>= 11 and a0_max <= 40), phase margin 58.7 deg least (fast; >= 45), vce 1.268 V largest
 (fast; <= 1.5), vce_min 0.327 V least (slow; >= 0.3), filter_drop 0.261 V largest (fast_wcs;
-<= 0.3). core_bw is above (What it costs). The mismatch rows (psr_mismatch, offset) and psr, ac
-and model through signoff/tia.toml were not run here; they, and the whole of signoff/tia.toml,
+<= 0.3). core_bw is above (What it costs). The mismatch rows (psr_mismatch, offset), ac and
+model through signoff/tia.toml were not run here; they, and the whole of signoff/tia.toml,
 are left to the run after the merge.
 
 ## The core's vcas strap (review S8)
