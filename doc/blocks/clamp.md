@@ -111,11 +111,8 @@ a patched copy of commit 407cea3, `signoff sim signoff/tia.toml recovery --corne
 The patch still applies to fe.sch and tia_core.py as they are (`git apply --check` on a copy).
 
 Linearity of the 2 ns pulse: the datasheet bench linearity (benches/linearity.sp), 2 ns pulses
-of 20 to 160 uA, each peak's compression against the 20 uA pulse scaled (dB). The run is
-`python3 -m riglume.datasheet run linearity -- signoff sim datasheet/datasheet.toml linearity
---samples 0 -j 2`, kept in doc/datasheet/results/linearity.txt with its commit. Core extracted.
-
-`python3 -m riglume.datasheet run linearity -- signoff sim datasheet/datasheet.toml linearity
+of 20 to 160 uA, each peak's compression against the 20 uA pulse scaled (dB), kept in
+doc/datasheet/results/linearity.txt. Run: `python3 -m riglume.datasheet run linearity -- signoff sim datasheet/datasheet.toml linearity
 --samples 0 -j 2 --out build/datasheet/linearity`, commit ae55d66, core extracted:
 
 | pulse | tt | slow | fast | fast_wcs |
@@ -133,9 +130,7 @@ The 2 ns pulse stays linear (less than 0.07 dB) to 60 uA at every corner, three 
 and 100 uA at fast_wcs (about 93 uA, interpolated in dB).
 
 DC linear range: the datasheet bench dclight (DC light from 0 to 400 uA in 5 uA steps), kept in
-doc/datasheet/results/dclight.txt with its commit. Core extracted.
-
-`python3 -m riglume.datasheet run dclight -- signoff sim datasheet/datasheet.toml dclight
+doc/datasheet/results/dclight.txt. Run: `python3 -m riglume.datasheet run dclight -- signoff sim datasheet/datasheet.toml dclight
 --samples 0 -j 2 --out build/datasheet/dclight`, commit ae55d66, core extracted. At slow one
 operating point of the 81, at 380 uA, failed (doc/failures.md, F28b), so the run exited 1 and
 signoff printed no slow line. The slow column is `python3 -m riglume.measure dclight` on that
@@ -170,8 +165,9 @@ printed nothing, F28c):
 
 With the extracted wiring's 2.65 fF, the clamp adds 8.4-9.6 fF at in, against 20 fF.
 
-Other rows after the clamp, commit ae55d66, core, bias and pd_dummy extracted, each
-`signoff sim signoff/tia.toml BENCH --samples 0 -j 2` (all four corners):
+Other rows after the clamp, core, bias and pd_dummy extracted, each `signoff sim
+signoff/tia.toml BENCH --samples 0 -j 2` (all four corners): pdbias and noise on commit ae55d66,
+psr on commit e551270 (the same circuit); the comparison runs on a clone of commit a18e16c:
 
 | row (bench) | tt | slow | fast | fast_wcs | limit |
 |---|---|---|---|---|---|
