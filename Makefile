@@ -94,7 +94,7 @@ em: netlist
 # riglume/opcheck.py compares every row at every corner and sample (within 0.5%) and writes
 # build/opcheck/table.md (kept in doc/failures.md, F15, with the runs that made it).
 OPCHECK_BENCHES ?= ac noise psr loop offset model
-OPCHECK_B ?= 0 0 0 100n 300u 0
+OPCHECK_B ?= 0 0 0 50n 600u 0
 op-check: netlist gds
 	@mkdir -p build/opcheck
 	signoff sim signoff/tia.toml $(OPCHECK_BENCHES) -j $(JOBS) --out build/opcheck/a > build/opcheck/a.log 2>&1 || true
