@@ -28,10 +28,11 @@ C {lab_pin.sym} -1380 -530 0 1 {name=l6 sig_type=std_logic lab=g}
 C {lab_pin.sym} -1420 -560 0 0 {name=l7 sig_type=std_logic lab=g}
 C {lab_pin.sym} -1380 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {MD mirror diode 120/0.7, same 20 um fingers: N = 100, 35-65 uA; gate held 1/gm_d from vdd} -1340 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1400 -420 0 0 {name=CG model=cap_cmim w=64.5e-6 l=64.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 -420 0 0 {name=CG model=cap_cmim w=64.5e-6 l=64.5e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -1400 -450 0 1 {name=l9 sig_type=std_logic lab=g}
 C {lab_pin.sym} -1400 -390 0 1 {name=l10 sig_type=std_logic lab=vdd}
-T {CG 25 pF gate to source (4 x 64.5 um): holds V_SG above the gate pole, C_gd/C_gate about 4%} -1360 -450 0 0 0.2 0.2 {}
+T {CG 12.5 pF gate to source (2 x 64.5 um, 8,320 um2): holds V_SG above the gate pole (about 10 MHz);
+C_gd/C_gate about 7%: 25 pF bought 0.8 dB of psr at 50 MHz, 6,250 um2 of CP buys more} -1360 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -900 -420 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -900 -450 0 1 {name=l11 sig_type=std_logic lab=g}
 C {lab_pin.sym} -900 -390 0 1 {name=l12 sig_type=std_logic lab=vss}
@@ -58,33 +59,59 @@ C {lab_pin.sym} -1400 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1400 30 0 1 {name=l22 sig_type=std_logic lab=sc}
 T {CK 3.5 pF: neutralizes the pass C_gd (about 2 pF)
 through MC; larger over-compensates at slow} -1360 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 -700 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=3.40p ad=1.90p ps=21.36u pd=10.76u
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -700 0 0 {name=M1A l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.80p ad=3.80p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -480 -730 0 1 {name=l23 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -480 -670 0 1 {name=l24 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -520 -700 0 0 {name=l25 sig_type=std_logic lab=ref}
-C {lab_pin.sym} -480 -700 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {M1/M2 10/2 weak inversion, low offset; ref on the mirror side so x rises when vddf falls} -440 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 -560 0 0 {name=M2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=3.40p ad=1.90p ps=21.36u pd=10.76u
+C {lab_pin.sym} -480 -730 0 1 {name=l_M1Ad sig_type=std_logic lab=d1}
+C {lab_pin.sym} -480 -670 0 1 {name=l_M1As sig_type=std_logic lab=tail}
+C {lab_pin.sym} -520 -700 0 0 {name=l_M1Ag sig_type=std_logic lab=ref}
+C {lab_pin.sym} -480 -700 0 1 {name=l_M1Ab sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -700 0 0 {name=M2A l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.80p ad=3.80p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -480 -590 0 1 {name=l27 sig_type=std_logic lab=x}
-C {lab_pin.sym} -480 -530 0 1 {name=l28 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -520 -560 0 0 {name=l29 sig_type=std_logic lab=fset}
-C {lab_pin.sym} -480 -560 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {M2: fset, the driven side of the loop break} -440 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 -420 0 0 {name=M3 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {lab_pin.sym} -280 -730 0 1 {name=l_M2Ad sig_type=std_logic lab=x}
+C {lab_pin.sym} -280 -670 0 1 {name=l_M2As sig_type=std_logic lab=tail}
+C {lab_pin.sym} -320 -700 0 0 {name=l_M2Ag sig_type=std_logic lab=fset}
+C {lab_pin.sym} -280 -700 0 1 {name=l_M2Ab sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -560 0 0 {name=M2B l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.80p ad=3.80p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -480 -450 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -480 -390 0 1 {name=l32 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -520 -420 0 0 {name=l33 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -480 -420 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {M3/M4 4/2 mirror load} -440 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 -280 0 0 {name=M4 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {lab_pin.sym} -480 -590 0 1 {name=l_M2Bd sig_type=std_logic lab=x}
+C {lab_pin.sym} -480 -530 0 1 {name=l_M2Bs sig_type=std_logic lab=tail}
+C {lab_pin.sym} -520 -560 0 0 {name=l_M2Bg sig_type=std_logic lab=fset}
+C {lab_pin.sym} -480 -560 0 1 {name=l_M2Bb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -560 0 0 {name=M1B l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.80p ad=3.80p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -480 -310 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -480 -250 0 1 {name=l36 sig_type=std_logic lab=x}
-C {lab_pin.sym} -520 -280 0 0 {name=l37 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -480 -280 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -590 0 1 {name=l_M1Bd sig_type=std_logic lab=d1}
+C {lab_pin.sym} -280 -530 0 1 {name=l_M1Bs sig_type=std_logic lab=tail}
+C {lab_pin.sym} -320 -560 0 0 {name=l_M1Bg sig_type=std_logic lab=ref}
+C {lab_pin.sym} -280 -560 0 1 {name=l_M1Bb sig_type=std_logic lab=vss}
+T {Error-amplifier pair M1A/M1B (ref, mirror side) and M2A/M2B (fset), 4 x 20/4, common centroid A B B A:
+160 um2 a side, sigma dV_T = 7 mV um / sqrt(160 um2) x sqrt 2 = 0.78 mV (10/2 gave 2.2 mV); weak inversion;
+ref on the mirror side so x rises when vddf falls; separate instances, each its own mismatch draw} -440 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -420 0 0 {name=M3A l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -480 -450 0 1 {name=l_M3Ad sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -390 0 1 {name=l_M3As sig_type=std_logic lab=d1}
+C {lab_pin.sym} -520 -420 0 0 {name=l_M3Ag sig_type=std_logic lab=d1}
+C {lab_pin.sym} -480 -420 0 1 {name=l_M3Ab sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -420 0 0 {name=M4A l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -450 0 1 {name=l_M4Ad sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -390 0 1 {name=l_M4As sig_type=std_logic lab=x}
+C {lab_pin.sym} -320 -420 0 0 {name=l_M4Ag sig_type=std_logic lab=d1}
+C {lab_pin.sym} -280 -420 0 1 {name=l_M4Ab sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -280 0 0 {name=M4B l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -480 -310 0 1 {name=l_M4Bd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -250 0 1 {name=l_M4Bs sig_type=std_logic lab=x}
+C {lab_pin.sym} -520 -280 0 0 {name=l_M4Bg sig_type=std_logic lab=d1}
+C {lab_pin.sym} -480 -280 0 1 {name=l_M4Bb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -280 0 0 {name=M3B l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -280 -310 0 1 {name=l_M3Bd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -250 0 1 {name=l_M3Bs sig_type=std_logic lab=d1}
+C {lab_pin.sym} -320 -280 0 0 {name=l_M3Bg sig_type=std_logic lab=d1}
+C {lab_pin.sym} -280 -280 0 1 {name=l_M3Bb sig_type=std_logic lab=vdd}
+T {Mirror M3A/M3B (diode) and M4A/M4B, 4 x 4/8, common centroid: 64 um2 a side, sigma dV_T = 0.8 mV,
+referred to the input by gm_p/gm_n (about 0.4); L 8 also cuts the systematic offset from V_DS(d1) against V_DS(x)} -440 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 -140 0 0 {name=M5 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -480 -170 0 1 {name=l39 sig_type=std_logic lab=tail}
@@ -114,51 +141,58 @@ C {sg13g2_pr/cap_cmim.sym} -100 420 0 0 {name=CXH model=cap_cmim w=14.1e-6 l=14.
 C {lab_pin.sym} -100 390 0 1 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} -100 450 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {CXH 0.3 pF: holds x against MC C_gs at HF} -60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -700 0 0 {name=RA1 w=1e-6 l=399e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -730 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 -670 0 1 {name=l56 sig_type=std_logic lab=ref}
-T {RA1/RA2 7 + 6 units of 1 x 57 um: ref = vdd 6/13 (ratio only)} 440 -730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -560 0 0 {name=RA2 w=1e-6 l=342e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -590 0 1 {name=l57 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 400 -530 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 -420 0 0 {name=CR model=cap_cmim w=51.6e-6 l=51.6e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RA1 w=2e-6 l=826e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -730 0 1 {name=l_RA1a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -670 0 1 {name=l_RA1b sig_type=std_logic lab=rdiv}
+T {RA1/RA2 rppd 2 um wide, 7 + 6 units of 118 um (15.4 k a unit at tt, 200 k in all, 15 uA): rdiv = vdd 6/13.
+Sized for matching, not value: rppd's 1.5 %um against rhigh's 5 %um; 1650 + 1420 um2 give 0.8 mV sigma on vddf
+(rhigh 1 x 399/342 um gave about 6 mV: most of the old spread). Drawn interdigitated, common centroid} 440 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -560 0 0 {name=RA2 w=2e-6 l=708e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -590 0 1 {name=l_RA2a sig_type=std_logic lab=rdiv}
+C {lab_pin.sym} 400 -530 0 1 {name=l_RA2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 800 -560 0 0 {name=RF w=1e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -590 0 1 {name=l_RFa sig_type=std_logic lab=rdiv}
+C {lab_pin.sym} 800 -530 0 1 {name=l_RFb sig_type=std_logic lab=ref}
+T {RF rhigh 1 x 1000 um (1.4 M) into CR: the ref filter's R; it carries no DC, so its mismatch sets nothing} 840 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -420 0 0 {name=CR model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -450 0 1 {name=l59 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 400 -390 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {CR 8 pF: ref filter near 75 kHz; the loop rejects vdd above it} 440 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -280 0 0 {name=RB1 w=1e-6 l=342e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -310 0 1 {name=l61 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 400 -250 0 1 {name=l62 sig_type=std_logic lab=ftap}
-T {RB1/RB2 6 + 6 units: ftap = vddf/2, so drop = vdd/13} 440 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -140 0 0 {name=RB2 w=1e-6 l=342e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -170 0 1 {name=l63 sig_type=std_logic lab=ftap}
-C {lab_pin.sym} 400 -110 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CF model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+T {CR 1.5 pF (31.6 um, 1,000 um2) with RF + RA1||RA2 (1.45 M): ref's pole near 75 kHz, as before, so above about
+100 kHz the loop holds vddf against a quiet reference; tau 1.5-3 us keeps start-up short} 440 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -280 0 0 {name=RB1 w=2e-6 l=708e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -310 0 1 {name=l_RB1a sig_type=std_logic lab=vddf}
+C {lab_pin.sym} 400 -250 0 1 {name=l_RB1b sig_type=std_logic lab=ftap}
+T {RB1/RB2 rppd 2 x 708 um each (6 + 6 units): ftap = vddf/2, so drop = vdd/13; 0.7 mV sigma on vddf
+(rhigh 1 x 342 gave about 6 mV). The tap stays at 1/2: at 0.6 M2's V_DS runs out at fast (S6)} 440 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RB2 w=2e-6 l=708e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -170 0 1 {name=l_RB2a sig_type=std_logic lab=ftap}
+C {lab_pin.sym} 400 -110 0 1 {name=l_RB2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 1 {name=l65 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 800 -250 0 1 {name=l66 sig_type=std_logic lab=ftap}
-T {CF 0.5 pF lead across RB1} 840 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RP w=4e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CF 1.35 pF (30 um, 900 um2) lead across RB1 (zero near 3 MHz): the larger pair's C_gs on ftap
+with RB1||RB2 put a pole near the crossover; without it the margin was 44 deg at fast} 840 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RP w=4e-6 l=7.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l67 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 400 30 0 1 {name=l68 sig_type=std_logic lab=pdk}
-T {RP rppd 4 x 5 um, 0.34 k (heads 5%): the photodiode's DC current drops 34 mV per 100 uA,
-so its reverse bias moves < 0.1 V to 100 uA (R14; 8.1 k dropped 0.81 V)} 440 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 140 0 0 {name=CP model=cap_cmim w=70e-6 l=70e-6 m=12 spiceprefix=X}
+T {RP rppd 4 x 7.8 um, 0.52 k (0.57 k at wcs): pdk's feed, no junction in it (S1), pdk within 0.1 V of vddf;
+the photodiode's 100 uA drops 52-57 mV, with the front end's own 25-35 mV pd_bias_shift <= 0.091 V (fast_wcs)} 440 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 140 0 0 {name=CP model=cap_cmim w=70e-6 l=70e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 400 110 0 1 {name=l69 sig_type=std_logic lab=pdk}
 C {lab_pin.sym} 400 170 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {CP 88 pF (12 x 70 um): holds the 4 pC of a 2 mA, 2 ns pulse to a 0.1 V dip; RP x CP = 30 ns,
-as the old 8.1 k x (2.5 pF + 1.6 pF of photodiode and dummy), so pdk/vdd and psr stay as they were} 440 110 0 0 0.2 0.2 {}
+T {CP 59 pF (8 x 70 um, 39,200 um2): with RP the pdk pole at 5 MHz, 16-18 dB below vddf at 50 MHz; psr is about
+|pdk/vdd| + 20 dB there (the dummy's cap corner), so CO x CP is sized together: 26.5 dB at fast, psr 46.8 dB;
+holds the pulse's 4 pC to about 70 mV} 440 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 140 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 110 0 1 {name=l77 sig_type=std_logic lab=pdk}
 C {lab_pin.sym} 800 170 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {pdk wire} 840 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 280 0 0 {name=CO model=cap_cmim w=70e-6 l=70e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 280 0 0 {name=CO model=cap_cmim w=70e-6 l=70e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 400 250 0 1 {name=l71 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 400 310 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {CO 95 pF (13 x 70 um) vddf decap: against C_db + C_gd and g_ds} 440 250 0 0 0.2 0.2 {}
+T {CO 29 pF (4 x 70 um, 19,600 um2) vddf decap: the charge of an overload (2-3 pC with the core's clamp) to <= 100 mV;
+at 50 MHz vdd feeds vddf through MP (about 4 mS), so a pF here buys less psr than one in CP (36.7 + 58.7 beat 58.7 + 36.7 by 1.1 dB)} 440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 280 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 250 0 1 {name=l73 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 800 310 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {vddf wire} 840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 420 0 0 {name=CV model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 390 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 450 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {CV 5 pF vdd decap} 440 390 0 0 0.2 0.2 {}
