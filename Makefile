@@ -126,19 +126,31 @@ plots: netlist gds
 # crossings beyond the four locked corners), with every drawn leaf simulated from its extraction
 # as signoff/tia.toml does, three simulations at a time; then
 # crossings/table.py writes doc/crossings.md from signoff's own tables and printed figures.
+# Then the rows of crossings.toml that take samples, each bench over its samples at its crossing
+# (architecture, section 10: vce_min over 30 samples at x_ss_3v0_cold_bcs).
 # A missed row is a finding and goes into the table; a run that could not be read fails.
+# XJOBS simulations at a time (make crossings XJOBS=2 on a shared machine).
+XJOBS     ?= 3
 CROSSINGS = $(shell python3 crossings/table.py corners)
 XBENCHES  = $(shell python3 crossings/table.py benches)
+XMISMATCH = $(shell python3 crossings/table.py mismatch)
 crossings: netlist gds
 	@mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit.txt
 	@for x in $(CROSSINGS); do \
 	  echo "== crossing $$x"; \
-	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --samples 0 -j 3 \
+	  signoff sim crossings/crossings.toml $(XBENCHES) --corner $$x --samples 0 -j $(XJOBS) \
 	    --out build/crossings/$$x > build/crossings/$$x.log 2>&1; \
 	  grep -v '^row ' build/crossings/$$x.log; \
 	done
-	python3 crossings/table.py build/crossings doc/crossings.md
+	@for r in $(XMISMATCH); do \
+	  x=$${r%%:*}; n=$${r#*:}; n=$${n%%:*}; b=$${r##*:}; \
+	  echo "== crossing $$x over $$n samples: $${b//,/ }"; \
+	  signoff sim crossings/crossings.toml $${b//,/ } --corner $$x --samples $$n -j $(XJOBS) \
+	    --out build/crossings/$$x.mc > build/crossings/$$x.mc.log 2>&1; \
+	  grep -v '^row ' build/crossings/$$x.mc.log; \
+	done
+	XJOBS=$(XJOBS) python3 crossings/table.py build/crossings doc/crossings.md
 
 # The datasheet's runs, not part of check: each bench of datasheet/datasheet.toml (the figures
 # and curves that no row covers) at the four corners, with the core extracted, three

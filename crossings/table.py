@@ -2,6 +2,7 @@
 
     python3 crossings/table.py RUNDIR DOC
     python3 crossings/table.py corners|benches    (the names, for the Makefile)
+    python3 crossings/table.py mismatch           (CORNER:SAMPLES:BENCH,... for each run over samples)
 
 RUNDIR holds one folder per crossing, each the --out folder of one
 `signoff sim crossings/crossings.toml BENCH... --corner CROSSING --samples 0`, with
@@ -10,7 +11,11 @@ CROSSING.log, and commit.txt (`git describe --always --dirty` when the run began
 Nothing here judges a figure: the status of each row (met, missed, not
 measured) is signoff's, read from its table.md for that crossing alone; the bench figures
 are the lines that signoff printed ("bench corner: name=value, ..."). crossings/notes.md
-(hand-written: what became of each miss) is copied in after the tables. A crossing whose
+(hand-written: what became of each miss) is copied in after the tables.
+The rows of crossings.toml itself that take samples (corners and samples named) are run
+apart, one `signoff sim crossings/crossings.toml BENCH... --corner X --samples N` for each
+crossing X, into RUNDIR/X.mc with its log X.mc.log; their table and the printed mismatch
+lines go into a section of their own, under the same rules (a missing run fails). A crossing whose
 folder, table or log is missing, or whose log holds no line for a bench, is written into
 the table as "no run", never left out, and the script exits 1 after writing the document;
 so it does when a row is "not measured" (a run that crashed). A missed row is the run's
@@ -28,6 +33,21 @@ ROOT = os.path.dirname(HERE)
 CONFIG = os.path.join(HERE, "crossings.toml")
 
 
+def mismatch_runs(cfg):
+    """[(crossing, samples, [bench, ...])] from crossings.toml's own rows that take samples."""
+    runs = {}
+    for s in cfg.get("spec", []):
+        if not s.get("samples"):
+            continue
+        bench = s["figure"].split(".")[0]
+        for corner in s.get("corners", []):
+            key = (corner, int(s["samples"]))
+            runs.setdefault(key, [])
+            if bench not in runs[key]:
+                runs[key].append(bench)
+    return [(c, n, b) for (c, n), b in runs.items()]
+
+
 def load_config():
     """Corners of crossings.toml (in file order), the bench names of the files that it
     includes, and their rows as {about: name}."""
@@ -35,6 +55,7 @@ def load_config():
         cfg = tomllib.load(f)
     crossings = cfg.get("corner", [])
     benches, names = [], {}
+    names.update({s.get("about", s["name"]): s["name"] for s in cfg.get("spec", [])})
     path = cfg.get("include")
     while path:
         with open(os.path.join(ROOT, path), "rb") as f:
@@ -65,14 +86,15 @@ def read_table(path):
 
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+MCLINE = re.compile(r"^(\w+) (\w+) mismatch: (.*)$")
 
 
-def read_log(path, corner):
+def read_log(path, corner, pattern=LINE):
     """signoff sim's printed lines: {bench: 'name=value, ...' or its error text}."""
     out = {}
     with open(path) as f:
         for line in f:
-            m = LINE.match(line.rstrip("\n"))
+            m = pattern.match(line.rstrip("\n"))
             if m and m.group(2) == corner:
                 out[m.group(1)] = m.group(3)
     return out
@@ -94,6 +116,11 @@ def corner_words(c):
 
 
 def main(argv):
+    if len(argv) == 2 and argv[1] == "mismatch":
+        with open(CONFIG, "rb") as f:
+            cfg = tomllib.load(f)
+        print(" ".join(f"{c}:{n}:{','.join(b)}" for c, n, b in mismatch_runs(cfg)))
+        return 0
     if len(argv) == 2 and argv[1] in ("corners", "benches"):
         crossings, benches, _ = load_config()
         print(" ".join(c["name"] for c in crossings) if argv[1] == "corners" else " ".join(benches))
@@ -155,7 +182,7 @@ def main(argv):
         w(f"| {c['name']} | {corner_words(c)} |")
     w("")
     w(f"**Run:** for each crossing X, `signoff sim crossings/crossings.toml {' '.join(benches)} "
-      "--corner X --samples 0 -j 3 --out build/crossings/X`; finished "
+      f"--corner X --samples 0 -j {os.environ.get('XJOBS', '3')} --out build/crossings/X`; finished "
       f"{date}, on the circuit of commit {commit}. **View: extracted layout** (every drawn leaf of "
       "signoff/tia.toml simulated from its Magic extraction, capacitance only, as the sign-off "
       "does; kit models). Without mismatch: "
@@ -194,9 +221,50 @@ def main(argv):
         for n in names:
             w(f"| {n} | {logs[n].get(b, 'no run')} |")
         w("")
+    with open(CONFIG, "rb") as f:
+        mc_runs = mismatch_runs(tomllib.load(f))
+    mc_tables = {}
+    if mc_runs:
+        w("## Over mismatch samples")
+        w("")
+    for corner, samples, mc_benches in mc_runs:
+        table = os.path.join(rundir, corner + ".mc", "spec", "table.md")
+        log = os.path.join(rundir, corner + ".mc.log")
+        try:
+            mc_tables[corner] = read_table(table)
+            lines = read_log(log, corner, MCLINE)
+        except (OSError, ValueError) as e:
+            print(f"crossings: {corner} over samples: {e}", file=sys.stderr)
+            mc_tables[corner], lines = {}, {}
+            ok = False
+        w(f"**Run:** `signoff sim crossings/crossings.toml {' '.join(mc_benches)} --corner {corner} "
+          f"--samples {samples} -j {os.environ.get('XJOBS', '3')} --out build/crossings/{corner}.mc`, "
+          f"same commit and view; {samples} fixed-seed mismatch samples. Each row as signoff "
+          "judged it at this crossing (the rows that take samples over every sample, the others "
+          "at the nominal run).")
+        w("")
+        w("| row | limit | unit | worst | status |")
+        w("|---|---|---|---|---|")
+        for r, (lim, worst, u, status) in mc_tables[corner].items():
+            w(f"| {rownames.get(r, r)} | {lim} | {u} | {worst} | {short_status(status)} |")
+        w("")
+        w("Over the samples, as signoff printed them (least..greatest, sigma):")
+        w("")
+        for b in mc_benches:
+            if b not in lines:
+                print(f"crossings: {corner} over samples: no mismatch line for bench {b}", file=sys.stderr)
+                ok = False
+            w(f"- {b} at {corner}: {lines.get(b, 'no run')}")
+        w("")
     w("## Misses and failures")
     w("")
     misses = []
+    for corner, table in mc_tables.items():
+        for r, (lim, worst, u, status) in table.items():
+            if not status.startswith("met"):
+                misses.append(f"- {corner} over samples: {rownames.get(r, r)} ({r}): {worst} {u} against {lim}: {status}")
+            if not (status.startswith("met") or status.startswith("missed")):
+                ok = False
     for n in names:
         for r, (lim, worst, u, status) in tables[n].items():
             if not status.startswith("met"):
