@@ -57,7 +57,7 @@ cancels its vdd feed below the gate pole} -860 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1400 0 0 0 {name=CK model=cap_cmim w=48.3e-6 l=48.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1400 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1400 30 0 1 {name=l22 sig_type=std_logic lab=sc}
-T {CK 3.5 pF: neutralizes the pass C_gd (about 2 pF)
+T {CK 3.5 pF (48.3 um, 2,333 um2): neutralizes the pass C_gd (about 2 pF)
 through MC; larger over-compensates at slow} -1360 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 -700 0 0 {name=M1A l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.80p ad=3.80p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -136,11 +136,13 @@ T {RZ 21 k with CX 5 pF: PI zero near 1.5 MHz, crossover 2-3 MHz} -460 250 0 0 0
 C {sg13g2_pr/cap_cmim.sym} -500 420 0 0 {name=CX model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 390 0 1 {name=l51 sig_type=std_logic lab=xz}
 C {lab_pin.sym} -500 450 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {CX 5 pF} -460 390 0 0 0.2 0.2 {}
+T {CX 5 pF (57.7 um, 3,329 um2): the OTA output's integrator; with RZ the PI zero near 1.5 MHz,
+below the 2-3 MHz crossover (less C moves the zero up into it and costs margin)} -460 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 420 0 0 {name=CXH model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 390 0 1 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} -100 450 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {CXH 0.3 pF: holds x against MC C_gs at HF} -60 390 0 0 0.2 0.2 {}
+T {CXH 0.3 pF (14.1 um, 199 um2): holds x against MC's C_gs above the zero (HF pole past crossover);
+1 pF costs 7 degrees of margin} -60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RA1 w=2e-6 l=826e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -730 0 1 {name=l_RA1a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 -670 0 1 {name=l_RA1b sig_type=std_logic lab=rdiv}
