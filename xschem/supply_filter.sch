@@ -172,7 +172,7 @@ C {lab_pin.sym} 400 -110 0 1 {name=l_RB2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 1 {name=l65 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 800 -250 0 1 {name=l66 sig_type=std_logic lab=ftap}
-T {CF 1.35 pF (30 um, 900 um2) lead across RB1 (zero near 3 MHz): the larger pair's C_gs on ftap
+T {CF 1.35 pF (30 um, 900 um2) lead across RB1: zero near 1.3 MHz (RB1 92 k), pole near 2.6 MHz (RB1 || RB2); the larger pair's C_gs on ftap
 with RB1||RB2 put a pole near the crossover; without it the margin was 44 deg at fast} 840 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RP w=4e-6 l=7.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l67 sig_type=std_logic lab=vddf}

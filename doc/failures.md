@@ -362,3 +362,32 @@ the C_gd cancellation.
   schematic, under which every row is met (`signoff sim signoff/tia.toml function pulse op
   pdbias vcas_step --samples 0` and make op-check's run b, 2026-12-23). The filter comes back
   when an operating-point recipe converges on every sample with it.
+
+## F29a. The IP's MIM missed its budget on the filter's branch alone (budget, second cut)
+- Seen: bench mim (`signoff sim signoff/tia.toml mim --corner tt`, commit 6db7d53): 90,010 um2
+  of cap_cmim (supply_filter 74,880, bias 14,400, pd_dummy 729.5) against the row mim_um2's
+  87,400 um2.
+- Cause: the filter's second cut (commit c676f71) was sized with the bias block's CD at 4.5 pF
+  (3,000 um2), which is cut on the bias block's own branch; on this branch CD is still 21.6 pF
+  (4 x 60 x 60 um, 14,400 um2).
+- Fix: none on this branch: the filter's capacitors are the smallest whole 70 x 70 um units that
+  keep psr >= 45 dB over 30 samples at slow (doc/blocks/supply_filter.md, "What CP, CO and CG
+  buy in psr"). With the smaller CD the sum is 78,610 um2 (by hand from the bench's shares);
+  the row stands in signoff/pending until that CD is merged, and goes then.
+
+## F29b. The psr bench's 50 MHz figures gave no value (bench, ngspice trap)
+- Seen: `signoff sim signoff/tia.toml psr --corner tt --samples 0` (first edit of
+  benches/psr.sp on this branch): pdk_rej_db=none, and in the log "measure pdk_rej_db
+  find(AT) : out of interval".
+- Cause: the sweep ends at 50 MHz, and meas's find at= refuses its own last point.
+- Fix: the deck reads the last point of the vector (rejpdk[length(frequency) - 1]) and prints
+  it; 28.144 dB at tt in the next run.
+
+## F29c. riglume/mim.py refused the extracted leaves (measurement code)
+- Seen: `python3 -m riglume.mim --top tia spice/tia.spice` on signoff's cell netlist of a psr
+  run: "X66 calls npn13g2, which is neither defined nor a kit device".
+- Cause: Magic's extraction writes the kit's device names in lower case (npn13g2), and the
+  first version compared names case by case; SPICE names are case-blind.
+- Fix: every subcircuit, device and top name is compared in lower case (a test case,
+  tests/cases/mim/leaf.spice, writes LEAF and CAP_CMIM in upper case); the bench then printed
+  90,010 um2, the same as from build/xschem/'s netlists.

@@ -2,24 +2,32 @@
 
 Leaf cell `supply_filter`, xschem schematic `xschem/supply_filter.sch`, ports in order
 `vdd vddf pdk ftap fset vss`. It feeds vddf, about 5 mA (3.5-6.5 mA) into a high-impedance
-load, from the shared 3.3 V rail. vddf sits vdd/13 below vdd (0.22-0.26 V). pdk, the
-photodiode's cathode and the dummy's return, is vddf through a low-impedance RC (342 Ohm,
-88 pF) that holds the photodiode's reverse bias under light (review R14). The DC loop is broken at ftap (the vddf divider tap, the driving side) and
-fset (the OTA input, the driven side). The level above ties fset to ftap.
+load, from the shared 3.3 V rail. vddf sits vdd/13 below vdd (0.23-0.27 V). pdk, the
+photodiode's cathode and the dummy's return, is vddf through an RC (RP 0.52 kOhm, CP 59 pF),
+with no junction in the feed, that holds the photodiode's reverse bias under light (review R14,
+S1). The DC loop is broken at ftap (the vddf divider tap, the driving side) and fset (the OTA
+input, the driven side). The level above ties fset to ftap.
+
+This note describes the **second cut** (architecture, section 10: the IP's MIM at most
+87,400 um2, the drop's sigma at most 4 mV, psr at least 45 dB over 30 samples). Its sizes and
+figures are in "Second cut" below and in the table "Sizes and why". The sections from
+"Photodiode bias feed" on are the **first cut's** (RP 342 Ohm, CP 88 pF, CO 95 pF, CG 25 pF,
+CV 5 pF, 10/2 pair, rhigh dividers; 154,000 um2 of MIM), kept as the record of why the pdk
+path is what it is; their figures are that cut's, not this one's.
 
 ## Topology
 
 ```
  vdd ──┬─────────┬──────────┬───────────────┬──────────────┬───────────────┐
-       CG 25p    MD diode   MP 12000/0.7    RK 155k, CK    M3 ── M4        RA1 (7 units)
-       │         │          │ (gate g)      │ 3.5p         │     │         │
- g ────┴─────────┴── g      vddf            sc             d1    x         ref ── CR 8p
-                                            │              M1    M2        RA2 (6 units)
- MC: drain g, gate x, source sc ──── RC 7k ─┘          gate ref  gate fset  │
+       CG 12.5p  MD diode   MP 12000/0.7    RK 155k, CK    M3A/B ─ M4A/B   RA1 (7 units rppd)
+       │         │          │ (gate g)      │ 3.5p         │       │       │
+ g ────┴─────────┴── g      vddf            sc             d1      x       rdiv ── RF 1.4M ── ref ── CR 1.5p
+                                            │              M1A/B   M2A/B   RA2 (6 units rppd)
+ MC: drain g, gate x, source sc ──── RC 7k ─┘          gate ref  gate fset │
                                                            └─ tail ─┘      vss
-                                                              M5 (1:1 from MB, RB 496k)
- vddf ── CO 95p;  vddf ── RB1 ── ftap ── RB2 ── vss (6 + 6 units), CF 0.5p across RB1
- x ── RZ 21k ── CX 5p, and CXH 0.3p, to vss;  vddf ── RP 342 ── pdk ── CP 88p;  CV 5p on vdd
+                                                              M5 (1:1 from MB, RB 518k)
+ vddf ── CO 29p;  vddf ── RB1 ── ftap ── RB2 ── vss (6 + 6 units rppd), CF 1.35p across RB1
+ x ── RZ 21k ── CX 5p, and CXH 0.3p, to vss;  vddf ── RP 0.52k ── pdk ── CP 59p
 ```
 
 - **Pass device and gate.** MP (hv PMOS, 12000/0.7) runs from vdd to vddf. Its gate g sits
@@ -50,33 +58,118 @@ fset (the OTA input, the driven side). The level above ties fset to ftap.
 
 | device | size | why |
 |---|---|---|
-| MP | sg13_hv_pmos w=12000u l=0.7u ng=600 (20 um fingers) | V_ov <= 0.122 V at 6.5 mA (slow), so the 0.224 V drop keeps >= 100 mV above V_ov. L 0.7 roughly halves g_ds against L 0.5 at the same V_ov. The drain is on the shared strips (less C_db) |
+| MP | sg13_hv_pmos w=12000u l=0.7u ng=600 (20 um fingers) | V_ov <= 0.122 V at 6.5 mA (slow), so the drop keeps >= 100 mV above V_ov. L 0.7 roughly halves g_ds against L 0.5 at the same V_ov. The drain is on the shared strips (less C_db) |
 | MD | hv PMOS w=120u l=0.7u ng=6 | same fingers, N = 100. 35-65 uA. Its 1/gm is the gate's low-frequency hold |
-| CG | cap_cmim 64.5 x 64.5 um, m=4 (25 pF) | gate to source. C_gd/C_gate about 4%, gate pole about 5 MHz |
+| CG | cap_cmim 64.5 x 64.5 um, m=2 (12.5 pF, 8,320 um2) | gate to source: holds V_SG above the gate pole (about 10 MHz). Half the first cut's 25 pF: C_gd/C_gate rises to about 7%; the other half bought 0.4-0.5 dB of psr (table below), less than the same area in CP or CO |
 | MC | hv NMOS w=40u l=0.5u ng=2 | control transconductor at low density. Its source sc takes the RK/CK injection |
 | RC | rppd 1 x 27 um (7.0 k) | degeneration, gm_c about 0.12 mS. sc at 0.5-0.6 V |
 | RK | rppd 1 x 600 um (155 k) | N/RK close to MP's g_ds: cancels its vdd feed below the gate pole |
-| CK | cap_cmim 48.3 um (3.5 pF) | neutralizes MP's C_gd through MC. 4 pF over-compensates at slow |
-| M1, M2 | hv NMOS w=10u l=2u ng=2 | OTA pair in weak inversion (low offset). ref on the diode side, so x rises when vddf falls |
-| M3, M4 | hv PMOS w=4u l=2u ng=2 | mirror load |
-| M5, MB, RB | hv NMOS w=4u l=4u ng=2, rhigh 1 x 350 um (496 k) | 1:1 tail, 2.9/4.6/7.8 uA at slow/tt/fast |
-| RZ, CX | rppd 1 x 80 um (20.7 k), cap_cmim 57.7 um (5 pF) | PI zero near 1.5 MHz. A larger RZ raises the crossover but peaks vddf/vdd near it (Failures met, F4) |
-| CXH | cap_cmim 14.1 um (0.3 pF) | holds x against MC's C_gs at high frequency. 1 pF costs 7 degrees of PM |
-| RA1, RA2 | rhigh 1 x 399 um, 1 x 342 um (7 and 6 units of 57 um) | ref = vdd 6/13. Only the ratio matters, so rhigh's +-35% spread does not |
-| CR | cap_cmim 51.6 um, m=2 (8 pF) | ref corner near 75 kHz (RA1 \|\| RA2 = 0.26 M at tt). tau 1.2-3.2 us over the corners keeps start-up short |
-| RB1, RB2 | rhigh 1 x 342 um each | ftap = vddf/2, 2-5 uA over the corners |
-| CF | cap_cmim 18.3 um (0.5 pF) | lead across RB1 |
-| RP | rppd 4 x 5 um (342 Ohm at typical; 310-374 over the corners, by hand from the sheet corners) | the photodiode's DC current drops 34 mV per 100 uA: with the front end's own 25-35 mV move of `in`, the reverse bias falls <= 0.1 V up to 100 uA (R14). 4 um wide so that the contact heads are 5% of it |
-| CP | cap_cmim 70 x 70 um, m=12 (88 pF) | holds a 2 mA, 2 ns pulse's 4 pC to a dip of about 0.1 V; RP x CP = 30 ns, as the old 8.1 k x (2.5 pF + 1.6 pF of photodiode and dummy), so that psr stays where it was (59 pF lost 3 dB: F7) |
-| CO | cap_cmim 70 x 70 um, m=13 (95.7 pF) | vddf decap. It sets vddf/vdd above 10 MHz, where MP's C_db + C_gd and its g_ds feed vdd through |
-| CV | cap_cmim 57.7 um (5 pF) | decap at the vdd pin |
+| CK | cap_cmim 48.3 um (3.5 pF, 2,333 um2) | neutralizes MP's C_gd (about 2 pF) through MC. 4 pF over-compensates at slow |
+| M1A/B, M2A/B | hv NMOS w=20u l=4u ng=2, four instances, common centroid A B B A | OTA pair in weak inversion: 160 um2 a side, sigma dV_T about 0.8 mV (the first cut's 10/2 gave about 2.2 mV). Separate instances, each its own mismatch draw. ref on the mirror side, so x rises when vddf falls |
+| M3A/B, M4A/B | hv PMOS w=4u l=8u ng=2, four instances, common centroid | mirror load: 64 um2 a side; L 8 also cuts the systematic offset from V_DS(d1) against V_DS(x) |
+| M5, MB, RB | hv NMOS w=4u l=4u ng=2, rhigh 1 x 350 um (518 k at tt) | 1:1 tail, 3-8 uA over the corners |
+| RZ, CX | rppd 1 x 80 um (20.7 k), cap_cmim 57.7 um (5 pF, 3,329 um2) | PI zero near 1.5 MHz, below the 2-3 MHz crossover. A larger RZ raises the crossover but peaks vddf/vdd near it (Failures met, F4) |
+| CXH | cap_cmim 14.1 um (0.3 pF, 199 um2) | holds x against MC's C_gs at high frequency. 1 pF costs 7 degrees of PM |
+| RA1, RA2 | rppd 2 x 826 um, 2 x 708 um (7 and 6 units of 118 um, 15.4 k a unit at tt; 200 k, 15 uA) | rdiv = vdd 6/13. Sized for matching: rppd's area (1,650 + 1,420 um2) gives about 0.8 mV sigma on vddf, where rhigh 1 x 399/342 um gave about 6 mV. Drawn interdigitated |
+| RF | rhigh 1 x 1000 um (1.4 M) | the ref filter's R, rdiv to ref; it carries no DC, so its mismatch sets nothing |
+| CR | cap_cmim 31.6 um (1.5 pF, 999 um2) | with RF + RA1 \|\| RA2 (1.45 M) ref's pole near 75 kHz, as the first cut's 8 pF on 0.26 M: above about 100 kHz the loop holds vddf against a quiet reference. The large R in rhigh costs less area than C |
+| RB1, RB2 | rppd 2 x 708 um each (6 + 6 units, 92 k each) | ftap = vddf/2, so drop = vdd/13; about 0.7 mV sigma on vddf. The tap stays at 1/2: at 0.6 of vddf M2's V_DS runs out at fast (review S6) |
+| CF | cap_cmim 30 um (1.35 pF, 900 um2) | lead across RB1 (zero near 1.3 MHz with RB1's 92 k, pole near 2.6 MHz with RB1 \|\| RB2, by hand): the larger pair's C_gs on ftap with RB1 \|\| RB2 puts a pole near the crossover, which CF cancels |
+| RP | rppd 4 x 7.8 um (0.52 k at tt, 0.57 k at wcs, by hand from the sheet corners) | pdk's feed, no junction in it (S1); at most 0.7 k for pd_bias_shift. 100 uA of DC light drops 48-58 mV on it (pdk_vddf_dc_v below); with the front end's own move of `in`, pd_bias_shift is at most 0.091 V (fast_wcs) |
+| CP | cap_cmim 70 x 70 um, m=8 (59 pF, 39,200 um2) | pdk's pole with RP at 5.2 MHz: pdk 20 dB below vddf at 50 MHz. psr is about pdk_rej_db + 17-20 dB there, so CO and CP are sized together (table below). Holds the 2 mA pulse's 4 pC to a dip of 0.11-0.17 V |
+| CO | cap_cmim 70 x 70 um, m=4 (29.4 pF, 19,600 um2) | vddf decap: at 50 MHz vdd feeds vddf through MP (about 5 mS), so vddf_rej_db is only 8-9 dB against the supply source; a unit here buys as much psr as a unit in CP (table below) |
 | CW1, CW2, CW3 | cparasitic 20 fF | wire-load estimates on vddf, g and pdk |
 
-cap_cmim in total: 154,000 um^2 = 0.154 mm^2 (231 pF at typical), of which CO is 41% and CP
-38%.
-There are no HBTs in the cell.
+CV (5 pF at the vdd pin in the first cut) is dropped: the package's 0.5 Ohm and 1 nH and
+the rail beside the IP are the chip's, and the rows are met without it.
 
-## Photodiode bias feed (review R14)
+cap_cmim in the cell: 74,880 um2 (`python3 -m riglume.mim`, below), of which CP is 52% and CO
+26%. There are no HBTs in the cell.
+
+## Second cut: MIM budget, what each capacitor buys, and the runs
+
+All figures in this section are from the **schematic** of the filter (the other leaves from
+their Magic extractions, as signoff/tia.toml simulates them), on the circuit of commit
+c676f71 (the later commits change only comments, benches and rows). Benches: psr as of commit
+d559ce3, op, pdbias and function as of 6db7d53, mim as of 6db7d53.
+
+### MIM, bottom-up
+
+The bench mim (`signoff sim signoff/tia.toml mim --corner tt`, commit 6db7d53; riglume/mim.py
+over spice/tia.spice and signoff's cell netlist) on this branch:
+
+| capacitor | size | um2 | pF (1.5 fF/um2) | what it holds |
+|---|---|---|---|---|
+| supply_filter CP | 8 x 70 x 70 um | 39,200 | 59 | pdk's pole, 5.2 MHz with RP: the psr row through the pdk path |
+| supply_filter CO | 4 x 70 x 70 um | 19,600 | 29.4 | vddf against MP's 5 mS feedthrough at 50 MHz, and the charge of a pulse |
+| supply_filter CG | 2 x 64.5 x 64.5 um | 8,320 | 12.5 | the pass gate above its 10 MHz pole |
+| supply_filter CX | 57.7 x 57.7 um | 3,329 | 5 | the loop's PI zero, 1.5 MHz |
+| supply_filter CK | 48.3 x 48.3 um | 2,333 | 3.5 | MP's C_gd neutralized |
+| supply_filter CR | 31.6 x 31.6 um | 999 | 1.5 | ref's 75 kHz pole |
+| supply_filter CF | 30 x 30 um | 900 | 1.35 | the divider's lead |
+| supply_filter CXH | 14.1 x 14.1 um | 199 | 0.3 | x at high frequency |
+| **supply_filter** | | **74,880** | | |
+| bias CD (main today) | 4 x 60 x 60 um | 14,400 | 21.6 | vcas decap |
+| pd_dummy CD, CPAD | 21.5 x 24.7, 13.5 x 14.7 um | 729.5 | 1.1 | the photodiode's 0.8 pF and pad's 0.3 pF |
+| tia_core | | 0 | | |
+| **IP on this branch** | | **90,010** | | **missed** against 87,400 (row mim_um2; signoff/pending) |
+| bias CD at 4.5 pF (75 x 40 um, on its own branch) | | 3,000 | 4.5 | |
+| **IP with that CD** | | **78,610** | | 8,790 um2 (10%) under 87,400 |
+
+The bench printed `mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5,
+mim_um2=90010` and `row mim_um2, missed on the schematic: 90009.6 um2 (at most 87400)`. The
+sum with the smaller CD is by hand from that bench's shares (90,010 - 14,400 + 3,000); the row
+stays in signoff/pending until that CD is merged (doc/failures.md, F29a).
+
+### What CP, CO and CG buy in psr
+
+One 70 x 70 um unit (4,900 um2, 7.35 pF) taken from or added to each array, nominal psr at the
+two corners where the pdk path sets it. Runs: `signoff sim build/scratch/tia_var.toml psr
+--corner fast,slow --samples 0 -j 1 -D variant=V`, a scratch copy of signoff/tia.toml (not
+committed) whose schematic path points at a copy of build/cells/ with one m changed; the base
+copy reproduces the committed configuration's figures exactly (46.753 / 46.827 dB).
+
+| variant | MIM change (um2) | psr fast (dB) | psr slow (dB) | pdk_rej_db fast / slow | vddf_rej_db fast / slow |
+|---|---|---|---|---|---|
+| as built (CP 8, CO 4, CG 2) | 0 | 46.75 | 46.83 | 26.50 / 29.71 | 8.18 / 8.15 |
+| CP m=7 | -4,900 | 45.77 (-0.98) | 45.94 (-0.89) | 25.42 / 28.61 | 8.21 / 8.17 |
+| CP m=9 | +4,900 | 47.62 (+0.86) | 47.59 (+0.76) | 27.45 / 30.68 | 8.15 / 8.13 |
+| CO m=3 | -4,900 | 45.78 (-0.97) | 45.66 (-1.16) | 25.50 / 28.54 | 7.18 / 6.98 |
+| CG m=1 | -4,160 | 46.34 (-0.42) | 46.32 (-0.51) | 26.08 / 29.20 | 7.76 / 7.63 |
+
+So at the margin a unit of CP or CO buys about 1 dB, and CG about half as much for nearly the
+same area. The worst of 30 samples sits 0.66 dB (fast) and 1.14 dB (slow) under the nominal
+(table below). One unit less of CP or CO would leave the worst sample at about 45.1 dB at fast
+and 44.5-44.8 dB at slow (by hand: each variant's nominal step added to the worst sample),
+under the 45 dB budget at slow: the arrays are the smallest whole units that meet it. psr less
+pdk_rej_db is 20.3 dB at fast and 17.1 dB at slow, as the architecture's 18-20 dB.
+
+### The rows at every corner
+
+| figure (row, limit) | tt | slow | fast | fast_wcs | run |
+|---|---|---|---|---|---|
+| psr_db nominal (psr, >= 35) | 75.33 | 46.83 | 46.75 | 48.09 | `signoff sim signoff/tia.toml psr --corner C --samples 30 -j 2` |
+| psr_db worst of 30 (psr_budget, >= 45) | 60.99 (sample 7) | 45.69 (sample 29) | 46.09 (sample 7) | 47.13 (sample 24) | same |
+| pdk_rej_db, -20 log \|pdk/vsup\| at 50 MHz (no row) | 28.14 | 29.71 | 26.50 | 30.73 | same |
+| vddf_rej_db at 50 MHz (no row) | 8.14 | 8.15 | 8.18 | 9.05 | same |
+| psr_se_db, one output alone (no row) | 28.02 | 27.45 | 28.68 | 28.89 | same |
+| pd_bias_min_v (pd_bias_min_budget, >= 0.2) | 0.741 | 0.403 | 1.140 | 1.156 | `signoff sim signoff/tia.toml pdbias --corner C --samples 0 -j 2` |
+| pd_bias_shift_v (pd_bias_shift, <= 0.1) | 0.077 | 0.081 | 0.073 | 0.091 | same |
+| vddf - pdk, 100 uA DC (pdk_vddf_dc_v, no row) | 0.052 | 0.057 | 0.048 | 0.058 | same |
+| vddf - pdk, largest through 2 mA (pdk_feed, <= 0.3) | 0.072 | 0.052 | 0.078 | 0.055 | same |
+| pdk dip through 2 mA (pdk_dip_v) | 0.169 | 0.124 | 0.170 | 0.111 | same |
+| drop_v nominal (filter_drop, <= 0.3) | 0.2500 | 0.2288 | 0.2703 | 0.2704 | `signoff sim signoff/tia.toml op --corner C --samples 30 -j 2` |
+| drop_v over 30 samples, least..largest | 0.2469..0.2537 | 0.2257..0.2324 | 0.2672..0.2740 | 0.2672..0.2742 (filter_drop_mismatch, <= 0.3) | same |
+| **drop sigma over 30 samples** (drop_sigma, <= 4 mV) | **1.65 mV** | **1.59 mV** | **1.73 mV** | **1.73 mV** | same |
+| vce_min_v nominal (vce_min, >= 0.3) | 0.627 | 0.325 | 0.546 | 0.547 | same |
+| vce_min_v, least of 30 (vce_min_mismatch at slow, >= 0.3) | 0.608 | **0.319** (sample 14) | 0.528 | 0.526 | same |
+FUNCTION_ROWS
+The drop's sigma fell from the first cut's 10 mV (architecture, section 10) to 1.6-1.7 mV: the
+larger common-centroid pair and mirror and the rppd dividers. Its mean rose by 6-10 mV
+(0.244 -> 0.250 V at tt, 0.261 -> 0.270 V at fast_wcs): the first cut's figures are from
+commit b26fb42's runs above.
+
+## Photodiode bias feed (review R14; first cut)
 
 **What.** pdk is the photodiode's cathode and the dummy's return. Its DC current is the
 photocurrent, from pdk into `in`. It was fed from vddf through RP 8.1 kOhm with CP 2.5 pF. It is
@@ -157,7 +250,7 @@ Its psr over 30 mismatch samples was worst at 63.35 dB at tt (sample 18), 53.55 
 met both pdbias rows at its five crossings, with the least pd_bias_min_v 0.382 V and the
 largest pd_bias_shift_v 0.064 V.
 
-## Measured figures
+## Measured figures (first cut)
 
 The figures in this section are for the block alone, with the previous pdk feed (RP 8.1 k,
 CP 2.5 pF), from its own decks. The new feed loads vddf at high frequency, which lowers the
