@@ -163,7 +163,13 @@ pdk_rej_db is 20.3 dB at fast and 17.1 dB at slow, as the architecture's 18-20 d
 | **drop sigma over 30 samples** (drop_sigma, <= 4 mV) | **1.65 mV** | **1.59 mV** | **1.73 mV** | **1.73 mV** | same |
 | vce_min_v nominal (vce_min, >= 0.3) | 0.627 | 0.325 | 0.546 | 0.547 | same |
 | vce_min_v, least of 30 (vce_min_mismatch at slow, >= 0.3) | 0.608 | **0.319** (sample 14) | 0.528 | 0.526 | same |
-FUNCTION_ROWS
+| settle_us, start-up after a 10 us ramp (startup_budget, <= 50) | 11.61 | 18.42 | 6.42 | 14.54 | `signoff sim signoff/tia.toml function --corner C --samples 0 -j 2` |
+| function vpk_mv (function, >= 56.9) | 86.76 | 95.83 | 77.28 | 93.17 | same |
+| p_mw (power, <= 24 at tt) | 20.21 | 18.04 | 21.86 | 18.18 | same |
+| mim_um2 (mim_um2, <= 87,400), no corner | 90,010: **missed** on this branch (78,610 with the bias branch's CD) | | | | `signoff sim signoff/tia.toml mim --corner tt` |
+
+Start-up here is the nominal sample at each corner. Start-up over 30 samples and with 1 us and
+1 ms ramps (architecture, section 10) was not run on this branch.
 The drop's sigma fell from the first cut's 10 mV (architecture, section 10) to 1.6-1.7 mV: the
 larger common-centroid pair and mirror and the rppd dividers. Its mean rose by 6-10 mV
 (0.244 -> 0.250 V at tt, 0.261 -> 0.270 V at fast_wcs): the first cut's figures are from
