@@ -166,6 +166,8 @@ pdk_rej_db is 20.3 dB at fast and 17.1 dB at slow, as the architecture's 18-20 d
 | settle_us, start-up after a 10 us ramp (startup_budget, <= 50) | 11.61 | 18.42 | 6.42 | 14.54 | `signoff sim signoff/tia.toml function --corner C --samples 0 -j 2` |
 | function vpk_mv (function, >= 56.9) | 86.76 | 95.83 | 77.28 | 93.17 | same |
 | p_mw (power, <= 24 at tt) | 20.21 | 18.04 | 21.86 | 18.18 | same |
+| least phase margin of the five loops, deg (phase_margin, >= 45) | 61.99 | 69.16 | 54.75 | 61.86 | `signoff sim signoff/tia.toml loop --corner tt,slow,fast,fast_wcs --samples 0 -j 2` |
+| lowest crossover of the five loops (the filter's), MHz | 2.32 | 1.86 | 2.80 | 2.14 | same |
 | mim_um2 (mim_um2, <= 87,400), no corner | 90,010: **missed** on this branch (78,610 with the bias branch's CD) | | | | `signoff sim signoff/tia.toml mim --corner tt` |
 
 Start-up here is the nominal sample at each corner. Start-up over 30 samples and with 1 us and
