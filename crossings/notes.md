@@ -5,23 +5,25 @@ mended and kept as a row (a [[spec]] in the project's rows of signoff/tia.toml, 
 that CI runs), or listed in signoff/pending with its reason. After a re-run, this section says
 which, miss by miss.
 
-Run of 2026-12-23 (the one written above unless its date differs): no row was missed and no
-bench failed at any crossing, so nothing was mended, added or listed.
+Run written above (the supply filter's second cut, branch filter2; `make crossings XJOBS=2`):
+- mim_um2 is missed at every crossing, as at the four corners: 90,010 um2 against 87,400. It is
+  not a crossing's finding (no corner moves an area): the bias block's CD is cut to 4.5 pF on
+  its own branch, which brings the sum to 78,610 um2; the row stands in signoff/pending until
+  then (doc/failures.md, F29a).
+- vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3046 V
+  (sample 14; nominal 0.3107 V), where the first cut put 2 of 30 samples under 0.3 V (least
+  0.2947 V). The drop's sigma there is 1.58 mV.
+- pdbias at x_tt_cold gave no value: the 2 mA pulse's transient stopped at 7.2 ns, on its
+  falling edge ("Timestep too small ... trouble with xdut.xopen.xcore.x117", an npn13G2 of the
+  extracted core), so pd_bias_shift, pd_bias_min, pd_bias_min_budget and pdk_feed are not
+  measured there and `make crossings` exits 1. Cause not isolated; not mended in this run
+  (doc/failures.md, F29d).
+- psr at x_ss_3v0_cold_bcs, nominal: 45.78 dB, the least of the crossings and 0.09 dB from the
+  second cut's 45 dB budget (psr_budget, which runs over 30 samples at the four corners only).
+  Its worst sample here was not run; at slow the worst of 30 sat 1.14 dB under the nominal, so
+  this crossing's worst sample is likely under 45 dB (not a locked row: psr_mismatch's 35 dB
+  holds). Recorded here and not mended in this run; a 30-sample psr run at this crossing is the
+  next check.
 
-Closest to a limit at the crossings (run above, schematic), against the same rows at the four
-locked corners (`make check` of 2026-12-23, the core extracted; op rows from its schematic
-stand-in):
-- vce_min (>= 0.3 V): 0.314 V at x_ss_3v0_cold_bcs, below the locked corners' least
-  (0.328 V, slow). The vcas follower at ss and -20 C runs nearest saturation when the
-  passives are at bcs.
-- pd_bias_min (>= 0 V): 0.382 V at x_ss_3v0_cold_bcs, against 0.389 V at slow.
-- phase_margin (>= 45 deg): 61.3 deg at x_tt_hot (the supply filter's loop); the locked
-  corners' least is 60.5 deg (fast_wcs), and 58.6 deg on the schematic at fast.
-- bw (>= 250 MHz): 430.6 MHz at x_tt_hot; the locked corners' least is 397.1 MHz (fast_wcs).
-- power (bounded at tt only): 21.95 mW at x_ss_3v0_cold_bcs and 21.81 mW at x_ss_3v6_cold.
-  tt gives 20.12 mW against 24.
-
-Not rows: one output alone (psr_se_db) rejects the supply by 34.0-35.5 dB at the crossings, as
-at the locked corners. That matters only where one output is used alone. The offset
-bench's figure here is the nominal one, without mismatch: 0.005-0.011 mV. The offset rows
-take 30 samples at the locked corners. The sf and fs process crossings are not in this run.
+The first cut's run (2026-12-23, commit 1fa719e, schematic) met every row at every crossing;
+its closest figures were vce_min 0.314 V and pd_bias_min 0.382 V at x_ss_3v0_cold_bcs.

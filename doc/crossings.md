@@ -15,7 +15,7 @@ through it the locked limits) and adds these corners:
 | x_tt_cold | tt, 3.3 V, -20 C, typical passives and HBTs |
 | x_tt_hot | tt, 3.3 V, 85 C, typical passives and HBTs |
 
-**Run:** for each crossing X, `signoff sim crossings/crossings.toml ac noise psr offset loop pulse function op vcas_step pdbias --corner X --schematic --samples 0 -j 2 --out build/crossings/X`; finished 2026-12-23 02:45 UTC, on the circuit of commit 1fa719e. **View: schematic** (xschem leaves netlisted from source, the hand-written SPICE above them, kit models; --schematic, so the drawn core too is simulated from its schematic: signoff cannot probe the op bench's nets inside the extracted core, see signoff/pending, and the extraction adds capacitance only). Without mismatch: the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's figure is the nominal one.
+**Run:** for each crossing X, `signoff sim crossings/crossings.toml ac noise psr offset loop pulse function op vcas_step pdbias model mim --corner X --samples 0 -j 2 --out build/crossings/X`; finished 2026-12-23 21:05 UTC, on the circuit of commit 94f1f7b. **View: extracted layout** (every drawn leaf of signoff/tia.toml simulated from its Magic extraction, capacitance only, as the sign-off does; kit models). Without mismatch: the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's figure is the nominal one.
 
 Each cell is the figure at that crossing and signoff's status of the row there (its own
 spec/table.md for that crossing alone). The rows bounded at tt only by the specification
@@ -25,25 +25,31 @@ spec/table.md for that crossing alone). The rows bounded at tt only by the speci
 
 | row | limit | unit | x_ss_3v6_cold | x_ff_3v0_hot | x_ss_3v0_cold_bcs | x_tt_cold | x_tt_hot |
 |---|---|---|---|---|---|---|---|
-| zt | at least 70 | dBOhm | 73.587 met | 71.687 met | 71.79 met | 72.79 met | 72.563 met |
-| bw | at least 250 | MHz | 575.87 met | 492.4 met | 621.71 met | 661.04 met | 430.58 met |
-| noise | at most 85 | nA | 52.022 met | 60.724 met | 53.255 met | 50.038 met | 62.11 met |
-| psr | at least 35 | dB | 54.779 met | 52.256 met | 51.893 met | 109.3 met | 99.707 met |
-| overshoot | at most 15 | % | 0.0023073 met | 0.010607 met | 0.014665 met | 0 met | 0 met |
-| tail | at most 2 | % | 0.035694 met | 0.0051244 met | 0.0010388 met | 0.019351 met | 0.014495 met |
-| power | at most 24 | mW | 21.812 met | 17.931 met | 21.954 met | 21.779 met | 17.938 met |
-| a0 | at least 11 |  | 18.309 met | 13.569 met | 16.321 met | 18.952 met | 13.378 met |
-| vce | at most 1.5 | V | 1.0488 met | 0.96398 met | 1.0655 met | 1.0342 met | 0.97687 met |
-| filter_drop | at most 0.3 | V | 0.26642 met | 0.22113 met | 0.22589 met | 0.24478 met | 0.24265 met |
-| function_tt | at least 56.9 | mV | 95.911 met | 77.24 met | 78.274 met | 87.686 met | 85.232 met |
-| function | at least 56.9 | mV | 95.911 met | 77.24 met | 78.274 met | 87.686 met | 85.232 met |
-| phase_margin | at least 45 | deg | 64 met | 64.756 met | 66.657 met | 64.284 met | 61.293 met |
-| startup | at most 100 | us | 15.876 met | 4.7527 met | 6.4291 met | 10.658 met | 7.9433 met |
-| bw_stretch | at least 350 | MHz | 575.87 met | 492.4 met | 621.71 met | 661.04 met | 430.58 met |
-| vce_min | at least 0.3 | V | 0.68982 met | 0.54478 met | 0.31363 met | 0.62005 met | 0.5448 met |
-| a0_max | at most 40 | V/V | 18.309 met | 13.57 met | 16.321 met | 18.952 met | 13.378 met |
-| pd_bias_shift | at most 0.1 | V | 0.061913 met | 0.057469 met | 0.053673 met | 0.055449 met | 0.06427 met |
-| pd_bias_min | at least 0 | V | 0.93619 met | 0.60804 met | 0.38164 met | 0.65886 met | 0.89233 met |
+| zt | at least 70 | dBOhm | 73.598 met | 71.677 met | 71.784 met | 72.79 met | 72.363 met |
+| bw | at least 250 | MHz | 617.91 met | 516.69 met | 666.94 met | 715.28 met | 427.13 met |
+| noise | at most 85 | nA | 52.009 met | 60.809 met | 53.359 met | 49.993 met | 62.786 met |
+| psr | at least 35 | dB | 46.981 met | 46.236 met | 45.777 met | 75.6 met | 75.237 met |
+| overshoot | at most 15 | % | 0.0065019 met | 0.033905 met | 0.040348 met | 0 met | 0 met |
+| tail | at most 2 | % | 0.04793 met | 0.0095526 met | 0.00042585 met | 0.020325 met | 0.015951 met |
+| power | at most 24 | mW | 21.913 met | 18.004 met | 22.033 met | 21.87 met | 18.022 met |
+| a0 | at least 11 |  | 18.304 met | 13.652 met | 16.308 met | 18.916 met | 12.978 met |
+| vce | at most 1.5 | V | 1.0488 met | 0.96399 met | 1.0655 met | 1.0342 met | 0.97688 met |
+| filter_drop | at most 0.3 | V | 0.27267 met | 0.22709 met | 0.22894 met | 0.25019 met | 0.24949 met |
+| function_tt | at least 56.9 | mV | 95.933 met | 77.186 met | 78.204 met | 87.665 met | 85.243 met |
+| function | at least 56.9 | mV | 95.933 met | 77.186 met | 78.204 met | 87.665 met | 85.243 met |
+| phase_margin | at least 45 | deg | 66.294 met | 58.689 met | 62.928 met | 63.729 met | 63.587 met |
+| startup | at most 100 | us | 19.068 met | 6.1643 met | 8.1676 met | 13.123 met | 9.9448 met |
+| model_bw | at most 10 | % | 5.0277 met | 0.62118 met | 3.1148 met | 6.2151 met | 4.585 met |
+| bw_stretch | at least 350 | MHz | 617.91 met | 516.69 met | 666.94 met | 715.28 met | 427.13 met |
+| sensitivity | at most -30 | dBm | -31.448 met | -30.827 met | -31.392 met | -31.64 met | -30.717 met |
+| vce_min | at least 0.3 | V | 0.68979 met | 0.54477 met | 0.31066 met | 0.61465 met | 0.54478 met |
+| a0_max | at most 40 | V/V | 18.305 met | 13.652 met | 16.308 met | 18.916 met | 12.979 met |
+| pd_bias_shift | at most 0.1 | V | 0.081237 met | 0.073489 met | 0.069512 met |  **not measured** | 0.082082 met |
+| pd_bias_min | at least 0 | V | 0.91931 met | 0.58537 met | 0.39995 met |  **not measured** | 0.87145 met |
+| mim_um2 | at most 87400 | um2 | 90010 **MISSED** | 90010 **MISSED** | 90010 **MISSED** | 90010 **MISSED** | 90010 **MISSED** |
+| pd_bias_min_budget | at least 0.2 | V | 0.91931 met | 0.58537 met | 0.39995 met |  **not measured** | 0.87145 met |
+| pdk_feed | at most 0.3 | V | 0.065903 met | 0.070725 met | 0.057986 met |  **not measured** | 0.061597 met |
+| startup_budget | at most 50 | us | 19.068 met | 6.1643 met | 8.1676 met | 13.123 met | 9.9448 met |
 
 ## Every bench's figures at each crossing
 
@@ -53,105 +59,151 @@ As signoff printed them (name=value); an error text where a run failed.
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | zt_dbohm=73.587, bw_mhz=575.87, peaking_db=0 |
-| x_ff_3v0_hot | zt_dbohm=71.687, bw_mhz=492.4, peaking_db=0.0048853 |
-| x_ss_3v0_cold_bcs | zt_dbohm=71.79, bw_mhz=621.71, peaking_db=0.0091593 |
-| x_tt_cold | zt_dbohm=72.79, bw_mhz=661.04, peaking_db=0.002172 |
-| x_tt_hot | zt_dbohm=72.563, bw_mhz=430.58, peaking_db=1.8093e-06 |
+| x_ss_3v6_cold | zt_dbohm=73.598, bw_mhz=617.91, peaking_db=0 |
+| x_ff_3v0_hot | zt_dbohm=71.677, bw_mhz=516.69, peaking_db=0.002077 |
+| x_ss_3v0_cold_bcs | zt_dbohm=71.784, bw_mhz=666.94, peaking_db=0.0059718 |
+| x_tt_cold | zt_dbohm=72.79, bw_mhz=715.28, peaking_db=0.00229 |
+| x_tt_hot | zt_dbohm=72.363, bw_mhz=427.13, peaking_db=0.00049877 |
 
 **noise**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | in_rms_na=52.022 |
-| x_ff_3v0_hot | in_rms_na=60.724 |
-| x_ss_3v0_cold_bcs | in_rms_na=53.255 |
-| x_tt_cold | in_rms_na=50.038 |
-| x_tt_hot | in_rms_na=62.11 |
+| x_ss_3v6_cold | in_rms_na=52.009 |
+| x_ff_3v0_hot | in_rms_na=60.809 |
+| x_ss_3v0_cold_bcs | in_rms_na=53.359 |
+| x_tt_cold | in_rms_na=49.993 |
+| x_tt_hot | in_rms_na=62.786 |
 
 **psr**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | psr_db=54.779, psr_se_db=34.696 |
-| x_ff_3v0_hot | psr_db=52.256, psr_se_db=34.225 |
-| x_ss_3v0_cold_bcs | psr_db=51.893, psr_se_db=34.046 |
-| x_tt_cold | psr_db=109.3, psr_se_db=34.51 |
-| x_tt_hot | psr_db=99.707, psr_se_db=35.546 |
+| x_ss_3v6_cold | psr_db=46.981, psr_se_db=27.464, pdk_rej_db=29.803, vddf_rej_db=8.2426 |
+| x_ff_3v0_hot | psr_db=46.236, psr_se_db=28.246, pdk_rej_db=25.986, vddf_rej_db=7.6705 |
+| x_ss_3v0_cold_bcs | psr_db=45.777, psr_se_db=27.855, pdk_rej_db=25.974, vddf_rej_db=7.7742 |
+| x_tt_cold | psr_db=75.6, psr_se_db=27.585, pdk_rej_db=27.957, vddf_rej_db=7.999 |
+| x_tt_hot | psr_db=75.237, psr_se_db=29.318, pdk_rej_db=28.771, vddf_rej_db=8.7013 |
 
 **offset**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vos_mv=0.0087659 |
-| x_ff_3v0_hot | vos_mv=0.0047044 |
-| x_ss_3v0_cold_bcs | vos_mv=0.011 |
-| x_tt_cold | vos_mv=0.0058355 |
-| x_tt_hot | vos_mv=0.0065728 |
+| x_ss_3v6_cold | vos_mv=0.0076277 |
+| x_ff_3v0_hot | vos_mv=0.0048898 |
+| x_ss_3v0_cold_bcs | vos_mv=0.0039997 |
+| x_tt_cold | vos_mv=0.005813 |
+| x_tt_hot | vos_mv=0.0065424 |
 
 **loop**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | pm_deg=64..92.164, fc_mhz=2.0563..554, a0=18.309..18.309 |
-| x_ff_3v0_hot | pm_deg=64.756..93.904, fc_mhz=1.8872..432.81, a0=13.569..13.57 |
-| x_ss_3v0_cold_bcs | pm_deg=66.657..93.625, fc_mhz=2.2324..595.03, a0=16.321 |
-| x_tt_cold | pm_deg=64.284..93.367, fc_mhz=2.2172..585.22, a0=18.952..18.952 |
-| x_tt_hot | pm_deg=61.293..92.423, fc_mhz=1.8328..416.2, a0=13.378..13.378 |
+| x_ss_3v6_cold | pm_deg=66.294..90.763, fc_mhz=2.4139..500.45, a0=18.304..18.305 |
+| x_ff_3v0_hot | pm_deg=58.689..91.894, fc_mhz=2.1755..437.76, a0=13.652..13.652 |
+| x_ss_3v0_cold_bcs | pm_deg=62.928..90.23, fc_mhz=2.4249..544.3, a0=16.308..16.308 |
+| x_tt_cold | pm_deg=63.729..89.92, fc_mhz=2.4739..530.29, a0=18.916..18.916 |
+| x_tt_hot | pm_deg=63.587..98.933, fc_mhz=2.0062..337.61, a0=12.978..12.979 |
 
 **pulse**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vpk_mv=95.912, overshoot_pct=0.0023073, tail_pct=0.035694 |
-| x_ff_3v0_hot | vpk_mv=77.241, overshoot_pct=0.010607, tail_pct=0.0051244 |
-| x_ss_3v0_cold_bcs | vpk_mv=78.274, overshoot_pct=0.014665, tail_pct=0.0010388 |
-| x_tt_cold | vpk_mv=87.686, overshoot_pct=0, tail_pct=0.019351 |
-| x_tt_hot | vpk_mv=85.235, overshoot_pct=0, tail_pct=0.014495 |
+| x_ss_3v6_cold | vpk_mv=95.933, overshoot_pct=0.0065019, tail_pct=0.04793 |
+| x_ff_3v0_hot | vpk_mv=77.187, overshoot_pct=0.033905, tail_pct=0.0095526 |
+| x_ss_3v0_cold_bcs | vpk_mv=78.204, overshoot_pct=0.040348, tail_pct=0.00042585 |
+| x_tt_cold | vpk_mv=87.666, overshoot_pct=0, tail_pct=0.020325 |
+| x_tt_hot | vpk_mv=85.244, overshoot_pct=0, tail_pct=0.015951 |
 
 **function**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | settle_us=15.876, p_mw=21.812, vpk_mv=95.911, overshoot_pct=0.0023264, tail_pct=0.035471 |
-| x_ff_3v0_hot | settle_us=4.7527, p_mw=17.931, vpk_mv=77.24, overshoot_pct=0.010819, tail_pct=0.0053423 |
-| x_ss_3v0_cold_bcs | settle_us=6.4291, p_mw=21.954, vpk_mv=78.274, overshoot_pct=0.014877, tail_pct=0.0013252 |
-| x_tt_cold | settle_us=10.658, p_mw=21.779, vpk_mv=87.686, overshoot_pct=0, tail_pct=0.01907 |
-| x_tt_hot | settle_us=7.9433, p_mw=17.938, vpk_mv=85.232, overshoot_pct=0, tail_pct=0.014329 |
+| x_ss_3v6_cold | settle_us=19.068, p_mw=21.913, vpk_mv=95.933, overshoot_pct=0.0065207, tail_pct=0.047705 |
+| x_ff_3v0_hot | settle_us=6.1643, p_mw=18.004, vpk_mv=77.186, overshoot_pct=0.034061, tail_pct=0.0097852 |
+| x_ss_3v0_cold_bcs | settle_us=8.1676, p_mw=22.033, vpk_mv=78.204, overshoot_pct=0.040519, tail_pct=0.0007107 |
+| x_tt_cold | settle_us=13.123, p_mw=21.87, vpk_mv=87.665, overshoot_pct=0, tail_pct=0.020023 |
+| x_tt_hot | settle_us=9.9448, p_mw=18.022, vpk_mv=85.243, overshoot_pct=0, tail_pct=0.015772 |
 
 **op**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vce_max_v=1.0488, vce_min_v=0.68982, drop_v=0.26642, vbc_q3_v=-0.13436, vcm_out_v=0.88958 |
-| x_ff_3v0_hot | vce_max_v=0.96398, vce_min_v=0.54478, drop_v=0.22113, vbc_q3_v=-0.16258, vcm_out_v=0.77529 |
-| x_ss_3v0_cold_bcs | vce_max_v=1.0655, vce_min_v=0.31363, drop_v=0.22589, vbc_q3_v=-0.14137, vcm_out_v=0.89679 |
-| x_tt_cold | vce_max_v=1.0342, vce_min_v=0.62005, drop_v=0.24478, vbc_q3_v=-0.12909, vcm_out_v=0.88088 |
-| x_tt_hot | vce_max_v=0.97687, vce_min_v=0.5448, drop_v=0.24265, vbc_q3_v=-0.16768, vcm_out_v=0.78315 |
+| x_ss_3v6_cold | vce_max_v=1.0488, vce_min_v=0.68979, drop_v=0.27267, vbc_q3_v=-0.13441, vcm_out_v=0.88957, vin_v=1.7347, vpdk_v=3.3243, vddf_v=3.3243, vcas_v=1.6042 |
+| x_ff_3v0_hot | vce_max_v=0.96399, vce_min_v=0.54477, drop_v=0.22709, vbc_q3_v=-0.1626, vcm_out_v=0.77528, vin_v=1.5066, vpdk_v=2.7699, vddf_v=2.7699, vcas_v=1.3462 |
+| x_ss_3v0_cold_bcs | vce_max_v=1.0655, vce_min_v=0.31066, drop_v=0.22894, vbc_q3_v=-0.14142, vcm_out_v=0.89678, vin_v=1.7475, vpdk_v=2.7674, vddf_v=2.7674, vcas_v=1.61 |
+| x_tt_cold | vce_max_v=1.0342, vce_min_v=0.61465, drop_v=0.25019, vbc_q3_v=-0.12914, vcm_out_v=0.88088, vin_v=1.7222, vpdk_v=3.0465, vddf_v=3.0465, vcas_v=1.5952 |
+| x_tt_hot | vce_max_v=0.97688, vce_min_v=0.54478, drop_v=0.24949, vbc_q3_v=-0.1677, vcm_out_v=0.78314, vin_v=1.5175, vpdk_v=3.0478, vddf_v=3.0478, vcas_v=1.354 |
 
 **vcas_step**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | step_mv=7.653..7.6742, peak_mv=8.2539..8.2557, overshoot_mv=0.57968..0.6027, ring_mv=0.0035602..0.0036041, settle_ns=1.1728..1.2163 |
-| x_ff_3v0_hot | step_mv=9.0525..9.0566, peak_mv=9.6947..9.7134, overshoot_mv=0.63811..0.66086, ring_mv=0.00080726..0.003083, settle_ns=1.179..1.2349 |
-| x_ss_3v0_cold_bcs | step_mv=7.0389..7.0628, peak_mv=7.4874..8.0189, overshoot_mv=0.42462..0.98, ring_mv=0.0029958..0.0045169, settle_ns=1.065..1.0935 |
-| x_tt_cold | step_mv=6.6449..6.6599, peak_mv=7.1482..7.1513, overshoot_mv=0.48835..0.50643, ring_mv=0.0019686..0.0023084, settle_ns=1.0548..1.088 |
-| x_tt_hot | step_mv=10.493..10.51, peak_mv=11.233..11.253, overshoot_mv=0.72326..0.75979, ring_mv=0.0025297..0.011753, settle_ns=1.3575..1.4342 |
+| x_ss_3v6_cold | step_mv=7.6431..7.6618, peak_mv=8.6972..8.7263, overshoot_mv=1.0354..1.0832, ring_mv=0.0041649..0.0043986, settle_ns=3.7183..4.2489 |
+| x_ff_3v0_hot | step_mv=9.0391..9.0476, peak_mv=10.187..10.267, overshoot_mv=1.1476..1.2196, ring_mv=0.00015432..0.0015904, settle_ns=4.2501..5.0536 |
+| x_ss_3v0_cold_bcs | step_mv=6.9882..7.0008, peak_mv=7.9289..8.2905, overshoot_mv=0.94071..1.2897, ring_mv=0.00033411..0.00035547, settle_ns=1.047..96.391 |
+| x_tt_cold | step_mv=6.6297..6.6331, peak_mv=7.5532..7.5844, overshoot_mv=0.92009..0.95466, ring_mv=0.0016613..0.002197, settle_ns=1.0272..1.0541 |
+| x_tt_hot | step_mv=10.484..10.486, peak_mv=11.792..11.875, overshoot_mv=1.306..1.3914, ring_mv=0.0010224..0.0027314, settle_ns=5.9864..6.8826 |
 
 **pdbias**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | pd_bias_dark_v=1.5958, pd_bias_dc_v=1.5339, pd_bias_shift_v=0.061913, pd_bias_min_v=0.93619, pdk_min=3.2125, pdk_dip_v=0.11803 |
-| x_ff_3v0_hot | pd_bias_dark_v=1.2693, pd_bias_dc_v=1.2118, pd_bias_shift_v=0.057469, pd_bias_min_v=0.60804, pdk_min=2.6592, pdk_dip_v=0.11664 |
-| x_ss_3v0_cold_bcs | pd_bias_dark_v=1.023, pd_bias_dc_v=0.96929, pd_bias_shift_v=0.053673, pd_bias_min_v=0.38164, pdk_min=2.6587, pdk_dip_v=0.11172 |
-| x_tt_cold | pd_bias_dark_v=1.3297, pd_bias_dc_v=1.2743, pd_bias_shift_v=0.055449, pd_bias_min_v=0.65886, pdk_min=2.894, pdk_dip_v=0.15794 |
-| x_tt_hot | pd_bias_dark_v=1.5371, pd_bias_dc_v=1.4728, pd_bias_shift_v=0.06427, pd_bias_min_v=0.89233, pdk_min=2.9625, pdk_dip_v=0.092102 |
+| x_ss_3v6_cold | pd_bias_dark_v=1.5896, pd_bias_dc_v=1.5083, pd_bias_shift_v=0.081237, pdk_vddf_dc_v=0.057038, pd_bias_min_v=0.91931, pdk_min=3.1598, pdk_vddf_max_v=0.065903, pdk_dip_v=0.16451 |
+| x_ff_3v0_hot | pd_bias_dark_v=1.2633, pd_bias_dc_v=1.1899, pd_bias_shift_v=0.073489, pdk_vddf_dc_v=0.047658, pd_bias_min_v=0.58537, pdk_min=2.6066, pdk_vddf_max_v=0.070725, pdk_dip_v=0.16331 |
+| x_ss_3v0_cold_bcs | pd_bias_dark_v=1.0199, pd_bias_dc_v=0.9504, pd_bias_shift_v=0.069512, pdk_vddf_dc_v=0.046999, pd_bias_min_v=0.39995, pdk_min=2.6336, pdk_vddf_max_v=0.057986, pdk_dip_v=0.13377 |
+| x_tt_cold | ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.19994e-09, timestep = 1.25e-23: trouble with xdut.xopen.xcore.x117:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x117.qnpn13g2, tran simulation(s) aborted and 1 more; see build/crossings/x_tt_cold/spec/pdbias/x_tt_cold/run.log |
+| x_tt_hot | pd_bias_dark_v=1.5302, pd_bias_dc_v=1.4481, pd_bias_shift_v=0.082082, pdk_vddf_dc_v=0.05277, pd_bias_min_v=0.87145, pdk_min=2.9127, pdk_vddf_max_v=0.061597, pdk_dip_v=0.1351 |
+
+**model**
+
+| crossing | figures |
+|---|---|
+| x_ss_3v6_cold | a0=16.669, tau_a_ps=64.882, c_in_ff=1106.2, r_in_kohm=447.67, r_f_ohm=5227.2, i_b1_ua=0.74436, e_n_nv=1.4325, g_b0=0.96939, v_nb_nv=1.0486, r_f_replica_ohm=5227.2, a0_replica=16.669, model_zt_dbohm=73.582, model_bw_mhz=586.84, model_peaking_db=0, model_in_rms_na=51.175, sens_dbm=-31.448, model_psr_se_db=27.905, model_psr_db=46.446, zt_dbohm=73.598, bw_mhz=617.91, in_rms_na=52.009, bw_err_pct=5.0277, zt_err_db=-0.015859, noise_err_pct=-1.6034 |
+| x_ff_3v0_hot | a0=12.426, tau_a_ps=60.229, c_in_ff=1100.7, r_in_kohm=643.92, r_f_ohm=4366.1, i_b1_ua=0.49997, e_n_nv=1.5588, g_b0=0.9557, v_nb_nv=1.1662, r_f_replica_ohm=4366.1, a0_replica=12.426, model_zt_dbohm=71.73, model_bw_mhz=519.9, model_peaking_db=0, model_in_rms_na=59.046, sens_dbm=-30.827, model_psr_se_db=26.838, model_psr_db=45.793, zt_dbohm=71.677, bw_mhz=516.69, in_rms_na=60.809, bw_err_pct=0.62118, zt_err_db=0.052614, noise_err_pct=-2.8997 |
+| x_ss_3v0_cold_bcs | a0=14.871, tau_a_ps=60.673, c_in_ff=1099.3, r_in_kohm=414.71, r_f_ohm=4303.4, i_b1_ua=0.91146, e_n_nv=1.4012, g_b0=0.9683, v_nb_nv=1.0185, r_f_replica_ohm=4303.4, a0_replica=14.871, model_zt_dbohm=71.825, model_bw_mhz=646.17, model_peaking_db=0, model_in_rms_na=51.843, sens_dbm=-31.392, model_psr_se_db=26.364, model_psr_db=45.286, zt_dbohm=71.784, bw_mhz=666.94, in_rms_na=53.359, bw_err_pct=3.1148, zt_err_db=0.040112, noise_err_pct=-2.8407 |
+| x_tt_cold | a0=17.233, tau_a_ps=58.877, c_in_ff=1101.7, r_in_kohm=443.72, r_f_ohm=4765.3, i_b1_ua=0.45624, e_n_nv=1.2934, g_b0=0.96979, v_nb_nv=0.95493, r_f_replica_ohm=4765.3, a0_replica=17.233, model_zt_dbohm=72.799, model_bw_mhz=670.82, model_peaking_db=0, model_in_rms_na=48.961, sens_dbm=-31.64, model_psr_se_db=27.155, model_psr_db=75.108, zt_dbohm=72.79, bw_mhz=715.28, in_rms_na=49.993, bw_err_pct=6.2151, zt_err_db=0.0088381, noise_err_pct=-2.065 |
+| x_tt_hot | a0=11.6, tau_a_ps=66.588, c_in_ff=1097.3, r_in_kohm=16.767, r_f_ohm=4836.5, i_b1_ua=0.84943, e_n_nv=1.7048, g_b0=0.9552, v_nb_nv=1.2639, r_f_replica_ohm=4836.5, a0_replica=11.6, model_zt_dbohm=72.376, model_bw_mhz=446.72, model_peaking_db=0, model_in_rms_na=60.559, sens_dbm=-30.717, model_psr_se_db=28.614, model_psr_db=75.01, zt_dbohm=72.363, bw_mhz=427.13, in_rms_na=62.786, bw_err_pct=4.585, zt_err_db=0.012736, noise_err_pct=-3.5466 |
+
+**mim**
+
+| crossing | figures |
+|---|---|
+| x_ss_3v6_cold | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
+| x_ff_3v0_hot | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
+| x_ss_3v0_cold_bcs | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
+| x_tt_cold | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
+| x_tt_hot | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
+
+## Over mismatch samples
+
+**Run:** `signoff sim crossings/crossings.toml op --corner x_ss_3v0_cold_bcs --samples 30 -j 2 --out build/crossings/x_ss_3v0_cold_bcs.mc`, same commit and view; 30 fixed-seed mismatch samples. Each row as signoff judged it at this crossing (the rows that take samples over every sample, the others at the nominal run).
+
+| row | limit | unit | worst | status |
+|---|---|---|---|---|
+| vce | at most 1.5 | V | 1.0655 | met |
+| filter_drop | at most 0.3 | V | 0.22894 | met |
+| vce_min | at least 0.3 | V | 0.31066 | met |
+| vce_min_mismatch | at least 0.3 | V | 0.30457 | met |
+| filter_drop_mismatch | at most 0.3 | V | 0.23252 | met |
+| drop_sigma | at most 0.004 | V | 0.001579 | met |
+| vce_min_x_mismatch | at least 0.3 | V | 0.30457 | met |
+
+Over the samples, as signoff printed them (least..greatest, sigma):
+
+- op at x_ss_3v0_cold_bcs: vce_max_v=1.0392..1.1011(sigma 0.0154), vce_min_v=0.30457..0.31635(sigma 0.00301), drop_v=0.22589..0.23252(sigma 0.00158), vbc_q3_v=-0.15572..-0.12779(sigma 0.00749), vcm_out_v=0.88185..0.91059(sigma 0.00693), vin_v=1.7337..1.7604(sigma 0.00686), vpdk_v=2.7641..2.7707(sigma 0.00161), vddf_v=2.7641..2.7707(sigma 0.00161), vcas_v=1.6029..1.6156(sigma 0.00303)
 
 ## Misses and failures
 
-None: every row was met at every crossing.
+- x_ss_3v6_cold: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
+- x_ff_3v0_hot: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
+- x_ss_3v0_cold_bcs: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
+- x_tt_cold: pd_bias_shift (Photodiode reverse bias (pdk - in): fall from dark to 100 uA of DC photocurrent (review R14)):  V against at most 0.1: not measured
+- x_tt_cold: pd_bias_min (Least photodiode reverse bias (pdk - in) through a 2 mA, 2 ns pulse: stays reverse-biased (review R14)):  V against at least 0: not measured
+- x_tt_cold: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
+- x_tt_cold: pd_bias_min_budget (Least photodiode reverse bias through a 2 mA, 2 ns pulse: the second cut's budget (architecture, section 10)):  V against at least 0.2: not measured
+- x_tt_cold: pdk_feed (pdk stays within 0.3 V of vddf through the 2 mA, 2 ns pulse (no junction in its feed; review S1)):  V against at most 0.3: not measured
+- x_tt_hot: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
 
 ## What became of each miss
 
@@ -160,23 +212,25 @@ mended and kept as a row (a [[spec]] in the project's rows of signoff/tia.toml, 
 that CI runs), or listed in signoff/pending with its reason. After a re-run, this section says
 which, miss by miss.
 
-Run of 2026-12-23 (the one written above unless its date differs): no row was missed and no
-bench failed at any crossing, so nothing was mended, added or listed.
+Run written above (the supply filter's second cut, branch filter2; `make crossings XJOBS=2`):
+- mim_um2 is missed at every crossing, as at the four corners: 90,010 um2 against 87,400. It is
+  not a crossing's finding (no corner moves an area): the bias block's CD is cut to 4.5 pF on
+  its own branch, which brings the sum to 78,610 um2; the row stands in signoff/pending until
+  then (doc/failures.md, F29a).
+- vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3046 V
+  (sample 14; nominal 0.3107 V), where the first cut put 2 of 30 samples under 0.3 V (least
+  0.2947 V). The drop's sigma there is 1.58 mV.
+- pdbias at x_tt_cold gave no value: the 2 mA pulse's transient stopped at 7.2 ns, on its
+  falling edge ("Timestep too small ... trouble with xdut.xopen.xcore.x117", an npn13G2 of the
+  extracted core), so pd_bias_shift, pd_bias_min, pd_bias_min_budget and pdk_feed are not
+  measured there and `make crossings` exits 1. Cause not isolated; not mended in this run
+  (doc/failures.md, F29d).
+- psr at x_ss_3v0_cold_bcs, nominal: 45.78 dB, the least of the crossings and 0.09 dB from the
+  second cut's 45 dB budget (psr_budget, which runs over 30 samples at the four corners only).
+  Its worst sample here was not run; at slow the worst of 30 sat 1.14 dB under the nominal, so
+  this crossing's worst sample is likely under 45 dB (not a locked row: psr_mismatch's 35 dB
+  holds). Recorded here and not mended in this run; a 30-sample psr run at this crossing is the
+  next check.
 
-Closest to a limit at the crossings (run above, schematic), against the same rows at the four
-locked corners (`make check` of 2026-12-23, the core extracted; op rows from its schematic
-stand-in):
-- vce_min (>= 0.3 V): 0.314 V at x_ss_3v0_cold_bcs, below the locked corners' least
-  (0.328 V, slow). The vcas follower at ss and -20 C runs nearest saturation when the
-  passives are at bcs.
-- pd_bias_min (>= 0 V): 0.382 V at x_ss_3v0_cold_bcs, against 0.389 V at slow.
-- phase_margin (>= 45 deg): 61.3 deg at x_tt_hot (the supply filter's loop); the locked
-  corners' least is 60.5 deg (fast_wcs), and 58.6 deg on the schematic at fast.
-- bw (>= 250 MHz): 430.6 MHz at x_tt_hot; the locked corners' least is 397.1 MHz (fast_wcs).
-- power (bounded at tt only): 21.95 mW at x_ss_3v0_cold_bcs and 21.81 mW at x_ss_3v6_cold.
-  tt gives 20.12 mW against 24.
-
-Not rows: one output alone (psr_se_db) rejects the supply by 34.0-35.5 dB at the crossings, as
-at the locked corners. That matters only where one output is used alone. The offset
-bench's figure here is the nominal one, without mismatch: 0.005-0.011 mV. The offset rows
-take 30 samples at the locked corners. The sf and fs process crossings are not in this run.
+The first cut's run (2026-12-23, commit 1fa719e, schematic) met every row at every crossing;
+its closest figures were vce_min 0.314 V and pd_bias_min 0.382 V at x_ss_3v0_cold_bcs.

@@ -391,3 +391,14 @@ the C_gd cancellation.
 - Fix: every subcircuit, device and top name is compared in lower case (a test case,
   tests/cases/mim/leaf.spice, writes LEAF and CAP_CMIM in upper case); the bench then printed
   90,010 um2, the same as from build/xschem/'s netlists.
+
+## F29d. The pdbias bench's pulse stopped at the crossing x_tt_cold (bench, convergence)
+- Seen: `make crossings XJOBS=2` (branch filter2, the circuit of commit c676f71, the drawn
+  leaves extracted): at x_tt_cold (tt, 3.3 V, -20 C) the pdbias transient stopped at 7.2 ns,
+  the 2 mA pulse's falling edge: "Timestep too small; time = 7.19994e-09 ... trouble with
+  xdut.xopen.xcore.x117 (npn13g2)". Every other bench at that crossing, and pdbias at the four
+  corners and the other four crossings, ran (pd_bias_min 0.40-1.16 V).
+- Cause: not isolated. The same edge stopped the fast corner at a 20 ps step in the first cut
+  (doc/blocks/supply_filter.md, F8); the second cut's smaller CO (29 pF) lets vddf move more
+  through the pulse.
+- Fix: none yet; the rows at that crossing stand as not measured in doc/crossings.md.

@@ -172,6 +172,10 @@ pdk_rej_db is 20.3 dB at fast and 17.1 dB at slow, as the architecture's 18-20 d
 
 Start-up here is the nominal sample at each corner. Start-up over 30 samples and with 1 us and
 1 ms ramps (architecture, section 10) was not run on this branch.
+Crossings (`make crossings XJOBS=2`, commit 94f1f7b, doc/crossings.md): vce_min over 30
+samples at x_ss_3v0_cold_bcs least 0.3046 V (met); psr nominal there 45.78 dB, the least of the
+crossings; pdbias at x_tt_cold gave no value (doc/failures.md, F29d).
+
 The drop's sigma fell from the first cut's 10 mV (architecture, section 10) to 1.6-1.7 mV: the
 larger common-centroid pair and mirror and the rppd dividers. Its mean rose by 6-10 mV
 (0.244 -> 0.250 V at tt, 0.261 -> 0.270 V at fast_wcs): the first cut's figures are from
