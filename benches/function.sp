@@ -1,30 +1,65 @@
-* function: the whole Riglume TIA from a supply ramp. The supply rises from 0 to {vdd} in 10 us
-* (through the package), idles for 300 us (three times the 100 us start-up limit), then takes
-* the 20 uA, 2 ns photocurrent pulse (200 ps edges) at 310 us.
+* function: the whole Riglume TIA from a supply ramp. The supply rises from 0 to {vdd} in t_ramp
+* (through the package; 10 us unless the ngspice variable t_ramp is set, see below), idles for
+* t_idle after the ramp's end (300 us unless t_idle is set: three times the 100 us start-up
+* limit), then takes the 20 uA, 2 ns photocurrent pulse (200 ps edges) at t_ramp + t_idle
+* (310 us with the defaults that signoff/tia.toml and signoff/bias.toml use).
 * The final values come from a separate operating point at the corner (the op command, with
 * the supply at its DC value), not from the end of the same run. riglume.measure function:
 *   settle_us  from the end of the ramp until vddf, vcas, v(outp), v(outn) lie within 10 mV and
 *              v(outp,outn) within 1 mV of those values, and stay there
-*   p_mw       supply's mean current over the last 10 us of idle (300-310 us) times {vdd}
-*   vpk_mv     peak of v(outp,outn) less its baseline (305-310 us) for the pulse
+*   p_mw       supply's mean current over the last 10 us of idle times {vdd}
+*   vpk_mv     peak of v(outp,outn) less its baseline (the 5 us before the pulse) for the pulse
 * Every HBT starts cold at zero current: gear, reltol 1e-4 and a computed t=0 point (review R10).
-* Time step: 5 ns at most through the ramp and idle; over the pulse's window (310 us to the end
-* of the run) a time point at least every 20 ps, the pulse bench's largest step (review R12),
-* from Vgrid's breakpoints.
+* Time step: at most 5 ns from the ramp's end on (Vstep's breakpoints, every 5 ns from the end
+* of the ramp), and at most max(5 ns, t_ramp/2000) through the ramp itself, so that a 1 ms ramp
+* is 2000 steps, not 200 000 (its rise is 1.65 uV a step); with t_ramp up to 10 us that is 5 ns
+* throughout, as before. Over the pulse's window (from the pulse to the end of the run) a time
+* point at least every 20 ps, the pulse bench's largest step (review R12), from Vgrid's
+* breakpoints.
+* The ramp and the idle: `set t_ramp=1m` / `set t_idle=100u` in the configuration's init lines
+* (the start-up run over mismatch, startup/startup.toml and `make startup-mc`, sets them from
+* its [vars]); the control block below passes them to the netlist's parameters (alterparam).
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/harness.sp
 .option method=gear
 
-Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
-Ipd pdk in dc 0 pwl(0 0 310u 0 310.0002u 20u 310.002u 20u 310.0022u 0)
+.param t_ramp=10u t_idle=300u
+.param t_pulse={t_ramp+t_idle}
+Vsup vsup 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+Ipd pdk in dc 0 pwl(0 0 {t_pulse} 0 {t_pulse+0.2n} 20u {t_pulse+2n} 20u {t_pulse+2.2n} 0)
 xdut vdd 0 in pdk outp outn tia
-* Breakpoints only: 0 V throughout, a corner every 20 ps from 310 us; bench nets, no IP net.
-Vgrid tgrid 0 dc 0 pwl(0 0 20p 0 r=0 td=310u)
+* Breakpoints only: 0 V throughout, a corner every 5 ns from the ramp's end and every 20 ps from
+* the pulse; bench nets, no IP net.
+Vstep tstep 0 dc 0 pwl(0 0 5n 0 r=0 td={t_ramp})
+Rstep tstep 0 1k
+Vgrid tgrid 0 dc 0 pwl(0 0 20p 0 r=0 td={t_pulse})
 Rgrid tgrid 0 1k
 
 .control
 set wr_singlescale
 set wr_vecnames
+* the ramp and the idle from the init lines' variables, if set, else the netlist's defaults
+if $?t_ramp
+  alterparam t_ramp = $t_ramp
+end
+if $?t_idle
+  alterparam t_idle = $t_idle
+end
+if $?t_ramp
+  reset
+else
+  if $?t_idle
+    reset
+  end
+end
+if $?t_ramp
+else
+  set t_ramp = 10u
+end
+if $?t_idle
+else
+  set t_idle = 300u
+end
 * The separate operating point takes the supply's DC value, so it is solved by Newton
 * iteration (the configuration's pseudo-transient would take the ramp's t=0 value, 0 V).
 optran 1 1 1 100n 10u 0
@@ -39,17 +74,32 @@ echo "vcas $&f_vcas" >> op.txt
 echo "voutp $&f_outp" >> op.txt
 echo "voutn $&f_outn" >> op.txt
 echo "vdd $&f_vdd" >> op.txt
-echo "t_ramp_end 10e-6" >> op.txt
-echo "p_from 300e-6" >> op.txt
-echo "p_to 310e-6" >> op.txt
-echo "pulse_base_start 305e-6" >> op.txt
-echo "pulse_base_end 310e-6" >> op.txt
-echo "pulse_window_end 310.035e-6" >> op.txt
-echo "pulse_fall_half 310.0021e-6" >> op.txt
+* the run's times (s), written by print with 12 digits (echo keeps 6: 310.0021 us would lose
+* its 0.1 ns); the pulse at t_ramp + t_idle, the idle power over its last 10 us
+set numdgt=12
+let t_ramp_end = $t_ramp
+let pulse_base_end = t_ramp_end + $t_idle
+let p_from = pulse_base_end - 10u
+let p_to = pulse_base_end
+let pulse_base_start = pulse_base_end - 5u
+let pulse_window_end = pulse_base_end + 35n
+let pulse_fall_half = pulse_base_end + 2.1n
+print t_ramp_end >> op.txt
+print p_from >> op.txt
+print p_to >> op.txt
+print pulse_base_start >> op.txt
+print pulse_base_end >> op.txt
+print pulse_window_end >> op.txt
+print pulse_fall_half >> op.txt
+let tstop = pulse_base_end + 40n
+let tmax = t_ramp_end / 2000
+if tmax < 5n
+  let tmax = 5n
+end
 * t=0 point: every source at its t=0 value, the supply at 0 V; back to the configuration's
 * own optran line (signoff/tia.toml, [vars] optran), which this must equal
 optran 0 0 0 30n 100u 0
-tran 1n 310.04u 0 5n
+tran 1n $&tstop 0 $&tmax
 let vddf = v(xdut.xopen.vddf)
 let vcas = v(xdut.vcas)
 let voutp = v(outp)

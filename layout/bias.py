@@ -3,13 +3,17 @@
 #   klayout -b -r layout/bias.py -rd out=build/gds/bias.gds                      (make gds)
 #   ... -rd png=build/bias.png        a picture;   ... -rd emlist=FILE   the em marks and their currents
 # Floorplan, bottom to top, inside one vss ring:
-#   CD, four cmim 60 x 60 um tiled 2 x 2 (top plates on TopMetal1 = vcas, bottom plates on Metal5 = vss)
 #   resistor band: a vss tie strip; R1 (rppd 2 x 120); RSa and RSb (rhigh 1 x 100, in series); RB upright
 #   MOS band: the hv PMOS (MPA, MPB, MPF interleaved in one 40-finger row, units ABFF; MPV beside them)
 #             in one NWell with its n+ tap under the vddf bar; the hv NMOS (M1, MCA, MCV, MSO, MS) over a tie
 #   channel: one Metal2 track a net; Metal3 straps up and down to it (the core's scheme)
 #   row F: QF1-8 | QD1a QD1b QD2a QD2b QD3a QD3b | QV1 QA QV2     (npn13G2 at 5.8 um, rings shared)
 #   row T: QT1-20 under the vddf plate
+#   CD (cmim 75 x 40 um) over the left part of all the bands: its bottom plate (Metal5, vss) dropped
+#   to the bottom of the ring, its top plate (TopMetal1, vcas) led left to the vcas lane. The kit's
+#   rules set nothing under a MIM but its own plates (MIM.c: Metal5 0.6 um around it; MIM.d, MIM.h:
+#   TopVia1 inside it); the devices and their Metal1-Metal3 wiring lie beneath, and no Metal4 or
+#   Metal5 of another net runs under the plate.
 # Left edge: the vcas lane (from CD's top plates), the vddf lane (from the vddf plate down to the
 # PMOS and RSa) and the s strap. vfe (QF emitters) and vcas are labelled side by side there, for
 # the level above to join.
@@ -109,36 +113,24 @@ W = 127.0
 XV_CAS, XV_DD, X_S = 1.8, 3.3, 4.72          # left lanes: vcas, vddf (Metal3, 1 um), s strap
 NP = 5.8                                     # npn13G2 pitch, neighbours sharing the p+ ring
 X0 = 10.0                                    # first npn column
-CDP = 62.0                                   # cmim pitch (its Metal5 plates 0.8 um apart)
-Y_TIE = 124.0                                # vss tie strip of the resistor band
-Y_R1, Y_RSA, Y_RSB = 127.5, 130.5, 132.5     # resistor bodies' lower edges
-Y_MOS = 137.6                                # Activ bottom of the MOS band
-Y_CH = 144.9                                 # first track centre
-Y_F = 157.2                                  # row F centre
+Y_TIE = 0.0                                  # vss tie strip of the resistor band, on the ring
+Y_R1, Y_RSA, Y_RSB = Y_TIE + 3.5, Y_TIE + 6.5, Y_TIE + 8.5   # resistor bodies' lower edges
+Y_MOS = Y_TIE + 13.6                         # Activ bottom of the MOS band
+Y_CH = Y_TIE + 20.9                          # first track centre
+Y_F = Y_TIE + 33.2                           # row F centre
 Y_T = Y_F + 8.4                              # row T centre
 H = Y_T + 7.6
 
-# ---- CD: four cmim, top plates joined on TopMetal1, bottom plates each tied down to the ring --------
-for i in range(2):
-    for j in range(2):
-        d.dev("cmim", 1.2 + i * CDP, 1.2 + j * CDP, w="60u", l="60u")
-for j in range(2):                          # TopMetal1 bridges between the top plates
-    d.box("TM1", 60.0, 1.2 + j * CDP + 15, 64.4, 1.2 + j * CDP + 45)
-    d.box("TM1", 1.2 + j * CDP + 15, 60.0, 1.2 + j * CDP + 45, 64.4)
-Y_CAS = Y_TIE + 1.0                         # the vcas stack, clear of the Metal5 plate below
-d.box("TM1", XV_CAS - 0.82, 1.2 + CDP + 55, XV_CAS + 2.0, Y_CAS + 0.82)   # out to the vcas lane
+# ---- CD: one cmim 75 x 40 um over the devices (xschem/bias.sch: CD, 4.5 pF, sized from its pole) ---
+XM, YM, WM, LM = 6.0, 4.0, 75.0, 40.0        # MIM's lower left corner and size (w along x, l along y)
+d.dev("cmim", XM, YM, w=f"{WM}u", l=f"{LM}u")
+Y_CAS = YM + LM / 2                          # the top plate led left to the vcas lane, mid-height
+d.box("TM1", XV_CAS - 0.82, Y_CAS - 1.0, XM + 2.0, Y_CAS + 1.0)
 via("vcas", XV_CAS, Y_CAS, "M3", "TM1")
-for i in range(2):                          # bottom plates (Metal5) to the ring: stacks on the ring
-    ox = 1.2 + i * CDP
-    xe = -1.0 if i == 0 else W + 1.0
-    for j in range(2):
-        oy = 1.2 + j * CDP
-        d.box("M5", min(xe - 0.4, ox + 30), oy + 10, max(xe + 0.4, ox + 30), oy + 50)
-        for k in range(4):
-            via("vss", xe, oy + 15 + 8 * k, "M1", "M5")
-    d.box("M5", ox + 10, -1.4, ox + 50, 0.6)
-    for k in range(4):
-        via("vss", ox + 15 + 8 * k, -1.0, "M1", "M5")
+# the bottom plate (Metal5, 0.6 um around the MIM) down to the bottom of the ring: four stacks
+d.box("M5", XM + 4.0, -1.5, XM + WM - 4.0, YM)
+for k in range(4):
+    via("vss", XM + 8.0 + 19.0 * k, -1.0, "M1", "M5", 2, 1)
 
 # ---- resistor band ---------------------------------------------------------------------------------
 d.ptap(-0.1, Y_TIE, W + 0.1, Y_TIE + 2.0)                 # vss tie strip, joined to both sides of the ring
@@ -380,7 +372,7 @@ mark("k_m2", "M2", xf8 + 2.9, Y_T - 2.0, qt_all)
 mark("k_m1", "M1", (xf1 + xf8) / 2 + 2.9, Y_F + 5.5, qt_all)
 
 # ---- left lanes (Metal3): vcas from CD up to row F; vddf from the plate down to RSa ----------------
-put("M3", "vcas", XV_CAS - 0.5, Y_CAS - 0.1, XV_CAS + 0.5, Y_F + 1.0)
+put("M3", "vcas", XV_CAS - 0.5, min(Y_CAS, Y_R1 + 12.78) - 0.5, XV_CAS + 0.5, Y_F + 1.0)
 put("M3", "vddf", XV_DD - 0.5, Y_RSA + 0.2, XV_DD + 0.5, Y_T + 4.3)
 mark("vcas_m3", "M3", XV_CAS, Y_F - 10.0, ires("rb"))
 mark("vddf_lane_m3", "M3", XV_DD, Y_F, "+".join(ids(m) for m in ("mpa", "mpb", "mpv", "mpf")) + "+" + ires("rsa"))

@@ -16,7 +16,8 @@ T {loop breaks for the loop bench (tia ties each pair): rtap/rset opens the refe
 T {bias: V_BE/R reference (vbp, 100 uA in one fe mirror unit) and the vcas rail} -1200 -760 0 0 0.35 0.35 {}
 T {vcas = 3 V_BE(50 uA) - V_BE(follower) = col - 0.14 to 0.18 V at every corner (op bench vbc_q3_v); <= 32 Ohm at DC} -1200 -720 0 0 0.25 0.25 {}
 T {REFERENCE CORE: I_R = V_BE(QA)/R1 = 50 uA, not following vddf; its loop (rtap/rset) has
-92-93 deg of phase margin at 390-540 MHz over the four corners (loop bench, 2026-12-23)} -1060 -450 0 0 0.22 0.22 {}
+87-93 deg of phase margin at 390-540 MHz over the four corners (loop bench, 2026-12-23), so it needs
+no compensation capacitor: its pole is the devices' own, and none is drawn} -1060 -450 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -300 0 0 {name=MPA l=1u w=10u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -980 -330 0 1 {name=l1 sig_type=std_logic lab=vddf}
@@ -297,8 +298,14 @@ C {lab_pin.sym} -980 1170 0 1 {name=l189 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -980 1230 0 1 {name=l190 sig_type=std_logic lab=vss}
 T {RB rppd 12.5 sq, 3.3 k: 0.45 mA bleed, so QF never cuts off
 and carries >= 1.25 mA at the lightest load (Z <= 32 Ohm)} -940 1170 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} -980 1360 0 0 {name=CD model=cap_cmim w=60e-6 l=60e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -980 1360 0 0 {name=CD model=cap_cmim w=75e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -980 1330 0 1 {name=l191 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -980 1390 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {CD cap_cmim 4 x 60 x 60 um: 21.6 pF decap on vcas; with QF1-8 (vfe/vcas, Z_load/Z_follower)
-90-95 deg of phase margin at 205-355 MHz over the four corners (loop bench, 2026-12-23)} -940 1330 0 0 0.22 0.22 {}
+T {CD cap_cmim 75 x 40 um (3000 um2, 4.5 pF), drawn over the block's devices; sized from its pole:
+the follower's output is 20-25 Ohm (tt, slow) and turns inductive in the GHz, so CD takes the rail over
+where the edges of the loads' currents sit: 1/(2 pi 20 Ohm CD) = 1.77 GHz, the band of a 200 ps edge
+(0.35/0.2 ns); above it |Z(CD)| < 20 Ohm. Loop vfe/vcas (Z_load/Z_follower): 80-83 deg at 0.87-1.44 GHz
+(any CD of 1.5-7.5 pF gives 79-86 deg; the loop sets no lower bound). Charge: the overload's few pC
+(2-3 pC in 2 ns with the core's clamp; a 0.5 mA step, vcas_step) are carried by the follower within
+Z_f CD = 0.1-0.2 ns; CD only holds the edge: the step's peak lies 0.8-1.3 mV past its static 8-12 mV
+at any CD of 3-21.6 pF. Was 4 x 60 x 60 um (21.6 pF, 14400 um2).} -940 1330 0 0 0.22 0.22 {}
