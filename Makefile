@@ -8,6 +8,8 @@
 #                         (outside CI); doc/datasheet/results/
 #   make datasheet-plots  the datasheet's curves from those runs; doc/plots/
 #   make datasheet  reruns all that doc/datasheet.md shows and writes it (outside CI, about an hour)
+#   make startup-mc  the function bench over 30 mismatch samples at slow and fast, 1 us and 1 ms
+#                    supply ramps (outside CI); doc/startup.md
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -19,6 +21,7 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
+.PHONY: startup-mc
 .PHONY: all netlist gds em leaves-plot op-check check plots layout-plot crossings datasheet datasheet-runs datasheet-benches \
         datasheet-offset300 datasheet-summary datasheet-plots clean
 # The main job: every bench once at the typical corner (no mismatch samples), side by side on
@@ -196,6 +199,30 @@ datasheet: netlist gds
 	-$(MAKE) --no-print-directory datasheet-runs
 	$(MAKE) --no-print-directory plots datasheet-plots layout-plot
 	python3 -m riglume.sheet
+
+# Start-up over mismatch (review R27; the plan's section 10), not part of check: the function
+# bench (benches/function.sp) over 30 fixed-seed mismatch samples at slow and at fast, once with
+# a 1 us and once with a 1 ms supply ramp (signoff/tia.toml's [vars] t_ramp, set with -D; the
+# configuration's own rows keep 10 us), each sample idling 60 us after the ramp (past the 50 us that
+# each must meet, so that a later sample reads over 50; the pulse comes after it), with the leaves extracted as signoff/tia.toml configures them;
+# startup/startup.toml adds the row startup_mc (every sample at most 50 us). Both ramps are run
+# even when one fails; startup/table.py writes doc/startup.md from signoff's values, failures
+# too, and the target fails if a sample misses 50 us or a run cannot be read.
+STARTUP_RAMPS ?= 1u 1m
+STARTUP_JOBS  ?= 2
+startup-mc: netlist gds
+	@rm -rf build/startup; mkdir -p build/startup
+	git describe --always --dirty > build/startup/commit.txt
+	date -u "+%Y-%m-%d %H:%M UTC" > build/startup/date.txt
+	echo '`signoff sim startup/startup.toml function --corner slow,fast --samples 30 -j $(STARTUP_JOBS) -D t_ramp=RAMP -D t_idle=60u --out build/startup/RAMP`' > build/startup/command.txt
+	@rc=0; for r in $(STARTUP_RAMPS); do \
+	  echo "== start-up, $$r ramp"; \
+	  signoff sim startup/startup.toml function --corner slow,fast --samples 30 -j $(STARTUP_JOBS) \
+	    -D t_ramp=$$r -D t_idle=60u --out build/startup/$$r > build/startup/$$r.log 2>&1 || rc=1; \
+	  grep -E "^row startup_mc|^function " build/startup/$$r.log; \
+	done; \
+	python3 startup/table.py build/startup doc/startup.md --ramps $$(echo $(STARTUP_RAMPS) | tr ' ' ,) || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf build
