@@ -81,12 +81,14 @@ gds:
 EM_OUT ?= build/em/em.md
 # The drawn blocks whose marks the em bench covers (the supply filter is not drawn on main).
 EM_BLOCKS = tia_core bias pd_dummy
+# simulations at once for the em bench (`make em EM_JOBS=2` on a shared machine)
+EM_JOBS ?= 4
 em: netlist
 	@mkdir -p build/gds build/em
 	@rm -f build/em/*.marks
 	@for b in $(LAYOUTS); do ( $(call DRAW,$$b,-rd emlist=build/em/$$b.marks) ) || exit 1; done
 	python3 -m riglume.em figures build/em/*.marks > build/em/figures.inc
-	signoff sim em/em.toml em --schematic --at ipd=0,100u -j 4 --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
+	signoff sim em/em.toml em --schematic --at ipd=0,100u -j $(EM_JOBS) --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
 	python3 -m riglume.em build/em/sim/spec/em $(EM_BLOCKS:%=build/gds/%.gds) --corners tt,slow,fast,fast_wcs \
 	  --unmarked pd_dummy --out $(EM_OUT) | tail -n 3
 	@printf '\nNot in this table: the supply filter, which is not drawn yet (doc/failures.md, F27).\n' >> $(EM_OUT)
