@@ -362,3 +362,34 @@ the C_gd cancellation.
   schematic, under which every row is met (`signoff sim signoff/tia.toml function pulse op
   pdbias vcas_step --samples 0` and make op-check's run b, 2026-12-23). The filter comes back
   when an operating-point recipe converges on every sample with it.
+
+## F30a. With the redrawn bias block extracted, the tt operating point failed (bias, second cut)
+- Seen: `signoff sim signoff/tia.toml op noise psr --corner tt,slow,fast,fast_wcs --samples 0
+  -j 2` on commit b64cc96 (2026-12-23; CD 4.5 pF, the block drawn 131.0 x 53.2 um, tia_core,
+  bias and pd_dummy extracted): op, noise and psr gave no value at tt, "The temperature limiting
+  function received NaN" then "Transient op failed, timestep too small" in the configuration's
+  pseudo-transient (optran 0 0 0 30n 100u 0); slow, fast and fast_wcs converged. The F4 failure
+  again, now at the nominal tt point.
+- Checks (op at tt, the same commit): with the block on its schematic (a scratch copy of
+  signoff/tia.toml without bias's layout key) it converges: vce_max 1.0109 V, vce_min 0.6268 V,
+  drop 0.2440 V, vbc_q3 -0.1467 V. With the block extracted and optran 0 0 0 10n 100u 0
+  (`-D optran=...`) it converges to the same figures to five digits.
+- Cause: not isolated. The extraction differs from the schematic by 377 fF of wiring and the
+  four floating resistor-body nets (1e15 Ohm ties); the bias block's notes record the same
+  failure at fast_wcs with the first layout, cured there by the same finer step or by joining
+  the floating nets to vss.
+- Fix: none yet. The recipe is the configuration's, and a change must pass `make op-check` at
+  every corner with its samples (F15, review R27); not run in this work. Until then
+  signoff/tia.toml's rows psr, noise, vce, vce_min, filter_drop, pd_bias_shift and
+  pd_bias_min have no value at tt (pdbias failed there the same way, same commit).
+
+## F30b. CD's stated reason named an overload clamp that is not built (bias, second cut)
+- Seen: xschem/bias.sch (commit 20d5077) gave CD's charge as "2-3 pC in 2 ns with the core's
+  clamp"; no clamp is in tia_core or any schematic on this branch (grep of xschem/ and spice/).
+  The plan sizes CD against the overload after the clamp; without it a 2 mA, 2 ns pulse draws
+  about 30 pC through the vcas follower ("Riglume TIA: architecture and budgets", section 10).
+- Cause: the comment took the clamp of the plan for the built circuit.
+- Fix: the comment now says that no clamp is built, with the measured overload figure on 4.5 pF:
+  pdbias at slow, fast and fast_wcs (commit b64cc96) gives pd_bias_min 0.395, 1.168 and 1.179 V
+  (0.389 V at slow with 21.6 pF). CD stays at 4.5 pF; the vcas dip through the overload itself
+  was not measured in this work.

@@ -69,7 +69,28 @@ The other three ports open the block's two feedback loops for the loop bench; th
 | QF1-8 | npn13G2, 8 instances | 0.16-0.28 mA each. Z = 1/gm + r_e/8 (r_e = 28.5 Ohm per instance) = 20-25 Ohm at the nominal load |
 | QT1-20 | npn13G2, 20 diodes | low V_BE at slow. V_CE(QF) = vddf - V_BE(QT) - vcas: 0.31 V at slow, 1.435 V at fast |
 | RB | rppd w=1u l=12.5u (3.3 k) | 0.45 mA bleed: QF carries at least 1.25 mA at the lightest load, Z <= 32 Ohm |
-| CD | cap_cmim 60u x 60u, m=4 | 21.6 pF on vcas |
+| CD | cap_cmim 75u x 40u, m=1 (3000 um2) | 4.5 pF on vcas, sized from its pole: 1/(2 pi x 20 Ohm x CD) = 1.77 GHz (below) |
+
+### CD: the pole it sets
+
+CD is the vcas rail's decap and nothing else holds a charge on it, so it is sized from the pole
+it sets with the follower (xschem/bias.sch carries the same reason beside the device):
+
+- The follower QF1-8 gives vcas 20-25 Ohm at tt and slow (zout deck, table below), and its
+  output turns inductive in the GHz. CD takes the rail over where the edges of the loads'
+  currents sit: a 200 ps edge has its band at 0.35 / 0.2 ns = 1.75 GHz, and
+  1/(2 pi x 20 Ohm x 4.5 pF) = 1.77 GHz. Above that |Z(CD)| is below the follower's 20 Ohm.
+- The loop sets no lower bound, and the charge none either. The schematic's comment (commit
+  20d5077) gives, for the vfe/vcas loop (Z_load/Z_follower), 80-83 deg at 0.87-1.44 GHz with
+  4.5 pF and 79-86 deg over any CD of 1.5-7.5 pF; and for the 0.5 mA, 1 ns load step
+  (vcas_step) a peak 0.8-1.3 mV past the static 8-12 mV over any CD of 3-21.6 pF, since the
+  follower carries the charge within Z_f CD = 0.1-0.2 ns. Those runs are not recorded in this
+  file and were not repeated in this work (see "Runs of the second cut").
+- Area: cap_cmim at 1.5 fF/um2 gives 4.5 pF in 75 x 40 um (3000 um2). It was 4 x 60 x 60 um
+  (21.6 pF, 14 400 um2), sized then against the overload's charge (architecture, section 10).
+- No overload clamp is built yet (doc/failures.md, F30b), so a 2 mA, 2 ns overload still draws
+  about 30 pC through the follower; on 4.5 pF the pdbias bench's pd_bias_min stays 0.395 V at
+  slow (row >= 0 V; "Runs of the second cut"). The vcas dip through the overload was not measured.
 
 ## Measured figures
 
@@ -190,7 +211,7 @@ XMM m7 vbp vddf vddf sg13_hv_pmos w=300u l=1u ng=60 m=1 as=58.5p ad=57p ps=333.4
 ## In the whole IP
 
 From `signoff sim signoff/tia.toml loop op function vcas_step --samples 0 -j 2` (schematic,
-2026-12-23), every bench at tt, slow, fast and fast_wcs (ff, 3.6 V, 85 C, wcs passives).
+2026-12-23, with the 21.6 pF CD: the loop and vcas_step figures here were not rerun with 4.5 pF), every bench at tt, slow, fast and fast_wcs (ff, 3.6 V, 85 C, wcs passives).
 
 | figure | tt | slow | fast | fast_wcs | bench |
 |---|---|---|---|---|---|
@@ -230,10 +251,17 @@ script's own straight wires and the shared helpers of layout/kitdraw.py; signed 
 extracted block inside the whole IP). The schematic lost its two wire-load estimates (CP1, CP2):
 the drawn block takes its wiring from extraction. RS became RSa + RSb in series (both views).
 
-131.0 x 177.2 um outside the vss ring (23 213 um2). Bottom to top, inside one 2 um vss ring:
+131.0 x 53.2 um outside the vss ring (6969.2 um2, signoff's bias.area_um2 from LVS, run of
+"Runs of the second cut"; 131.0 x 177.2 um, 23 213 um2, with the 21.6 pF CD). Bottom to top,
+inside one 2 um vss ring, with CD over the left part of every band:
 
-- **CD**: four cmim 60 x 60 um tiled 2 x 2 (pitch 62 um); top plates (TopMetal1, vcas) joined by
-  TopMetal1 bridges, each bottom plate (Metal5, vss) stacked down to the ring.
+- **CD**: one cmim 75 x 40 um, its lower left corner at (6, 4) um, over the resistor band, the
+  MOS band, the channel and the left half of row F. Its bottom plate (Metal5, vss, 0.6 um around
+  the MIM, MIM.c) drops to the bottom of the ring through four stacks; its top plate (TopMetal1)
+  is led left to the vcas lane at mid-height. The kit's DRC sets nothing under a MIM but its own
+  plates, and passes (below). Under the plate, read from build/gds/bias.gds by a scratch KLayout
+  script: 556 um2 of Activ, 275 of GatPoly, 622 of Metal1, 966 of Metal2, 22 of Metal3, no
+  Metal4; no other net's Metal5.
 - **Resistors**: a vss tie strip; R1 (rppd 2 x 120 um) lying along the block; RSa and RSb (rhigh
   1 x 100 um each) side by side, joined at their right ends; RB (rppd 1 x 12.5 um) upright under
   the vcas lane.
@@ -254,7 +282,9 @@ the drawn block takes its wiring from extraction. RS became RSa + RSb in series 
   are labelled side by side there at row F's height, for the level above to join them.
 
 Ports: vddf (Metal1, the plate), vss (Metal1, the tie strip), vcas (Metal3), vfe, vbp, rtap,
-rset (Metal2). Extracted wiring: 376 fF (vcas-vss 48 fF besides CD; vddf-vss 40 fF; pg-vddf 38 fF).
+rset (Metal2). Extracted wiring: 377.4 fF (vddf-vss 46 fF; pg-vddf 38 fF; vcas-vss 12.5 fF
+besides CD, vcas-vddf 2.8 fF, and 0.7 fF from vcas to all the nets beneath the plate together:
+the vss bottom plate shields them), from build/signoff/bias/netlists/bias.spice of that run.
 Each resistor body becomes a floating net of its own in the extraction (four: R1, RB, RSa, RSb).
 
 ### Current density
@@ -299,13 +329,15 @@ and M1 49.8 uA at most); MPB, MCA, QA and QV reach 50.08 uA at fast and are mark
 
 ### Sign-off and the whole IP with the block extracted
 
+With CD at 4.5 pF: see "Runs of the second cut" below. Before it, with the 21.6 pF CD:
 `signoff run signoff/bias.toml -j 2`: SIGNOFF PASS; drc no violation (kit and maximal decks,
 LU.a and LU.b included); lvs 51 devices and 7 ports match; pex 376.4 fF of wiring; row
 bias_startup (function.settle_us) 9.365 us at tt, 15.27 at slow, 4.978 at fast, 11.93 at
 fast_wcs (at most 100).
 
 signoff/tia.toml with the block's layout key added (a scratch copy), `signoff sim ... function
-op loop --corner tt` and `--corner slow`, against the same benches with the schematic block:
+op loop --corner tt` and `--corner slow`, against the same benches with the schematic block
+(CD 21.6 pF):
 
 | figure | tt, extracted | tt, schematic | slow, extracted | slow, schematic |
 |---|---|---|---|---|
@@ -318,6 +350,66 @@ op loop --corner tt` and `--corner slow`, against the same benches with the sche
 
 The channel's long rtap and rset tracks take 5 degrees from the reference loop (still 87 at
 both corners); every other figure moves by less than 0.5%.
+
+## Runs of the second cut (CD 4.5 pF, drawn 131.0 x 53.2 um)
+
+All on commit b64cc96 (branch bias2), 2026-12-23, two simulations at a time. View: the whole IP
+at transistor level, tia_core, bias and pd_dummy from their Magic extractions (capacitance
+only) and the supply filter on its schematic, as signoff/tia.toml configures them, unless a
+line says otherwise.
+
+**Sign-off of the block.** `signoff run signoff/bias.toml -j 2`: SIGNOFF PASS. drc no
+violation (410 s); lvs 51 devices and 7 ports match, bias.area_um2 = 6969.2; pex 377.4 fF of
+wiring; row bias_startup (function.settle_us, the block extracted, the other blocks on their
+schematics) 9.366 us at tt, 15.27 at slow, 4.978 at fast, 11.93 at fast_wcs (at most 100);
+the same run's vpk_mv 86.78 / 95.84 / 77.33 / 93.11 and p_mw 20.12 / 17.97 / 21.75 / 18.09.
+signoff's note: the function bench's operating point converged only by ngspice's transient
+fallback.
+
+**Rows of signoff/tia.toml that the block touches**, `signoff sim signoff/tia.toml op noise
+psr --corner tt,slow,fast,fast_wcs --samples 0 -j 2` (nominal point only: the mismatch
+samples of psr_mismatch were not run in this work):
+
+| figure (row, limit) | tt | slow | fast | fast_wcs |
+|---|---|---|---|---|
+| noise.in_rms_na (noise, <= 85 nA) | no value | 52.03 | 60.75 | 64.58 |
+| psr.psr_db (psr, >= 35 dB) | no value | 54.32 | 53.55 | 55.64 |
+| op.vce_max_v (vce, <= 1.5 V) | no value | 1.0495 | 1.2681 | 1.239 |
+| op.vce_min_v (vce_min, >= 0.3 V) | no value | 0.3278 | 0.5461 | 0.5470 |
+| op.drop_v (filter_drop, <= 0.3 V) | no value | 0.2256 | 0.2606 | 0.2608 |
+| op.vbc_q3_v / vcas_v (V) | no value | -0.1360 / 1.602 | -0.1612 / 1.348 | -0.1748 / 1.366 |
+
+`signoff sim signoff/tia.toml pdbias --corner tt,slow,fast,fast_wcs --samples 0 -j 2` (the
+2 mA, 2 ns overload on the 4.5 pF CD): pd_bias_shift_v 0.0621 / 0.0575 / 0.0713 V (slow / fast
+/ fast_wcs; row pd_bias_shift, <= 0.1 V), pd_bias_min_v 0.3948 / 1.168 / 1.179 V (row
+pd_bias_min, >= 0 V; 0.3886 V at slow with the 21.6 pF CD, README); tt gave no value (F30a).
+
+At tt the operating point failed in all these benches (doc/failures.md, F30a): with the block
+on its schematic, or with optran 0 0 0 10n 100u 0, op at tt converges to vce_max 1.0109 V,
+vce_min 0.6268 V, drop 0.2440 V, vbc_q3 -0.1467 V. The function bench of signoff/tia.toml
+(rows function, function_tt, startup, power) was not run in this configuration; the block's
+own run above is the nearest figure.
+
+**Start-up over mismatch**, `make startup-mc` (its command: `signoff sim startup/startup.toml
+function --corner slow,fast --samples 30 -j 2 -D t_ramp=1u -D t_idle=60u --out
+build/startup/1u`), started 2026-12-23 20:09 UTC on b64cc96 and stopped after 47 minutes, with
+the 1 us ramp's slow corner complete and 6 fast samples: at 1.3-1.5 minutes a simulation, the
+124 simulations of both ramps take about 2.8 hours on two cores. doc/startup.md is therefore not
+written. settle_us, from each run's post step (build/startup/1u/spec/function/*/post.log):
+
+| 1 us ramp | nominal | samples | least (sample) | largest (sample) | over 50 us |
+|---|---|---|---|---|---|
+| slow | 18.63 | 30 of 30 | 18.57 (9) | 18.77 (3) | none |
+| fast | 7.160 | 6 of 30 (1-6) | 7.175 (5) | 7.218 (3) | none |
+
+In every run the last trace to settle was vddf (the supply filter), and vpk_mv stayed at
+95.0-96.8 (slow) and 76.9-78.5 (fast). The 1 ms ramp was not run.
+
+**Current density**, `make em EM_JOBS=2` (the schematic's operating point, as the em bench
+takes it): the bias block's 93 marks all pass; its worst margin is 43.2% (rb_vcas_v1 and
+rb_vcas_v2, 2 cuts, 0.454 mA of 0.800 mA, tt dark), against the 20% needed. The whole table's
+worst is the core's col_lane_track.v2 at 26.5%; 0 of 163 marks under 20%. build/em/em.md;
+doc/em.md is not rewritten here.
 
 ## Open points for the integration
 
