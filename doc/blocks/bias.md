@@ -386,9 +386,12 @@ pd_bias_min, >= 0 V; 0.3886 V at slow with the 21.6 pF CD, README); tt gave no v
 
 At tt the operating point failed in all these benches (doc/failures.md, F30a): with the block
 on its schematic, or with optran 0 0 0 10n 100u 0, op at tt converges to vce_max 1.0109 V,
-vce_min 0.6268 V, drop 0.2440 V, vbc_q3 -0.1467 V. The function bench of signoff/tia.toml
-(rows function, function_tt, startup, power) was not run in this configuration; the block's
-own run above is the nearest figure.
+vce_min 0.6268 V, drop 0.2440 V, vbc_q3 -0.1467 V. The function bench of signoff/tia.toml,
+`signoff sim signoff/tia.toml function --corner tt,slow --samples 0 -j 2` (same commit):
+settle_us 9.366 / 15.27 us, vpk_mv 86.78 / 95.84 mV, p_mw 20.12 / 17.97 mW (tt / slow); rows
+function, function_tt, startup and power met at those two corners. Fast and fast_wcs were not
+run in this configuration; the block's own run above (4.978 / 11.93 us, 77.33 / 93.11 mV) is
+the nearest figure there.
 
 **Start-up over mismatch**, `make startup-mc` (its command: `signoff sim startup/startup.toml
 function --corner slow,fast --samples 30 -j 2 -D t_ramp=1u -D t_idle=60u --out
