@@ -98,7 +98,7 @@ if tmax < 5n
 end
 * t=0 point: every source at its t=0 value, the supply at 0 V; back to the configuration's
 * own optran line (signoff/tia.toml, [vars] optran), which this must equal
-optran 0 0 0 30n 100u 0
+optran 0 0 0 50n 300u 0
 tran 1n $&tstop 0 $&tmax
 let vddf = v(xdut.xopen.vddf)
 let vcas = v(xdut.vcas)
