@@ -112,7 +112,11 @@ def npn_row(yc, kinds, nets, style={}, marks={}):
             else:
                 strap(e, x, yc, "M2", ce, w, jog=-s * jog, mark=me)
         else:
-            strap(c, x + s * 0.55, yc + 1.13, "M1", mark=mc)
+            # collector (vcas: Q1 and the buffers): 3 x 1 cuts on the Metal1 bar (3 Ohm a via
+            # level, not one cut's 9), a 0.7 um strap jogged 0.45 um outward, clear of the Q2
+            # base strap that crosses the vcas track at the device's axis, and 3 x 3 cuts on the
+            # track (review S8; doc/blocks/clamp.md)
+            strap(c, x + s * 0.55, yc + 1.13, "M1", (3, 1), 0.7, jog=s * 0.45, end=(3, 3), mark=mc)
             strap(e, x - s * 0.55, yc, "M2", mark=me)
         strap(b, x, yc - 1.14)
 
@@ -360,7 +364,6 @@ for sgn, col in ((-1, "cols"), (1, "colr")):
     xr = sgn * (RING + 0.6)
     via(xr, track["vss"][0], "M1", "M2", 2, 2)
     track["vss"][1], track["vss"][2] = min(track["vss"][1], xr - 0.6), max(track["vss"][2], xr + 0.6)
-label("M3", "vcas", -LANE_VCAS, (track["vcas.2"][0] + track["vcas.t"][0]) / 2)
 xl = -LANE_COL
 em("core.col_lane.m3", "M3", xl, (track["cols"][0] + yms + 2.5) / 2, "core_ms")
 em("core.col_lane_drain.v2", "V2", xl, yms + 2.5, "core_ms")
@@ -382,6 +385,82 @@ for net, (yt, x1, x2) in track.items():
     box("M2", x1, yt - h / 2, x2, yt + h / 2)
 for net, end in (("in", 1), ("inr", 2), ("outn", 1), ("outp", 2)):
     label("M2", net, track[net][end] + (0.3 if end == 1 else -0.3), track[net][0])
+
+# vcas strap (review S8: at most 2 Ohm from the follower to the farthest collector; the
+# extraction is capacitance only, so the budget is a hand check, doc/blocks/clamp.md). Each vcas
+# track is doubled by a TopMetal1 spine (18 mOhm/sq against Metal2's 88), 5 um wide, over a
+# Metal5 strip, with two rows of TopVia1 cuts along its length. The spine comes down to the
+# Metal2 track through Metal2-Metal5 via stacks of 4 rows in every gap that the Metal3 straps and
+# Metal4 vss straps leave along the track (gaps of both halves taken together, so that the stacks
+# are mirrored across x = 0, review R21). A TopMetal1 bar on the axis joins the two spines and
+# carries the pin, so both halves are fed alike from the middle.
+import pya  # noqa: E402
+
+
+def rec_region(layer):
+    return pya.Region(d.top.begin_shapes_rec(d.layer(layer)))
+
+
+OBST = rec_region("M3") + rec_region("M4")
+STACK_HALF = 0.715         # half height of a 4-row Metal2-Metal5 stack (the kit's via_stack)
+SPINE = {}                 # track -> list of stack centres and column counts
+
+
+def stack_sites(net):
+    """Free x intervals along the track (both halves' obstacles folded onto x >= 0, 0.25 um
+    clear of any Metal3 or Metal4), each with the largest 4-row stack that fits."""
+    yt, x1, x2 = track[net]
+    band = pya.DBox(x1, yt - STACK_HALF - 0.25, x2, yt + STACK_HALF + 0.25).to_itype(d.ly.dbu)
+    obs = pya.Region()
+    for poly in (OBST & pya.Region(band)).each():          # each obstacle across the whole band
+        b = poly.bbox()
+        for x1_, x2_ in ((b.left, b.right), (-b.right, -b.left)):
+            obs.insert(pya.Box(x1_ - 250, band.bottom, x2_ + 250, band.top))
+    free = (pya.Region(band) - obs).merged()
+    sites = []
+    for poly in free.each():
+        b = poly.bbox().to_dtype(d.ly.dbu)
+        if b.right < 0.01:
+            continue                                          # the left half: mirrored below
+        n = 0
+        while True:
+            c = d.pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=n + 1, vn_rows=4)
+            if c.dbbox().width() > b.width():
+                break
+            n += 1
+        if n >= 2:
+            sites.append((0.0 if b.left < 0 else round(b.center().x, 2), n))   # 10 nm: cuts on grid
+    return sites
+
+
+for net in ("vcas.2", "vcas.t"):
+    yt = track[net][0]
+    sites = stack_sites(net)
+    SPINE[net] = sites
+    for xc, n in sites:
+        for x in ((xc,) if abs(xc) < 1e-3 else (-xc, xc)):
+            via(x, yt, "M2", "M5", n, 4)
+    xe = max(abs(xc) + 2.0 for xc, _ in sites)
+    box("M5", -xe, yt - 1.2, xe, yt + 1.2)
+    box("TM1", -xe, yt - 2.5, xe, yt + 2.5)
+    ncut = int((2 * xe - 2 * 0.42 - 0.42) / 0.84) + 1     # TV1.d: TopMetal1 0.42 um round each cut
+    x0 = -(ncut - 1) * 0.84 / 2
+    for k in range(ncut):
+        for dy in (-0.42, 0.42):
+            box("TV1", x0 + k * 0.84 - 0.21, yt + dy - 0.21, x0 + k * 0.84 + 0.21, yt + dy + 0.21)
+    print(f"vcas spine {net}: y = {yt:.3f}, x = +-{xe:.2f}, {2 * ncut} TopVia1 cuts, stacks (x, columns x 4): "
+          + ", ".join(f"{xc:.2f}:{n}" for xc, n in sites))
+ya, yb_ = track["vcas.2"][0], track["vcas.t"][0]
+box("TM1", -3.0, ya, 3.0, yb_)
+label("TM1", "vcas", 0, (ya + yb_) / 2)
+em("core.vcas_pin.tm1", "TM1", 0, (ya + yb_) / 2, "core_vcas")
+for net in ("vcas.2", "vcas.t"):
+    yt, t = track[net][0], net[-1]
+    em(f"core.vcas_spine_{t}.tm1", "TM1", -10.0, yt, "core_vcas")
+    em(f"core.vcas_spine_{t}.tv1", "TV1", -10.0, yt, "core_vcas")
+    xc, n = min(SPINE[net], key=lambda site: site[1])     # the smallest stack
+    for cut in ("V2", "V3", "V4"):
+        em(f"core.vcas_stack_{t}.{cut.lower()}", cut, -xc, yt, "core_vcas")
 
 # the substrate ring: p+ Activ with contacts under a Metal1 band, 1.2 um wide
 X1, Y1, X2, Y2 = d.ring(-RING, ybot, RING, ytop, 1.2)
