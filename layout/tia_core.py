@@ -11,9 +11,10 @@
 # common centroid of each side (mean position 3.5 of 0..7) and its own mirror with the sides
 # swapped, so the replica's wiring is the signal's reflected, strap for strap.
 # Straps are Metal3 up/down from each terminal; buses are horizontal Metal2; side lanes Metal3;
-# vss leaves by Metal4. Every strap and via array is sized for its worst corner's current with
-# 100 uA of DC light (review R20; riglume/em.py, doc/em.md), and marked for em.py with the name
-# of the em bench's figure (benches/em.sp) that bounds its current.
+# vss leaves by Metal4; vcas is doubled by TopMetal1 spines over its two tracks, with the pin on
+# the axis (review S8, doc/blocks/clamp.md). Every strap and via array is sized for its worst
+# corner's current with 100 uA of DC light (review R20; riglume/em.py, doc/em.md), and marked for
+# em.py with the name of the em bench's figure (benches/em.sp) that bounds its current.
 import os
 import sys
 
