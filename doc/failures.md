@@ -370,13 +370,27 @@ the C_gd cancellation.
   side's outer Q1, 87 um along the vcas.2 track), 5.27 Ohm at the kit's high corner, against the
   budget of 2 Ohm from the follower; each collector's own one-cut Via1/Via2 stacks add 28.7 Ohm.
   The arithmetic is in doc/blocks/clamp.md.
-- Cause: vcas enters the core at one pin on the signal side's lane, and the tracks are 2 um of
-  Metal2 (sized for current density, review R20), so the far half of the row sits 43 squares
-  away; the 3 x 3 via array at the lane is 1 Ohm by itself. No check of resistance was made
-  when the straps were sized.
-- Fix: not made on this branch. What the figures point to: feed vcas at both lanes (a second pin,
-  or the lanes joined outside the rows), widen the vcas tracks or double them on Metal4 where
-  the vss bar leaves room, and larger via arrays at the lanes; then the hand check again.
+- Cause: vcas entered the core at one pin on the signal side's lane, and the tracks were 2 um of
+  Metal2 alone (sized for current density, review R20), so the far half of the row sat 43
+  squares away; the 3 x 3 via array at the lane was 1 Ohm by itself, and each collector came up
+  through one cut a level. No check of resistance was made when the straps were sized.
+- Fix (layout/tia_core.py, commit 0f09725): a 5 um TopMetal1 spine (18 mOhm/sq) over a Metal5
+  strip above each vcas track, with two rows of TopVia1 along it, brought down to the Metal2
+  track by a 4-row Metal2-Metal5 via stack in every gap between the Metal3 and Metal4 straps
+  (21 stacks on vcas.2, 15 on vcas.t, mirrored across the axis); a 6 um TopMetal1 bar on the
+  axis joins the spines and carries the vcas pin, so both halves are fed alike; Q1's and the
+  buffers' collectors take 3 x 1 cuts, a 0.7 um strap and 3 x 3 cuts on the track. No device
+  added. Hand check (doc/blocks/clamp.md, same kit file and ihp-sg13g2 sg13g2_typ.itf): at most
+  0.885 Ohm (1.663 at the high corner) from the pin to the farthest collector strap's foot
+  counting only the two stacks either side of it, 0.415 (0.593) with every stack; each
+  collector's own branch 7.8 Ohm (was 28.7). Runs: `signoff run signoff/tia_core.toml -j 2` on
+  0f09725, SIGNOFF PASS, core_bw 587.07 / 607.08 / 525.73 / 402.31 MHz at tt / slow / fast /
+  fast_wcs (extracted core); the em table (commands of `make em` at -j 2) 0 of 186 marks under
+  20%, worst 29.6%; `signoff sim signoff/tia.toml ac recovery pulse --samples 0 -j 2` at tt and
+  fast_wcs on a22ecd6 (extracted core, bias and pd_dummy), every row met, bw 0.5% above and the
+  overload rows within 1.2% of the figures before. Still open: the top cell's wire from the bias block's follower to this pin must
+  fit in the remaining 1.1 Ohm (typical); the extraction, capacitance only, cannot check any of
+  this.
 
 ## F28b. The dclight bench's operating point failed at slow at 380 uA with the clamp (bench)
 - Seen: `signoff sim datasheet/datasheet.toml dclight --samples 0 -j 2`, commit ae55d66, core,

@@ -191,38 +191,111 @@ are left to the run after the merge.
 
 The budget: at most 2 Ohm from the vcas follower to the farthest collector on vcas, by hand from
 the drawn widths, since the extraction is capacitance only. The bias block and the route between
-it and the core are not part of this figure: it runs from the core's vcas pin. Read from
-layout/tia_core.py (commit ae55d66, track positions printed by running the script's own code):
+it and the core are not part of this figure: it runs from the core's vcas pin, and the core's
+share is held to 1 Ohm so that the top cell's wire from the follower has the rest.
 
-- Pin: the Metal3 label vcas on the signal side's vcas lane, x = -61, y = 47 (midway between
-  the two vcas tracks). The lanes are Metal3, 2 um wide, x = -61 and x = +61, y = 29 to 65.
-- Tracks: vcas.2 (y = 30; Q1 collectors, Q3 bases, R_L and RR top heads) and vcas.t (y = 64;
-  buffer collectors), each Metal2, 2 um high, x = -62 to +62, joined to each lane by 3 x 3 Via2.
-- Farthest collector: the replica side's outer Q1 (ORDER position 7, x = 25.2 um, its collector
-  strap at x = +25.75), and the same place on vcas.t for the buffer. Each device's collector
-  strap is a one-cut Via1 + Via2 stack at the terminal, 5.77 um of 0.3 um Metal3, and a one-cut
-  Via2 on the track.
-- Kit data: $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, Metal1 110, Metal2 and
-  Metal3 88 mOhm/sq, Via1 and Via2 9 Ohm a cut (typical; its high corner 103 mOhm/sq and 20 Ohm
-  a cut); libs.tech/parasitics/itf/sg13g2_typ.itf gives the same (RPSQ 0.088, RPV 9).
+Kit data (typical; the high-resistance corner in brackets): $PDK_ROOT/ihp-sg13g2/libs.tech/magic/
+ihp-sg13g2-extract.tech, Metal2-Metal5 88 (103) mOhm/sq, TopMetal1 (Magic's metal6) 18 (21)
+mOhm/sq, Via1-Via4 9 (20) Ohm a cut, TopVia1 (via5) 2.2 (4.0) Ohm a cut;
+libs.tech/parasitics/itf/sg13g2_typ.itf gives the same typical values (RPSQ 0.088 and 0.018,
+RPV 9 and 2.2).
 
-Arithmetic (typical):
+### As it was (commit ae55d66): 3.82 Ohm shared, 28.7 Ohm a collector
+
+vcas entered at one Metal3 pin on the signal side's lane (x = -61). The lane (17 um of 2 um
+Metal3, 0.75 Ohm), its 3 x 3 Via2 (1.00 Ohm) and 86.75 um of the 2 um Metal2 track vcas.2
+(43.4 sq, 3.82 Ohm) led to the replica side's outer Q1 collector strap (x = +25.75); with the
+parallel path round vcas.t and the far lane (12.16 Ohm), 3.82 Ohm from the pin to that strap's
+foot, 5.27 Ohm at the high corner. Each collector's own branch (one-cut Via1, Via2 and end Via2,
+19.2 sq of 0.3 um Metal3) added 28.7 Ohm. S8 was not met (doc/failures.md, F28a).
+
+### As drawn now (commit 0f09725)
+
+What changed in layout/tia_core.py (no new device; LVS matches the schematic):
+
+- Each vcas track (vcas.2 at y = 30, vcas.t at y = 64; Metal2, 2 um) is doubled by a TopMetal1
+  spine 5 um wide over a Metal5 strip 2.4 um wide, x = -61.4 to +61.4, joined by two rows of
+  TopVia1 cuts at 0.84 um pitch (290 cuts a spine).
+- The spine comes down to the track through Metal2-Metal5 via stacks of 4 rows of cuts, one in
+  every gap that the Metal3 straps and the Metal4 vss straps leave along the track, the gaps of
+  both halves taken together so that the stacks are mirrored across x = 0 (review R21). The
+  script prints them (x: columns): vcas.2 0: 11, +-7.63: 9, +-14.83: 9, +-22.03: 9, +-28.25: 5,
+  +-31.50: 2, +-36.00: 13, +-42.77: 11, +-51.11: 16, +-56.41: 3, +-59.40: 2 (21 stacks);
+  vcas.t the same to +-22.03, then +-28.33: 5, +-42.96: 50, +-56.41: 3, +-59.40: 2 (15 stacks).
+- A TopMetal1 bar 6 um wide on the axis (x = -3 to +3) joins the two spines and carries the
+  pin: the label vcas on TopMetal1 at (0, 47). The Metal3 label on the signal lane is gone, so
+  both halves are fed alike from the middle; the Metal3 lanes and their 3 x 3 Via2 stay.
+- Q1's and the buffers' collector straps (the collectors on vcas): 3 x 1 cuts on the Metal1
+  collector bar (was 1), a 0.7 um Metal3 strap (was 0.3) jogged 0.45 um outward, clear of the
+  Q2 base strap that crosses vcas.2 at the device's axis, and 3 x 3 Via2 on the track (was 1).
+  The farthest collector foot is now x = +-26.2 (the outer Q1 of each half on vcas.2, the outer
+  buffer on vcas.t), 26.2 um from the axis on either side.
+
+Arithmetic (typical [high]), from the pin to the foot of the farthest collector strap, the
+replica's outer Q1 at x = +26.2 on vcas.2 (the signal's at -26.2 is its mirror image). Cut counts
+read from build/gds/tia_core.gds of that commit (a KLayout query of the GDS from `make gds`).
+A bound: only the two stacks either side of the foot are counted, the other 19 stacks on this
+track, the Metal5 strip and the lanes are left out, and each of them only lowers the figure.
 
 | piece | squares or cuts | Ohm |
 |---|---|---|
-| lane, pin to vcas.2: 17 um of 2 um Metal3 | 8.5 sq x 0.088 | 0.75 |
-| 3 x 3 Via2 at the lane | 9 Ohm / 9 | 1.00 |
-| vcas.2 from x = -61 to +25.75: 86.75 um of 2 um Metal2 | 43.4 sq x 0.088 | 3.82 |
-| series, pin to the farthest strap's foot | | 5.57 |
-| the parallel path: lane and vias up to vcas.t (1.75), vcas.t from -61 to +61 (61 sq, 5.37), 3 x 3 Via2, the far lane (17 sq, 1.50) and 3 x 3 Via2 (3.50 in all), vcas.2 back from +61 to +25.75 (17.6 sq, 1.55) | | 12.16 |
-| pin to the farthest strap's foot: 5.57 in parallel with 12.16 (the two paths form one loop) | | 3.82 |
-| the collector's own branch: 3 one-cut vias (27 Ohm) and 19.2 sq of Metal3 (1.69 Ohm) | | 28.7 |
-| pin to the farthest Q1 collector | | 32.5 |
+| pin bar: 17 um of 6 um TopMetal1, y = 47 to 30 | 2.83 sq x 0.018 [0.021] | 0.051 [0.059] |
+| spine: 22.03 um of 5 um TopMetal1, x = 0 to 22.03 | 4.41 sq | 0.079 [0.093] |
+| path A, the stack at x = 22.03 (9 x 4): TopVia1 over its pad | 8 cuts, 2.2 [4.0] / 8 | 0.275 [0.500] |
+| Via4, Via3 and Via2 | 36 cuts each, 3 x 9 [20] / 36 | 0.750 [1.667] |
+| Metal2 from x = 22.03 to 26.2 | 2.09 sq x 0.088 [0.103] | 0.183 [0.215] |
+| path A in all | | 1.208 [2.382] |
+| path B, the stack at x = 28.25 (5 x 4): spine from 22.03 to 28.25 | 1.24 sq | 0.022 [0.026] |
+| TopVia1 over its pad | 4 cuts | 0.550 [1.000] |
+| Via4, Via3 and Via2 | 20 cuts each, 3 x 9 [20] / 20 | 1.350 [3.000] |
+| Metal2 from x = 28.25 to 26.2 | 1.03 sq | 0.090 [0.106] |
+| path B in all | | 2.012 [4.132] |
+| A in parallel with B | 1.208 x 2.012 / 3.220 | 0.755 [1.511] |
+| pin to the farthest strap's foot (bound) | 0.051 + 0.079 + 0.755 | **0.885 [1.663]** |
+| the collector's own branch: Via1 and Via2 of 3 cuts (6.0 [13.3]), 8.9 sq of 0.7 um Metal3 with the jog (0.78 [0.92]), 3 x 3 Via2 on the track (1.0 [2.2]) | | 7.8 [16.5] |
 
-The farthest buffer collector on vcas.t is the same, 3.82 Ohm to its strap's foot; the
-farthest Q3 base (x = +39.6 on vcas.2) 4.02 Ohm. At the kit's high-resistance corner the
-shared part is 5.27 Ohm and the whole path 67 Ohm. The shared part alone is about twice the
-budget of 2 Ohm, before any wire between the bias block and the core: **S8 is not met by the
-drawn core** (doc/failures.md, F28a). The one-cut collector stacks are each device's own series
-resistance (each Q1 or buffer carries 0.11-0.14 mA, doc/em.md), not a shared impedance, but
-they too are far over 2 Ohm if the budget counts them.
+The farthest buffer collector on vcas.t is the same bound to within 0.01 Ohm (its outer stack
+sits at 28.33). With every stack counted, a nodal solve of one track (spine and Metal2 track as
+resistor chains between the stacks, each stack its TopVia1 cuts over its pad in series with its
+Via4, Via3 and Via2 cuts, the pin bar; Metal5 strip and lanes left out; the same kit values and
+cut counts, a numpy script in build/, not kept) gives 0.415 [0.593] Ohm to x = 26.2 on vcas.2,
+0.430 [0.606] on vcas.t, 0.428 [0.618] to the outer Q3 base (x = 39.6) and 0.508 [0.756] to the
+farthest vcas load of all, RR's top head (x = 52.0). Against 3.82 [5.27] Ohm before: the core's
+shared part is now under 1 Ohm at the typical values even as a bound, and under 0.8 Ohm at the
+high corner with every stack counted, which leaves at least 1 Ohm (typical) for the top cell's
+wire from the follower. **S8 is met inside the core by these hand figures**; it is met for the
+IP only once the top cell's route from the bias block's follower is drawn and checked against
+the remainder. The collector branches (7.8 Ohm, was 28.7) are each one device's own series
+resistance, carrying 0.13-0.14 mA (em table below), not a shared impedance.
+
+Runs on the redrawn core:
+- `signoff run signoff/tia_core.toml -j 2`, commit 0f09725: SIGNOFF PASS (DRC, LVS, pex, the
+  row core_bw, the fault layout_rf_segment). core_bw, extracted core: 587.07 MHz at tt, 607.08
+  at slow, 525.73 at fast, 402.31 at fast_wcs (584.7, 603.7, 523.9 and 399.1 on ae55d66 above).
+- Current density: the commands of `make em` with -j 2 in place of its -j 4 (schematic em bench
+  at four corners, dark and 100 uA, then riglume/em.py on the GDS), commit 0f09725, written to
+  build/em/em.md: worst margin 29.6% (core.col_lane_track.v2, unchanged), 0 of 186 marks under
+  20% (175 before; the new marks are the pin bar, the spines, their TopVia1 rows and the
+  smallest stack of each track, core.vcas_stack_2 and _t, 8 cuts, 34.4% margin with the whole
+  vcas current of 2.098 mA). The collector marks rose from one cut to three: core.q1_c.v1 and
+  .v2 88.7%, core.buf_c.v1 and .v2 89.0%, .v2t 96%. doc/em.md is not rewritten on this branch.
+- `signoff sim signoff/tia.toml ac recovery pulse --corner tt -j 2 --samples 0` and the same at
+  `--corner fast_wcs`, commit a22ecd6 (the GDS of 0f09725), core, bias and pd_dummy extracted,
+  supply filter schematic; every row met:
+
+| row | tt now | tt before | fast_wcs now | fast_wcs before |
+|---|---|---|---|---|
+| zt, dBOhm | 72.707 | 72.70 (README, cc4b1dc) | 73.363 | |
+| bw, MHz | 587.77 | 584.7 (core_bw, ae55d66) | 400.90 | 399.1 (core_bw, ae55d66) |
+| pulse peak for 20 uA, mV | 86.80 | 86.80 | 93.23 | 93.22 |
+| overshoot / tail, % | 0 / 0.018 | | 0.0018 / 0.034 | |
+| in rise, V (<= 0.25) | 0.0738 | 0.0739 | 0.0995 | 0.0995 |
+| vddf dip, mV (<= 100) | 18.52 | 18.5 | 17.27 | 17.3 |
+| t_rec_1mv, ns (<= 10) | 1.70 | 1.72 | 2.54 | 2.55 |
+| vcas dip, mV | 15.05 | 15.0 | 22.75 | 22.8 |
+| pd_bias_min, V | 1.316 | 1.316 | 1.685 | 1.685 |
+
+"Before" is this note's Measured and linearity tables (ae55d66) unless named. The extraction is
+capacitance only, so these runs cannot show the strap's resistance; they show that the added
+TopMetal1, Metal5 and stacks cost no bandwidth (core_bw rose 0.5-0.8%) and leave the overload
+rows where they were.
