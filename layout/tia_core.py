@@ -472,5 +472,5 @@ out = d.write(Drawing.arg(globals(), "out", "tia_core.gds"))
 # and devices only, so that the rows and buses read.
 png = Drawing.arg(globals(), "png")
 if png:
-    picture(out, png, 1000, 620, ((1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (50, 0),
+    picture(out, png, 1000, 620, ((1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (50, 0), (126, 0),
                                   (128, 0), (19, 0), (29, 0)))

@@ -295,6 +295,15 @@ Runs on the redrawn core:
 | vcas dip, mV | 15.05 | 15.0 | 22.75 | 22.8 |
 | pd_bias_min, V | 1.316 | 1.316 | 1.685 | 1.685 |
 
+The planted faults: all four patches of tests/faults/ apply to commit a22ecd6 (`git apply` on
+copies in build/) and build there (`make netlist gds`); cascode_base_on_vddf no longer applied
+(its context held the old Metal3 vcas label) and was regenerated with the same change and header.
+On its patched copy, `signoff run signoff/tia_core.toml --only drc,lvs -j 2` passes (so LVS still
+matches, as the fault needs), and `signoff sim signoff/tia.toml op --corner tt -j 1 --samples 0`
+misses row vce at 1.559 V (at most 1.5), and vce_min and filter_drop too: the fault is still
+caught. The layout picture doc/plots/tia_core.png (`make layout-plot`, commit after 540d2c1)
+now shows TopMetal1 as well.
+
 "Before" is this note's Measured and linearity tables (ae55d66) unless named. The extraction is
 capacitance only, so these runs cannot show the strap's resistance; they show that the added
 TopMetal1, Metal5 and stacks cost no bandwidth (core_bw rose 0.5-0.8%) and leave the overload
