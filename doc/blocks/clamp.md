@@ -301,7 +301,7 @@ copies in build/) and build there (`make netlist gds`); cascode_base_on_vddf no 
 On its patched copy, `signoff run signoff/tia_core.toml --only drc,lvs -j 2` passes (so LVS still
 matches, as the fault needs), and `signoff sim signoff/tia.toml op --corner tt -j 1 --samples 0`
 misses row vce at 1.559 V (at most 1.5), and vce_min and filter_drop too: the fault is still
-caught. The layout picture doc/plots/tia_core.png (`make layout-plot`, commit after 540d2c1)
+caught. The layout picture doc/plots/tia_core.png (`make layout-plot`, the GDS of 0f09725)
 now shows TopMetal1 as well.
 
 "Before" is this note's Measured and linearity tables (ae55d66) unless named. The extraction is
