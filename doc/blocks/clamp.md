@@ -272,6 +272,8 @@ Runs on the redrawn core:
 - `signoff run signoff/tia_core.toml -j 2`, commit 0f09725: SIGNOFF PASS (DRC, LVS, pex, the
   row core_bw, the fault layout_rf_segment). core_bw, extracted core: 587.07 MHz at tt, 607.08
   at slow, 525.73 at fast, 402.31 at fast_wcs (584.7, 603.7, 523.9 and 399.1 on ae55d66 above).
+  Again on commit b7d8cc1 (comments, the picture and this note since): SIGNOFF PASS, the same
+  four figures to the digits.
 - Current density: the commands of `make em` with -j 2 in place of its -j 4 (schematic em bench
   at four corners, dark and 100 uA, then riglume/em.py on the GDS), commit 0f09725, written to
   build/em/em.md: worst margin 29.6% (core.col_lane_track.v2, unchanged), 0 of 186 marks under
