@@ -221,7 +221,8 @@ datasheet: netlist gds
 # each must meet, so that a later sample reads over 50; the pulse comes after it), with the leaves extracted as signoff/tia.toml configures them;
 # startup/startup.toml adds the row startup_mc (every sample at most 50 us). Both ramps are run
 # even when one fails; startup/table.py writes doc/startup.md from signoff's values, failures
-# too, and the target fails if a sample misses 50 us or a run cannot be read.
+# too, and the target fails if a sample misses 50 us or a run cannot be read. The ramps run side by
+# side, each with STARTUP_JOBS simulations at once.
 STARTUP_RAMPS ?= 1u 1m
 STARTUP_JOBS  ?= 2
 startup-mc: netlist gds
@@ -230,9 +231,12 @@ startup-mc: netlist gds
 	date -u "+%Y-%m-%d %H:%M UTC" > build/startup/date.txt
 	echo '`signoff sim startup/startup.toml function --corner slow,fast --samples 30 -j $(STARTUP_JOBS) -D t_ramp=RAMP -D t_idle=60u --out build/startup/RAMP`' > build/startup/command.txt
 	@rc=0; for r in $(STARTUP_RAMPS); do \
-	  echo "== start-up, $$r ramp"; \
-	  signoff sim startup/startup.toml function --corner slow,fast --samples 30 -j $(STARTUP_JOBS) \
-	    -D t_ramp=$$r -D t_idle=60u --out build/startup/$$r > build/startup/$$r.log 2>&1 || rc=1; \
+	  ( signoff sim startup/startup.toml function --corner slow,fast --samples 30 -j $(STARTUP_JOBS) \
+	    -D t_ramp=$$r -D t_idle=60u --out build/startup/$$r > build/startup/$$r.log 2>&1; \
+	    echo $$? > build/startup/$$r.rc ) & \
+	done; wait; \
+	for r in $(STARTUP_RAMPS); do \
+	  echo "== start-up, $$r ramp"; [ "$$(cat build/startup/$$r.rc)" = 0 ] || rc=1; \
 	  grep -E "^row startup_mc|^function " build/startup/$$r.log; \
 	done; \
 	python3 startup/table.py build/startup doc/startup.md --ramps $$(echo $(STARTUP_RAMPS) | tr ' ' ,) || rc=1; \
