@@ -305,8 +305,8 @@ T {CD cap_cmim 75 x 40 um (3000 um2, 4.5 pF), drawn over the block's devices; si
 the follower's output is 20-25 Ohm (tt, slow) and turns inductive in the GHz, so CD takes the rail over
 where the edges of the loads' currents sit: 1/(2 pi 20 Ohm CD) = 1.77 GHz, the band of a 200 ps edge
 (0.35/0.2 ns); above it |Z(CD)| < 20 Ohm. Loop vfe/vcas (Z_load/Z_follower): 80-83 deg at 0.87-1.44 GHz
-(any CD of 1.5-7.5 pF gives 79-86 deg; the loop sets no lower bound). Charge: no overload clamp is built yet, so a 2 mA, 2 ns
-overload draws about 30 pC through the follower (pdbias bench: pd_bias_min 0.395 V at slow with 4.5 pF, 2026-12-23);
-that and a 0.5 mA step (vcas_step) are carried by the follower within
+(any CD of 1.5-7.5 pF gives 79-86 deg; the loop sets no lower bound). Charge: the core's overload clamp
+keeps a 2 mA, 2 ns pulse's charge off vcas; through it vcas dips 15.6-25.2 mV with 4.5 pF (recovery bench,
+four corners, commit 733b2f7); that and a 0.5 mA step (vcas_step) are carried by the follower within
 Z_f CD = 0.1-0.2 ns; CD only holds the edge: the step's peak lies 0.8-1.3 mV past its static 8-12 mV
 at any CD of 3-21.6 pF. Was 4 x 60 x 60 um (21.6 pF, 14400 um2).} -940 1330 0 0 0.22 0.22 {}

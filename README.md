@@ -7,10 +7,11 @@ front end: an npn13G2 emitter follower holds the gain device's C_pi away from th
 drives a cascode CE/CB stage; R_f returns from the cascode collector to the input. A matched
 replica front end, loaded with a cap_cmim dummy of the photodiode and pad, gives the second
 output, so that supply, bias and temperature move both sides alike. An hv PMOS
-capacitance-multiplier filter feeds the IP from the shared rail.
+capacitance-multiplier filter feeds the IP from the shared rail, and an overload clamp in each
+front end keeps Q1 and Q3 out of saturation under a large pulse.
 
 ```
- VDD (3.0-3.6 V) --1 nH--0.5 Ohm--> vdd --[supply_filter: hv PMOS pass, loop to vdd/13]--> vddf --342 Ohm, 88 pF--> pdk
+ VDD (3.0-3.6 V) --1 nH--0.5 Ohm--> vdd --[supply_filter: hv PMOS pass, loop to vdd/13]--> vddf --RP 0.52 kOhm, CP 59 pF--> pdk
                                                           |
                                  [bias: V_BE/R reference -> vbp; 3-diode chain + npn follower -> vcas]
                                  (tia_open breaks the five loops at fb/in, fbr/inr, fset/ftap, rset/rtap, vfe/vcas)
@@ -21,6 +22,8 @@ capacitance-multiplier filter feeds the IP from the shared rail.
   inr --> fe (replica, no signal) ------------------------------> colr --> buf ----------> outp  150 fF
    ^-------------------------- R_f <-- colr;     pd_dummy: cap_cmim 0.8 pF inr-pdk + 0.3 pF inr-vss
   fe: hv PMOS source (gate vbp) into col; R_L from col to vcas, 0.13-0.16 V below it; Q1 collector on vcas
+  fe clamp: QCA, QCB (npn) collector in, emitter col, base vr = vcas + 100 uA (MR, vbp unit) x RR (rppd):
+            off in the dark (vr - col 0.27-0.36 V); conducts once col falls about 0.3 V (doc/blocks/clamp.md)
 ```
 
 The stage inverts, so the signal side drives outn and the replica outp: v(outp,outn) rises

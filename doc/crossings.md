@@ -216,7 +216,7 @@ Run written above (the supply filter's second cut, branch filter2; `make crossin
 - mim_um2 is missed at every crossing, as at the four corners: 90,010 um2 against 87,400. It is
   not a crossing's finding (no corner moves an area): the bias block's CD is cut to 4.5 pF on
   its own branch, which brings the sum to 78,610 um2; the row stands in signoff/pending until
-  then (doc/failures.md, F29a).
+  then (doc/failures.md, F31).
 - vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3046 V
   (sample 14; nominal 0.3107 V), where the first cut put 2 of 30 samples under 0.3 V (least
   0.2947 V). The drop's sigma there is 1.58 mV.
@@ -224,7 +224,7 @@ Run written above (the supply filter's second cut, branch filter2; `make crossin
   falling edge ("Timestep too small ... trouble with xdut.xopen.xcore.x117", an npn13G2 of the
   extracted core), so pd_bias_shift, pd_bias_min, pd_bias_min_budget and pdk_feed are not
   measured there and `make crossings` exits 1. Cause not isolated; not mended in this run
-  (doc/failures.md, F29d).
+  (doc/failures.md, F34).
 - psr at x_ss_3v0_cold_bcs, nominal: 45.78 dB, the least of the crossings and 0.09 dB from the
   second cut's 45 dB budget (psr_budget, which runs over 30 samples at the four corners only).
   Its worst sample here was not run; at slow the worst of 30 sat 1.14 dB under the nominal, so

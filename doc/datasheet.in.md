@@ -79,7 +79,7 @@ the overload clamp (below), which starts to take current once col has fallen abo
 at 100 uA the transfer is 1.0 to 1.7 dB compressed. Figures from `python3 -m riglume.datasheet
 run dclight -- signoff sim datasheet/datasheet.toml dclight --samples 0 -j 2` on commit ae55d66,
 core, bias and pd_dummy extracted. At slow the operating point at 380 uA failed
-(doc/failures.md, F28b), so that run exited 1; its slow figures are riglume.measure dclight on
+(doc/failures.md, F29), so that run exited 1; its slow figures are riglume.measure dclight on
 the run's own 0-375 uA points (doc/blocks/clamp.md). Before the clamp (commit cc4b1dc) the
 transfer stayed within 0.05 dB to 100 uA and compressed at 188-222 uA, where v(outn), the signal
 side's output, fell to 0 V. With the clamp the output no longer clips: v(outn) stays 0.3-0.4 V

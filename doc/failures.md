@@ -363,7 +363,7 @@ the C_gd cancellation.
   pdbias vcas_step --samples 0` and make op-check's run b, 2026-12-23). The filter comes back
   when an operating-point recipe converges on every sample with it.
 
-## F28a. The core's vcas strap is about twice review S8's 2 Ohm (layout, core)
+## F28. The core's vcas strap is about twice review S8's 2 Ohm (layout, core)
 - Seen: by hand from layout/tia_core.py's drawn widths (commit ae55d66) and the kit's sheet
   resistance (88 mOhm/sq for Metal2 and Metal3, 9 Ohm a Via2 cut, ihp-sg13g2-extract.tech):
   3.82 Ohm from the core's vcas pin to the foot of the farthest collector strap (the replica
@@ -392,7 +392,7 @@ the C_gd cancellation.
   fit in the remaining 1.1 Ohm (typical); the extraction, capacitance only, cannot check any of
   this.
 
-## F28b. The dclight bench's operating point failed at slow at 380 uA with the clamp (bench)
+## F29. The dclight bench's operating point failed at slow at 380 uA with the clamp (bench)
 - Seen: `signoff sim datasheet/datasheet.toml dclight --samples 0 -j 2`, commit ae55d66, core,
   bias and pd_dummy extracted: at slow the 77th of 81 operating points (380 uA) stopped with
   "Transient op failed, timestep too small" after "The temperature limiting function received
@@ -403,7 +403,7 @@ the C_gd cancellation.
 - Fix: none yet. The slow figures of the DC range come from riglume.measure dclight on the run's
   own points without the failed row (doc/blocks/clamp.md), and say so; the bench is unchanged.
 
-## F28c. The clamp_cin bench printed nothing (bench, ngspice traps)
+## F30. The clamp_cin bench printed nothing (bench, ngspice traps)
 - Seen: `signoff sim datasheet/datasheet.toml clamp_cin --schematic --samples 0 -j 2`, commit
   ae55d66: "indexing a scalar (cin)" at every corner; after that was fixed, "vector clamp_v is
   not available".
@@ -413,7 +413,7 @@ the C_gd cancellation.
 - Fix: cin is taken whole, and each figure is printed straight after the analysis that makes it
   (commit 0b3a78a): the bench prints at all four corners.
 
-## F29a. The IP's MIM missed its budget on the filter's branch alone (budget, second cut)
+## F31. The IP's MIM missed its budget on the filter's branch alone (budget, second cut)
 - Seen: bench mim (`signoff sim signoff/tia.toml mim --corner tt`, commit 6db7d53): 90,010 um2
   of cap_cmim (supply_filter 74,880, bias 14,400, pd_dummy 729.5) against the row mim_um2's
   87,400 um2.
@@ -423,9 +423,12 @@ the C_gd cancellation.
 - Fix: none on this branch: the filter's capacitors are the smallest whole 70 x 70 um units that
   keep psr >= 45 dB over 30 samples at slow (doc/blocks/supply_filter.md, "What CP, CO and CG
   buy in psr"). With the smaller CD the sum is 78,610 um2 (by hand from the bench's shares);
-  the row stands in signoff/pending until that CD is merged, and goes then.
+  the row stood in signoff/pending until that CD was merged.
+- Then: merged with the bias block's 4.5 pF CD (commit dad6cfb), the bench printed
+  mim_um2=78610 and the row is met (`signoff sim signoff/tia.toml mim op --corner tt --samples 0
+  -j 2`); it left signoff/pending.
 
-## F29b. The psr bench's 50 MHz figures gave no value (bench, ngspice trap)
+## F32. The psr bench's 50 MHz figures gave no value (bench, ngspice trap)
 - Seen: `signoff sim signoff/tia.toml psr --corner tt --samples 0` (first edit of
   benches/psr.sp on this branch): pdk_rej_db=none, and in the log "measure pdk_rej_db
   find(AT) : out of interval".
@@ -433,7 +436,7 @@ the C_gd cancellation.
 - Fix: the deck reads the last point of the vector (rejpdk[length(frequency) - 1]) and prints
   it; 28.144 dB at tt in the next run.
 
-## F29c. riglume/mim.py refused the extracted leaves (measurement code)
+## F33. riglume/mim.py refused the extracted leaves (measurement code)
 - Seen: `python3 -m riglume.mim --top tia spice/tia.spice` on signoff's cell netlist of a psr
   run: "X66 calls npn13g2, which is neither defined nor a kit device".
 - Cause: Magic's extraction writes the kit's device names in lower case (npn13g2), and the
@@ -442,7 +445,7 @@ the C_gd cancellation.
   tests/cases/mim/leaf.spice, writes LEAF and CAP_CMIM in upper case); the bench then printed
   90,010 um2, the same as from build/xschem/'s netlists.
 
-## F29d. The pdbias bench's pulse stopped at the crossing x_tt_cold (bench, convergence)
+## F34. The pdbias bench's pulse stopped at the crossing x_tt_cold (bench, convergence)
 - Seen: `make crossings XJOBS=2` (branch filter2, the circuit of commit c676f71, the drawn
   leaves extracted): at x_tt_cold (tt, 3.3 V, -20 C) the pdbias transient stopped at 7.2 ns,
   the 2 mA pulse's falling edge: "Timestep too small; time = 7.19994e-09 ... trouble with
@@ -453,7 +456,7 @@ the C_gd cancellation.
   through the pulse.
 - Fix: none yet; the rows at that crossing stand as not measured in doc/crossings.md.
 
-## F30a. With the redrawn bias block extracted, the tt operating point failed (bias, second cut)
+## F35. With the redrawn bias block extracted, the tt operating point failed (bias, second cut)
 - Seen: `signoff sim signoff/tia.toml op noise psr --corner tt,slow,fast,fast_wcs --samples 0
   -j 2` on commit b64cc96 (2026-12-23; CD 4.5 pF, the block drawn 131.0 x 53.2 um, tia_core,
   bias and pd_dummy extracted): op, noise and psr gave no value at tt, "The temperature limiting
@@ -473,7 +476,7 @@ the C_gd cancellation.
   signoff/tia.toml's rows psr, noise, vce, vce_min, filter_drop, pd_bias_shift and
   pd_bias_min have no value at tt (pdbias failed there the same way, same commit).
 
-## F30b. CD's stated reason named an overload clamp that is not built (bias, second cut)
+## F36. CD's stated reason named an overload clamp that is not built (bias, second cut)
 - Seen: xschem/bias.sch (commit 20d5077) gave CD's charge as "2-3 pC in 2 ns with the core's
   clamp"; no clamp is in tia_core or any schematic on this branch (grep of xschem/ and spice/).
   The plan sizes CD against the overload after the clamp; without it a 2 mA, 2 ns pulse draws
@@ -481,5 +484,6 @@ the C_gd cancellation.
 - Cause: the comment took the clamp of the plan for the built circuit.
 - Fix: the comment now says that no clamp is built, with the measured overload figure on 4.5 pF:
   pdbias at slow, fast and fast_wcs (commit b64cc96) gives pd_bias_min 0.395, 1.168 and 1.179 V
-  (0.389 V at slow with 21.6 pF). CD stays at 4.5 pF; the vcas dip through the overload itself
-  was not measured in this work.
+  (0.389 V at slow with 21.6 pF). CD stays at 4.5 pF.
+- Then: with the clamp merged (commit 733b2f7), the recovery bench at four corners gives vcas
+  dips of 15.6-25.2 mV on 4.5 pF, and the comment cites them (xschem/bias.sch, doc/blocks/bias.md).

@@ -88,9 +88,15 @@ it sets with the follower (xschem/bias.sch carries the same reason beside the de
   file and were not repeated in this work (see "Runs of the second cut").
 - Area: cap_cmim at 1.5 fF/um2 gives 4.5 pF in 75 x 40 um (3000 um2). It was 4 x 60 x 60 um
   (21.6 pF, 14 400 um2), sized then against the overload's charge (architecture, section 10).
-- No overload clamp is built yet (doc/failures.md, F30b), so a 2 mA, 2 ns overload still draws
-  about 30 pC through the follower; on 4.5 pF the pdbias bench's pd_bias_min stays 0.395 V at
-  slow (row >= 0 V; "Runs of the second cut"). The vcas dip through the overload was not measured.
+- Overload: with the core's overload clamp merged (doc/blocks/clamp.md), the 2 mA, 2 ns pulse
+  no longer draws its charge through the follower. On 4.5 pF, vcas dips 17.2, 15.6, 20.5 and
+  25.2 mV and vddf 41.3, 36.7, 48.0 and 40.6 mV at tt, slow, fast and fast_wcs (`signoff sim
+  signoff/tia.toml recovery loop vcas_step --corner tt,slow,fast,fast_wcs --samples 0 -j 1`,
+  commit 733b2f7, tia_core, bias and pd_dummy extracted, the filter on its schematic). The same
+  run: least loop margin 54.7 deg (fast; row >= 45), vcas_step 8.4-13.0 mV with a peak
+  0.9-1.8 mV past it; one of the slow run's two edges settled only after 110.9 ns (the other in
+  0.9 ns), a tail of 0.016 mV ring, which no row covers. Before the merge (doc/failures.md,
+  F36) the comment named a clamp that the bias branch did not have.
 
 ## Measured figures
 
@@ -382,9 +388,9 @@ samples of psr_mismatch were not run in this work):
 `signoff sim signoff/tia.toml pdbias --corner tt,slow,fast,fast_wcs --samples 0 -j 2` (the
 2 mA, 2 ns overload on the 4.5 pF CD): pd_bias_shift_v 0.0621 / 0.0575 / 0.0713 V (slow / fast
 / fast_wcs; row pd_bias_shift, <= 0.1 V), pd_bias_min_v 0.3948 / 1.168 / 1.179 V (row
-pd_bias_min, >= 0 V; 0.3886 V at slow with the 21.6 pF CD, README); tt gave no value (F30a).
+pd_bias_min, >= 0 V; 0.3886 V at slow with the 21.6 pF CD, README); tt gave no value (F35).
 
-At tt the operating point failed in all these benches (doc/failures.md, F30a): with the block
+At tt the operating point failed in all these benches (doc/failures.md, F35): with the block
 on its schematic, or with optran 0 0 0 10n 100u 0, op at tt converges to vce_max 1.0109 V,
 vce_min 0.6268 V, drop 0.2440 V, vbc_q3 -0.1467 V. The function bench of signoff/tia.toml,
 `signoff sim signoff/tia.toml function --corner tt,slow --samples 0 -j 2` (same commit):

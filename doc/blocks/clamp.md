@@ -132,7 +132,7 @@ and 100 uA at fast_wcs (about 93 uA, interpolated in dB).
 DC linear range: the datasheet bench dclight (DC light from 0 to 400 uA in 5 uA steps), kept in
 doc/datasheet/results/dclight.txt. Run: `python3 -m riglume.datasheet run dclight -- signoff sim datasheet/datasheet.toml dclight
 --samples 0 -j 2 --out build/datasheet/dclight`, commit ae55d66, core extracted. At slow one
-operating point of the 81, at 380 uA, failed (doc/failures.md, F28b), so the run exited 1 and
+operating point of the 81, at 380 uA, failed (doc/failures.md, F29), so the run exited 1 and
 signoff printed no slow line. The slow column is `python3 -m riglume.measure dclight` on that
 run's data file (build/datasheet/dclight/spec/dclight/slow/dclight.txt) with the failed 380 uA
 row taken out, 0 to 375 uA.
@@ -155,7 +155,7 @@ only row with 100 uA of DC light, pd_bias_shift, stays met (below).
 
 The clamp's level in the dark (clamp_cin, `signoff sim datasheet/datasheet.toml clamp_cin
 --schematic --samples 0 -j 2`, commit 0b3a78a, schematic: the bench's deck as first committed
-printed nothing, F28c):
+printed nothing, F30):
 
 | clamp_cin | tt | slow | fast | fast_wcs |
 |---|---|---|---|---|
@@ -207,7 +207,7 @@ Metal3, 0.75 Ohm), its 3 x 3 Via2 (1.00 Ohm) and 86.75 um of the 2 um Metal2 tra
 (43.4 sq, 3.82 Ohm) led to the replica side's outer Q1 collector strap (x = +25.75); with the
 parallel path round vcas.t and the far lane (12.16 Ohm), 3.82 Ohm from the pin to that strap's
 foot, 5.27 Ohm at the high corner. Each collector's own branch (one-cut Via1, Via2 and end Via2,
-19.2 sq of 0.3 um Metal3) added 28.7 Ohm. S8 was not met (doc/failures.md, F28a).
+19.2 sq of 0.3 um Metal3) added 28.7 Ohm. S8 was not met (doc/failures.md, F28).
 
 ### As drawn now (commit 0f09725)
 

@@ -96,7 +96,7 @@ d559ce3, op, pdbias and function as of 6db7d53, mim as of 6db7d53.
 ### MIM, bottom-up
 
 The bench mim (`signoff sim signoff/tia.toml mim --corner tt`, commit 6db7d53; riglume/mim.py
-over spice/tia.spice and signoff's cell netlist) on this branch:
+over spice/tia.spice and signoff's cell netlist), the shares as merged:
 
 | capacitor | size | um2 | pF (1.5 fF/um2) | what it holds |
 |---|---|---|---|---|
@@ -109,17 +109,17 @@ over spice/tia.spice and signoff's cell netlist) on this branch:
 | supply_filter CF | 30 x 30 um | 900 | 1.35 | the divider's lead |
 | supply_filter CXH | 14.1 x 14.1 um | 199 | 0.3 | x at high frequency |
 | **supply_filter** | | **74,880** | | |
-| bias CD (main today) | 4 x 60 x 60 um | 14,400 | 21.6 | vcas decap |
+| bias CD | 75 x 40 um | 3,000 | 4.5 | vcas above the follower's 1.77 GHz corner (doc/blocks/bias.md) |
 | pd_dummy CD, CPAD | 21.5 x 24.7, 13.5 x 14.7 um | 729.5 | 1.1 | the photodiode's 0.8 pF and pad's 0.3 pF |
 | tia_core | | 0 | | |
-| **IP on this branch** | | **90,010** | | **missed** against 87,400 (row mim_um2; signoff/pending) |
-| bias CD at 4.5 pF (75 x 40 um, on its own branch) | | 3,000 | 4.5 | |
-| **IP with that CD** | | **78,610** | | 8,790 um2 (10%) under 87,400 |
+| **IP** | | **78,610** | | 8,790 um2 (10%) under 87,400 (row mim_um2) |
 
-The bench printed `mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5,
-mim_um2=90010` and `row mim_um2, missed on the schematic: 90009.6 um2 (at most 87400)`. The
-sum with the smaller CD is by hand from that bench's shares (90,010 - 14,400 + 3,000); the row
-stays in signoff/pending until that CD is merged (doc/failures.md, F29a).
+On the filter's own branch, with the bias block's first CD (4 x 60 x 60 um, 21.6 pF,
+14,400 um2), the bench printed `mim_supply_filter_um2=74880, mim_bias_um2=14400,
+mim_pd_dummy_um2=729.5, mim_um2=90010` and the row missed (doc/failures.md, F31). With the bias
+block's CD of 4.5 pF merged, the same bench (`signoff sim signoff/tia.toml mim op --corner tt
+--samples 0 -j 2`, commit dad6cfb) printed `mim_supply_filter_um2=74880, mim_bias_um2=3000,
+mim_pd_dummy_um2=729.5, mim_um2=78610` and `row mim_um2, met: 78609.6 um2 (at most 87400)`.
 
 ### What CP, CO and CG buy in psr
 
@@ -174,7 +174,7 @@ Start-up here is the nominal sample at each corner. Start-up over 30 samples and
 1 ms ramps (architecture, section 10) was not run on this branch.
 Crossings (`make crossings XJOBS=2`, commit 94f1f7b, doc/crossings.md): vce_min over 30
 samples at x_ss_3v0_cold_bcs least 0.3046 V (met); psr nominal there 45.78 dB, the least of the
-crossings; pdbias at x_tt_cold gave no value (doc/failures.md, F29d).
+crossings; pdbias at x_tt_cold gave no value (doc/failures.md, F34).
 
 The drop's sigma fell from the first cut's 10 mV (architecture, section 10) to 1.6-1.7 mV: the
 larger common-centroid pair and mirror and the rppd dividers. Its mean rose by 6-10 mV
