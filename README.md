@@ -35,15 +35,19 @@ Three of the four leaves are drawn by script and signed off on their extraction:
 front ends, both buffers, rf_pair), bias and pd_dummy each have a configuration of kind analog
 (signoff/BLOCK.toml: DRC, LVS, capacitance extraction and the block's own row), and
 signoff/tia.toml simulates all three from their Magic extractions (capacitance only). The supply
-filter was drawn too, and signed off on its own, but taken off main again: with it, mismatch
-samples found no operating point in the whole IP (doc/failures.md, F27). The figures
-of this work's runs are in "The drawn IP" below, each naming its run and view.
+filter is on its schematic in its second cut (doc/blocks/supply_filter.md): its first cut was
+drawn (commit ca0efe0) and taken off main again (commit b6b7c01), since with it mismatch samples
+found no operating point in the whole IP (doc/failures.md, F27); the filter comes back drawn with
+the macro. The figures of this work's runs are in "The drawn IP" below, each naming its run and
+view.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), and the table below are **not yet
-regenerated** for the four drawn leaves (`make datasheet` takes about an hour): they are the
-generated figures of the run on commit cc4b1dc, with the core extracted and the supply filter,
-bias and pd_dummy on their schematics, and the operating point of that time (optran 30n/100u,
-trapezoidal; doc/failures.md, F15). View
+**The datasheet, [doc/datasheet.md](doc/datasheet.md), and the table below are older than the
+design** and are not regenerated here (`make datasheet` takes about an hour): they are the
+generated figures of the run on commit cc4b1dc, before the overload clamp, the supply filter's
+and the bias block's second cut (MIM 169,121 um2 then, 78,610 now), the drawn bias and
+pd_dummy, and the settled operating point (optran 30n/100u, trapezoidal then; 50n/300u, gear
+now; doc/failures.md, F15). This work's figures, rows and runs are in "The drawn IP" below.
+View
 **extracted core**: tia_core simulated from the netlist extracted from its drawn layout, the
 other blocks from their schematics; **model**: riglume/model.py with its parameters from block
 simulations at the same corner. The corners are tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C),
@@ -86,45 +90,49 @@ Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia
 
 Each drawn leaf comes from one KLayout script and the kit's PCells, with the script's own straight
 wires and the few helpers of layout/kitdraw.py (a PCell, a box, a via stack, a port label, a
-substrate tie, a current-density mark); `make gds` draws them into build/gds/. The supply
-filter's row below is the drawn version kept on the branch filter-layout (F27). Sizes as drawn
-(the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, clean-clone run of
-`.ci/run`, 2026-12-23):
+substrate tie, a current-density mark); `make gds` draws them into build/gds/. Sizes as drawn
+(the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, AREA_RUN):
 
-| block | script | outline (um) | area (um2) | own row (its signoff/BLOCK.toml) |
-|---|---|---|---|---|
-| tia_core | layout/tia_core.py | 130.4 x 80.2 | 10458 | core_bw |
-| bias | layout/bias.py | 131.0 x 177.2 | 23213 | bias_startup |
-| supply_filter (branch filter-layout) | layout/supply_filter.py | 548.9 x 448.4 | 246127 | filter_psr |
-| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1146.5 | dummy_psr |
-| sum | | | 280945 (0.281 mm2) | |
+| block | script | outline (um) | area (um2) | cap_cmim (um2, bench mim) | own row (its signoff/BLOCK.toml) |
+|---|---|---|---|---|---|
+| tia_core | layout/tia_core.py | 130.4 x 80.2 | CORE_AREA | 0 | core_bw |
+| bias | layout/bias.py | 131.0 x 53.2 | BIAS_AREA | 3,000 | bias_startup |
+| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | DUMMY_AREA | 729.5 | dummy_psr |
+| supply_filter | not drawn in its second cut (schematic only) | | | 74,880 | filter_psr (pending) |
+| sum | | | DRAWN_SUM (the three drawn leaves) | 78,610 (row mim_um2, at most 87,400) | |
 
-The redrawn core (`signoff run signoff/tia_core.toml`, 2026-12-23, commit 4cb66f7; the core
-extracted, the other blocks on their schematics): 376.4 fF of extracted wiring (342.3 fF before
-its straps were widened), core_bw 586.6 MHz at tt, 608.2 at slow, 524.7 at fast and 401.6 at
-fast_wcs (limit 250), DRC clean, LVS matched, the layout fault caught.
+The supply filter's first cut was drawn once (548.9 x 448.4 um, 246,127 um2, commit ca0efe0) and
+reverted (commit b6b7c01, F27); its second cut is on its schematic, and its drawn configuration
+(signoff/supply_filter.toml with the locked row filter_psr) stands in signoff/pending until the
+macro draws it. The MIM figures are from the bench mim (`signoff sim signoff/tia.toml mim op
+--corner tt --samples 0 -j 2`, commit dad6cfb), which sums each cap_cmim of the schematics'
+and extractions' netlists (riglume/mim.py).
 
-The supply filter's cap_cmim arrays (CP 88 pF, CO 95 pF, CG 25 pF and the smaller ones) take most
-of its area. Its pass device MP is drawn as 60 fingers of 200 um (the extraction writes each
-finger as a device, so fewer, wider fingers keep the whole-IP transients short).
+The core carries the overload clamp (doc/blocks/clamp.md): through a 2 mA, 2 ns pulse the input
+rises at most 0.0995 V, vddf dips at most 48.0 mV and the output is back within 1 mV in at most
+2.61 ns at the four corners (rows overload_in_rise, overload_vddf_sag, overload_recovery;
+`signoff sim signoff/tia.toml recovery loop vcas_step --corner tt,slow,fast,fast_wcs --samples
+0 -j 1`, commit 733b2f7, extracted). The clamp lowers the DC linear range to 87-101 uA of DC
+light at 1 dB compression (it was 188-222 uA); pulses stay within 0.07 dB to 60 uA (datasheet
+runs on commit ae55d66, doc/blocks/clamp.md). The core's vcas runs on TopMetal1 spines from a pin
+on the axis: 0.885 Ohm to the farthest collector strap, by hand from the drawn widths (S8).
 
-![The four drawn leaves side by side, each named with its size](doc/plots/leaves.png)
+![The three drawn leaves side by side, each named with its size](doc/plots/leaves.png)
 
-The picture was made by `make leaves-plot` (riglume/leaves_plot.py, KLayout) before the supply
-filter was taken off main; on main the target draws the three leaves there.
+The picture is made by `make leaves-plot` (riglume/leaves_plot.py, KLayout; commit fbe99a2).
 
 Current density (review R20): every strap and via array that carries 50 uA or more is marked in
 the GDS; `make em` (run by `make check`) sets the em bench's currents, at every corner dark and
 with 100 uA of DC light, against the widths and cuts that riglume/em.py reads from the GDS, under
 the kit's current-density rules ("SG13G2 Process Specification", Rev. 1.2, section 2.15) with at
-least 20% margin: [doc/em.md](doc/em.md). The supply filter is not in that table.
+least 20% margin: [doc/em.md](doc/em.md). The supply filter, on its schematic, is not in that table.
 
-The operating point (doc/failures.md, F15): every configuration finds it by a 100 us
-pseudo-transient in 30 ns steps with gear integration. Under the trapezoidal rule the extracted
-leaves' floating resistor-body nets left wrong small-signal figures at fast (a0 11.46 against
-13.92) and 8 of 90 mismatch samples without an operating point. `make op-check` compares every
-small-signal row under a second setting: at fast_wcs they still differ by up to 1.6% (phase
-margin), 1.0% (bandwidth) and 0.7% (a0), against the 0.5% sought; F15 stays open with its table.
+The operating point (doc/failures.md, F15): every configuration finds it by a 300 us
+pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the
+trapezoidal rule the extracted leaves' floating resistor-body nets left wrong small-signal
+figures at fast (a0 11.46 against 13.92) and 8 of 90 mismatch samples without an operating
+point; a 100 us run ended 0.7% short of the settled point; 100n/300u lost a sample. OPCHECK_README
+Start-up over mismatch (`make startup-mc`, doc/startup.md): STARTUP_README
 
 ![Layout of tia_core, drawn by layout/tia_core.py](doc/plots/tia_core.png)
 
@@ -144,15 +152,17 @@ the datasheet, [doc/datasheet.md](doc/datasheet.md), from `make datasheet-runs`,
 core extracted.
 
 What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
-prints. Today it holds the four ambient-light cancellation rows and the block alc, which are the
-next work, so `signoff run signoff/tia.toml` ends SIGNOFF OPEN; the four drawn blocks' own
-configurations end SIGNOFF PASS.
+prints. Today it holds the four ambient-light cancellation rows and the block alc, the macro
+(the product cell tia drawn as one top cell) and the supply filter's drawn configuration, which
+are the next work, so `signoff run signoff/tia.toml` ends SIGNOFF OPEN; the three drawn blocks'
+own configurations end SIGNOFF PASS.
 
 ## Tools this project needs
 
 - `signoff` (the machine's sign-off command): `make check` runs `signoff run` on every
   configuration in signoff/. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-  off; tia.toml ends SIGNOFF OPEN with only the cancellation rows and alc pending.
+  off; tia.toml ends SIGNOFF OPEN with only the cancellation rows and the parts alc, macro and
+  supply_filter pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), xschem 3.4, KLayout 0.30
   (draws the blocks with the kit's PCells), GNU make, patch, python3 with numpy, pytest and
   klayout (the module, which riglume/em.py reads the GDS with)
@@ -169,7 +179,7 @@ environment under build/, as `.ci/run` does:
 
 ## Use
 
-- `make`: netlists the leaves, draws the four blocks, runs each bench once at the typical corner
+- `make`: netlists the leaves, draws the three drawn blocks, runs each bench once at the typical corner
   (no mismatch), side by side on the machine's cores (JOBS, default all), and prints one table
   (build/results_tt.md).
 - `make check`: the test command. Builds everything from source (netlists, GDS), runs the
@@ -177,15 +187,18 @@ environment under build/, as `.ci/run` does:
   signoff/tia.toml (corners, 30-sample mismatch runs, the planted faults and the model bench) and
   signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
   About 9 minutes on 8 cores.
-- `make gds`, `make layout-plot`, `make leaves-plot`, `make plots`: the four blocks' GDS
-  (build/gds, never committed), the core's picture, the four leaves side by side, the
+- `make gds`, `make layout-plot`, `make leaves-plot`, `make plots`: the three blocks' GDS
+  (build/gds, never committed), the core's picture, the three drawn leaves side by side, the
   datasheet's curves.
 - `make em`: the current-density table (build/em/em.md; `make em EM_OUT=doc/em.md` for the
   committed one); part of `make check`.
 - `make op-check`: the small-signal rows under two operating-point settings (outside CI;
   build/opcheck/table.md, doc/failures.md F15).
 - `make crossings`: every bench once at the five crossings outside CI (crossings/crossings.toml,
-  on the schematic); writes doc/crossings.md.
+  the drawn leaves extracted), and the op bench over 30 samples at x_ss_3v0_cold_bcs; writes
+  doc/crossings.md.
+- `make startup-mc`: the function bench over 30 mismatch samples at slow and fast with 1 us and
+  1 ms supply ramps (outside CI); writes doc/startup.md.
 - `make datasheet-runs`: the datasheet's benches (datasheet/datasheet.toml) at the four corners
   and the offset over 300 samples at tt, outside CI (about an hour on 3 cores); keeps each run's
   printed lines in doc/datasheet/results/ and writes results/summary.md. `make
@@ -203,14 +216,16 @@ environment under build/, as `.ci/run` does:
 |---|---|
 | xschem/ | leaf cells: fe, buf, rf_pair, bias, supply_filter, pd_dummy (sizes and reasons beside the devices) |
 | spice/ | tia_core (the unit that is drawn), tia_open (five loops open), tia (the product) |
-| layout/ | tia_core.py, bias.py, supply_filter.py, pd_dummy.py: each block drawn by script from the kit's PCells (make gds); kitdraw.py, the helpers they share |
+| layout/ | tia_core.py, bias.py, pd_dummy.py: each block drawn by script from the kit's PCells (make gds); kitdraw.py, the helpers they share |
 | em/em.toml, benches/em.sp, riglume/em.py | the current-density run: the straps' currents at every corner and the table against the GDS (tests in tests/test_em.py) |
 | riglume/opcheck.py | make op-check's comparison of two runs' rows (tests in tests/test_opcheck.py) |
-| riglume/leaves_plot.py | the picture of the four drawn leaves |
-| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias, and the datasheet's recovery, dclight, psr_curve, noise_curve, vcm; harness.sp holds the package, photodiode and output loads that every deck includes; op places the four blocks itself, wired as tia_open and tia (tests/test_op_wiring.py); model/ holds the model bench's decks |
+| riglume/leaves_plot.py | the picture of the three drawn leaves |
+| benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias, recovery (the overload clamp's rows), and the datasheet's dclight, linearity, clamp_cin, psr_curve, noise_curve, vcm; harness.sp holds the package, photodiode and output loads that every deck includes; op places the four blocks itself, wired as tia_open and tia (tests/test_op_wiring.py); model/ holds the model bench's decks |
 | riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step, overload recovery, DC transfer); tests in tests/test_measure.py |
 | riglume/model.py, riglume/model_bench.py | the Python model as its equations; its command bench (parameters from block simulations, comparison with the whole IP); tests in tests/test_model.py |
-| signoff/ | tia.toml (kind models, the whole IP with tia_core, bias and pd_dummy extracted), tia_core.toml, bias.toml, supply_filter.toml, pd_dummy.toml (kind analog, each drawn block with its own row), the locked limits files (copied), pending |
+| signoff/ | tia.toml (kind models, the whole IP with tia_core, bias and pd_dummy extracted), tia_core.toml, bias.toml, pd_dummy.toml (kind analog, each drawn block with its own row), the locked limits files (copied), pending |
+| riglume/mim.py | bench mim: the IP's cap_cmim area from its netlists, each block's share (tests in tests/test_mim.py) |
+| startup/ | `make startup-mc`'s configuration and its table generator (doc/startup.md; tests in tests/test_startup_table.py) |
 | crossings/ | the crossings run's configuration, its table generator and its notes |
 | datasheet/ | datasheet.toml: signoff/tia.toml plus the datasheet's benches (recovery, dclight, psr_curve, noise_curve, vcm), no rows |
 | riglume/datasheet.py, riglume/curves.py | the datasheet runs' records and summary (tests in tests/test_datasheet.py); the datasheet's curves |
@@ -233,12 +248,14 @@ environment under build/, as `.ci/run` does:
   probe's current-injection run, since Tian's formula is zero across a wire between two
   one-ports (doc/failures.md, F9).
 - R_f is 4.8 kOhm, not 4.4 kOhm: at 4.33 kOhm the fast corner gave 70.7 dBOhm (doc/failures.md, F2).
-- Every operating point is a 100 us pseudo-transient from rest (doc/failures.md, F4); the model
-  bench's noise deck alone starts a Newton iteration from the closed loop's node levels (F16).
+- Every operating point is a 300 us pseudo-transient from rest in 50 ns steps, gear
+  (doc/failures.md, F4, F15); the model bench's noise deck alone starts a Newton iteration from
+  the closed loop's node levels (F16).
 - The op bench places the IP's four blocks itself, wired as tia_open and tia, so that signoff can
   read the nets inside the extracted core (F14); tests/test_op_wiring.py keeps the copy true.
-- The crossings run (doc/crossings.md) was made on the schematic, when the op bench could not
-  yet read the extracted core; it has not been rerun on the extracted core.
+- The crossings run (doc/crossings.md) is of commit 94f1f7b: the supply filter's second cut with
+  the drawn leaves extracted, before the overload clamp and the bias block's smaller CD were
+  merged; it has not been rerun since.
 - The model's parameters come from the front ends opened by sums of the loop probes' injection
   runs at the closed loop's operating point, rather than from a separate deck with the loop cut
   (riglume/model_bench.py): the same operating point as the run that it is compared with.

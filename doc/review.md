@@ -62,6 +62,35 @@ drawn leaf simulated from its extraction.
 |---|---|---|---|---|---|
 | R20 (serious) | the source current passed through 2 x 2 Via2 arrays rated for 1.6 mA; other straps on the limit | layout/tia_core.py sizes every strap and via array for the worst corner with 100 uA of DC light: Q3 5 x 1 collector and 2 x 3 emitter cuts with 1 um straps, Q2 3 x 1 collector cuts and its emitter straight to a 5 um Metal4 vss bar, 2 um col and x tracks, 1.6 um drain bar and col lanes with 3 x 3 cuts, a 3 um Metal2 vddf bar with a via at every source strip, R_L and RE heads with 3 and 2 cuts; vss leaves by Metal4, the substrate ring touches it at one point. The bias block's straps are sized the same way (layout/bias.py). Every strap carrying 50 uA or more is marked in the GDS | riglume/em.py (tests/test_em.py) in `make check` (`make em`): the em bench's currents at every corner, dark and with 100 uA, against the widths and cuts read from the GDS; doc/em.md | worst margin 26.5% (core.col_lane_track.v2, 2.647 of 3.600 mA, slow with 100 uA), 163 marks of tia_core and bias, none under 20% (`make em EM_OUT=doc/em.md`, currents from the schematic, 2026-12-23) | handled for tia_core and bias; the supply filter's straps are marked in its layout but its currents are not in the em bench yet |
 | R21 | the two halves' straps were translated copies | the matched rows read S R R S R S S R, each side a common centroid and the mirror image of the other; every device is placed mirrored with its half and its straps' offsets change sign with the side (npn_row), so the replica's wiring is the signal's reflected. The R_f row stays ABBAABBA, since a mirrored order's head joins cross (its joins are Metal1 heads of fractions of an ohm) | layout/tia_core.py; row offset | see the sign-off run in the README | handled in the capacitance view; the wiring resistance (parasitics rc) was not rerun |
-| R22 | a 2 mA, 2 ns pulse saturates Q3 and Q1 and pulls the rails down | no clamp yet: it comes with the second channel, which shares the rails | benches/recovery.sp now prints vddf_sag_mv, vcas_sag_mv, pdk_sag_mv and vddf_50ns_mv | tt, tia_core, bias and pd_dummy extracted, the supply filter on its schematic (`signoff sim datasheet/datasheet.toml recovery --corner tt`, 2026-12-23): vddf dips 325 mV, vcas 138 mV, pdk 122 mV, vddf still 38 mV low 50 ns after the pulse; in reaches 2.25 V from 1.63 V | open: the clamp comes with the second channel; the other corners and the datasheet's table were not rerun |
-| R23 | the operating point failed at fast with 100 uA of DC light | the configurations' operating point is now a 300 us pseudo-transient in 100 ns steps ([vars] optran); the em bench solves every corner with 0 and 100 uA on the schematic, and the pdbias bench (gear) with the leaves extracted | `make em` (8 runs), pdbias in `signoff run signoff/tia.toml` | every corner converges | handled for the benches run here; the datasheet's dclight bench was not rerun |
-| R24 (serious) | the extracted core's small-signal figures at fast depended on the operating-point recipe (F15) | optran 0 0 0 100n 300u 0 in place of 30n/100u for every configuration; `make op-check` compares every small-signal row at every corner and mismatch sample against optran 0 0 0 50n 200u 0 | `make op-check`, its table in doc/failures.md, F15 | at fast_wcs the settings 30n/100u and 100n/300u (both gear) differ by up to 1.6% (phase margin), 1.0% (bw), 0.7% (a0); zt, noise, psr within 0.15% | open: the 0.5% agreement is not reached (F15) |
+| R22 | a 2 mA, 2 ns pulse saturates Q3 and Q1 and pulls the rails down | the overload clamp in each front end (QCA/QCB from in to col, base on vr = vcas + 100 uA x RR; doc/blocks/clamp.md), drawn in layout/tia_core.py mirrored with its half | rows overload_in_rise, overload_vddf_sag, overload_recovery at every corner; fault clamp_off | before (commit a18e16c, tt, `signoff sim datasheet/datasheet.toml recovery --corner tt`): vddf dipped 325 mV, vcas 138 mV, in rose 0.62 V; with the clamp (commit 733b2f7, four corners, as S4 below): in rises at most 0.0995 V, vddf dips at most 48.0 mV, vcas at most 25.2 mV, back within 1 mV in at most 2.61 ns | closed by the clamp (S4) |
+| R23 | the operating point failed at fast with 100 uA of DC light | the configurations' operating point is a 300 us pseudo-transient in 50 ns steps with gear ([vars] optran = 0 0 0 50n 300u 0; F15); the em bench solves every corner with 0 and 100 uA on the schematic, and the pdbias bench with the leaves extracted | `make em`, pdbias in `signoff run signoff/tia.toml` (CI run) | every corner converges | handled for the rows' benches; the datasheet's dclight bench lost one point (380 uA at slow) with the clamp (F29) |
+| R24 (serious) | the extracted core's small-signal figures at fast depended on the operating-point recipe (F15) | every configuration's optran 0 0 0 50n 300u 0 with gear (it was 30n/100u, and 100n/300u before that); `make op-check` compares every small-signal row at every corner and mismatch sample against optran 0 0 0 50n 600u 0 | `make op-check`, its table in doc/failures.md, F15 | OPCHECK_SUMMARY | OPCHECK_STATUS |
+
+
+## Review of the drawn leaves: R25-R29, and of the second-cut plan: S1-S8
+
+"Riglume TIA: design review of the plan", sections "Review of the drawn leaves" (R25-R29, four
+of them serious) and "Review of the second-cut plan" (S1-S8, five serious). The second cut of
+the architecture's section 10 answers them: the overload clamp in the core, then the supply
+filter's and the bias block's capacitors sized from the poles and charges they hold, the drop's
+spread cut, a settled operating point. "Extracted" means tia_core, bias and pd_dummy simulated
+from their Magic extractions (capacitance only) and the supply filter from its schematic, as
+signoff/tia.toml configures them; the supply filter is not drawn in its second cut. The rows
+named are signoff/tia.toml's; "CI run" is the clean-clone `.ci/run` named at the end of this
+section.
+
+| id | finding | what the design does | shown by | figure (run) | status |
+|---|---|---|---|---|---|
+| R25 (serious) | the IP used 97% of the kit's recommended MIM for a whole chip | filter CP 59 pF and CO 29 pF sized together against RP for the psr budget, CG 12.5 pF, CV dropped (doc/blocks/supply_filter.md, "Second cut"); bias CD 4.5 pF from its 1.77 GHz pole, drawn over the block's devices (doc/blocks/bias.md) | bench mim, row mim_um2 (<= 87,400 um2) | 78,610 um2: filter 74,880, bias 3,000, pd_dummy 729.5, core 0 (`signoff sim signoff/tia.toml mim op --corner tt --samples 0 -j 2`, commit dad6cfb; CI run) | handled on the schematics' netlists; the filter's drawn outline waits for the macro (signoff/pending, supply_filter) |
+| R26 (serious) | the drop spread with the error amplifier's offset; the vcas follower ran out of headroom | a 4 x 20/4 common-centroid input pair and 4 x 4/8 mirror, rppd dividers (xschem/supply_filter.sch) | rows drop_sigma (<= 4 mV over 30 samples, every corner), vce_min_mismatch (slow), filter_drop_mismatch (fast_wcs); crossings | sigma 1.65, 1.59, 1.73, 1.73 mV at tt, slow, fast, fast_wcs; least vce_min of 30 at slow 0.319 V; largest drop of 30 at fast_wcs 0.274 V (filter branch, commit 6db7d53, `signoff sim signoff/tia.toml op --corner C --samples 30 -j 2`); x_ss_3v0_cold_bcs over 30 samples: least vce_min 0.3046 V (`make crossings`, commit 94f1f7b; doc/crossings.md) | handled |
+| R27 (serious) | the operating point was not settled; start-up over mismatch never shown | every configuration's operating point is optran 0 0 0 50n 300u 0 with gear (F15); `make op-check` against 50n/600u; `make startup-mc` | `make op-check`; `make startup-mc` (doc/startup.md) | OPCHECK_SUMMARY; STARTUP_SUMMARY | OPCHECK_STATUS |
+| R28 (serious) | the loops and the nets between blocks exist only in SPICE | not in this work: the macro (architecture, section 11) | signoff/pending, part macro | | open: the macro is the next work |
+| R29 | documents out of date or wrong | README: the drawn-IP table, the filter's history (drawn at commit ca0efe0, reverted by b6b7c01, F27) without a branch that the repository lacks, the stale results table's header with its reason; doc/datasheet.md carries a notice that it is older than the design; this file's R22-R24 follow the configurations; signoff/pending lists the part supply_filter with its locked row filter_psr | reading README.md, doc/datasheet.md, doc/review.md and signoff/pending against the files | | handled for the files named; doc/datasheet.md itself is not regenerated (`make datasheet`, about an hour) |
+| S1 (serious) | a pdk feed through a junction has no headroom | pdk is vddf through RP (rppd, 0.52 kOhm), no junction | rows pdk_feed (vddf - pdk <= 0.3 V through the 2 mA pulse), pd_bias_min_budget (>= 0.2 V), pd_bias_shift | vddf - pdk at most 0.078 V (fast); pd_bias_min least PDMIN_LEAST; pd_bias_shift at most PDSHIFT_MAX (CI run) | handled |
+| S2 (serious) | the pdk path sets psr; the vddf decap was budgeted on C_pass alone | CO x CP sized together against RP (at most 0.7 kOhm); the psr bench prints pdk_rej_db, -20 log pdk/vdd at 50 MHz | row psr_budget (>= 45 dB, worst of 30 samples, every corner) | pdk_rej_db 28.1, 29.7, 26.5, 30.7 dB; psr worst of 30: PSR_WORST (CI run) | handled; at the crossing x_ss_3v0_cold_bcs the nominal psr is 45.78 dB and its 30 samples were not run (doc/crossings.md) |
+| S3 (serious) | the first MIM budget was below what the kept capacitors used | budget 87,400 um2 for the one-channel IP, set bottom-up; each capacitor's share and the psr it buys in doc/blocks/supply_filter.md | row mim_um2 | 78,610 um2 (as R25) | handled |
+| S4 (serious) | an overload on smaller decaps takes down the shared rails | the overload clamp first (QCA/QCB from in to col, base on vr; doc/blocks/clamp.md), then CO and CD sized against the charge that is left | rows overload_in_rise (<= 0.25 V), overload_vddf_sag (<= 100 mV), overload_recovery (<= 10 ns); fault clamp_off | in rises 0.074, 0.079, 0.074, 0.0995 V; vddf dips 41.3, 36.7, 48.0, 40.6 mV; back within 1 mV in 1.75, 1.68, 2.07, 2.61 ns at tt, slow, fast, fast_wcs (`signoff sim signoff/tia.toml recovery loop vcas_step --corner tt,slow,fast,fast_wcs --samples 0 -j 1`, commit 733b2f7); clamp_off on a patched copy at tt: 0.618 V, 326.5 mV, 14.7 ns | handled; R22 closed |
+| S5 (serious) | a second channel on the shared filter breaks the power row and the pass device's headroom | the product judged by the rows stays one channel; a two-channel cell is its own, planned when built | row power | POWER_TT mW at tt (CI run) | handled for the one channel |
+| S6 | the tap cannot rise far | the tap stays at vddf/2; the cut comes from the larger common-centroid pair (doc/blocks/supply_filter.md, RB1/RB2) | row drop_sigma | as R26 | handled |
+| S7 | the one-channel tia called a two-channel cell | the macro is the one-channel product cell tia (signoff/pending, part macro) | | | open with the macro |
+| S8 | strap resistance unchecked | the core's vcas enters on a TopMetal1 bar on the axis and runs on TopMetal1/Metal5 spines over both Metal2 tracks, with via stacks in every gap (layout/tia_core.py); by hand from the drawn widths and the kit's sheet and via resistances | doc/blocks/clamp.md, "vcas strap"; F28 | 0.885 Ohm (typical, 1.663 Ohm at the kit's high corner) from the core's pin to the farthest collector strap, against 3.82 Ohm before; each collector's own via stack 7.8 Ohm (commit 0f09725) | handled inside the core; the wire from the bias block's follower to the core's pin (at most 1.1 Ohm left) is drawn with the macro |
