@@ -487,3 +487,14 @@ the C_gd cancellation.
   (0.389 V at slow with 21.6 pF). CD stays at 4.5 pF.
 - Then: with the clamp merged (commit 733b2f7), the recovery bench at four corners gives vcas
   dips of 15.6-25.2 mV on 4.5 pF, and the comment cites them (xschem/bias.sch, doc/blocks/bias.md).
+
+## F37. Two budget rows over mismatch were judged at tt only (configuration)
+- Seen: `make op-check`'s run a (commit dad6cfb, 2026-12-23): "row psr_budget, met: 58.58 dB at
+  tt sample 27; 30 values", while the same run's psr_mismatch (tt, slow, fast) reached 45.82 dB
+  at fast sample 27.
+- Cause: a row with samples = 30 and no corners is judged over its samples at the typical corner
+  only (`signoff help spec`: "at the typical corner or its corners"); psr_budget and drop_sigma
+  named no corners, while the budget holds at every corner.
+- Fix: both rows name the four corners (signoff/tia.toml). The filter's own runs of each corner
+  with its samples (doc/blocks/supply_filter.md) had met them: psr worst 45.69 dB at slow,
+  sigma at most 1.73 mV.
