@@ -358,10 +358,16 @@ the C_gd cancellation.
   (commit 4cb66f7) lost tt sample 21 the same way.
 - Fix: none yet. The drawn filter (layout/supply_filter.py, signoff/supply_filter.toml, which
   passed DRC, LVS and filter_psr at four corners in both clean-clone runs, and its schematic) is
-  taken off main again and kept on the branch filter-layout; main keeps the filter's earlier
+  taken off main again (commit b6b7c01; the drawn version stays in the history, commits ca0efe0
+  to 74f54fd); main keeps the filter's earlier
   schematic, under which every row is met (`signoff sim signoff/tia.toml function pulse op
   pdbias vcas_step --samples 0` and make op-check's run b, 2026-12-23). The filter comes back
   when an operating-point recipe converges on every sample with it.
+- Since: the filter's second cut (doc/blocks/supply_filter.md) is on its schematic, and the
+  configurations' recipe is optran 50n/300u with gear (F15), under which every sample of the
+  rows' runs converged with tia_core, bias and pd_dummy extracted (`make op-check`, F15). The
+  second cut's drawn version, and whether the recipe holds with it extracted, come with the
+  macro (signoff/pending, part supply_filter).
 
 ## F28. The core's vcas strap is about twice review S8's 2 Ohm (layout, core)
 - Seen: by hand from layout/tia_core.py's drawn widths (commit ae55d66) and the kit's sheet
@@ -471,10 +477,11 @@ the C_gd cancellation.
   four floating resistor-body nets (1e15 Ohm ties); the bias block's notes record the same
   failure at fast_wcs with the first layout, cured there by the same finer step or by joining
   the floating nets to vss.
-- Fix: none yet. The recipe is the configuration's, and a change must pass `make op-check` at
-  every corner with its samples (F15, review R27); not run in this work. Until then
-  signoff/tia.toml's rows psr, noise, vce, vce_min, filter_drop, pd_bias_shift and
-  pd_bias_min have no value at tt (pdbias failed there the same way, same commit).
+- Fix: the configurations' recipe became optran 0 0 0 50n 300u 0 with gear (F15), chosen on
+  every corner's samples and checked by `make op-check`. Under it the tt operating point of the
+  merged design converges with the bias block extracted (`signoff sim signoff/tia.toml mim op
+  --corner tt --samples 0 -j 2`, commit dad6cfb: vce_max 1.0077 V, vce_min 0.6301 V, drop
+  0.2500 V), and so do the rows' runs at every corner (F15).
 
 ## F36. CD's stated reason named an overload clamp that is not built (bias, second cut)
 - Seen: xschem/bias.sch (commit 20d5077) gave CD's charge as "2-3 pC in 2 ns with the core's
