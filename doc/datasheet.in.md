@@ -20,8 +20,8 @@ The stage inverts: photocurrent into `in` makes outn fall, so v(outp, outn) rise
 Every figure below is on v(outp, outn).
 
 Views: **extracted core** means tia_core (both front ends, both buffers and rf_pair, drawn by
-layout/tia_core.py) simulated from its extracted netlist (capacitance only), with the supply
-filter, bias and pd_dummy from their schematics (they are not drawn). **Model** means
+layout/tia_core.py), bias and pd_dummy simulated from their extracted netlists (capacitance
+only), with the supply filter from its schematic (it is not drawn in its second cut). **Model** means
 riglume/model.py with its parameters from block simulations at the same corner (section
 "Model"). Nothing here is from a laboratory measurement.
 
