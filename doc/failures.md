@@ -37,7 +37,7 @@ typical corner outside the project's benches; they are not kept.
   the filter's regulator): a scratch count over 30 tt mismatch seeds failed 4 with both, 0
   with either one replaced by a stub. The circuit itself starts (function bench); the
   solver's path did not.
-- Fix: the configuration's [spice] init sets `optran 0 0 0 30n 100u 0`: every operating
+- Fix: the configuration's [spice] init sets optran (then `0 0 0 30n 100u 0`, now 50n/300u, F15): every operating
   point is a 100 us pseudo-transient from rest with all sources at their values, 20 times the
   slowest start-up of the function bench. Scratch count: 0 of 30 failed; where Newton had
   converged (seed 1) the offset agreed within 3 uV. signoff notes each such run ("converged only
@@ -183,7 +183,7 @@ the C_gd cancellation.
   small") in 8 of 90 mismatch samples (tt 7, 18; fast 15, 22, 24, 25, 27, 29) at 100n/300u;
   with gear, 30n/100u, 50n/200u and 200n/300u converged on all nine samples tried, and 100n/300u
   and 100n/200u failed on tt sample 1 (offset deck, plain ngspice, build/scratch/conv2).
-- Fix: every configuration's operating point is `optran 0 0 0 30n 100u 0` with `method=gear`
+- Fix then: every configuration's operating point was `optran 0 0 0 30n 100u 0` with `method=gear`
   ([vars] optran and [spice] options of each signoff/*.toml). Under it the 30-sample runs converge
   at tt, slow and fast (psr_mismatch and offset, 90 samples each).
 - `make op-check` (outside CI): every small-signal bench of signoff/tia.toml (ac, noise, psr,
@@ -208,11 +208,30 @@ the C_gd cancellation.
 | zt | 4 | 0.050% | fast_wcs | 73.3463 | 73.3827 | yes |
 | sensitivity | 4 | 0.006% | fast_wcs | -30.4966 | -30.4947 | yes |
 
-- Status: **open.** At fast_wcs the two settings still differ by up to 1.6% in a loop's phase
-  margin, 1.0% in bandwidth and 0.7% in a0 (model_bw's row is an error in percent, so its
-  relative change is large: 1.27% against 1.89%); ac's zt, noise, psr and the model's
-  sensitivity agree within 0.15%. Every row is met under both. The comparison has not been rerun
-  with all four leaves extracted, and psr_mismatch and offset were compared under neither pair.
+- Status then: at fast_wcs the two settings differed by up to 1.6% in a loop's phase margin,
+  1.0% in bandwidth and 0.7% in a0; ac's zt, noise, psr and the model's sensitivity agreed
+  within 0.15%. The 30n/100u run was the unsettled one: a 100 us pseudo-transient ends 0.7%
+  short of the settled point whatever its step (tool notes; review R27).
+- Choosing a settled recipe (2026-12-23, review R27), gear and reltol 1e-4 throughout, tia_core,
+  bias and pd_dummy extracted (commit 2eade43's leaves, the supply filter's first cut on its
+  schematic, unless named):
+
+| recipe (optran 0 0 0 STEP LENGTH 0) | run | what it gave |
+|---|---|---|
+| 30n/100u (the configurations' until now) | review R27, loop and ac at fast_wcs | a0 13.144, bw 397.85 MHz, least margin 61.21 deg: 0.7% short |
+| 100n/300u, 100n/200u | F15 above, offset deck | lost tt sample 1 |
+| 30n/300u | `signoff sim signoff/tia.toml offset -j 2 -D optran=...` (tt, slow, fast, 90 samples) | every sample converged; worst 9.98 mV (fast sample 7); 14 min 15 s on 2 cores |
+| 50n/300u | the same, 90 samples | every sample converged; worst 9.1665, 8.6099, 9.9828 mV at tt, slow, fast |
+| 50n/600u | the same at fast, 30 samples | every sample converged; worst 9.9828 mV, as 50n/300u to 5 digits |
+| 50n/300u and 50n/600u | `signoff sim signoff/tia.toml loop ac --corner fast_wcs -j 2 -D optran=...` | both: zt 73.3824 dBOhm, bw 401.717 MHz, a0 13.2397 and 13.2404, least margin 60.2693 deg (the review's 100n/1m: 13.241, 401.75, 60.26) |
+| time of one pulse run at tt, one thread | `signoff sim signoff/tia.toml pulse --corner tt -j 1 -D optran=...` | 30n/100u 28.2 s, 30n/300u 45.6 s, 50n/300u 34.8 s, 100n/300u 26.3 s |
+
+- Fix: every configuration's operating point is `optran 0 0 0 50n 300u 0` with gear ([vars]
+  optran of each signoff/*.toml, and the function bench's t=0 line): 300 us is settled, 50 ns
+  steps converged on every sample tried, at three quarters of the 30 ns step's time.
+  `make op-check` compares it with 50n/600u (OPCHECK_B), row by row over every corner and sample;
+  riglume/opcheck.py takes a row in percent (model_bw) in percentage points.
+OPCHECK_F15
 
 ## F16. The model's noise deck could not find its operating point from rest (model bench)
 - Seen: a scratch copy of benches/model/noise.sp at tt (both front ends' inputs and R_f ends
@@ -333,7 +352,8 @@ the C_gd cancellation.
   the DC node voltages equal within 3 uV).
 - Cause: the same as F15: the extraction's floating resistor-body nets under a 30 ns, 100 us
   pseudo-transient.
-- Fix: the configurations' operating point is optran 0 0 0 100n 300u 0 (F15); op and function
+- Fix: the configurations' operating point was then optran 0 0 0 100n 300u 0 (it went back to
+  30n/100u when 100n/300u lost tt sample 1, and is now 50n/300u: F15); op and function
   at fast and fast_wcs converge with bias and pd_dummy extracted (`signoff sim signoff/tia.toml
   op function --corner fast_wcs,fast`, 2026-12-23: vce_max 1.239/1.268 V, settle 11.9/5.0 us).
 
