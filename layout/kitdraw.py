@@ -1,7 +1,7 @@
 # kitdraw: the few helpers that every Riglume layout script shares (architecture, section 9.1):
 # a cell built from the kit's PCells (library SG13_dev), boxes, the kit's via stacks, port labels
 # and current-density marks, and writing the GDS. Nothing here places or routes by itself; each
-# block's script (tia_core.py, bias.py, supply_filter.py, pd_dummy.py) draws its own wires.
+# block's script (tia_core.py, bias.py, pd_dummy.py) draws its own wires.
 #
 #   import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 #   from kitdraw import Drawing

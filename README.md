@@ -103,7 +103,7 @@ substrate tie, a current-density mark); `make gds` draws them into build/gds/. S
 
 The supply filter's first cut was drawn once (548.9 x 448.4 um, 246,127 um2, commit ca0efe0) and
 reverted (commit b6b7c01, F27); its second cut is on its schematic, and its drawn configuration
-(signoff/supply_filter.toml with the locked row filter_psr) stands in signoff/pending until the
+(with the locked row filter_psr of signoff/supply_filter.limits.toml) stands in signoff/pending until the
 macro draws it. The MIM figures are from the bench mim (`signoff sim signoff/tia.toml mim op
 --corner tt --samples 0 -j 2`, commit dad6cfb), which sums each cap_cmim of the schematics'
 and extractions' netlists (riglume/mim.py).
