@@ -131,7 +131,9 @@ The operating point (doc/failures.md, F15): every configuration finds it by a 30
 pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the
 trapezoidal rule the extracted leaves' floating resistor-body nets left wrong small-signal
 figures at fast (a0 11.46 against 13.92) and 8 of 90 mismatch samples without an operating
-point; a 100 us run ended 0.7% short of the settled point; 100n/300u lost a sample. OPCHECK_README
+point; a 100 us run ended 0.7% short of the settled point; 100n/300u lost a sample. `make op-check` compares every small-signal row, at every corner and
+mismatch sample, with a 600 us run: every sample converged under both and every row agrees
+within 0.003% (commit dad6cfb; F15's table).
 Start-up over mismatch (`make startup-mc`, doc/startup.md): STARTUP_README
 
 ![Layout of tia_core, drawn by layout/tia_core.py](doc/plots/tia_core.png)

@@ -231,7 +231,33 @@ the C_gd cancellation.
   steps converged on every sample tried, at three quarters of the 30 ns step's time.
   `make op-check` compares it with 50n/600u (OPCHECK_B), row by row over every corner and sample;
   riglume/opcheck.py takes a row in percent (model_bw) in percentage points.
-OPCHECK_F15
+- `make op-check` on commit dad6cfb (2026-12-23; the overload clamp, the filter's second cut on
+  its schematic, the bias block's 4.5 pF CD; tia_core, bias and pd_dummy extracted): run a
+  (`signoff sim signoff/tia.toml ac noise psr loop offset model -j 3 --out build/opcheck/a`, the
+  configuration's 50n/300u) and run b (the same with `-D optran="0 0 0 50n 600u 0"`, -j 4, started
+  by hand after the target's own run b was stopped by mistake), compared by `python3 -m
+  riglume.opcheck` (exit 0). Every sample of both runs converged at every corner (no row "not
+  measured"); psr_budget took its samples at tt only in these runs (F37):
+
+| row | places | largest difference | where | optran 0 0 0 50n 300u 0 | optran 0 0 0 50n 600u 0 | within 0.5% |
+|---|---|---|---|---|---|---|
+| offset | 90 | 0.003% | fast sample 8 | 0.00072167 | 0.000721689 | yes |
+| a0 | 8 | 0.000% | tt | 16.4634 | 16.4634 | yes |
+| a0_max | 8 | 0.000% | tt | 16.4634 | 16.4634 | yes |
+| bw | 4 | 0.000% | tt | 585.653 | 585.653 | yes |
+| bw_stretch | 4 | 0.000% | tt | 585.653 | 585.653 | yes |
+| model_bw | 4 | 0.000 points | tt | 3.64495 | 3.64495 | yes |
+| noise | 4 | 0.000% | tt | 55.564 | 55.564 | yes |
+| phase_margin | 20 | 0.000% | tt | 82.1595 | 82.1595 | yes |
+| psr | 4 | 0.000% | tt | 75.4352 | 75.4352 | yes |
+| psr_budget | 30 | 0.000% | tt sample 1 | 73.008 | 73.008 | yes |
+| psr_mismatch | 90 | 0.000% | tt sample 1 | 73.008 | 73.008 | yes |
+| sensitivity | 4 | 0.000% | tt | -31.1731 | -31.1731 | yes |
+| zt | 4 | 0.000% | tt | 72.7095 | 72.7095 | yes |
+
+- Status: **closed.** Every small-signal row agrees within 0.003% between the two settled
+  recipes at every corner and sample, psr_mismatch and offset included (offset's largest
+  relative difference is on a sample of 0.7 uV).
 
 ## F16. The model's noise deck could not find its operating point from rest (model bench)
 - Seen: a scratch copy of benches/model/noise.sp at tt (both front ends' inputs and R_f ends

@@ -64,7 +64,7 @@ drawn leaf simulated from its extraction.
 | R21 | the two halves' straps were translated copies | the matched rows read S R R S R S S R, each side a common centroid and the mirror image of the other; every device is placed mirrored with its half and its straps' offsets change sign with the side (npn_row), so the replica's wiring is the signal's reflected. The R_f row stays ABBAABBA, since a mirrored order's head joins cross (its joins are Metal1 heads of fractions of an ohm) | layout/tia_core.py; row offset | see the sign-off run in the README | handled in the capacitance view; the wiring resistance (parasitics rc) was not rerun |
 | R22 | a 2 mA, 2 ns pulse saturates Q3 and Q1 and pulls the rails down | the overload clamp in each front end (QCA/QCB from in to col, base on vr = vcas + 100 uA x RR; doc/blocks/clamp.md), drawn in layout/tia_core.py mirrored with its half | rows overload_in_rise, overload_vddf_sag, overload_recovery at every corner; fault clamp_off | before (commit a18e16c, tt, `signoff sim datasheet/datasheet.toml recovery --corner tt`): vddf dipped 325 mV, vcas 138 mV, in rose 0.62 V; with the clamp (commit 733b2f7, four corners, as S4 below): in rises at most 0.0995 V, vddf dips at most 48.0 mV, vcas at most 25.2 mV, back within 1 mV in at most 2.61 ns | closed by the clamp (S4) |
 | R23 | the operating point failed at fast with 100 uA of DC light | the configurations' operating point is a 300 us pseudo-transient in 50 ns steps with gear ([vars] optran = 0 0 0 50n 300u 0; F15); the em bench solves every corner with 0 and 100 uA on the schematic, and the pdbias bench with the leaves extracted | `make em`, pdbias in `signoff run signoff/tia.toml` (CI run) | every corner converges | handled for the rows' benches; the datasheet's dclight bench lost one point (380 uA at slow) with the clamp (F29) |
-| R24 (serious) | the extracted core's small-signal figures at fast depended on the operating-point recipe (F15) | every configuration's optran 0 0 0 50n 300u 0 with gear (it was 30n/100u, and 100n/300u before that); `make op-check` compares every small-signal row at every corner and mismatch sample against optran 0 0 0 50n 600u 0 | `make op-check`, its table in doc/failures.md, F15 | OPCHECK_SUMMARY | OPCHECK_STATUS |
+| R24 (serious) | the extracted core's small-signal figures at fast depended on the operating-point recipe (F15) | every configuration's optran 0 0 0 50n 300u 0 with gear (it was 30n/100u, and 100n/300u before that); `make op-check` compares every small-signal row at every corner and mismatch sample against optran 0 0 0 50n 600u 0 | `make op-check`, its table in doc/failures.md, F15 | every sample converged at every corner under both; every small-signal row within 0.003% of 50n/600u, psr_mismatch and offset included (`make op-check`, commit dad6cfb; F15's table) | handled (F15 closed) |
 
 
 ## Review of the drawn leaves: R25-R29, and of the second-cut plan: S1-S8
@@ -83,7 +83,7 @@ section.
 |---|---|---|---|---|---|
 | R25 (serious) | the IP used 97% of the kit's recommended MIM for a whole chip | filter CP 59 pF and CO 29 pF sized together against RP for the psr budget, CG 12.5 pF, CV dropped (doc/blocks/supply_filter.md, "Second cut"); bias CD 4.5 pF from its 1.77 GHz pole, drawn over the block's devices (doc/blocks/bias.md) | bench mim, row mim_um2 (<= 87,400 um2) | 78,610 um2: filter 74,880, bias 3,000, pd_dummy 729.5, core 0 (`signoff sim signoff/tia.toml mim op --corner tt --samples 0 -j 2`, commit dad6cfb; CI run) | handled on the schematics' netlists; the filter's drawn outline waits for the macro (signoff/pending, supply_filter) |
 | R26 (serious) | the drop spread with the error amplifier's offset; the vcas follower ran out of headroom | a 4 x 20/4 common-centroid input pair and 4 x 4/8 mirror, rppd dividers (xschem/supply_filter.sch) | rows drop_sigma (<= 4 mV over 30 samples, every corner), vce_min_mismatch (slow), filter_drop_mismatch (fast_wcs); crossings | sigma 1.65, 1.59, 1.73, 1.73 mV at tt, slow, fast, fast_wcs; least vce_min of 30 at slow 0.319 V; largest drop of 30 at fast_wcs 0.274 V (filter branch, commit 6db7d53, `signoff sim signoff/tia.toml op --corner C --samples 30 -j 2`); x_ss_3v0_cold_bcs over 30 samples: least vce_min 0.3046 V (`make crossings`, commit 94f1f7b; doc/crossings.md) | handled |
-| R27 (serious) | the operating point was not settled; start-up over mismatch never shown | every configuration's operating point is optran 0 0 0 50n 300u 0 with gear (F15); `make op-check` against 50n/600u; `make startup-mc` | `make op-check`; `make startup-mc` (doc/startup.md) | OPCHECK_SUMMARY; STARTUP_SUMMARY | OPCHECK_STATUS |
+| R27 (serious) | the operating point was not settled; start-up over mismatch never shown | every configuration's operating point is optran 0 0 0 50n 300u 0 with gear (F15); `make op-check` against 50n/600u; `make startup-mc` | `make op-check`; `make startup-mc` (doc/startup.md) | op-check: every sample converged at every corner under both recipes, every small-signal row within 0.003% (commit dad6cfb; F15); STARTUP_SUMMARY | STARTUP_STATUS |
 | R28 (serious) | the loops and the nets between blocks exist only in SPICE | not in this work: the macro (architecture, section 11) | signoff/pending, part macro | | open: the macro is the next work |
 | R29 | documents out of date or wrong | README: the drawn-IP table, the filter's history (drawn at commit ca0efe0, reverted by b6b7c01, F27) without a branch that the repository lacks, the stale results table's header with its reason; doc/datasheet.md carries a notice that it is older than the design; this file's R22-R24 follow the configurations; signoff/pending lists the part supply_filter with its locked row filter_psr | reading README.md, doc/datasheet.md, doc/review.md and signoff/pending against the files | | handled for the files named; doc/datasheet.md itself is not regenerated (`make datasheet`, about an hour) |
 | S1 (serious) | a pdk feed through a junction has no headroom | pdk is vddf through RP (rppd, 0.52 kOhm), no junction | rows pdk_feed (vddf - pdk <= 0.3 V through the 2 mA pulse), pd_bias_min_budget (>= 0.2 V), pd_bias_shift | vddf - pdk at most 0.078 V (fast); pd_bias_min least PDMIN_LEAST; pd_bias_shift at most PDSHIFT_MAX (CI run) | handled |
