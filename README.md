@@ -134,7 +134,9 @@ figures at fast (a0 11.46 against 13.92) and 8 of 90 mismatch samples without an
 point; a 100 us run ended 0.7% short of the settled point; 100n/300u lost a sample. `make op-check` compares every small-signal row, at every corner and
 mismatch sample, with a 600 us run: every sample converged under both and every row agrees
 within 0.003% (commit dad6cfb; F15's table).
-Start-up over mismatch (`make startup-mc`, doc/startup.md): STARTUP_README
+Start-up over mismatch (`make startup-mc STARTUP_JOBS=2`, commit 01c753c, doc/startup.md): every
+one of 30 samples at slow and fast settles within 50 us after a 1 us and a 1 ms supply ramp
+(at most 22.09 us, slow, 1 us ramp).
 
 ![Layout of tia_core, drawn by layout/tia_core.py](doc/plots/tia_core.png)
 

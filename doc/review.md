@@ -83,7 +83,7 @@ section.
 |---|---|---|---|---|---|
 | R25 (serious) | the IP used 97% of the kit's recommended MIM for a whole chip | filter CP 59 pF and CO 29 pF sized together against RP for the psr budget, CG 12.5 pF, CV dropped (doc/blocks/supply_filter.md, "Second cut"); bias CD 4.5 pF from its 1.77 GHz pole, drawn over the block's devices (doc/blocks/bias.md) | bench mim, row mim_um2 (<= 87,400 um2) | 78,610 um2: filter 74,880, bias 3,000, pd_dummy 729.5, core 0 (`signoff sim signoff/tia.toml mim op --corner tt --samples 0 -j 2`, commit dad6cfb; CI run) | handled on the schematics' netlists; the filter's drawn outline waits for the macro (signoff/pending, supply_filter) |
 | R26 (serious) | the drop spread with the error amplifier's offset; the vcas follower ran out of headroom | a 4 x 20/4 common-centroid input pair and 4 x 4/8 mirror, rppd dividers (xschem/supply_filter.sch) | rows drop_sigma (<= 4 mV over 30 samples, every corner), vce_min_mismatch (slow), filter_drop_mismatch (fast_wcs); crossings | sigma 1.65, 1.59, 1.73, 1.73 mV at tt, slow, fast, fast_wcs; least vce_min of 30 at slow 0.319 V; largest drop of 30 at fast_wcs 0.274 V (filter branch, commit 6db7d53, `signoff sim signoff/tia.toml op --corner C --samples 30 -j 2`); x_ss_3v0_cold_bcs over 30 samples: least vce_min 0.3046 V (`make crossings`, commit 94f1f7b; doc/crossings.md) | handled |
-| R27 (serious) | the operating point was not settled; start-up over mismatch never shown | every configuration's operating point is optran 0 0 0 50n 300u 0 with gear (F15); `make op-check` against 50n/600u; `make startup-mc` | `make op-check`; `make startup-mc` (doc/startup.md) | op-check: every sample converged at every corner under both recipes, every small-signal row within 0.003% (commit dad6cfb; F15); STARTUP_SUMMARY | STARTUP_STATUS |
+| R27 (serious) | the operating point was not settled; start-up over mismatch never shown | every configuration's operating point is optran 0 0 0 50n 300u 0 with gear (F15); `make op-check` against 50n/600u; `make startup-mc` | `make op-check`; `make startup-mc` (doc/startup.md) | op-check: every sample converged at every corner under both recipes, every small-signal row within 0.003% (commit dad6cfb; F15); start-up: every one of 30 samples at slow and fast within 50 us: 21.92-22.09 us (slow) and 8.90-8.97 us (fast) after a 1 us ramp, at most 0.47 us after the end of a 1 ms ramp (`make startup-mc STARTUP_JOBS=2`, commit 01c753c; doc/startup.md) | handled |
 | R28 (serious) | the loops and the nets between blocks exist only in SPICE | not in this work: the macro (architecture, section 11) | signoff/pending, part macro | | open: the macro is the next work |
 | R29 | documents out of date or wrong | README: the drawn-IP table, the filter's history (drawn at commit ca0efe0, reverted by b6b7c01, F27) without a branch that the repository lacks, the stale results table's header with its reason; doc/datasheet.md carries a notice that it is older than the design; this file's R22-R24 follow the configurations; signoff/pending lists the part supply_filter with its locked row filter_psr | reading README.md, doc/datasheet.md, doc/review.md and signoff/pending against the files | | handled for the files named; doc/datasheet.md itself is not regenerated (`make datasheet`, about an hour) |
 | S1 (serious) | a pdk feed through a junction has no headroom | pdk is vddf through RP (rppd, 0.52 kOhm), no junction | rows pdk_feed (vddf - pdk <= 0.3 V through the 2 mA pulse), pd_bias_min_budget (>= 0.2 V), pd_bias_shift | vddf - pdk at most 0.078 V (fast); pd_bias_min least PDMIN_LEAST; pd_bias_shift at most PDSHIFT_MAX (CI run) | handled |
