@@ -91,15 +91,15 @@ Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia
 Each drawn leaf comes from one KLayout script and the kit's PCells, with the script's own straight
 wires and the few helpers of layout/kitdraw.py (a PCell, a box, a via stack, a port label, a
 substrate tie, a current-density mark); `make gds` draws them into build/gds/. Sizes as drawn
-(the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, AREA_RUN):
+(the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, the clean-clone `.ci/run` of commit f2e634a, 2026-12-23):
 
 | block | script | outline (um) | area (um2) | cap_cmim (um2, bench mim) | own row (its signoff/BLOCK.toml) |
 |---|---|---|---|---|---|
-| tia_core | layout/tia_core.py | 130.4 x 80.2 | CORE_AREA | 0 | core_bw |
-| bias | layout/bias.py | 131.0 x 53.2 | BIAS_AREA | 3,000 | bias_startup |
-| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | DUMMY_AREA | 729.5 | dummy_psr |
+| tia_core | layout/tia_core.py | 130.4 x 80.2 | 10458.1 | 0 | core_bw |
+| bias | layout/bias.py | 131.0 x 53.2 | 6969.2 | 3,000 | bias_startup |
+| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1146.5 | 729.5 | dummy_psr |
 | supply_filter | not drawn in its second cut (schematic only) | | | 74,880 | filter_psr (pending) |
-| sum | | | DRAWN_SUM (the three drawn leaves) | 78,610 (row mim_um2, at most 87,400) | |
+| sum | | | 18573.8 (the three drawn leaves) | 78,610 (row mim_um2, at most 87,400) | |
 
 The supply filter's first cut was drawn once (548.9 x 448.4 um, 246,127 um2, commit ca0efe0) and
 reverted (commit b6b7c01, F27); its second cut is on its schematic, and its drawn configuration
@@ -107,6 +107,16 @@ reverted (commit b6b7c01, F27); its second cut is on its schematic, and its draw
 macro draws it. The MIM figures are from the bench mim (`signoff sim signoff/tia.toml mim op
 --corner tt --samples 0 -j 2`, commit dad6cfb), which sums each cap_cmim of the schematics'
 and extractions' netlists (riglume/mim.py).
+
+The clean-clone `.ci/run` of commit f2e634a (2026-12-23, empty HOME, green; 54 min while the
+start-up and op-check runs shared the machine): tia_core, bias and pd_dummy SIGNOFF PASS; tia
+SIGNOFF OPEN on the four cancellation rows alone, every other row met at the four corners
+(extracted leaves, the supply filter on its schematic), its three planted faults caught. The
+rows nearest their limits: psr_budget 45.70 dB (slow sample 8; at least 45), vce_min_mismatch
+0.317 V (slow sample 17; at least 0.3), filter_drop_mismatch 0.274 V (fast_wcs sample 1; at
+most 0.3), zt 71.69 dBOhm (fast; at least 70), phase_margin 54.7 deg (fast; at least 45),
+pd_bias_shift 0.086 V (fast_wcs; at most 0.1); power 20.26 mW at tt; bw 400.7-588.1 MHz;
+noise 52.9-64.8 nA; offset at most 9.62 mV over 90 samples; MIM 78,610 um2.
 
 The core carries the overload clamp (doc/blocks/clamp.md): through a 2 mA, 2 ns pulse the input
 rises at most 0.0995 V, vddf dips at most 48.0 mV and the output is back within 1 mV in at most
@@ -125,7 +135,9 @@ Current density (review R20): every strap and via array that carries 50 uA or mo
 the GDS; `make em` (run by `make check`) sets the em bench's currents, at every corner dark and
 with 100 uA of DC light, against the widths and cuts that riglume/em.py reads from the GDS, under
 the kit's current-density rules ("SG13G2 Process Specification", Rev. 1.2, section 2.15) with at
-least 20% margin: [doc/em.md](doc/em.md). The supply filter, on its schematic, is not in that table.
+least 20% margin: [doc/em.md](doc/em.md) (the table of the clean-clone `.ci/run` of commit
+f2e634a: worst margin 29.6%, 0 of 186 marks under 20%). The supply filter, on its schematic, is
+not in that table.
 
 The operating point (doc/failures.md, F15): every configuration finds it by a 300 us
 pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the

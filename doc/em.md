@@ -6,23 +6,29 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 
 | strap or array | block | layer | drawn | capacity (mA) | worst current (mA) | worst run | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| core.col_lane_track.v2 | tia_core | V2 | 9 cuts | 3.600 | 2.536 | tt_ipd_100u | 29.6% | pass |
+| core.col_lane_track.v2 | tia_core | V2 | 9 cuts | 3.600 | 2.535 | tt_ipd_100u | 29.6% | pass |
 | core.e1_top.v1 | tia_core | V1 | 2 cuts | 0.800 | 0.544 | fast_ipd_100u | 32.0% | pass |
 | core.e1_top.v2 | tia_core | V2 | 2 cuts | 0.800 | 0.544 | fast_ipd_100u | 32.0% | pass |
 | core.e1_top.v2t | tia_core | V2 | 2 cuts | 0.800 | 0.544 | fast_ipd_100u | 32.0% | pass |
 | core.e1_vss.v1 | tia_core | V1 | 2 cuts | 0.800 | 0.544 | fast_ipd_100u | 32.0% | pass |
 | core.e1_vss.v2 | tia_core | V2 | 2 cuts | 0.800 | 0.544 | fast_ipd_100u | 32.0% | pass |
 | core.e1_vss.v3 | tia_core | V3 | 2 cuts | 0.800 | 0.544 | fast_ipd_100u | 32.0% | pass |
-| core.vddf.m2 | tia_core | M2 | 3.00 um | 6.000 | 4.025 | fast_ipd_100u | 32.9% | pass |
+| core.vddf.m2 | tia_core | M2 | 3.00 um | 6.000 | 4.024 | fast_ipd_100u | 32.9% | pass |
 | core.out_top.v1 | tia_core | V1 | 2 cuts | 0.800 | 0.528 | fast_ipd_0.0 | 34.0% | pass |
 | core.out_top.v2 | tia_core | V2 | 2 cuts | 0.800 | 0.528 | fast_ipd_0.0 | 34.0% | pass |
 | core.out_top.v2t | tia_core | V2 | 2 cuts | 0.800 | 0.528 | fast_ipd_0.0 | 34.0% | pass |
 | core.out_vss.v1 | tia_core | V1 | 2 cuts | 0.800 | 0.528 | fast_ipd_0.0 | 34.0% | pass |
 | core.out_vss.v2 | tia_core | V2 | 2 cuts | 0.800 | 0.528 | fast_ipd_0.0 | 34.0% | pass |
 | core.out_vss.v3 | tia_core | V3 | 2 cuts | 0.800 | 0.528 | fast_ipd_0.0 | 34.0% | pass |
+| core.vcas_stack_2.v2 | tia_core | V2 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
+| core.vcas_stack_2.v3 | tia_core | V3 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
+| core.vcas_stack_2.v4 | tia_core | V4 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
+| core.vcas_stack_t.v2 | tia_core | V2 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
+| core.vcas_stack_t.v3 | tia_core | V3 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
+| core.vcas_stack_t.v4 | tia_core | V4 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
 | core.q3_e.m3 | tia_core | M3 | 1.00 um | 2.000 | 1.270 | tt_ipd_100u | 36.5% | pass |
 | core.x.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.539 | tt_ipd_100u | 36.5% | pass |
-| core.col.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.536 | tt_ipd_100u | 36.6% | pass |
+| core.col.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.535 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.m3 | tia_core | M3 | 1.00 um | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.v1 | tia_core | V1 | 5 cuts | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.v2 | tia_core | V2 | 5 cuts | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
@@ -60,19 +66,12 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | core.q2_e.v2 | tia_core | V2 | 4 cuts | 1.600 | 0.636 | tt_ipd_100u | 60.3% | pass |
 | core.q2_e.v3 | tia_core | V3 | 4 cuts | 1.600 | 0.636 | tt_ipd_100u | 60.3% | pass |
 | core.e1_top.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.544 | fast_ipd_100u | 61.1% | pass |
-| bias.vss_tie_m1 | bias | M1 | 2.00 um | 2.000 | 0.768 | fast_ipd_0.0 | 61.6% | pass |
 | core.out_top.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.528 | fast_ipd_0.0 | 62.3% | pass |
 | bias.vfe_m2 | bias | M2 | 3.37 um | 6.740 | 2.353 | slow_ipd_100u | 65.1% | pass |
 | core.q1_e.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
 | core.q1_e.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
-| core.q1_c.v1 | tia_core | V1 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
-| core.q1_c.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
-| core.q1_c.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
 | core.buf_e.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
 | core.buf_e.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
-| core.buf_c.v1 | tia_core | V1 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
-| core.buf_c.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
-| core.buf_c.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
 | core.ms_source.m1 | tia_core | M1 | 0.16 um | 0.360 | 0.101 | fast_ipd_100u | 72.0% | pass |
 | bias.mpv_d_m1 | bias | M1 | 0.16 um | 0.360 | 0.100 | fast_ipd_0.0 | 72.2% | pass |
 | bias.vb_m1 | bias | M1 | 0.24 um | 0.360 | 0.100 | fast_ipd_0.0 | 72.3% | pass |
@@ -98,12 +97,11 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.vb_b_v2 | bias | V2 | 1 cuts | 0.400 | 0.100 | fast_ipd_0.0 | 75.0% | pass |
 | bias.n1_link_v1 | bias | V1 | 1 cuts | 0.400 | 0.098 | fast_ipd_0.0 | 75.4% | pass |
 | bias.n2_link_v1 | bias | V1 | 1 cuts | 0.400 | 0.098 | fast_ipd_0.0 | 75.4% | pass |
-| core.vddf_vias.v1 | tia_core | V1 | 42 cuts | 16.800 | 4.025 | fast_ipd_100u | 76.0% | pass |
+| core.vddf_vias.v1 | tia_core | V1 | 42 cuts | 16.800 | 4.024 | fast_ipd_100u | 76.0% | pass |
 | bias.vcas_m3 | bias | M3 | 1.00 um | 2.000 | 0.455 | tt_ipd_0.0 | 77.2% | pass |
 | core.q1_e.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.136 | fast_ipd_100u | 77.3% | pass |
-| core.q1_c.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.136 | fast_ipd_100u | 77.3% | pass |
 | core.buf_e.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.132 | fast_ipd_0.0 | 78.0% | pass |
-| core.buf_c.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.132 | fast_ipd_0.0 | 78.0% | pass |
+| bias.vss_tie_m1 | bias | M1 | 4.00 um | 4.000 | 0.768 | fast_ipd_0.0 | 80.8% | pass |
 | bias.pmos_vddf_v1 | bias | V1 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
 | bias.pmos_vddf_v2 | bias | V2 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
 | bias.vddf_lane_top_v1 | bias | V1 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
@@ -140,8 +138,14 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.qa_c_b_v2 | bias | V2 | 1 cuts | 0.400 | 0.050 | fast_ipd_0.0 | 87.5% | pass |
 | bias.mpb_d_a_v2 | bias | V2 | 1 cuts | 0.400 | 0.050 | fast_ipd_0.0 | 87.5% | pass |
 | bias.mpb_d_b_v2 | bias | V2 | 1 cuts | 0.400 | 0.050 | fast_ipd_0.0 | 87.5% | pass |
+| core.q1_c.v1 | tia_core | V1 | 3 cuts | 1.200 | 0.136 | fast_ipd_100u | 88.7% | pass |
+| core.q1_c.v2 | tia_core | V2 | 3 cuts | 1.200 | 0.136 | fast_ipd_100u | 88.7% | pass |
+| core.buf_c.v1 | tia_core | V1 | 3 cuts | 1.200 | 0.132 | fast_ipd_0.0 | 89.0% | pass |
+| core.buf_c.v2 | tia_core | V2 | 3 cuts | 1.200 | 0.132 | fast_ipd_0.0 | 89.0% | pass |
 | bias.mcv_d_m2 | bias | M2 | 0.50 um | 1.000 | 0.100 | fast_ipd_0.0 | 90.0% | pass |
 | bias.mpf_d_m2 | bias | M2 | 0.50 um | 1.000 | 0.100 | fast_ipd_0.0 | 90.0% | pass |
+| core.q1_c.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.136 | fast_ipd_100u | 90.3% | pass |
+| core.buf_c.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.132 | fast_ipd_0.0 | 90.6% | pass |
 | bias.vbp_m2 | bias | M2 | 0.60 um | 1.200 | 0.100 | fast_ipd_0.0 | 91.7% | pass |
 | bias.qv1_c_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
 | bias.qv2_c_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
@@ -165,8 +169,13 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.mpb_d_m2 | bias | M2 | 0.50 um | 1.000 | 0.050 | fast_ipd_0.0 | 95.0% | pass |
 | bias.ca_m2 | bias | M2 | 0.60 um | 1.200 | 0.050 | fast_ipd_0.0 | 95.8% | pass |
 | bias.rtap_m2 | bias | M2 | 0.60 um | 1.200 | 0.050 | fast_ipd_0.0 | 95.8% | pass |
+| core.q1_c.v2t | tia_core | V2 | 9 cuts | 3.600 | 0.136 | fast_ipd_100u | 96.2% | pass |
+| core.buf_c.v2t | tia_core | V2 | 9 cuts | 3.600 | 0.132 | fast_ipd_0.0 | 96.3% | pass |
 | bias.n1_m2 | bias | M2 | 1.55 um | 3.110 | 0.098 | fast_ipd_0.0 | 96.8% | pass |
 | bias.n2_m2 | bias | M2 | 1.55 um | 3.110 | 0.098 | fast_ipd_0.0 | 96.8% | pass |
+| core.vcas_spine_2.tm1 | tia_core | TM1 | 5.00 um | 75.000 | 2.098 | slow_ipd_100u | 97.2% | pass |
+| core.vcas_spine_t.tm1 | tia_core | TM1 | 5.00 um | 75.000 | 2.098 | slow_ipd_100u | 97.2% | pass |
+| core.vcas_pin.tm1 | tia_core | TM1 | 6.00 um | 90.000 | 2.098 | slow_ipd_100u | 97.7% | pass |
 | bias.qf1_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
 | bias.qf2_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
 | bias.qf3_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
@@ -181,8 +190,10 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | core.qc_c.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.009 | fast_wcs_ipd_100u | 98.5% | pass |
 | core.qc_lane.v2 | tia_core | V2 | 4 cuts | 1.600 | 0.018 | fast_wcs_ipd_100u | 98.9% | pass |
 | core.qc_e.m2 | tia_core | M2 | 1.00 um | 2.000 | 0.018 | fast_wcs_ipd_100u | 99.1% | pass |
+| core.vcas_spine_2.tv1 | tia_core | TV1 | 290 cuts | 406.000 | 2.098 | slow_ipd_100u | 99.5% | pass |
+| core.vcas_spine_t.tv1 | tia_core | TV1 | 290 cuts | 406.000 | 2.098 | slow_ipd_100u | 99.5% | pass |
 
-Worst margin: 29.6% (core.col_lane_track.v2, 2.536 mA of 3.600 mA, run tt_ipd_100u); 0 of 175 under 20%.
+Worst margin: 29.6% (core.col_lane_track.v2, 2.535 mA of 3.600 mA, run tt_ipd_100u); 0 of 186 under 20%.
 
 pd_dummy: no marks; it carries no DC current (named with --unmarked).
 

@@ -86,11 +86,17 @@ section.
 | R27 (serious) | the operating point was not settled; start-up over mismatch never shown | every configuration's operating point is optran 0 0 0 50n 300u 0 with gear (F15); `make op-check` against 50n/600u; `make startup-mc` | `make op-check`; `make startup-mc` (doc/startup.md) | op-check: every sample converged at every corner under both recipes, every small-signal row within 0.003% (commit dad6cfb; F15); start-up: every one of 30 samples at slow and fast within 50 us: 21.92-22.09 us (slow) and 8.90-8.97 us (fast) after a 1 us ramp, at most 0.47 us after the end of a 1 ms ramp (`make startup-mc STARTUP_JOBS=2`, commit 01c753c; doc/startup.md) | handled |
 | R28 (serious) | the loops and the nets between blocks exist only in SPICE | not in this work: the macro (architecture, section 11) | signoff/pending, part macro | | open: the macro is the next work |
 | R29 | documents out of date or wrong | README: the drawn-IP table, the filter's history (drawn at commit ca0efe0, reverted by b6b7c01, F27) without a branch that the repository lacks, the stale results table's header with its reason; doc/datasheet.md carries a notice that it is older than the design; this file's R22-R24 follow the configurations; signoff/pending lists the part supply_filter with its locked row filter_psr | reading README.md, doc/datasheet.md, doc/review.md and signoff/pending against the files | | handled for the files named; doc/datasheet.md itself is not regenerated (`make datasheet`, about an hour) |
-| S1 (serious) | a pdk feed through a junction has no headroom | pdk is vddf through RP (rppd, 0.52 kOhm), no junction | rows pdk_feed (vddf - pdk <= 0.3 V through the 2 mA pulse), pd_bias_min_budget (>= 0.2 V), pd_bias_shift | vddf - pdk at most 0.078 V (fast); pd_bias_min least PDMIN_LEAST; pd_bias_shift at most PDSHIFT_MAX (CI run) | handled |
-| S2 (serious) | the pdk path sets psr; the vddf decap was budgeted on C_pass alone | CO x CP sized together against RP (at most 0.7 kOhm); the psr bench prints pdk_rej_db, -20 log pdk/vdd at 50 MHz | row psr_budget (>= 45 dB, worst of 30 samples, every corner) | pdk_rej_db 28.1, 29.7, 26.5, 30.7 dB; psr worst of 30: PSR_WORST (CI run) | handled; at the crossing x_ss_3v0_cold_bcs the nominal psr is 45.78 dB and its 30 samples were not run (doc/crossings.md) |
+| S1 (serious) | a pdk feed through a junction has no headroom | pdk is vddf through RP (rppd, 0.52 kOhm), no junction | rows pdk_feed (vddf - pdk <= 0.3 V through the 2 mA pulse), pd_bias_min_budget (>= 0.2 V), pd_bias_shift | pd_bias_min least 0.915 V (slow); pd_bias_shift at most 0.086 V (fast_wcs); vddf - pdk through the pulse at most 0.036 V (fast) (CI run) | handled |
+| S2 (serious) | the pdk path sets psr; the vddf decap was budgeted on C_pass alone | CO x CP sized together against RP (at most 0.7 kOhm); the psr bench prints pdk_rej_db, -20 log pdk/vdd at 50 MHz | row psr_budget (>= 45 dB, worst of 30 samples, every corner) | pdk_rej_db 28.1, 29.7, 26.5, 30.7 dB; psr worst of 30 samples 58.53, 45.70, 45.81, 47.23 dB at tt, slow, fast, fast_wcs (CI run) | handled; at the crossing x_ss_3v0_cold_bcs the nominal psr is 45.78 dB and its 30 samples were not run (doc/crossings.md) |
 | S3 (serious) | the first MIM budget was below what the kept capacitors used | budget 87,400 um2 for the one-channel IP, set bottom-up; each capacitor's share and the psr it buys in doc/blocks/supply_filter.md | row mim_um2 | 78,610 um2 (as R25) | handled |
 | S4 (serious) | an overload on smaller decaps takes down the shared rails | the overload clamp first (QCA/QCB from in to col, base on vr; doc/blocks/clamp.md), then CO and CD sized against the charge that is left | rows overload_in_rise (<= 0.25 V), overload_vddf_sag (<= 100 mV), overload_recovery (<= 10 ns); fault clamp_off | in rises 0.074, 0.079, 0.074, 0.0995 V; vddf dips 41.3, 36.7, 48.0, 40.6 mV; back within 1 mV in 1.75, 1.68, 2.07, 2.61 ns at tt, slow, fast, fast_wcs (`signoff sim signoff/tia.toml recovery loop vcas_step --corner tt,slow,fast,fast_wcs --samples 0 -j 1`, commit 733b2f7); clamp_off on a patched copy at tt: 0.618 V, 326.5 mV, 14.7 ns | handled; R22 closed |
-| S5 (serious) | a second channel on the shared filter breaks the power row and the pass device's headroom | the product judged by the rows stays one channel; a two-channel cell is its own, planned when built | row power | POWER_TT mW at tt (CI run) | handled for the one channel |
+| S5 (serious) | a second channel on the shared filter breaks the power row and the pass device's headroom | the product judged by the rows stays one channel; a two-channel cell is its own, planned when built | row power | 20.26 mW at tt (CI run; limit 24) | handled for the one channel |
 | S6 | the tap cannot rise far | the tap stays at vddf/2; the cut comes from the larger common-centroid pair (doc/blocks/supply_filter.md, RB1/RB2) | row drop_sigma | as R26 | handled |
 | S7 | the one-channel tia called a two-channel cell | the macro is the one-channel product cell tia (signoff/pending, part macro) | | | open with the macro |
 | S8 | strap resistance unchecked | the core's vcas enters on a TopMetal1 bar on the axis and runs on TopMetal1/Metal5 spines over both Metal2 tracks, with via stacks in every gap (layout/tia_core.py); by hand from the drawn widths and the kit's sheet and via resistances | doc/blocks/clamp.md, "vcas strap"; F28 | 0.885 Ohm (typical, 1.663 Ohm at the kit's high corner) from the core's pin to the farthest collector strap, against 3.82 Ohm before; each collector's own via stack 7.8 Ohm (commit 0f09725) | handled inside the core; the wire from the bias block's follower to the core's pin (at most 1.1 Ohm left) is drawn with the macro |
+
+CI run: the clean-clone `.ci/run` of commit f2e634a (2026-12-23, empty HOME; green, 54 min
+while `make startup-mc` and `make op-check` shared the machine): tia_core, bias and pd_dummy
+SIGNOFF PASS; tia SIGNOFF OPEN with only the four cancellation rows open, 32 of 36 rows met at
+every corner and the faults cascode_base_on_vddf, rf_rhigh and clamp_off caught; current
+density worst margin 29.6%.
