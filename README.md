@@ -202,7 +202,8 @@ environment under build/, as `.ci/run` does:
   measurement code's and the op bench's wiring tests (pytest), then `signoff run` on
   signoff/tia.toml (corners, 30-sample mismatch runs, the planted faults and the model bench) and
   signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
-  About 9 minutes on 8 cores.
+  The bias block's configuration runs beside the others (CHECK_BESIDE). The clean-clone
+  `.ci/run` of commit 87a571b (empty HOME, nothing else running) took 27.7 minutes on 8 cores.
 - `make gds`, `make layout-plot`, `make leaves-plot`, `make plots`: the three blocks' GDS
   (build/gds, never committed), the core's picture, the three drawn leaves side by side, the
   datasheet's curves.

@@ -100,3 +100,6 @@ while `make startup-mc` and `make op-check` shared the machine): tia_core, bias 
 SIGNOFF PASS; tia SIGNOFF OPEN with only the four cancellation rows open, 32 of 36 rows met at
 every corner and the faults cascode_base_on_vddf, rf_rhigh and clamp_off caught; current
 density worst margin 29.6%.
+The same checks on commit 87a571b (`make check` with the bias block's configuration beside the
+others), clean clone, empty HOME, nothing else running: green in 27.7 min on 8 cores, every
+verdict as above.
