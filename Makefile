@@ -21,9 +21,8 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
-.PHONY: startup-mc
 .PHONY: all netlist gds em leaves-plot op-check check plots layout-plot crossings datasheet datasheet-runs datasheet-benches \
-        datasheet-offset300 datasheet-summary datasheet-plots clean
+        datasheet-offset300 datasheet-summary datasheet-plots startup-mc clean
 # The main job: every bench once at the typical corner (no mismatch samples), side by side on
 # the machine's cores, one table.
 JOBS ?= $(shell nproc)
