@@ -138,12 +138,15 @@ RING = 64.0        # inner edge of the vss / substrate ring
 LANE_COL = 58.0    # col lanes (Metal3, 1.6 um), one a side
 LANE_VCAS = 61.0   # vcas lanes (Metal3, 2 um)
 
-# R_f: four segments a side (rf_pair RS1-4, RR1-4: rppd w=2 l=9), one row ABBAABBA across the axis.
-# Chains: signal cols -> 0 -> 3 -> 4 -> 7 -> fb; replica colr -> 6 -> 5 -> 2 -> 1 -> fbr.
-# Heads joined on Metal1: inner pairs (1-2, 5-6 at the top; 3-4 at the bottom), outer pairs
-# (0-3, 4-7 at the top; 2-5 at the bottom) one level further out, so nothing crosses. This row is
-# common-centroid but not mirrored: a mirrored order's joins cross; its joins are Metal1 heads of
-# fractions of an ohm against 4.8 kOhm, and R_f carries no more than the 100 uA of light.
+# R_f: four segments a side (rf_pair RS1-4, RR1-4: rppd w=2 l=9), one row S R R S R S S R across
+# the axis, as the Q1 row: a common centroid of each side and its own mirror with the sides
+# swapped, so that col/colr and fb/fbr leave at mirrored places (fb at +9, fbr at -9 um) and the
+# top cell's closures fb -> in and fbr -> inr are mirror images (architecture, section 11).
+# Chains: signal cols -> 0 -> 3 -> 5 -> 6 -> fb; replica colr -> 7 -> 4 -> 2 -> 1 -> fbr.
+# Heads joined: at the top, inner pairs (1-2, 5-6) and outer pairs (0-3, 4-7) one level further
+# out, on Metal1; at the bottom 3-5 on Metal1 and 2-4 on Metal2 (these two cross, so one goes a
+# metal up). The joins are fractions of an ohm against 4.8 kOhm, and R_f carries no more than
+# the 100 uA of light.
 RF_W = [2.0] * 8   # drawn width of each segment, position 0..7 (schematic: 2 um)
 RF_L, RF_P = 9.0, 3.6
 yrf = 4.0
@@ -153,22 +156,24 @@ for k, xc in enumerate(rfc):
 ht, hb = yrf + RF_L + 0.13, yrf - 0.13          # inner edges of the top and bottom heads
 for a, b in ((1, 2), (5, 6)):
     box("M1", rfc[a] - 0.9, ht, rfc[b] + 0.9, ht + 0.8)
-box("M1", rfc[3] - 0.9, hb, rfc[4] + 0.9, hb - 0.8)
 for a, b in ((0, 3), (4, 7)):
     for k in (a, b):
         box("M1", rfc[k] - 0.3, ht, rfc[k] + 0.3, ht + 1.8)
     box("M1", rfc[a] - 0.3, ht + 1.3, rfc[b] + 0.3, ht + 1.8)
-for k in (2, 5):
+for k in (3, 5):
     box("M1", rfc[k] - 0.3, hb, rfc[k] + 0.3, hb - 1.8)
-box("M1", rfc[2] - 0.3, hb - 1.8, rfc[5] + 0.3, hb - 1.3)
-label("M1", "fb", rfc[7], hb - 0.15)
+box("M1", rfc[3] - 0.3, hb - 1.8, rfc[5] + 0.3, hb - 1.3)
+for k in (2, 4):
+    via(rfc[k], hb - 0.15, "M1", "M2")
+box("M2", rfc[2] - 0.3, hb - 0.45, rfc[4] + 0.3, hb + 0.15)
+label("M1", "fb", rfc[6], hb - 0.15)
 label("M1", "fbr", rfc[1], hb - 0.15)
 # col ends down to Metal2 tracks that run out to the col lanes; equal lengths
 ycolt = yrf - 3.2
-for k in (0, 6):
+for k in (0, 7):
     via(rfc[k], hb - 0.15, "M1", "M2")
     box("M2", rfc[k] - 0.3, hb - 0.15, rfc[k] + 0.3, ycolt)
-span = LANE_COL - rfc[6] + 0.5
+span = LANE_COL - rfc[7] + 0.5
 box("M2", -LANE_COL - 0.5, ycolt - 0.3, -LANE_COL - 0.5 + span, ycolt + 0.3)
 box("M2", LANE_COL + 0.5 - span, ycolt - 0.3, LANE_COL + 0.5, ycolt + 0.3)
 ybot = ycolt - 1.5
