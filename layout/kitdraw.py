@@ -98,6 +98,29 @@ class Drawing:
         self.top.insert(pya.CellInstArray(cell.cell_index(), t))
         return cell.bbox().transformed(t).to_dtype(self.ly.dbu)
 
+    def place(self, gds, x, y, flip=False):
+        """Another drawn block (the top cell of its GDS, with its hierarchy copied in under names
+        that KLayout keeps unique) placed with its origin at (x, y); flip mirrors it about the
+        x axis (y -> -y). Returns a Placed: its bbox and its port labels, both placed."""
+        src = pya.Layout()
+        src.read(gds)
+        top = src.top_cell()
+        cell = self.ly.create_cell(top.name)
+        cell.copy_tree(top)
+        t = pya.Trans(pya.Trans.M0 if flip else pya.Trans.R0, um(x), um(y))
+        self.top.insert(pya.CellInstArray(cell.cell_index(), t))
+        ports = {}
+        names = {LAYERS[m][0]: m for m in METALS}
+        for li in src.layer_indexes():
+            info = src.get_info(li)
+            if info.datatype != PIN_DATATYPE or info.layer not in names:
+                continue
+            for s in top.shapes(li).each():
+                if s.is_text():
+                    p = t.to_dtype(self.ly.dbu) * pya.DPoint(s.text.x * src.dbu, s.text.y * src.dbu)
+                    ports.setdefault(s.text.string, []).append((names[info.layer], p.x, p.y))
+        return Placed(top.name, cell.bbox().transformed(t).to_dtype(self.ly.dbu), ports)
+
     def via(self, x, y, lo, hi, cols=1, rows=1):
         """The kit's via_stack from metal LO to metal HI (M1..TM1), cols x rows cuts, centred at (x, y)."""
         return self.dev("via_stack", x, y, b_layer=KIT_NAME[lo], t_layer=KIT_NAME[hi],
@@ -159,6 +182,21 @@ class Drawing:
     def arg(script_globals, name, default=None):
         """A value passed as `klayout -b -r SCRIPT -rd NAME=VALUE` (a global of the script)."""
         return script_globals.get(name) or default
+
+
+class Placed:
+    """A block placed by Drawing.place: name, bbox (DBox, microns) and ports
+    {name: [(metal, x, y), ...]} in the top cell's coordinates."""
+
+    def __init__(self, name, bbox, ports):
+        self.name, self.bbox, self.ports = name, bbox, ports
+
+    def port(self, name, metal=None):
+        """The one label of port NAME (on METAL, if given): (metal, x, y)."""
+        found = [p for p in self.ports.get(name, []) if metal in (None, p[0])]
+        if len(found) != 1:
+            raise ValueError(f"{self.name}: {len(found)} labels of port {name!r}")
+        return found[0]
 
 
 def picture(gds, png, width=1000, height=580, layers=((1, 0), (5, 0), (8, 0), (10, 0), (30, 0),
