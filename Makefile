@@ -89,8 +89,8 @@ gds:
 # then riglume/em.py against the GDS files. It fails on a margin under 20% or on anything it
 # cannot read. make check writes build/em/em.md; `make em EM_OUT=doc/em.md` the committed table.
 EM_OUT ?= build/em/em.md
-# The drawn blocks whose marks the em bench covers (the supply filter is not drawn on main).
-EM_BLOCKS = tia_core bias pd_dummy
+# The drawn blocks whose marks the em bench covers.
+EM_BLOCKS = tia_core bias supply_filter pd_dummy
 # simulations at once for the em bench (`make em EM_JOBS=2` on a shared machine)
 EM_JOBS ?= 4
 em: netlist
@@ -101,7 +101,6 @@ em: netlist
 	signoff sim em/em.toml em --schematic --at ipd=0,100u -j $(EM_JOBS) --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
 	python3 -m riglume.em build/em/sim/spec/em $(EM_BLOCKS:%=build/gds/%.gds) --corners tt,slow,fast,fast_wcs \
 	  --unmarked pd_dummy --out $(EM_OUT) | tail -n 3
-	@printf '\nNot in this table: the supply filter, which is not drawn yet (doc/failures.md, F27).\n' >> $(EM_OUT)
 
 # Does a small-signal row depend on the operating-point recipe? (doc/failures.md, F15; review
 # R24) Not part of check: the small-signal benches of signoff/tia.toml at every corner, with

@@ -56,6 +56,7 @@ def ires(r):
 
 
 I_MP, I_MD, I_MC = ids("mp"), ids("md"), ids("mc")
+I_VDD = "abs(vsup#branch)"          # the whole IP's supply current, all of it through vdd
 
 
 def via(net, x, y, lo, hi, cols=1, rows=1, name=None, expr=None):
@@ -193,7 +194,7 @@ for j, y in enumerate(YDB):
     mark(f"mp_dbar{j}_m2", "M2", (XVDDF[1] + xt[0]) / 2, y, I_MP + "/10")
 put("M2", "vdd", XVDD[0], YBOT, XVDD[1], YMP + MP_W)                  # vdd strap, to the bottom edge
 put("M2", "vddf", XVDDF[0], YMP - 2.0, XVDDF[1], YTOP)                # vddf strap, to the top edge
-mark("vdd_m2", "M2", (XVDD[0] + XVDD[1]) / 2, YMP / 2, I_MP + "+" + I_MD)
+mark("vdd_m2", "M2", (XVDD[0] + XVDD[1]) / 2, YMP / 2, I_VDD)
 mark("vddf_m2", "M2", (XVDDF[0] + XVDDF[1]) / 2, YMP + MP_W + 4.0, I_MP)
 # each strip's contact column (the PCell's): drains and inner sources carry two fingers' current
 for k, x in enumerate(src):
@@ -526,7 +527,7 @@ strap("vss.t", *rc_top, mk="rc_top", expr=ires("rc"))
 mark("rc_top_cont", "Cont", rc_top[0], rc_top[1], ires("rc"))
 mark("rc_bot_cont", "Cont", rc_bot[0], rc_bot[1], ires("rc"))
 for name in ("vss.n", "vss.m", "vss.t"):
-    via("vss", -0.6, track[name][1], "M1", "M2", 2, 1)
+    via("vss", -0.6, track[name][1], "M1", "M2", 2, 1, "vss_ring_" + name[-1], ires("rc") + "+" + I_MC)
     reach(name, -0.6)
 mark("vss_t_m2", "M2", 30.0, track["vss.t"][1], ires("rc") + "+" + I_MC)
 # sc: RC's bottom head, RK's exit, MC's sources, CK's plate
@@ -577,7 +578,7 @@ X1, Y1, X2, Y2 = d.ring(0.0, 0.0, XR, YR)
 for b in ((X1, Y1, X2, 0.0), (X1, YR, X2, Y2), (X1, Y1, 0.0, Y2), (XR, Y1, X2, Y2)):
     put("M1", "vss", *b, draw=False)
 mark("vss_ring_m1", "M1", XR + 0.6, 100.0, ires("rc") + "+" + I_MC + "+" + I_MD)
-mark("vdd_bus_m2", "M2", 100.0, 2.0, I_MD + "+" + ires("rk_1"))
+mark("vdd_bus_m2", "M2", 100.0, 2.0, f"({I_VDD}-{I_MP})")
 YL = YTOP - 0.6                                  # port labels on the top edge
 d.label("M2", "vddf", (XVDDF[0] + XVDDF[1]) / 2 - 2.5, YL)
 d.label("M4", "pdk", XPDK, YL)
