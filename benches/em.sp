@@ -6,7 +6,8 @@
 * strap for several devices, the figure is the largest of them, both sides included. A strap
 * that gathers several devices' currents (a track, a port) is given the whole sum, so every
 * figure bounds the current in every piece of its strap.
-* The core's figures are below; the other blocks' come from their layout scripts (make em).
+* The core's figures are below; the other blocks' (bias, supply_filter: xfilt) come from their layout
+* scripts' marks (make em).
 * Currents come from the schematic (`signoff sim ... --schematic`): the sign-off extracts
 * capacitance only, so the extracted netlists carry the same DC currents, and the schematic's
 * device names are the ones that a probe can reach.

@@ -414,6 +414,21 @@ the C_gd cancellation.
   rows' runs converged with tia_core, bias and pd_dummy extracted (`make op-check`, F15). The
   second cut's drawn version, and whether the recipe holds with it extracted, come with the
   macro (signoff/pending, part supply_filter).
+- Closed (commit 75f2b36): the second cut drawn (layout/supply_filter.py: MP as 60 fingers of
+  200 um, its resistors as the schematic's series units) and simulated extracted with the other
+  three leaves, under the configurations' recipe (optran 0 0 0 50n 300u 0, gear; F15):
+  `signoff sim signoff/tia.toml psr --corner tt -j 2` and `--corner fast`, `signoff sim
+  signoff/tia.toml op --corner slow -j 2` and `--corner fast_wcs`, 30 samples each. All 120
+  samples and the four nominal runs converged, and every row met: psr_budget worst 58.78 dB
+  (tt, sample 26) and 47.89 dB (fast, sample 26); vce_min_mismatch least 0.3170 V (slow, sample
+  21); filter_drop_mismatch largest 0.2780 V (fast_wcs, sample 6); drop_sigma 2.57 mV (slow) and
+  2.79 mV (fast_wcs).
+- Cause: still not isolated. Both earlier failures were under the older recipe (optran
+  30n/100u with gear, commits 74f54fd and 4cb66f7); the filter's extraction
+  (60 MP fingers, 564 capacitors, 4.3 pF of wiring) did not stop any sample under 50n/300u.
+  What fixes it, as far as these runs show: the recipe of F15 (a 300 us pseudo-transient in
+  50 ns steps with gear). Not run with the drawn filter: the other rows' benches over their
+  samples (psr_mismatch and offset at slow, `make op-check`'s second recipe).
 
 ## F28. The core's vcas strap is about twice review S8's 2 Ohm (layout, core)
 - Seen: by hand from layout/tia_core.py's drawn widths (commit ae55d66) and the kit's sheet
@@ -551,3 +566,16 @@ the C_gd cancellation.
 - Fix: both rows name the four corners (signoff/tia.toml). The filter's own runs of each corner
   with its samples (doc/blocks/supply_filter.md) had met them: psr worst 45.69 dB at slow,
   sigma at most 1.73 mV.
+
+## F38. The error amplifier's mirror PMOS lay more than 20 um from an n+ tap (layout, filter)
+- Seen: `signoff run signoff/supply_filter.toml --only drc,lvs,pex -j 2` on the first drawing
+  of the second cut (layout/supply_filter.py, before commit 2124162): LU.a, "Max. space from
+  any portion of P+Activ inside NWell to an nSD-NWell tie = 20.00", at the drains of M4A and
+  M4B (47.53, 73 and 66.53, 73). LVS and extraction passed.
+- Cause: the mirror's four PMOS (17.06 um each) sat in one NWell with n+ taps only at the row's
+  two ends; the middle devices' drains were 29-30 um from a tap.
+- Fix: an n+ tap before each device and after the last (device pitch 19 to 20 um). The next
+  run failed NW.b1 and LU.b and LVS found six PMOS: the script drew the common NWell to the
+  second tap of the new list, not the last, so two devices stood in their PCells' own wells.
+  With the well drawn to the last tap, DRC, LVS and extraction pass.
+

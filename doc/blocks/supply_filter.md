@@ -10,7 +10,8 @@ input, the driven side). The level above ties fset to ftap.
 
 This note describes the **second cut** (architecture, section 10: the IP's MIM at most
 87,400 um2, the drop's sigma at most 4 mV, psr at least 45 dB over 30 samples). Its sizes and
-figures are in "Second cut" below and in the table "Sizes and why". The sections from
+figures are in "Second cut" below and in the table "Sizes and why"; its drawing and the runs on
+its extraction in "Layout (second cut, drawn)". The sections from
 "Photodiode bias feed" on are the **first cut's** (RP 342 Ohm, CP 88 pF, CO 95 pF, CG 25 pF,
 CV 5 pF, 10/2 pair, rhigh dividers; 154,000 um2 of MIM), kept as the record of why the pdk
 path is what it is; their figures are that cut's, not this one's.
@@ -58,27 +59,26 @@ path is what it is; their figures are that cut's, not this one's.
 
 | device | size | why |
 |---|---|---|
-| MP | sg13_hv_pmos w=12000u l=0.7u ng=600 (20 um fingers) | V_ov <= 0.122 V at 6.5 mA (slow), so the drop keeps >= 100 mV above V_ov. L 0.7 roughly halves g_ds against L 0.5 at the same V_ov. The drain is on the shared strips (less C_db) |
+| MP | sg13_hv_pmos w=12000u l=0.7u ng=60 (60 fingers of 200 um, as drawn) | V_ov <= 0.122 V at 6.5 mA (slow), so the drop keeps >= 100 mV above V_ov. L 0.7 roughly halves g_ds against L 0.5 at the same V_ov. The drain is on the shared strips (less C_db). Each finger's gate, contacted at both ends, is about 0.17 k against its 0.39 pF: a pole near 2.4 GHz, 50 times above the 50 MHz that CG holds (Layout, below) |
 | MD | hv PMOS w=120u l=0.7u ng=6 | same fingers, N = 100. 35-65 uA. Its 1/gm is the gate's low-frequency hold |
 | CG | cap_cmim 64.5 x 64.5 um, m=2 (12.5 pF, 8,320 um2) | gate to source: holds V_SG above the gate pole (about 10 MHz). Half the first cut's 25 pF: C_gd/C_gate rises to about 7%; the other half bought 0.4-0.5 dB of psr (table below), less than the same area in CP or CO |
 | MC | hv NMOS w=40u l=0.5u ng=2 | control transconductor at low density. Its source sc takes the RK/CK injection |
 | RC | rppd 1 x 27 um (7.0 k) | degeneration, gm_c about 0.12 mS. sc at 0.5-0.6 V |
-| RK | rppd 1 x 600 um (155 k) | N/RK close to MP's g_ds: cancels its vdd feed below the gate pole |
+| RK | rppd 1 x 600 um as 10 series units of 60 um (155 k) | N/RK close to MP's g_ds: cancels its vdd feed below the gate pole |
 | CK | cap_cmim 48.3 um (3.5 pF, 2,333 um2) | neutralizes MP's C_gd (about 2 pF) through MC. 4 pF over-compensates at slow |
 | M1A/B, M2A/B | hv NMOS w=20u l=4u ng=2, four instances, common centroid A B B A | OTA pair in weak inversion: 160 um2 a side, sigma dV_T about 0.8 mV (the first cut's 10/2 gave about 2.2 mV). Separate instances, each its own mismatch draw. ref on the mirror side, so x rises when vddf falls |
 | M3A/B, M4A/B | hv PMOS w=4u l=8u ng=2, four instances, common centroid | mirror load: 64 um2 a side; L 8 also cuts the systematic offset from V_DS(d1) against V_DS(x) |
-| M5, MB, RB | hv NMOS w=4u l=4u ng=2, rhigh 1 x 350 um (518 k at tt) | 1:1 tail, 3-8 uA over the corners |
-| RZ, CX | rppd 1 x 80 um (20.7 k), cap_cmim 57.7 um (5 pF, 3,329 um2) | PI zero near 1.5 MHz, below the 2-3 MHz crossover. A larger RZ raises the crossover but peaks vddf/vdd near it (Failures met, F4) |
+| M5, MB, RB | hv NMOS w=4u l=4u ng=2, rhigh 1 x 350 um as 7 series units of 50 um (518 k at tt) | 1:1 tail, 3-8 uA over the corners |
+| RZ, CX | rppd 1 x 80 um as 2 series units of 40 um (20.7 k), cap_cmim 57.7 um (5 pF, 3,329 um2) | PI zero near 1.5 MHz, below the 2-3 MHz crossover. A larger RZ raises the crossover but peaks vddf/vdd near it (Failures met, F4) |
 | CXH | cap_cmim 14.1 um (0.3 pF, 199 um2) | holds x against MC's C_gs at high frequency. 1 pF costs 7 degrees of PM |
-| RA1, RA2 | rppd 2 x 826 um, 2 x 708 um (7 and 6 units of 118 um, 15.4 k a unit at tt; 200 k, 15 uA) | rdiv = vdd 6/13. Sized for matching: rppd's area (1,650 + 1,420 um2) gives about 0.8 mV sigma on vddf, where rhigh 1 x 399/342 um gave about 6 mV. Drawn interdigitated |
-| RF | rhigh 1 x 1000 um (1.4 M) | the ref filter's R, rdiv to ref; it carries no DC, so its mismatch sets nothing |
+| RA1, RA2 | rppd 2 x 826 um, 2 x 708 um (7 and 6 series units of 2 x 118 um, 15.4 k a unit at tt; 200 k, 15 uA) | rdiv = vdd 6/13. Sized for matching: rppd's area (1,650 + 1,420 um2) gives about 0.8 mV sigma on vddf, where rhigh 1 x 399/342 um gave about 6 mV. Drawn interdigitated in one row, A B A B ... A, both centroids on the middle unit |
+| RF | rhigh 1 x 1000 um as 10 series units of 100 um (1.4 M) | the ref filter's R, rdiv to ref; it carries no DC, so its mismatch sets nothing |
 | CR | cap_cmim 31.6 um (1.5 pF, 999 um2) | with RF + RA1 \|\| RA2 (1.45 M) ref's pole near 75 kHz, as the first cut's 8 pF on 0.26 M: above about 100 kHz the loop holds vddf against a quiet reference. The large R in rhigh costs less area than C |
-| RB1, RB2 | rppd 2 x 708 um each (6 + 6 units, 92 k each) | ftap = vddf/2, so drop = vdd/13; about 0.7 mV sigma on vddf. The tap stays at 1/2: at 0.6 of vddf M2's V_DS runs out at fast (review S6) |
+| RB1, RB2 | rppd 2 x 708 um each (6 + 6 series units of 118 um, 92 k each; drawn A B B A A B B A A B B A) | ftap = vddf/2, so drop = vdd/13; about 0.7 mV sigma on vddf. The tap stays at 1/2: at 0.6 of vddf M2's V_DS runs out at fast (review S6) |
 | CF | cap_cmim 30 um (1.35 pF, 900 um2) | lead across RB1 (zero near 1.3 MHz with RB1's 92 k, pole near 2.6 MHz with RB1 \|\| RB2, by hand): the larger pair's C_gs on ftap with RB1 \|\| RB2 puts a pole near the crossover, which CF cancels |
 | RP | rppd 4 x 7.8 um (0.52 k at tt, 0.57 k at wcs, by hand from the sheet corners) | pdk's feed, no junction in it (S1); at most 0.7 k for pd_bias_shift. 100 uA of DC light drops 48-58 mV on it (pdk_vddf_dc_v below); with the front end's own move of `in`, pd_bias_shift is at most 0.091 V (fast_wcs) |
 | CP | cap_cmim 70 x 70 um, m=8 (59 pF, 39,200 um2) | pdk's pole with RP at 5.2 MHz: pdk 20 dB below vddf at 50 MHz. psr is about pdk_rej_db + 17-20 dB there, so CO and CP are sized together (table below). Holds the 2 mA pulse's 4 pC to a dip of 0.11-0.17 V |
 | CO | cap_cmim 70 x 70 um, m=4 (29.4 pF, 19,600 um2) | vddf decap: at 50 MHz vdd feeds vddf through MP (about 5 mS), so vddf_rej_db is only 8-9 dB against the supply source; a unit here buys as much psr as a unit in CP (table below) |
-| CW1, CW2, CW3 | cparasitic 20 fF | wire-load estimates on vddf, g and pdk |
 
 CV (5 pF at the vdd pin in the first cut) is dropped: the package's 0.5 Ohm and 1 nH and
 the rail beside the IP are the chip's, and the rows are met without it.
@@ -180,6 +180,89 @@ The drop's sigma fell from the first cut's 10 mV (architecture, section 10) to 1
 larger common-centroid pair and mirror and the rppd dividers. Its mean rose by 6-10 mV
 (0.244 -> 0.250 V at tt, 0.261 -> 0.270 V at fast_wcs): the first cut's figures are from
 commit b26fb42's runs above.
+
+## Layout (second cut, drawn)
+
+Drawn by layout/supply_filter.py from the kit's PCells with the helpers of layout/kitdraw.py and
+the script's own straight wires (`make gds`). Outline 450.4 x 227.4 um, ring included (the
+script's printed size); area 102,421 um2 (signoff's supply_filter.area_um2, run below), 42% of
+the first cut's drawing (548.9 x 448.4 um, 246,127 um2). With the bias block's 6,969 um2 the
+pair is 0.109 mm2, under the 0.12 mm2 of the architecture's section 10.
+
+**Floorplan.** The 18 cap_cmim tiles (74,880 um2) cover the block in six columns of 72 um and
+three rows over the devices: the kit's rules set nothing under a MIM but its own plates (MIM.c),
+so the devices and their Metal1-Metal4 wiring lie beneath, and DRC passes. CO (4 tiles, vddf)
+sits beside the vertical axis, CP (8 tiles, pdk) below it and to the right, the loop's
+capacitors in the two left columns. A 10 um channel free of MIM on the axis carries the ports
+to the top edge. Under the right half lies MP, under the left half the error amplifier, MD, MC
+and the resistor units. Coordinates are in the cell's own um (bounding box -1.2, -1.2 to
+449.2, 226.2; vertical axis x = 224.0):
+
+| port | metal | label at (x, y) | strap |
+|---|---|---|---|
+| vddf | Metal2 | (221.5, 225.6) | 9.4 um, x 219.3-228.7, from MP's drain bars to the top edge |
+| pdk | Metal4 | (223.0, 225.6) | 1 um, x 222.5-223.5, from RP and CP's plates to the top edge |
+| fset | Metal4 | (225.3, 225.6) | 1 um, x 224.8-225.8 |
+| ftap | Metal4 | (227.8, 225.6) | 1 um, x 227.3-228.3; 2.5 um from fset (centre to centre), for the top cell's one short wire |
+| vss | Metal5 | (240.0, 225.6) | the tiles' bottom-plate plane along the top edge, x 147.4-449.2 (a 1.4 um gap at x 214.8-216.2 above y 222.4) |
+| vdd | Metal2 | (313.5, -0.6) | 12 um, x 307.5-319.5, from the bottom edge up MP's source side |
+
+The vss ring (Metal1, 1.2 um) surrounds the block. Inside the outline TopMetal1 carries the
+tiles' top plates and the gate g along the top margin (y 221.4-223.6, x 98.9-216.3): the top
+cell runs no TopMetal1 over the block.
+
+**MP.** 60 fingers of 200 um (sg13_hv_pmos w=12000u l=0.7u ng=60), three PCells of 20 fingers
+between n+ taps in one NWell, so the extraction writes 60 devices, not 600 (tool notes: 22 s
+against 179 s for a 60 ns transient of the whole IP). Each finger's gate is 200/0.7 = 286
+squares of salicided GatPoly (about 7 Ohm/sq, 2.0 k), contacted at both ends by GatPoly and
+Metal1 bars that meet the Metal4 g lane: 2.0 k/12 = 0.17 k against the finger's 0.39 pF
+(C_gg 23.4 pF / 60 at tt), 65 ps, a pole near 2.4 GHz, 50 times above the 50 MHz to which CG
+must hold the gate (by hand). The Metal1 gate bars add about 35 Ohm each to the far group
+(88 um of 0.28 um at 0.11 Ohm/sq, by hand), two in parallel against CG's 250 Ohm at 50 MHz.
+Drains reach 11 Metal2 bars (2 um) ending on the vddf strap, sources 10 bars ending on the vdd
+strap; each bar carries a tenth of MP's current.
+
+**Resistors.** RA1/RA2 as 13 units of 2 x 118 um in one row, A B A B ... A (both centroids on
+the middle unit), RB1/RB2 as 12 units A B B A A B B A A B B A, each chain joined by Metal1 where
+its units are side by side and by Metal2 jumpers over the other's units; RK, RF, RB and RZ as
+series units (xschem/supply_filter.sch carries the same units, so LVS matches them one by one).
+
+**Runs on the drawn filter** (view: **extracted**, capacitance only).
+- `signoff run signoff/supply_filter.toml -j 2` (commit 2124162; the later commits change
+  only the layout's current-density text marks): SIGNOFF PASS. DRC clean, LVS match, wiring
+  4,333 fF (supply_filter.wiring_fF); row filter_psr (at least 35 dB) 97.53 dB at tt, 47.22 at
+  slow, 48.43 at fast, 48.10 at fast_wcs: the filter extracted, the other three leaves on their
+  schematics, as that configuration lists them.
+- The whole IP with every leaf extracted (signoff/tia.toml, commit 75f2b36; optran
+  0 0 0 50n 300u 0 with gear), 30 fixed-seed samples each, every sample converged:
+
+| run | corner | figure (row, limit) | nominal | worst of 30 (sample) | on the schematic (table above) |
+|---|---|---|---|---|---|
+| `signoff sim signoff/tia.toml psr --corner tt -j 2` | tt | psr_db (psr_budget, >= 45) | 77.25 | 58.78 (26) | 75.33 / 60.99 |
+| `signoff sim signoff/tia.toml psr --corner fast -j 2` | fast | psr_db (psr_budget, >= 45) | 48.84 | 47.89 (26) | 46.75 / 46.09 |
+| same | fast | pdk_rej_db, vddf_rej_db (no row) | 28.74, 10.41 | | 26.50, 8.18 |
+| `signoff sim signoff/tia.toml op --corner slow -j 2` | slow | vce_min_v (vce_min_mismatch, >= 0.3) | 0.3237 | 0.3170 (21) | 0.325 / 0.319 |
+| same | slow | drop_v (drop_sigma, sigma <= 4 mV) | 0.2289 | sigma 2.57 mV; largest 0.2357 (6) | sigma 1.59 mV |
+| `signoff sim signoff/tia.toml op --corner fast_wcs -j 2` | fast_wcs | drop_v (filter_drop_mismatch, <= 0.3) | 0.2705 | 0.2780 (6) | 0.2704 / 0.2742 |
+| same | fast_wcs | drop_v (drop_sigma, sigma <= 4 mV) | | sigma 2.79 mV | 1.73 mV |
+
+psr rose by about 2 dB at fast against the schematic (vddf_rej_db by 2.2 dB): the drawn
+wiring's 4.3 pF lies mostly on vddf and pdk. The drop's sigma rose from 1.6-1.7 to 2.6-2.8 mV, still
+under 4 mV. Not isolated; the likely cause is that the dividers are now series units (in the
+schematic and the extraction alike), and the kit's rppd mismatch model draws a length and
+width error for each unit, so 13 units of 118 um spread more than one of 1,534 um.
+
+Current density (`make em EM_JOBS=2`, commit 75f2b36's layout marks, the em bench on the
+schematic at every corner, dark and with 100 uA of DC light; build/em/em.md): 125 marks in the
+filter, all at least 20% under the kit's ratings; the least margins are the vddf strap's 64.2%
+(6.74 mA of 18.8 mA, Metal2 9.4 um, tt with light) and the vdd strap's 71.5%; MP's source and
+drain bars 83.2% (0.67 mA of 4 mA each); RP's head contacts 66.7% (0.100 mA, one cut counted
+at the mark, fast with light). Whole table: worst margin 29.6% (the core's col lane), 0 of 311
+under 20%.
+
+![The drawn supply filter: the cap_cmim tiles over the devices, the port channel on the axis](../plots/supply_filter.png)
+
+The picture is layout/supply_filter.py's own (`-rd png=doc/plots/supply_filter.png`).
 
 ## Photodiode bias feed (review R14; first cut)
 
