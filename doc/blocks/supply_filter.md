@@ -228,8 +228,9 @@ its units are side by side and by Metal2 jumpers over the other's units; RK, RF,
 series units (xschem/supply_filter.sch carries the same units, so LVS matches them one by one).
 
 **Runs on the drawn filter** (view: **extracted**, capacitance only).
-- `signoff run signoff/supply_filter.toml -j 2` (commit 2124162; the later commits change
-  only the layout's current-density text marks): SIGNOFF PASS. DRC clean, LVS match, wiring
+- `signoff run signoff/supply_filter.toml -j 2` (commit 2124162, and again on commit 6bc5b2d,
+  whose layout differs only in its current-density text marks, with the same figures):
+  SIGNOFF PASS. DRC clean, LVS match, wiring
   4,333 fF (supply_filter.wiring_fF); row filter_psr (at least 35 dB) 97.53 dB at tt, 47.22 at
   slow, 48.43 at fast, 48.10 at fast_wcs: the filter extracted, the other three leaves on their
   schematics, as that configuration lists them.
