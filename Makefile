@@ -98,7 +98,7 @@ gds:
 # cannot read. make check writes build/em/em.md; `make em EM_OUT=doc/em.md` the committed table.
 EM_OUT ?= build/em/em.md
 # The drawn blocks whose marks the em bench covers.
-EM_BLOCKS = tia_core bias supply_filter pd_dummy
+EM_BLOCKS = tia_core bias supply_filter pd_dummy tia
 # simulations at once for the em bench (`make em EM_JOBS=2` on a shared machine)
 EM_JOBS ?= 4
 em: netlist
