@@ -19,6 +19,11 @@ LEFT_OUT = {
     "loop": "opens the five loops in SPICE (spice/tia_open.spice); the top cell has them closed",
     "model": "lists the four leaves as its cells",
     "mim": "lists the four leaves as its cells (an area from the schematics' sizes)",
+    "op": "places the four blocks itself (benches/op.sp, wired as tia_open with the loops closed) "
+          "and reads their devices' operating points by name; its figures are DC, which the "
+          "capacitance-only extraction of the top cell's wiring does not move",
+    "vcas_step": "steps the load on vcas through tia_open's open vfe/vcas port; the top cell has "
+                 "that port closed",
 }
 
 
