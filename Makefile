@@ -109,6 +109,7 @@ em: netlist
 	signoff sim em/em.toml em --schematic --at ipd=0,100u -j $(EM_JOBS) --out build/em/sim > build/em/sim.log 2>&1 || { cat build/em/sim.log; exit 1; }
 	python3 -m riglume.em build/em/sim/spec/em $(EM_BLOCKS:%=build/gds/%.gds) --corners tt,slow,fast,fast_wcs \
 	  --unmarked pd_dummy --out $(EM_OUT) | tail -n 3
+	python3 em/vcas_path.py >> $(EM_OUT)
 
 # Does a small-signal row depend on the operating-point recipe? (doc/failures.md, F15; review
 # R24) Not part of check: the small-signal benches of signoff/tia.toml at every corner, with
