@@ -204,7 +204,7 @@ and the resistor units. Coordinates are in the cell's own um (bounding box -1.2,
 | pdk | Metal4 | (223.0, 225.6) | 1 um, x 222.5-223.5, from RP and CP's plates to the top edge |
 | fset | Metal4 | (225.3, 225.6) | 1 um, x 224.8-225.8 |
 | ftap | Metal4 | (227.8, 225.6) | 1 um, x 227.3-228.3; 2.5 um from fset (centre to centre), for the top cell's one short wire |
-| vss | Metal5 | (240.0, 225.6) | the tiles' bottom-plate plane along the top edge, x 147.4-449.2 (a 1.4 um gap at x 214.8-216.2 above y 222.4) |
+| vss | Metal5 | (240.0, 225.6) | the tiles' bottom-plate plane along the top edge, x 147.4-449.2 (a 1.4 um gap at x 214.8-216.2 above y 221.4, around the g stack) |
 | vdd | Metal2 | (313.5, -0.6) | 12 um, x 307.5-319.5, from the bottom edge up MP's source side |
 
 The vss ring (Metal1, 1.2 um) surrounds the block. Inside the outline TopMetal1 carries the
@@ -246,6 +246,15 @@ series units (xschem/supply_filter.sch carries the same units, so LVS matches th
 | same | slow | drop_v (drop_sigma, sigma <= 4 mV) | 0.2289 | sigma 2.57 mV; largest 0.2357 (6) | sigma 1.59 mV |
 | `signoff sim signoff/tia.toml op --corner fast_wcs -j 2` | fast_wcs | drop_v (filter_drop_mismatch, <= 0.3) | 0.2705 | 0.2780 (6) | 0.2704 / 0.2742 |
 | same | fast_wcs | drop_v (drop_sigma, sigma <= 4 mV) | | sigma 2.79 mV | 1.73 mV |
+
+The nominal loop and pdbias benches on the same view (`signoff sim signoff/tia.toml loop pdbias
+--corner tt,slow,fast,fast_wcs --samples 0 -j 2`, commit 6bc5b2d): every row met. The filter's
+loop: phase margin 62.18 / 71.64 / 53.55 / 60.54 deg at crossovers of 2.95 / 2.32 / 3.54 /
+2.74 MHz (tt / slow / fast / fast_wcs; row phase_margin, >= 45, least 53.55 deg at fast, the
+filter's loop); a0 13.30-17.95; pd_bias_shift_v 0.074 / 0.079 / 0.071 / 0.086 V (<= 0.1);
+pd_bias_min_v 1.290 / 0.915 / 1.688 / 1.657 V (>= 0.2); pdk_vddf_max_v at most 0.031 V (<= 0.3).
+The function bench (start-up) was started on the same view and stopped unfinished after 14
+minutes at tt and slow; start-up with the filter extracted is not shown.
 
 psr rose by about 2 dB at fast against the schematic (vddf_rej_db by 2.2 dB): the drawn
 wiring's 4.3 pF lies mostly on vddf and pdk. The drop's sigma rose from 1.6-1.7 to 2.6-2.8 mV, still
