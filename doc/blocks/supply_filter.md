@@ -248,7 +248,7 @@ series units (xschem/supply_filter.sch carries the same units, so LVS matches th
 | same | fast_wcs | drop_v (drop_sigma, sigma <= 4 mV) | | sigma 2.79 mV | 1.73 mV |
 
 The nominal loop and pdbias benches on the same view (`signoff sim signoff/tia.toml loop pdbias
---corner tt,slow,fast,fast_wcs --samples 0 -j 2`, commit 6bc5b2d): every row met. The filter's
+--corner tt,slow,fast,fast_wcs --samples 0 -j 2`, commit b6d9a35): every row met. The filter's
 loop: phase margin 62.18 / 71.64 / 53.55 / 60.54 deg at crossovers of 2.95 / 2.32 / 3.54 /
 2.74 MHz (tt / slow / fast / fast_wcs; row phase_margin, >= 45, least 53.55 deg at fast, the
 filter's loop); a0 13.30-17.95; pd_bias_shift_v 0.074 / 0.079 / 0.071 / 0.086 V (<= 0.1);
