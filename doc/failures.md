@@ -579,3 +579,22 @@ the C_gd cancellation.
   second tap of the new list, not the last, so two devices stood in their PCells' own wells.
   With the well drawn to the last tap, DRC, LVS and extraction pass.
 
+
+## F39. The vcas stack to TopMetal1 had one TopVia1 cut (layout, macro)
+- Seen: while drawing the top cell (layout/tia.py, before commit ad6fe3e), a KLayout count of
+  the cuts under the vcas stack in build/gds/tia.gds: 112 each of Via2, Via3 and Via4, and 1
+  TopVia1. DRC and LVS passed.
+- Cause: the kit's via_stack PCell, asked for 8 x 14 cuts from Metal2 to TopMetal1, draws the
+  lower cuts as asked and a single TopVia1 on the pad. One cut is 2.2 Ohm (4.0 at the high
+  corner) in the 2 Ohm vcas budget (S8), and carries 1.4 mA against the followers' 2.35 mA.
+- Fix: the stack goes to Metal5 through the PCell, and layout/tia.py draws 6 x 10 TopVia1 cuts
+  of 0.42 um at 0.84 um pitch itself, in a 6 x 9 um Metal5 pad (60 cuts, 0.037 Ohm; em mark
+  top.vcas_stack.tv1, 97.2% margin in doc/em.md).
+
+## F40. The top cell's first vcas stack shorted vddf to the followers (layout, macro)
+- Seen: the first LVS of the top cell (layout/tia.py, a development copy with a stand-in filter,
+  before commit ad6fe3e): the layout's vddf held the followers' emitter, and vcas lacked it.
+- Cause: the left vddf lane (Metal3, 8 um, centred 8 um left of the bias) overlapped the Metal3
+  pad of the vcas stack placed 5 um left of the bias.
+- Fix: the vddf lane moved to 16 um left of the bias; the stack sits between it and the bias.
+  LVS matched.
