@@ -88,65 +88,99 @@ Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia
 
 ## The drawn IP
 
-Each drawn leaf comes from one KLayout script and the kit's PCells, with the script's own straight
+Every block is drawn by one KLayout script from the kit's PCells, with the script's own straight
 wires and the few helpers of layout/kitdraw.py (a PCell, a box, a via stack, a port label, a
-substrate tie, a current-density mark); `make gds` draws them into build/gds/. Sizes as drawn
-(the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2, the clean-clone `.ci/run` of commit f2e634a, 2026-12-23):
+substrate tie, a current-density mark, placing another block's GDS); `make gds` draws the four
+leaves into build/gds/, then the product cell tia as one top cell (layout/tia.py) from them.
 
-| block | script | outline (um) | area (um2) | cap_cmim (um2, bench mim) | own row (its signoff/BLOCK.toml) |
+```
+ tia, 450.4 x 390.8 um (layout/tia.py, doc/blocks/macro.md); x = 0 is the axis of every block
+ +------------------------------------------------------------------------------+ y = 390.8
+ |            +-- tia_core, turned over: R_f row and in/inr on top --+          |
+ |  in pin <--| fb -> in and fbr -> inr: mirrored Metal3 straps      |--> [pd_dummy]
+ | outn pin <-| buffers; vddf bar and vbp gate bar at its bottom     |--> outp pin
+ |  vddf lane +------------------------------------------------------+ vbp lane |
+ |  (Metal3)    channel B: vddf sheet (Metal3), vcas riser (TopMetal1)          |
+ |  core vss  +-- bias: CD over its devices; vfe -> vcas stack, left --+         |
+ |  lane      +------------------------------------------------------+ pdk and  |
+ |  pdk pin     channel A: vddf (Metal3), vss star (Metal5), pdk (Metal4) vss lanes
+ | +--------------------------------------------------------------------------+ |
+ | | supply_filter: pass device and error amplifier under its cap_cmim tiles; | |
+ | | its exits in a 10 um port channel on the axis                            | |
+ | +--------------------------------------------------------------------------+ |
+ +------------------------------ vdd pin (Metal2, 12 um) ------------------------+ y = 0
+```
+
+Sizes as drawn (the scripts' printed outline) and areas from LVS (signoff's CELL.area_um2); MIM
+from the bench mim (`signoff sim signoff/tia.toml mim --corner tt --samples 0`, commit 18b23b4,
+every leaf's extraction):
+
+| block | script | outline (um) | area (um2) | cap_cmim (um2, bench mim) | own configuration and row |
 |---|---|---|---|---|---|
-| tia_core | layout/tia_core.py | 130.4 x 80.2 | 10458.1 | 0 | core_bw |
-| bias | layout/bias.py | 131.0 x 53.2 | 6969.2 | 3,000 | bias_startup |
-| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1146.5 | 729.5 | dummy_psr |
-| supply_filter | not drawn in its second cut (schematic only) | | | 74,880 | filter_psr (pending) |
-| sum | | | 18573.8 (the three drawn leaves) | 78,610 (row mim_um2, at most 87,400) | |
+| tia_core | layout/tia_core.py | 130.4 x 80.2 | 10,458.1 | 0 | signoff/tia_core.toml: core_bw |
+| bias | layout/bias.py | 131.0 x 53.2 | 6,969.2 | 3,000 | signoff/bias.toml: bias_startup |
+| supply_filter | layout/supply_filter.py | 450.4 x 227.4 | 102,421 | 74,880 | signoff/supply_filter.toml: filter_psr |
+| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1,146.5 | 729.5 | signoff/pd_dummy.toml: dummy_psr |
+| tia, the top cell | layout/tia.py | 450.4 x 390.8 | 176,016.3 (outline) | 78,610 (row mim_um2, at most 87,400: half the kit's MIM.gR guidance of 174,800 um2 a chip) | signoff/macro.toml: macro_bw, macro_psr |
 
-The supply filter's first cut was drawn once (548.9 x 448.4 um, 246,127 um2, commit ca0efe0) and
-reverted (commit b6b7c01, F27); its second cut is on its schematic, and its drawn configuration
-(with the locked row filter_psr of signoff/supply_filter.limits.toml) stands in signoff/pending until the
-macro draws it. The MIM figures are from the bench mim (`signoff sim signoff/tia.toml mim op
---corner tt --samples 0 -j 2`, commit dad6cfb), which sums each cap_cmim of the schematics'
-and extractions' netlists (riglume/mim.py).
+The leaves' areas are from their own configurations' runs (tia_core, bias, pd_dummy: the
+clean-clone `.ci/run` of commit f2e634a; supply_filter: `signoff run signoff/supply_filter.toml
+-j 2`, commit 6bc5b2d); the top cell's from `signoff run signoff/macro.toml -j 4`, commit 48f0a9c.
+The four leaves fill 121,000 um2 of the top cell's 176,016 um2 outline; the rest is channel A
+and B, the side lanes, and the empty sides of the core and bias rows (the filter sets the width).
 
-The clean-clone `.ci/run` of commit f2e634a (2026-12-23, empty HOME, green; 54 min while the
-start-up and op-check runs shared the machine): tia_core, bias and pd_dummy SIGNOFF PASS; tia
-SIGNOFF OPEN on the four cancellation rows alone, every other row met at the four corners
-(extracted leaves, the supply filter on its schematic), its three planted faults caught. The
-rows nearest their limits: psr_budget 45.70 dB (slow sample 8; at least 45), vce_min_mismatch
-0.317 V (slow sample 17; at least 0.3), filter_drop_mismatch 0.274 V (fast_wcs sample 1; at
-most 0.3), zt 71.69 dBOhm (fast; at least 70), phase_margin 54.7 deg (fast; at least 45),
-pd_bias_shift 0.086 V (fast_wcs; at most 0.1); power 20.26 mW at tt; bw 400.7-588.1 MHz;
-noise 52.9-64.8 nA; offset at most 9.62 mV over 90 samples; MIM 78,610 um2.
+![The top cell tia, each block framed and named](doc/plots/tia.png)
+
+The picture is made by `make macro-plot` (riglume/macro_plot.py, KLayout); the leaves side by
+side, each named with its size, by `make leaves-plot` (doc/plots/leaves.png).
+
+**The macro** (doc/blocks/macro.md; review R28, S7, S8): `signoff run signoff/macro.toml -j 4` on
+commit 48f0a9c ends SIGNOFF PASS in 1 min 45 s on 4 cores: DRC clean, LVS of the flat
+extraction against spice/tia.spice above the four leaves' schematics, capacitance extraction,
+macro_bw 396.5 MHz (fast_wcs) to 597.3 MHz (slow) against 250, macro_psr 47.16 dB (slow) to
+76.87 dB (tt) against 45, and the planted fault macro_fb_open (fb left unjoined to in) caught
+by LVS. View: macro extracted. From the same extraction: 0.808 fF from cols to in and 0.855 fF
+from colr to inr (at most 1.5 fF). vcas from the bias's follower to the core's farthest
+collector: 1.39 Ohm at the kit's typical values, by hand from the drawn widths (at most 2 Ohm;
+2.43 Ohm at the kit's high values; em/vcas_path.py, doc/em.md). Every other row of
+signoff/tia.toml on the whole extraction, at the four corners with its mismatch samples:
+`make macro-rows` (outside CI), doc/macro-rows.md, failures too.
+
+**The supply filter** (doc/blocks/supply_filter.md): its second cut drawn with the pass device
+as 60 fingers of 200 um and its cap_cmim tiles over the devices; its own row filter_psr 47.22 dB
+(slow) to 97.53 dB (tt) against 35. With all four leaves extracted, every one of 30 mismatch
+samples found its operating point in psr at tt and fast and op at slow and fast_wcs (F27
+closed): psr_budget at least 47.89 dB, vce_min_mismatch 0.317 V, filter_drop_mismatch 0.278 V,
+drop_sigma at most 2.79 mV (`signoff sim signoff/tia.toml psr|op --corner C -j 2`, commit
+75f2b36, leaves extracted).
 
 The core carries the overload clamp (doc/blocks/clamp.md): through a 2 mA, 2 ns pulse the input
 rises at most 0.0995 V, vddf dips at most 48.0 mV and the output is back within 1 mV in at most
 2.61 ns at the four corners (rows overload_in_rise, overload_vddf_sag, overload_recovery;
 `signoff sim signoff/tia.toml recovery loop vcas_step --corner tt,slow,fast,fast_wcs --samples
-0 -j 1`, commit 733b2f7, extracted). The clamp lowers the DC linear range to 87-101 uA of DC
+0 -j 1`, commit 733b2f7, extracted core). The clamp lowers the DC linear range to 87-101 uA of DC
 light at 1 dB compression (it was 188-222 uA); pulses stay within 0.07 dB to 60 uA (datasheet
-runs on commit ae55d66, doc/blocks/clamp.md). The core's vcas runs on TopMetal1 spines from a pin
-on the axis: 0.885 Ohm to the farthest collector strap, by hand from the drawn widths (S8).
-
-![The three drawn leaves side by side, each named with its size](doc/plots/leaves.png)
-
-The picture is made by `make leaves-plot` (riglume/leaves_plot.py, KLayout; commit fbe99a2).
+runs on commit ae55d66, doc/blocks/clamp.md). The core's R_f row is ordered S R R S R S S R, as
+its Q1 row, so that fb and fbr, and cols and colr, leave it at mirrored places (commit 9a930cb;
+`signoff sim signoff/tia.toml ac offset --samples 30 -j 3` on it: bw 400.4-604.6 MHz, offset at
+most 9.62 mV over 90 samples, the supply filter then on its schematic).
 
 Current density (review R20): every strap and via array that carries 50 uA or more is marked in
-the GDS; `make em` (run by `make check`) sets the em bench's currents, at every corner dark and
-with 100 uA of DC light, against the widths and cuts that riglume/em.py reads from the GDS, under
-the kit's current-density rules ("SG13G2 Process Specification", Rev. 1.2, section 2.15) with at
-least 20% margin: [doc/em.md](doc/em.md) (the table of the clean-clone `.ci/run` of commit
-f2e634a: worst margin 29.6%, 0 of 186 marks under 20%). The supply filter, on its schematic, is
-not in that table.
+the GDS, the top cell's straps included; `make em` (run by `make check`) sets the em bench's
+currents, at every corner dark and with 100 uA of DC light, against the widths and cuts that
+riglume/em.py reads from the GDS, under the kit's current-density rules ("SG13G2 Process
+Specification", Rev. 1.2, section 2.15) with at least 20% margin: [doc/em.md](doc/em.md), with
+the vcas path's hand figure at its end.
 
 The operating point (doc/failures.md, F15): every configuration finds it by a 300 us
 pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the
 trapezoidal rule the extracted leaves' floating resistor-body nets left wrong small-signal
 figures at fast (a0 11.46 against 13.92) and 8 of 90 mismatch samples without an operating
-point; a 100 us run ended 0.7% short of the settled point; 100n/300u lost a sample. `make op-check` compares every small-signal row, at every corner and
-mismatch sample, with a 600 us run: every sample converged under both and every row agrees
-within 0.003% (commit dad6cfb; F15's table).
-Start-up over mismatch (`make startup-mc STARTUP_JOBS=2`, commit 01c753c, doc/startup.md): every
+point; a 100 us run ended 0.7% short of the settled point; 100n/300u lost a sample. `make
+op-check` compares every small-signal row, at every corner and mismatch sample, with a 600 us
+run: every sample converged under both and every row agreed within 0.003% (commit dad6cfb, the
+supply filter then on its schematic; F15's table). Start-up over mismatch (`make startup-mc
+STARTUP_JOBS=2`, commit 01c753c, doc/startup.md, the supply filter then on its schematic): every
 one of 30 samples at slow and fast settles within 50 us after a 1 us and a 1 ms supply ramp
 (at most 22.09 us, slow, 1 us ramp).
 
@@ -158,27 +192,24 @@ The picture is made by `make layout-plot` (the same script, with KLayout's Layou
 ![Response to the 20 uA, 2 ns pulse at the four corners](doc/plots/pulse.png)
 
 The two curves are made by `make plots` (signoff sim of the ac, pulse and model benches at the
-four corners, the core extracted; riglume/plots.py draws them from the benches' data files,
+four corners, the leaves extracted; riglume/plots.py draws them from the benches' data files,
 with the model's transimpedance dashed beside the transistors').
 
 The figures and curves that no row covers (recovery from a 2 mA overload, the DC transfer and
 its 1 dB compression, the output common mode and its drift, the noise and supply-rejection
-spectra to 1 GHz, the offset over 300 samples) are in
-the datasheet, [doc/datasheet.md](doc/datasheet.md), from `make datasheet-runs`, with the
-core extracted.
+spectra to 1 GHz, the offset over 300 samples) are in the datasheet,
+[doc/datasheet.md](doc/datasheet.md), from `make datasheet-runs`.
 
 What is not built yet, or cannot be judged, stands in signoff/pending, which `make check`
-prints. Today it holds the four ambient-light cancellation rows and the block alc, the macro
-(the product cell tia drawn as one top cell) and the supply filter's drawn configuration, which
-are the next work, so `signoff run signoff/tia.toml` ends SIGNOFF OPEN; the three drawn blocks'
-own configurations end SIGNOFF PASS.
+prints. Today it holds the four ambient-light cancellation rows and the block alc, the next
+work, so `signoff run signoff/tia.toml` ends SIGNOFF OPEN; the four drawn leaves' own
+configurations and the macro's end SIGNOFF PASS.
 
 ## Tools this project needs
 
 - `signoff` (the machine's sign-off command): `make check` runs `signoff run` on every
   configuration in signoff/. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-  off; tia.toml ends SIGNOFF OPEN with only the cancellation rows and the parts alc, macro and
-  supply_filter pending.
+  off; tia.toml ends SIGNOFF OPEN with only the cancellation rows and the part alc pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), xschem 3.4, KLayout 0.30
   (draws the blocks with the kit's PCells), GNU make, patch, python3 with numpy, pytest and
   klayout (the module, which riglume/em.py reads the GDS with)
@@ -195,18 +226,23 @@ environment under build/, as `.ci/run` does:
 
 ## Use
 
-- `make`: netlists the leaves, draws the three drawn blocks, runs each bench once at the typical corner
+- `make`: netlists the leaves, draws the four leaves and the top cell, runs each bench once at the typical corner
   (no mismatch), side by side on the machine's cores (JOBS, default all), and prints one table
   (build/results_tt.md).
 - `make check`: the test command. Builds everything from source (netlists, GDS), runs the
   measurement code's and the op bench's wiring tests (pytest), then `signoff run` on
-  signoff/tia.toml (corners, 30-sample mismatch runs, the planted faults and the model bench) and
-  signoff/tia_core.toml (DRC, LVS, extraction, core_bw, the layout fault).
-  The bias block's configuration runs beside the others (CHECK_BESIDE). The clean-clone
-  `.ci/run` of commit 87a571b (empty HOME, nothing else running) took 27.7 minutes on 8 cores.
-- `make gds`, `make layout-plot`, `make leaves-plot`, `make plots`: the three blocks' GDS
-  (build/gds, never committed), the core's picture, the three drawn leaves side by side, the
-  datasheet's curves.
+  every configuration in signoff/: tia.toml (corners, 30-sample mismatch runs, the planted
+  faults and the model bench, all four leaves extracted), the four leaves' own (DRC, LVS,
+  extraction, each block's row, the layout faults) and macro.toml (the top cell: DRC, LVS and
+  extraction of the whole IP, macro_bw, macro_psr, the fault macro_fb_open), then `make em`.
+  The bias block's configuration runs beside the others (CHECK_BESIDE). CI's time: see
+  "Continuous integration" below.
+- `make gds`, `make layout-plot`, `make leaves-plot`, `make macro-plot`, `make plots`: the four
+  leaves' and the top cell's GDS (build/gds, never committed), the core's picture, the drawn
+  leaves side by side, the top cell's picture, the datasheet's curves.
+- `make macro-rows`: every row of signoff/tia.toml on the whole extraction of the top cell, at
+  the four corners with the rows' mismatch samples (riglume/macro_rows.py writes the
+  configuration); outside CI; doc/macro-rows.md.
 - `make em`: the current-density table (build/em/em.md; `make em EM_OUT=doc/em.md` for the
   committed one); part of `make check`.
 - `make op-check`: the small-signal rows under two operating-point settings (outside CI;
@@ -233,14 +269,15 @@ environment under build/, as `.ci/run` does:
 |---|---|
 | xschem/ | leaf cells: fe, buf, rf_pair, bias, supply_filter, pd_dummy (sizes and reasons beside the devices) |
 | spice/ | tia_core (the unit that is drawn), tia_open (five loops open), tia (the product) |
-| layout/ | tia_core.py, bias.py, pd_dummy.py: each block drawn by script from the kit's PCells (make gds); kitdraw.py, the helpers they share |
-| em/em.toml, benches/em.sp, riglume/em.py | the current-density run: the straps' currents at every corner and the table against the GDS (tests in tests/test_em.py) |
+| layout/ | tia_core.py, bias.py, supply_filter.py, pd_dummy.py: each leaf drawn by script from the kit's PCells; tia.py, the top cell (the product cell tia) from the leaves' GDS (make gds); kitdraw.py, the helpers they share |
+| em/em.toml, benches/em.sp, riglume/em.py | the current-density run: the straps' currents at every corner and the table against the GDS (tests in tests/test_em.py); em/vcas_path.py, the vcas path's resistance by hand (S8) |
 | riglume/opcheck.py | make op-check's comparison of two runs' rows (tests in tests/test_opcheck.py) |
-| riglume/leaves_plot.py | the picture of the three drawn leaves |
+| riglume/leaves_plot.py, riglume/macro_plot.py | the picture of the drawn leaves side by side; the top cell's, each block framed and named |
+| riglume/macro_rows.py | make macro-rows' configuration: signoff/tia.toml's benches and rows on the top cell |
 | benches/ | plain ngspice decks: ac, noise, psr, offset, op, pulse, loop, function, vcas_step, pdbias, recovery (the overload clamp's rows), and the datasheet's dclight, linearity, clamp_cin, psr_curve, noise_curve, vcm; harness.sp holds the package, photodiode and output loads that every deck includes; op places the four blocks itself, wired as tia_open and tia (tests/test_op_wiring.py); model/ holds the model bench's decks |
 | riglume/measure.py | the figures from the benches' data (bandwidth, noise integration, pulse, settling, power, loop margin, each side's a0, the vcas step, overload recovery, DC transfer); tests in tests/test_measure.py |
 | riglume/model.py, riglume/model_bench.py | the Python model as its equations; its command bench (parameters from block simulations, comparison with the whole IP); tests in tests/test_model.py |
-| signoff/ | tia.toml (kind models, the whole IP with tia_core, bias and pd_dummy extracted), tia_core.toml, bias.toml, pd_dummy.toml (kind analog, each drawn block with its own row), the locked limits files (copied), pending |
+| signoff/ | tia.toml (kind models, the whole IP with its four leaves extracted), tia_core.toml, bias.toml, supply_filter.toml, pd_dummy.toml (kind analog, each drawn leaf with its own row), macro.toml (kind analog, the top cell tia), the locked limits files (copied), pending |
 | riglume/mim.py | bench mim: the IP's cap_cmim area from its netlists, each block's share (tests in tests/test_mim.py) |
 | startup/ | `make startup-mc`'s configuration and its table generator (doc/startup.md; tests in tests/test_startup_table.py) |
 | crossings/ | the crossings run's configuration, its table generator and its notes |
