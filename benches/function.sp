@@ -10,12 +10,13 @@
 *   p_mw       supply's mean current over the last 10 us of idle times {vdd}
 *   vpk_mv     peak of v(outp,outn) less its baseline (the 5 us before the pulse) for the pulse
 * Every HBT starts cold at zero current: gear, reltol 1e-4 and a computed t=0 point (review R10).
-* Time step: at most 5 ns from the ramp's end on (Vstep's breakpoints, every 5 ns from the end
-* of the ramp), and at most max(5 ns, t_ramp/2000) through the ramp itself, so that a 1 ms ramp
-* is 2000 steps, not 200 000 (its rise is 1.65 uV a step); with t_ramp up to 10 us that is 5 ns
-* throughout, as before. Over the pulse's window (from the pulse to the end of the run) a time
-* point at least every 20 ps, the pulse bench's largest step (review R12), from Vgrid's
-* breakpoints.
+* Time step: at most 100 ns from the ramp's end on (Vstep's breakpoints, every 100 ns from the
+* end of the ramp), and at most max(100 ns, t_ramp/2000) through the ramp itself, so that a 1 ms
+* ramp is 2000 steps; the truncation error sets the steps inside those bounds. It was 5 ns
+* (277,000 time points at tt, 15.6 min on one core with every leaf extracted); at 20 ns and
+* 100 ns the figures at tt and slow agree with 5 ns to the digits the rows read (doc/failures.md,
+* F41). Over the pulse's window (from the pulse to the end of the run) a time point at least every
+* 20 ps, the pulse bench's largest step (review R12), from Vgrid's breakpoints.
 * The ramp and the idle: `set t_ramp=1m` / `set t_idle=100u` in the configuration's init lines
 * (the start-up run over mismatch, startup/startup.toml and `make startup-mc`, sets them from
 * its [vars]); the control block below passes them to the netlist's parameters (alterparam).
@@ -28,9 +29,9 @@
 Vsup vsup 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 Ipd pdk in dc 0 pwl(0 0 {t_pulse} 0 {t_pulse+0.2n} 20u {t_pulse+2n} 20u {t_pulse+2.2n} 0)
 xdut vdd 0 in pdk outp outn tia
-* Breakpoints only: 0 V throughout, a corner every 5 ns from the ramp's end and every 20 ps from
+* Breakpoints only: 0 V throughout, a corner every 100 ns from the ramp's end and every 20 ps from
 * the pulse; bench nets, no IP net.
-Vstep tstep 0 dc 0 pwl(0 0 5n 0 r=0 td={t_ramp})
+Vstep tstep 0 dc 0 pwl(0 0 100n 0 r=0 td={t_ramp})
 Rstep tstep 0 1k
 Vgrid tgrid 0 dc 0 pwl(0 0 20p 0 r=0 td={t_pulse})
 Rgrid tgrid 0 1k
@@ -93,8 +94,8 @@ print pulse_window_end >> op.txt
 print pulse_fall_half >> op.txt
 let tstop = pulse_base_end + 40n
 let tmax = t_ramp_end / 2000
-if tmax < 5n
-  let tmax = 5n
+if tmax < 100n
+  let tmax = 100n
 end
 * t=0 point: every source at its t=0 value, the supply at 0 V; back to the configuration's
 * own optran line (signoff/tia.toml, [vars] optran), which this must equal
