@@ -598,3 +598,36 @@ the C_gd cancellation.
   pad of the vcas stack placed 5 um left of the bias.
 - Fix: the vddf lane moved to 16 um left of the bias; the stack sits between it and the bias.
   LVS matched.
+
+## F41. With every leaf extracted, one run of the function bench took 16 minutes (bench, CI time)
+- Seen: `signoff sim signoff/tia.toml function --corner tt --samples 0 -j 1` on commit 18b23b4
+  (all four leaves extracted): 15 min 38 s; at slow 15 min 59 s. The clean-clone CI of commit
+  87a571b (the filter on its schematic) took about 11.5 min a corner, and its function runs ended
+  the tia configuration's spec check. 276,993 time points a run, 1.13 ns apart on average from
+  the ramp's end to the pulse (the same profile on commit 87a571b).
+- Cause: the bench's breakpoint source Vstep put a corner every 5 ns from the ramp's end on, and
+  the step limit was 5 ns: about 4.4 time points each 5 ns over the 300 us idle, whatever the
+  circuit did.
+- Fix: Vstep's corners and the step limit every 100 ns (benches/function.sp); the 20 ps grid over
+  the pulse's window stays. Same netlist and corner (`signoff sim signoff/tia.toml function
+  --corner tt,slow --samples 0`, commit 18b23b4 with the bench edited; 5 ns from the runs above):
+
+| grid | corner | settle_us | p_mw | vpk_mv | overshoot_pct | tail_pct | time a run |
+|---|---|---|---|---|---|---|---|
+| 5 ns | tt | 11.806 | 20.263 | 86.786 | 0 | 0.018379 | 15.6 min |
+| 20 ns | tt | 11.807 | 20.263 | 86.787 | 0 | 0.018376 | 4.6 min (two at once) |
+| 100 ns | tt | 11.809 | 20.263 | 86.786 | 0 | 0.018379 | 3.1 min (two at once) |
+| 5 ns | slow | 18.667 | 18.080 | 95.878 | 0.0073129 | 0.053745 | 16.0 min |
+| 20 ns | slow | 18.668 | 18.080 | 95.878 | 0.0073129 | 0.053741 | 4.6 min (two at once) |
+| 100 ns | slow | 18.670 | 18.080 | 95.878 | 0.0073129 | 0.053745 | 3.1 min (two at once) |
+
+## F42. The drop's 30-sample rows doubled the offset bench's operating points (configuration, CI time)
+- Seen: with every leaf extracted a psr run took 27.2 s at tt on one core against 15.7 s with the
+  filter on its schematic (commit 18b23b4); the op bench ran 120 mismatch samples (drop_sigma at
+  four corners, vce_min_mismatch at slow, filter_drop_mismatch at fast_wcs) beside the offset
+  bench's 90, each a whole 300 us pseudo-transient of the same circuit in the dark.
+- Cause: the drop v(vdd) - v(vddf) was printed by the op bench only.
+- Fix: the offset bench prints drop_v at its own operating point, and drop_sigma and
+  filter_drop_mismatch read offset.drop_v (signoff/tia.toml): the same figure at the same
+  operating point, the same samples, corners and limits; the op bench keeps vce_min_mismatch
+  (slow) and its nominal rows. 90 fewer runs of the whole IP in CI.
