@@ -34,18 +34,20 @@ all: netlist gds
 	@echo; cat build/results_tt.md
 
 # The test command: build everything from source, the measurement code's tests, then sign-off.
-# Each configuration runs in turn, but those in CHECK_BESIDE run beside the others (the bias
-# block's row runs four long start-up transients on four cores and leaves the rest idle); their
-# output is printed once they end, and a failure of any run fails the target.
-CHECK_BESIDE ?= bias
+# Each configuration runs in turn, but those in CHECK_BESIDE run beside the others: every one but
+# the whole IP's, whose spec check alone keeps the machine's cores busy, while theirs are mostly
+# one-thread DRC, LVS and extraction and four-corner benches; their output is printed once they
+# end, and a failure of any run fails the target.
+CHECK_BESIDE ?= bias tia_core pd_dummy supply_filter macro
 check: netlist gds
 	python3 -m pytest -q tests
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@mkdir -p build/check; rm -f build/check/*; rc=0; \
+	for n in $(CHECK_BESIDE); do [ -f signoff/$$n.toml ] || continue; \
+	  echo "== signoff run signoff/$$n.toml: beside the others, printed at the end"; \
+	  ( signoff run signoff/$$n.toml > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & done; \
 	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
-	  case " $(CHECK_BESIDE) " in *" $$n "*) \
-	    echo "== signoff run $$c: beside the others, printed at the end"; \
-	    ( signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & continue;; esac; \
+	  case " $(CHECK_BESIDE) " in *" $$n "*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || { rc=1; break; }; done; \
 	wait; for n in $(CHECK_BESIDE); do [ -f signoff/$$n.toml ] || continue; echo "== signoff run signoff/$$n.toml"; \
 	  cat build/check/$$n.log; [ "$$(cat build/check/$$n.rc 2>/dev/null)" = 0 ] || { echo "make check: signoff run signoff/$$n.toml exited $$(cat build/check/$$n.rc 2>/dev/null || echo without a code)"; rc=1; }; done; \
