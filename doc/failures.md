@@ -630,4 +630,8 @@ the C_gd cancellation.
 - Fix: the offset bench prints drop_v at its own operating point, and drop_sigma and
   filter_drop_mismatch read offset.drop_v (signoff/tia.toml): the same figure at the same
   operating point, the same samples, corners and limits; the op bench keeps vce_min_mismatch
-  (slow) and its nominal rows. 90 fewer runs of the whole IP in CI.
+  (slow) and its nominal rows. 90 fewer runs of the whole IP in CI. The same samples give the
+  same figures: `signoff sim signoff/tia.toml offset --corner fast_wcs -j 2` on commit ee18319
+  (every leaf extracted, 7 min 4 s on 2 cores): filter_drop_mismatch 0.27802 V at sample 6,
+  drop_sigma 2.7855 mV, as the op bench gave them on commit 75f2b36 (doc/blocks/supply_filter.md);
+  the offset there 10.14 mV at most (sample 10; the row offset judges tt, slow and fast).
