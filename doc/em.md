@@ -26,14 +26,15 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | core.vcas_stack_t.v2 | tia_core | V2 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
 | core.vcas_stack_t.v3 | tia_core | V3 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
 | core.vcas_stack_t.v4 | tia_core | V4 | 8 cuts | 3.200 | 2.098 | slow_ipd_100u | 34.4% | pass |
-| core.q3_e.m3 | tia_core | M3 | 1.00 um | 2.000 | 1.270 | tt_ipd_100u | 36.5% | pass |
 | core.x.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.539 | tt_ipd_100u | 36.5% | pass |
+| core.q3_e.m3 | tia_core | M3 | 1.00 um | 2.000 | 1.270 | tt_ipd_100u | 36.5% | pass |
 | core.col.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.535 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.m3 | tia_core | M3 | 1.00 um | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.v1 | tia_core | V1 | 5 cuts | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.v2 | tia_core | V2 | 5 cuts | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
 | core.q3_c.v2t | tia_core | V2 | 5 cuts | 2.000 | 1.268 | tt_ipd_100u | 36.6% | pass |
 | core.vss.m4 | tia_core | M4 | 5.00 um | 10.000 | 6.162 | tt_ipd_100u | 38.4% | pass |
+| top.vss_core.m4 | tia | M4 | 5.00 um | 10.000 | 6.162 | tt_ipd_100u | 38.4% | pass |
 | core.col_lane.m3 | tia_core | M3 | 1.60 um | 3.200 | 1.914 | fast_ipd_100u | 40.2% | pass |
 | core.ms_drain.m2 | tia_core | M2 | 1.60 um | 3.200 | 1.914 | fast_ipd_100u | 40.2% | pass |
 | core.vcas_lane_2.v2 | tia_core | V2 | 9 cuts | 3.600 | 2.098 | slow_ipd_100u | 41.7% | pass |
@@ -49,6 +50,7 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | core.vcas_2.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.098 | slow_ipd_100u | 47.5% | pass |
 | core.vcas_lane.m3 | tia_core | M3 | 2.00 um | 4.000 | 2.098 | slow_ipd_100u | 47.5% | pass |
 | core.vcas_t.m2 | tia_core | M2 | 2.00 um | 4.000 | 2.098 | slow_ipd_100u | 47.5% | pass |
+| top.vss_a.m5 | tia | M5 | 6.00 um | 12.000 | 6.162 | tt_ipd_100u | 48.7% | pass |
 | core.rl_bottom.v1 | tia_core | V1 | 3 cuts | 1.200 | 0.577 | slow_ipd_100u | 51.9% | pass |
 | core.rl_bottom.v2 | tia_core | V2 | 3 cuts | 1.200 | 0.577 | slow_ipd_100u | 51.9% | pass |
 | core.rl_bottom.v2t | tia_core | V2 | 3 cuts | 1.200 | 0.577 | slow_ipd_100u | 51.9% | pass |
@@ -60,23 +62,35 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | core.q2_c.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.635 | tt_ipd_100u | 54.7% | pass |
 | bias.vddf_m1 | bias | M1 | 5.99 um | 5.990 | 2.647 | slow_ipd_100u | 55.8% | pass |
 | core.out.m2 | tia_core | M2 | 0.60 um | 1.200 | 0.528 | fast_ipd_0.0 | 56.0% | pass |
+| top.vddf_a.m3 | tia | M3 | 8.00 um | 16.000 | 6.850 | tt_ipd_100u | 57.2% | pass |
+| top.vddf_lane.m3 | tia | M3 | 8.00 um | 16.000 | 6.850 | tt_ipd_100u | 57.2% | pass |
 | bias.k_m1 | bias | M1 | 5.59 um | 5.590 | 2.349 | slow_ipd_100u | 58.0% | pass |
+| top.vddf_bias.v1 | tia | V1 | 16 cuts | 6.400 | 2.647 | slow_ipd_100u | 58.6% | pass |
 | core.rl_bottom.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.577 | slow_ipd_100u | 58.8% | pass |
 | core.rl_top.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.577 | slow_ipd_100u | 58.8% | pass |
 | core.q2_e.v2 | tia_core | V2 | 4 cuts | 1.600 | 0.636 | tt_ipd_100u | 60.3% | pass |
 | core.q2_e.v3 | tia_core | V3 | 4 cuts | 1.600 | 0.636 | tt_ipd_100u | 60.3% | pass |
 | core.e1_top.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.544 | fast_ipd_100u | 61.1% | pass |
+| top.vss_lane.m5 | tia | M5 | 8.00 um | 16.000 | 6.162 | tt_ipd_100u | 61.5% | pass |
 | core.out_top.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.528 | fast_ipd_0.0 | 62.3% | pass |
+| filt.vddf_m2 | supply_filter | M2 | 9.40 um | 18.800 | 6.738 | tt_ipd_100u | 64.2% | pass |
 | bias.vfe_m2 | bias | M2 | 3.37 um | 6.740 | 2.353 | slow_ipd_100u | 65.1% | pass |
 | core.q1_e.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
 | core.q1_e.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.136 | fast_ipd_100u | 66.0% | pass |
+| filt.rp_bot_cont | supply_filter | Cont | 1 cuts | 0.300 | 0.100 | fast_ipd_100u | 66.7% | pass |
+| filt.rp_top_cont | supply_filter | Cont | 1 cuts | 0.300 | 0.100 | fast_ipd_100u | 66.7% | pass |
 | core.buf_e.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
 | core.buf_e.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.132 | fast_ipd_0.0 | 67.0% | pass |
+| filt.rc_bot_cont | supply_filter | Cont | 1 cuts | 0.300 | 0.090 | fast_ipd_100u | 70.0% | pass |
+| filt.rc_top_cont | supply_filter | Cont | 1 cuts | 0.300 | 0.090 | fast_ipd_100u | 70.0% | pass |
+| filt.vdd_m2 | supply_filter | M2 | 12.00 um | 24.000 | 6.850 | tt_ipd_100u | 71.5% | pass |
+| top.vss_star.m5 | tia | M5 | 12.00 um | 24.000 | 6.850 | tt_ipd_100u | 71.5% | pass |
 | core.ms_source.m1 | tia_core | M1 | 0.16 um | 0.360 | 0.101 | fast_ipd_100u | 72.0% | pass |
 | bias.mpv_d_m1 | bias | M1 | 0.16 um | 0.360 | 0.100 | fast_ipd_0.0 | 72.2% | pass |
 | bias.vb_m1 | bias | M1 | 0.24 um | 0.360 | 0.100 | fast_ipd_0.0 | 72.3% | pass |
 | core.e1_vss.m4 | tia_core | M4 | 1.00 um | 2.000 | 0.544 | fast_ipd_100u | 72.8% | pass |
 | core.out_vss.m4 | tia_core | M4 | 1.00 um | 2.000 | 0.528 | fast_ipd_0.0 | 73.6% | pass |
+| top.vss_core.v4 | tia | V4 | 60 cuts | 24.000 | 6.162 | tt_ipd_100u | 74.3% | pass |
 | core.ms_drain.v1 | tia_core | V1 | 1 cuts | 0.400 | 0.101 | fast_ipd_100u | 74.8% | pass |
 | core.mr_drain.v1 | tia_core | V1 | 1 cuts | 0.400 | 0.100 | fast_ipd_100u | 74.9% | pass |
 | core.mr_drain.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.100 | fast_ipd_100u | 74.9% | pass |
@@ -100,12 +114,46 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | core.vddf_vias.v1 | tia_core | V1 | 42 cuts | 16.800 | 4.024 | fast_ipd_100u | 76.0% | pass |
 | bias.vcas_m3 | bias | M3 | 1.00 um | 2.000 | 0.455 | tt_ipd_0.0 | 77.2% | pass |
 | core.q1_e.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.136 | fast_ipd_100u | 77.3% | pass |
+| filt.rc_bot_a_v1 | supply_filter | V1 | 1 cuts | 0.400 | 0.090 | fast_ipd_100u | 77.5% | pass |
+| filt.rc_bot_a_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.090 | fast_ipd_100u | 77.5% | pass |
+| filt.rc_bot_b_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.090 | fast_ipd_100u | 77.5% | pass |
+| filt.rc_top_a_v1 | supply_filter | V1 | 1 cuts | 0.400 | 0.090 | fast_ipd_100u | 77.5% | pass |
+| filt.rc_top_a_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.090 | fast_ipd_100u | 77.5% | pass |
+| filt.rc_top_b_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.090 | fast_ipd_100u | 77.5% | pass |
 | core.buf_e.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.132 | fast_ipd_0.0 | 78.0% | pass |
+| filt.vss_ring_m_v1 | supply_filter | V1 | 2 cuts | 0.800 | 0.159 | fast_ipd_100u | 80.2% | pass |
+| filt.vss_ring_n_v1 | supply_filter | V1 | 2 cuts | 0.800 | 0.159 | fast_ipd_100u | 80.2% | pass |
+| filt.vss_ring_t_v1 | supply_filter | V1 | 2 cuts | 0.800 | 0.159 | fast_ipd_100u | 80.2% | pass |
+| filt.g_m1 | supply_filter | M1 | 0.28 um | 0.360 | 0.069 | tt_ipd_100u | 80.7% | pass |
+| filt.g_mc_m1 | supply_filter | M1 | 0.16 um | 0.360 | 0.069 | tt_ipd_100u | 80.7% | pass |
 | bias.vss_tie_m1 | bias | M1 | 4.00 um | 4.000 | 0.768 | fast_ipd_0.0 | 80.8% | pass |
+| filt.vss_ring_m1 | supply_filter | M1 | 1.20 um | 1.200 | 0.227 | fast_ipd_100u | 81.1% | pass |
 | bias.pmos_vddf_v1 | bias | V1 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
 | bias.pmos_vddf_v2 | bias | V2 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
 | bias.vddf_lane_top_v1 | bias | V1 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
 | bias.vddf_lane_top_v2 | bias | V2 | 4 cuts | 1.600 | 0.300 | fast_ipd_0.0 | 81.3% | pass |
+| filt.mp_dbar0_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar10_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar1_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar2_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar3_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar4_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar5_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar6_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar7_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar8_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_dbar9_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar0_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar1_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar2_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar3_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar4_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar5_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar6_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar7_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar8_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| filt.mp_sbar9_m2 | supply_filter | M2 | 2.00 um | 4.000 | 0.674 | tt_ipd_100u | 83.2% | pass |
+| top.vddf_exit.v2 | tia | V2 | 102 cuts | 40.800 | 6.850 | tt_ipd_100u | 83.2% | pass |
 | core.vr.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.100 | fast_ipd_100u | 83.3% | pass |
 | bias.mcv_d_m3 | bias | M3 | 0.30 um | 0.600 | 0.100 | fast_ipd_0.0 | 83.3% | pass |
 | bias.mcv_s_m1 | bias | M1 | 0.60 um | 0.600 | 0.100 | fast_ipd_0.0 | 83.3% | pass |
@@ -118,8 +166,11 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.k_m2 | bias | M2 | 7.17 um | 14.340 | 2.349 | slow_ipd_100u | 83.6% | pass |
 | bias.vddf_lane_m3 | bias | M3 | 1.00 um | 2.000 | 0.317 | fast_ipd_0.0 | 84.2% | pass |
 | bias.vss_e_v1 | bias | V1 | 4 cuts | 1.600 | 0.249 | fast_ipd_0.0 | 84.5% | pass |
+| filt.rc_bot_m3 | supply_filter | M3 | 0.30 um | 0.600 | 0.090 | fast_ipd_100u | 85.0% | pass |
+| filt.rc_top_m3 | supply_filter | M3 | 0.30 um | 0.600 | 0.090 | fast_ipd_100u | 85.0% | pass |
 | bias.pmos_vddf_m1 | bias | M1 | 2.00 um | 2.000 | 0.300 | fast_ipd_0.0 | 85.0% | pass |
 | bias.vss_ring_m1 | bias | M1 | 2.00 um | 2.000 | 0.266 | fast_ipd_0.0 | 86.7% | pass |
+| filt.vss_t_m2 | supply_filter | M2 | 0.60 um | 1.200 | 0.159 | fast_ipd_100u | 86.8% | pass |
 | core.rr_top.v1 | tia_core | V1 | 2 cuts | 0.800 | 0.100 | fast_ipd_100u | 87.5% | pass |
 | bias.qv1_c_a_v1 | bias | V1 | 1 cuts | 0.400 | 0.050 | fast_ipd_0.0 | 87.5% | pass |
 | bias.qv1_c_a_v2 | bias | V2 | 1 cuts | 0.400 | 0.050 | fast_ipd_0.0 | 87.5% | pass |
@@ -146,6 +197,16 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.mpf_d_m2 | bias | M2 | 0.50 um | 1.000 | 0.100 | fast_ipd_0.0 | 90.0% | pass |
 | core.q1_c.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.136 | fast_ipd_100u | 90.3% | pass |
 | core.buf_c.m3 | tia_core | M3 | 0.70 um | 1.400 | 0.132 | fast_ipd_0.0 | 90.6% | pass |
+| top.vfe_m2 | tia | M2 | 13.00 um | 26.000 | 2.353 | slow_ipd_100u | 91.0% | pass |
+| top.vfe_m4 | tia | M4 | 13.00 um | 26.000 | 2.353 | slow_ipd_100u | 91.0% | pass |
+| filt.md_bus_v2 | supply_filter | V2 | 2 cuts | 0.800 | 0.069 | tt_ipd_100u | 91.3% | pass |
+| filt.md_vdd_v2 | supply_filter | V2 | 2 cuts | 0.800 | 0.069 | tt_ipd_100u | 91.3% | pass |
+| filt.mc_s200_a_v1 | supply_filter | V1 | 1 cuts | 0.400 | 0.035 | tt_ipd_100u | 91.3% | pass |
+| filt.mc_s200_a_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.035 | tt_ipd_100u | 91.3% | pass |
+| filt.mc_s200_b_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.035 | tt_ipd_100u | 91.3% | pass |
+| filt.mc_s201_a_v1 | supply_filter | V1 | 1 cuts | 0.400 | 0.035 | tt_ipd_100u | 91.3% | pass |
+| filt.mc_s201_a_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.035 | tt_ipd_100u | 91.3% | pass |
+| filt.mc_s201_b_v2 | supply_filter | V2 | 1 cuts | 0.400 | 0.035 | tt_ipd_100u | 91.3% | pass |
 | bias.vbp_m2 | bias | M2 | 0.60 um | 1.200 | 0.100 | fast_ipd_0.0 | 91.7% | pass |
 | bias.qv1_c_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
 | bias.qv2_c_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
@@ -155,8 +216,15 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.mca_s_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
 | bias.qa_c_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
 | bias.mpb_d_m3 | bias | M3 | 0.30 um | 0.600 | 0.050 | fast_ipd_0.0 | 91.7% | pass |
+| filt.rp_bot_v1 | supply_filter | V1 | 3 cuts | 1.200 | 0.100 | fast_ipd_100u | 91.7% | pass |
+| filt.rp_bot_v2 | supply_filter | V2 | 3 cuts | 1.200 | 0.100 | fast_ipd_100u | 91.7% | pass |
+| filt.rp_bot_v3 | supply_filter | V3 | 3 cuts | 1.200 | 0.100 | fast_ipd_100u | 91.7% | pass |
+| filt.rp_top_v1 | supply_filter | V1 | 3 cuts | 1.200 | 0.100 | fast_ipd_100u | 91.7% | pass |
 | bias.vb_track_m2 | bias | M2 | 0.60 um | 1.200 | 0.100 | fast_ipd_0.0 | 91.7% | pass |
 | bias.vss_e_m2 | bias | M2 | 1.55 um | 3.110 | 0.249 | fast_ipd_0.0 | 92.0% | pass |
+| filt.sc_u_m2 | supply_filter | M2 | 0.60 um | 1.200 | 0.069 | tt_ipd_100u | 94.2% | pass |
+| filt.mc_s200_m3 | supply_filter | M3 | 0.30 um | 0.600 | 0.035 | tt_ipd_100u | 94.2% | pass |
+| filt.mc_s201_m3 | supply_filter | M3 | 0.30 um | 0.600 | 0.035 | tt_ipd_100u | 94.2% | pass |
 | bias.qf1_c_m1 | bias | M1 | 5.59 um | 5.590 | 0.294 | slow_ipd_100u | 94.7% | pass |
 | bias.qf2_c_m1 | bias | M1 | 5.59 um | 5.590 | 0.294 | slow_ipd_100u | 94.7% | pass |
 | bias.qf3_c_m1 | bias | M1 | 5.59 um | 5.590 | 0.294 | slow_ipd_100u | 94.7% | pass |
@@ -165,16 +233,26 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.qf6_c_m1 | bias | M1 | 5.59 um | 5.590 | 0.294 | slow_ipd_100u | 94.7% | pass |
 | bias.qf7_c_m1 | bias | M1 | 5.59 um | 5.590 | 0.294 | slow_ipd_100u | 94.7% | pass |
 | bias.qf8_c_m1 | bias | M1 | 5.59 um | 5.590 | 0.294 | slow_ipd_100u | 94.7% | pass |
+| top.vcas_stack.v2 | tia | V2 | 112 cuts | 44.800 | 2.353 | slow_ipd_100u | 94.7% | pass |
+| top.vcas_stack.v3 | tia | V3 | 112 cuts | 44.800 | 2.353 | slow_ipd_100u | 94.7% | pass |
+| top.vcas_stack.v4 | tia | V4 | 112 cuts | 44.800 | 2.353 | slow_ipd_100u | 94.7% | pass |
+| top.vddf_core.v2 | tia | V2 | 198 cuts | 79.200 | 4.024 | fast_ipd_100u | 94.9% | pass |
 | core.ms_vddf.m1 | tia_core | M1 | 2.00 um | 2.000 | 0.101 | fast_ipd_100u | 95.0% | pass |
 | bias.mpb_d_m2 | bias | M2 | 0.50 um | 1.000 | 0.050 | fast_ipd_0.0 | 95.0% | pass |
+| filt.pdk_m4 | supply_filter | M4 | 1.00 um | 2.000 | 0.100 | fast_ipd_100u | 95.0% | pass |
 | bias.ca_m2 | bias | M2 | 0.60 um | 1.200 | 0.050 | fast_ipd_0.0 | 95.8% | pass |
 | bias.rtap_m2 | bias | M2 | 0.60 um | 1.200 | 0.050 | fast_ipd_0.0 | 95.8% | pass |
 | core.q1_c.v2t | tia_core | V2 | 9 cuts | 3.600 | 0.136 | fast_ipd_100u | 96.2% | pass |
 | core.buf_c.v2t | tia_core | V2 | 9 cuts | 3.600 | 0.132 | fast_ipd_0.0 | 96.3% | pass |
+| filt.md_s_m2 | supply_filter | M2 | 1.00 um | 2.000 | 0.069 | tt_ipd_100u | 96.5% | pass |
+| filt.md_vdd_m3 | supply_filter | M3 | 1.00 um | 2.000 | 0.069 | tt_ipd_100u | 96.5% | pass |
 | bias.n1_m2 | bias | M2 | 1.55 um | 3.110 | 0.098 | fast_ipd_0.0 | 96.8% | pass |
 | bias.n2_m2 | bias | M2 | 1.55 um | 3.110 | 0.098 | fast_ipd_0.0 | 96.8% | pass |
+| top.vcas_stack.tv1 | tia | TV1 | 60 cuts | 84.000 | 2.353 | slow_ipd_100u | 97.2% | pass |
 | core.vcas_spine_2.tm1 | tia_core | TM1 | 5.00 um | 75.000 | 2.098 | slow_ipd_100u | 97.2% | pass |
 | core.vcas_spine_t.tm1 | tia_core | TM1 | 5.00 um | 75.000 | 2.098 | slow_ipd_100u | 97.2% | pass |
+| top.pdk.m4 | tia | M4 | 2.00 um | 4.000 | 0.100 | fast_ipd_100u | 97.5% | pass |
+| top.pdk.m5 | tia | M5 | 2.00 um | 4.000 | 0.100 | fast_ipd_100u | 97.5% | pass |
 | core.vcas_pin.tm1 | tia_core | TM1 | 6.00 um | 90.000 | 2.098 | slow_ipd_100u | 97.7% | pass |
 | bias.qf1_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
 | bias.qf2_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
@@ -184,17 +262,115 @@ Rules: the kit's "SG13G2 Process Specification", Rev. 1.2, section 2.15 (11 year
 | bias.qf6_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
 | bias.qf7_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
 | bias.qf8_c_v1 | bias | V1 | 32 cuts | 12.800 | 0.294 | slow_ipd_100u | 97.7% | pass |
+| filt.vdd_bus_m2 | supply_filter | M2 | 2.80 um | 5.600 | 0.126 | fast_ipd_100u | 97.8% | pass |
 | core.qc_c.v1 | tia_core | V1 | 1 cuts | 0.400 | 0.009 | fast_wcs_ipd_100u | 97.8% | pass |
 | core.qc_c.v2 | tia_core | V2 | 1 cuts | 0.400 | 0.009 | fast_wcs_ipd_100u | 97.8% | pass |
 | core.qc_c.v2t | tia_core | V2 | 1 cuts | 0.400 | 0.009 | fast_wcs_ipd_100u | 97.8% | pass |
 | core.qc_c.m3 | tia_core | M3 | 0.30 um | 0.600 | 0.009 | fast_wcs_ipd_100u | 98.5% | pass |
 | core.qc_lane.v2 | tia_core | V2 | 4 cuts | 1.600 | 0.018 | fast_wcs_ipd_100u | 98.9% | pass |
 | core.qc_e.m2 | tia_core | M2 | 1.00 um | 2.000 | 0.018 | fast_wcs_ipd_100u | 99.1% | pass |
+| top.vcas_riser.tm1 | tia | TM1 | 20.00 um | 300.000 | 2.353 | slow_ipd_100u | 99.2% | pass |
 | core.vcas_spine_2.tv1 | tia_core | TV1 | 290 cuts | 406.000 | 2.098 | slow_ipd_100u | 99.5% | pass |
 | core.vcas_spine_t.tv1 | tia_core | TV1 | 290 cuts | 406.000 | 2.098 | slow_ipd_100u | 99.5% | pass |
+| filt.mc_d_cont | supply_filter | Cont | 58 cuts | 17.400 | 0.069 | tt_ipd_100u | 99.6% | pass |
+| filt.mp_cont_d0 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d1 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d10 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d11 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d12 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d13 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d14 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d15 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d16 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d17 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d18 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d19 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d2 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d20 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d21 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d22 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d23 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d24 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d25 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d26 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d27 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d28 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d29 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d3 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d4 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d5 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d6 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d7 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d8 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_d9 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s0 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s1 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s10 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s11 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s12 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s13 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s14 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s15 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s16 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s17 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s18 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s19 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s2 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s20 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s21 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s22 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s23 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s24 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s25 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s26 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s27 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s28 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s29 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s3 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s30 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s31 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s32 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s4 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s5 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s6 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s7 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s8 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
+| filt.mp_cont_s9 | supply_filter | Cont | 588 cuts | 176.400 | 0.225 | tt_ipd_100u | 99.9% | pass |
 
-Worst margin: 29.6% (core.col_lane_track.v2, 2.535 mA of 3.600 mA, run tt_ipd_100u); 0 of 186 under 20%.
+Worst margin: 29.6% (core.col_lane_track.v2, 2.535 mA of 3.600 mA, run tt_ipd_100u); 0 of 330 under 20%.
 
 pd_dummy: no marks; it carries no DC current (named with --unmarked).
 
-Not in this table: the supply filter, which is not drawn yet (doc/failures.md, F27).
+## vcas: the follower to the farthest collector, by hand (review S8)
+
+Written by `python3 em/vcas_path.py` (make em). The budget is at most 2 Ohm at the kit's typical values; the high column is the kit's high-resistance values, shown beside it.
+
+Kit data ($PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech; typical, and the high
+corner in brackets): Metal2-Metal5 0.088 [0.103] Ohm/sq, TopMetal1 0.018 [0.021] Ohm/sq,
+Via1-Via4 9 [20] Ohm a cut, TopVia1 2.2 [4.0] Ohm a cut.
+
+The path, as drawn (layout/bias.py, layout/tia.py, layout/tia_core.py; bias x from its ring's
+inner corner):
+1. the followers' emitter bar vfe: Metal2, 3.37 um, bias x = 5.4 to 51.5, the eight QF emitters
+   at 10.0, 16.0, 21.5, 27.3, 33.0, 38.8, 44.6, 50.4 each giving an eighth of the current; the top
+   cell doubles it with Metal3 (x >= 4.2) and Metal4 over the same 3.37 um, joined to it by eight
+   stacks of 6 x 5 Via2 and Via3 between the emitters; Metal2 and Metal4 continue left as 13 um
+   plates to the stack at x = -6.5. A nodal solve (0.1 um steps, the three layers as resistor
+   chains, the via stacks between them) gives the drop from each emitter to the stack's top;
+   the figure is the mean over the eight emitters (the follower as one device) and the largest;
+2. the stack: 112 cuts each of Via2, Via3, Via4 (8 x 14), 60 TopVia1 cuts (in the solve);
+3. TopMetal1: the lead from the stack to the CD plate's edge (7.5 um across 13 um), the CD plate
+   (bias x 1 to 80.7, 39 um high: about 1.5 squares from its left edge to the riser), the riser
+   (42.5 um of 20 um) onto the core's vcas.t spine at its middle;
+4. the core, from its spine vcas.t's middle: its own bound from the pin bar's middle, 0.885 [1.663]
+   Ohm (doc/blocks/clamp.md, S8), with the other half of the 34 um pin bar (6 um of TopMetal1)
+   added, since the top cell feeds the bar at its end on vcas.t: the farthest collector is on
+   vcas.2.
+
+| kit values | emitter bar and stack, mean (farthest emitter) | TopMetal1: lead, CD plate, riser | core, from vcas.t's middle | follower to the farthest collector, mean emitter (farthest) |
+|---|---|---|---|---|
+| typical | 0.383 (0.455) | 0.076 | 0.936 | **1.39** (1.47) |
+| high | 0.620 (0.705) | 0.088 | 1.723 | **2.43** (2.52) |
+
+Without the top cell's Metal3 and Metal4 over the bar (Metal2 alone, typical): 0.728 (0.926) Ohm for the bar and stack.
+
