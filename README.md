@@ -169,8 +169,9 @@ Current density (review R20): every strap and via array that carries 50 uA or mo
 the GDS, the top cell's straps included; `make em` (run by `make check`) sets the em bench's
 currents, at every corner dark and with 100 uA of DC light, against the widths and cuts that
 riglume/em.py reads from the GDS, under the kit's current-density rules ("SG13G2 Process
-Specification", Rev. 1.2, section 2.15) with at least 20% margin: [doc/em.md](doc/em.md), with
-the vcas path's hand figure at its end.
+Specification", Rev. 1.2, section 2.15) with at least 20% margin: [doc/em.md](doc/em.md) (`make em
+EM_OUT=doc/em.md`, commit adec2aa: 330 marks over the four leaves and the top cell, worst margin
+29.6%, none under 20%), with the vcas path's hand figure at its end.
 
 The operating point (doc/failures.md, F15): every configuration finds it by a 300 us
 pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the
