@@ -24,27 +24,17 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitdraw import Drawing, um  # noqa: E402
+from kitdraw import Drawing, Nets, um  # noqa: E402
 import pya  # noqa: E402
 
 d = Drawing("bias")
 SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21}
-wires = {m: {} for m in SPACE}          # layer -> net -> Region: the script's own check for shorts
-marks = []                              # (name, layer, expression)
-
-
-def put(layer, net, x1, y1, x2, y2, draw=True):
-    """A box on layer for net (drawn unless it is a PCell's own shape), kept for the short check."""
-    if draw:
-        d.box(layer, x1, y1, x2, y2)
-    if layer in wires:
-        r = wires[layer].setdefault(net, pya.Region())
-        r.insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+nets = Nets(d, SPACE)                   # the script's own check for shorts (kitdraw.Nets)
+put = nets.put
 
 
 def mark(name, layer, x, y, expr):
-    d.em("bias." + name, layer, x, y)
-    marks.append(("bias." + name, layer, expr))
+    d.mark("bias." + name, layer, x, y, expr)
 
 
 def ic(q):
@@ -395,25 +385,14 @@ for net in ("vbp", "rtap", "rset"):
     d.label("M2", net, track[net][1] + 0.3, track[net][0])
 
 # ---- the script's own check: no two nets' wires closer than the kit's spacing -------------------------
-bad = []
-for lay, nets in wires.items():
-    names = sorted(nets)
-    for i, a in enumerate(names):
-        grown = nets[a].sized(um(SPACE[lay]) - 1)
-        for b in names[i + 1:]:
-            hit = grown & nets[b]
-            if not hit.is_empty():
-                bad.append(f"{lay} {a}/{b} at {hit.bbox().to_dtype(0.001)}")
+bad = nets.too_close()
 if bad:
     raise SystemExit("bias.py: nets too close:\n  " + "\n  ".join(bad))
 
 out = d.write(d.arg(globals(), "out", "build/gds/bias.gds"))
 emlist = d.arg(globals(), "emlist")
 if emlist:
-    with open(emlist, "w") as f:
-        for name, layer, expr in marks:
-            f.write(f"{name} {layer} {expr}\n")
-    print(f"bias: {len(marks)} em marks -> {emlist}")
+    d.write_marks(emlist)
 png = d.arg(globals(), "png")
 if png:
     from kitdraw import picture

@@ -53,6 +53,7 @@ class Drawing:
         self.top = self.ly.create_cell(name)
         self._layers = {}
         self._pcells = {}
+        self.marks = []            # (name, layer, ngspice expression of its current): mark()
 
     def layer(self, name, datatype=None):
         lay, dt = LAYERS[name]
@@ -77,6 +78,19 @@ class Drawing:
             raise ValueError(f"em mark {name!r} on {layer!r} for {current!r}")
         self.top.shapes(self.layer("TEXT")).insert(
             pya.Text(f"em {name} {layer} {current}", pya.Trans(um(x), um(y))))
+
+    def mark(self, name, layer, x, y, expr):
+        """A current-density mark (em) whose current is the ngspice expression expr, listed for
+        write_marks: the em bench prints each listed expression as the figure of its name."""
+        self.em(name, layer, x, y)
+        self.marks.append((name, layer, expr))
+
+    def write_marks(self, path):
+        """The list of mark() marks for `make em` (riglume/em.py figures): 'NAME LAYER EXPR' lines."""
+        with open(path, "w") as f:
+            for name, layer, expr in self.marks:
+                f.write(f"{name} {layer} {expr}\n")
+        print(f"{self.name}: {len(self.marks)} em marks -> {path}")
 
     def pcell(self, name, **params):
         """The kit's PCell NAME with these parameters (one variant cell each)."""
@@ -182,6 +196,37 @@ class Drawing:
     def arg(script_globals, name, default=None):
         """A value passed as `klayout -b -r SCRIPT -rd NAME=VALUE` (a global of the script)."""
         return script_globals.get(name) or default
+
+
+class Nets:
+    """Boxes drawn with the net each belongs to, and the script's own check that no two nets'
+    boxes on a metal of `space` (its least spacing, um) come closer than that: a short or a
+    spacing error that the script would otherwise draw."""
+
+    def __init__(self, drawing, space):
+        self.d, self.space = drawing, space
+        self.wires = {m: {} for m in space}
+
+    def put(self, layer, net, x1, y1, x2, y2, draw=True):
+        """A box on layer for net (drawn unless it is a PCell's own shape), kept for the check."""
+        if draw:
+            self.d.box(layer, x1, y1, x2, y2)
+        if layer in self.wires:
+            r = self.wires[layer].setdefault(net, pya.Region())
+            r.insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def too_close(self):
+        """['LAYER A/B at BOX', ...] for every pair of nets closer than the layer's spacing."""
+        bad = []
+        for lay, nets in self.wires.items():
+            names = sorted(nets)
+            for i, a in enumerate(names):
+                grown = nets[a].sized(um(self.space[lay]) - 1)
+                for b in names[i + 1:]:
+                    hit = grown & nets[b]
+                    if not hit.is_empty():
+                        bad.append(f"{lay} {a}/{b} at {hit.bbox().to_dtype(0.001)}")
+        return bad
 
 
 class Placed:

@@ -21,30 +21,20 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitdraw import Drawing, um  # noqa: E402
+from kitdraw import Drawing, Nets, um  # noqa: E402
 import pya  # noqa: E402
 
 d = Drawing("supply_filter")
 SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64}
-wires = {m: {} for m in SPACE}          # layer -> net -> Region: the script's own check for shorts
-marks = []                              # (name, layer, expression)
+nets = Nets(d, SPACE)                   # the script's own check for shorts (kitdraw.Nets)
+put = nets.put
 KIT = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1"}
 ORDER = ("M1", "M2", "M3", "M4", "M5", "TM1")
 CUT = ("V1", "V2", "V3", "V4", "TV1")
 
 
-def put(layer, net, x1, y1, x2, y2, draw=True):
-    """A box on layer for net (drawn unless it is a PCell's own shape), kept for the short check."""
-    if draw:
-        d.box(layer, x1, y1, x2, y2)
-    if layer in wires:
-        r = wires[layer].setdefault(net, pya.Region())
-        r.insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-
 def mark(name, layer, x, y, expr):
-    d.em("filt." + name, layer, x, y)
-    marks.append(("filt." + name, layer, expr))
+    d.mark("filt." + name, layer, x, y, expr)
 
 
 def ids(m):
@@ -588,15 +578,7 @@ d.label("M5", "vss", 240.0, YL)
 d.label("M2", "vdd", (XVDD[0] + XVDD[1]) / 2, YBOT + 0.6)
 
 # ---- the script's own check: no two nets' wires closer than the kit's spacing ----------------------
-bad = []
-for lay, nets in wires.items():
-    names = sorted(nets)
-    for i, a in enumerate(names):
-        grown = nets[a].sized(um(SPACE[lay]) - 1)
-        for b in names[i + 1:]:
-            hit = grown & nets[b]
-            if not hit.is_empty():
-                bad.append(f"{lay} {a}/{b} at {hit.bbox().to_dtype(0.001)}")
+bad = nets.too_close()
 if bad:
     print("supply_filter.py: nets too close:\n  " + "\n  ".join(bad))
     if not d.arg(globals(), "force"):
@@ -605,10 +587,7 @@ if bad:
 out = d.write(d.arg(globals(), "out", "build/gds/supply_filter.gds"))
 emlist = d.arg(globals(), "emlist")
 if emlist:
-    with open(emlist, "w") as f:
-        for name, layer, expr in marks:
-            f.write(f"{name} {layer} {expr}\n")
-    print(f"supply_filter: {len(marks)} em marks -> {emlist}")
+    d.write_marks(emlist)
 png = d.arg(globals(), "png")
 if png:
     from kitdraw import picture
