@@ -21,7 +21,7 @@ CELLNETS  := $(CELLS:%=build/cells/%.spice)
 
 BENCHES   := op offset ac noise psr pulse loop function vcas_step pdbias
 
-.PHONY: all netlist gds em leaves-plot op-check check plots layout-plot crossings datasheet datasheet-runs datasheet-benches \
+.PHONY: all netlist gds em leaves-plot op-check check plots layout-plot macro-plot crossings datasheet datasheet-runs datasheet-benches \
         datasheet-offset300 datasheet-summary datasheet-plots startup-mc macro-rows clean
 # The main job: every bench once at the typical corner (no mismatch samples), side by side on
 # the machine's cores, one table.
@@ -137,10 +137,17 @@ layout-plot:
 	@mkdir -p build/gds
 	$(call DRAW,tia_core,-rd png=doc/plots/tia_core.png)
 
+# The macro's picture (doc/plots/tia.png is this target's output): the drawn top cell tia, each
+# placed block framed and named (riglume/macro_plot.py, KLayout).
+macro-plot: gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r riglume/macro_plot.py -rd out=doc/plots/tia.png \
+	  -rd gds=build/gds/tia.gds; rc=$$?; rm -rf "$$tmp"; exit $$rc
+
 # The datasheet's curves (doc/plots/zt.png, pulse.png are this target's output): ac, pulse and model
-# at the four corners, with the core extracted.
+# at the four corners, with the four leaves extracted as signoff/tia.toml configures them;
+# DS_JOBS simulations at a time.
 plots: netlist gds
-	@for b in ac pulse model; do signoff sim signoff/tia.toml $$b --samples 0 | grep "^$$b " || exit 1; done
+	@for b in ac pulse model; do signoff sim signoff/tia.toml $$b --samples 0 -j $(DS_JOBS) | grep "^$$b " || exit 1; done
 	python3 -m riglume.plots doc/plots
 
 # The crossings run (specification, section 8), not part of check: each bench of
@@ -175,12 +182,14 @@ crossings: netlist gds
 	XJOBS=$(XJOBS) python3 crossings/table.py build/crossings doc/crossings.md
 
 # The datasheet's runs, not part of check: each bench of datasheet/datasheet.toml (the figures
-# and curves that no row covers) at the four corners, with the core extracted, three
+# and curves that no row covers) at the four corners, with the four leaves extracted, DS_JOBS
 # simulations at a time; then the 300-sample offset at tt. riglume/datasheet.py keeps each
 # run's printed lines, failures too, in doc/datasheet/results/NAME.txt with the command, commit
 # and date, and collects them into doc/datasheet/results/summary.md. Every run is made even
 # when one fails; the target fails at the end if any did.
 DS_BENCHES ?= recovery dclight psr_curve noise_curve vcm linearity
+# simulations at once in every run of the datasheet (`make datasheet DS_JOBS=4`)
+DS_JOBS    ?= 3
 DS_RUN     := python3 -m riglume.datasheet run
 datasheet-runs: netlist gds
 	@rc=0; $(MAKE) --no-print-directory datasheet-benches || rc=1; \
@@ -193,7 +202,7 @@ datasheet-runs: netlist gds
 datasheet-benches: netlist gds
 	@rc=0; for b in $(DS_BENCHES); do \
 	  echo "== datasheet $$b"; \
-	  $(DS_RUN) $$b -- signoff sim datasheet/datasheet.toml $$b --samples 0 -j 3 \
+	  $(DS_RUN) $$b -- signoff sim datasheet/datasheet.toml $$b --samples 0 -j $(DS_JOBS) \
 	    --out build/datasheet/$$b || rc=1; \
 	done; exit $$rc
 
@@ -206,7 +215,7 @@ datasheet-summary:
 # (doc/datasheet/results/offset300.values.csv); part of datasheet-runs.
 datasheet-offset300: netlist gds
 	@echo "== datasheet offset300"
-	$(DS_RUN) offset300 -- signoff sim signoff/tia.toml offset --corner tt --samples 300 -j 3 \
+	$(DS_RUN) offset300 -- signoff sim signoff/tia.toml offset --corner tt --samples 300 -j $(DS_JOBS) \
 	  --out build/datasheet/offset300
 	python3 -m riglume.datasheet keep offset300 build/datasheet/offset300/spec/values.csv
 
@@ -218,17 +227,20 @@ datasheet-plots:
 	python3 -m riglume.curves doc/plots
 
 # The datasheet, doc/datasheet.md, and the README's results table, rerunning all that they
-# show: sign-off of both configurations (their reports and values), the datasheet's runs, the
-# curves, the layout picture, then riglume/sheet.py. A sign-off that misses a row still
-# leaves its report, which the datasheet shows with signoff's status; a run that cannot be
-# read stops the sheet.
+# show: sign-off of the three configurations (signoff/tia.toml, the leaves extracted;
+# signoff/tia_core.toml; signoff/macro.toml, the drawn top cell extracted whole: their reports
+# and values), the datasheet's runs, the curves, the core's and the macro's pictures, then
+# riglume/sheet.py. Every run takes DS_JOBS cores. A sign-off that misses a row still leaves its
+# report, which the datasheet shows with signoff's status; a run that cannot be read stops the
+# sheet.
 datasheet: netlist gds
 	@mkdir -p build/datasheet
 	python3 -c "from riglume.datasheet import commit; print(commit())" > build/datasheet/commit.txt
-	-signoff run signoff/tia.toml
-	-signoff run signoff/tia_core.toml
+	-signoff run signoff/tia.toml -j $(DS_JOBS)
+	-signoff run signoff/tia_core.toml -j $(DS_JOBS)
+	-signoff run signoff/macro.toml -j $(DS_JOBS)
 	-$(MAKE) --no-print-directory datasheet-runs
-	$(MAKE) --no-print-directory plots datasheet-plots layout-plot
+	$(MAKE) --no-print-directory plots datasheet-plots layout-plot macro-plot
 	python3 -m riglume.sheet
 
 # Every row of signoff/tia.toml on the whole extraction of the drawn top cell tia, at the four

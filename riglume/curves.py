@@ -3,7 +3,7 @@
     python3 -m riglume.curves OUTDIR
 
 reads the data that `make datasheet-runs` leaves in build/datasheet/BENCH/spec/BENCH/C/ for C in
-tt, slow, fast, fast_wcs (the core extracted from its layout, the other blocks schematic), and
+tt, slow, fast, fast_wcs (leaves extracted: the four drawn leaves from their extractions), and
 the same run's record doc/datasheet/results/BENCH.txt (its command, commit and date, which each
 plot's footnote names), and writes into OUTDIR:
     noise.png     input-referred noise density, 1 MHz to 1 GHz           (bench noise_curve)

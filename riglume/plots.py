@@ -4,8 +4,8 @@
 
 reads the ac, pulse and model data that `signoff sim signoff/tia.toml ac|pulse|model --samples 0`
 (all four corners in one run; each run empties its folder) leaves in
-build/signoff/tia.sim.BENCH/spec/BENCH/C/ for C in tt, slow, fast, fast_wcs (the core extracted
-from its layout, the other blocks schematic), and writes OUTDIR/zt.png (differential
+build/signoff/tia.sim.BENCH/spec/BENCH/C/ for C in tt, slow, fast, fast_wcs (leaves extracted:
+the four drawn leaves from their extractions, the nets between them from spice/tia.spice), and writes OUTDIR/zt.png (differential
 transimpedance against frequency, with the Python model's curve from that corner's
 model_params.json beside each) and OUTDIR/pulse.png (v(outp,outn) less its baseline for the
 20 uA, 2 ns pulse). `make plots` runs the benches and this; the PNGs in doc/plots are its output.
@@ -39,7 +39,8 @@ def commit():
 def main(outdir):
     outdir = pathlib.Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    source = ("core extracted from its layout, other blocks schematic; run: make plots" + commit() +
+    source = ("leaves extracted (tia_core, bias, supply_filter, pd_dummy), nets between them from spice/tia.spice;"
+              " run: make plots" + commit() +
               "\n(signoff sim signoff/tia.toml {} --samples 0; tt, slow, fast, fast_wcs)")
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)

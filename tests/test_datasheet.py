@@ -147,7 +147,7 @@ def test_footnote_names_the_run(tmp_path):
     shutil.copy(CASES / "corners.txt", tmp_path / "vcm.txt")
     note = footnote("vcm", tmp_path)
     assert "signoff sim datasheet/datasheet.toml vcm --samples 0" in note and "commit 0000000" in note
-    assert note.startswith("core extracted from its layout")
+    assert note.startswith("leaves extracted")
     shutil.copy(CASES / "failed.txt", tmp_path / "dclight.txt")
     with pytest.raises(SummaryError, match="exited 1"):
         footnote("dclight", tmp_path)

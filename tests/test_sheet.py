@@ -1,5 +1,6 @@
 """riglume.sheet: the worst of a corner's values in both orders, and the inputs it must refuse."""
 
+import json
 import pathlib
 import sys
 
@@ -62,3 +63,37 @@ def test_unknown_table_fails():
 def test_readme_needs_its_markers():
     with pytest.raises(sheet.SheetError, match="no lines"):
         sheet.readme("no markers here\n", {})
+
+
+def test_model_rows_get_the_model_view():
+    spec = {"name": "model_bw", "max": 10, "unit": "%", "corners": ["tt", "slow"]}
+    values = {"model_bw": {"tt": [3.3], "slow": [5.2]}}
+    line, = sheet.row_lines([spec], values, {"model_bw": ("pass", "")}, sheet.VIEW_TIA, "run")
+    assert f"| {sheet.VIEW_MODEL} | run | pass |" in line
+
+
+def test_drawn_table_of_the_macro():
+    report = json.loads((CASES / "report_macro.json").read_text())
+    lines = sheet.drawn_table(report, "tia", "macro area", "run m", "report_macro.json")
+    assert "| macro area | 176024 um2 | run m |" in lines
+    assert "| extracted wiring capacitance | 812.5 fF | run m |" in lines
+    assert any(line.startswith("| faults | pass: macro_fb_open caught") for line in lines)
+    assert lines[-1] == "| verdict | SIGNOFF PASS | run m |"
+
+
+def test_drawn_table_needs_every_check():
+    report = json.loads((CASES / "report_macro.json").read_text())
+    del report["checks"]["lvs"]
+    with pytest.raises(sheet.SheetError, match="no check lvs"):
+        sheet.drawn_table(report, "tia", "macro area", "run m", "report_macro.json")
+    with pytest.raises(sheet.SheetError, match="no tia_core.area_um2"):
+        sheet.drawn_table(report, "tia_core", "core area", "run m", "report_macro.json")
+
+
+def test_source_names_the_three_runs_and_their_views():
+    text, = sheet.source_text({"verdict_tia": "SIGNOFF OPEN", "verdict_core": "SIGNOFF PASS",
+                               "verdict_macro": "SIGNOFF PASS", "commit": "0000000"})
+    for part in ("signoff/tia.toml` (verdict SIGNOFF OPEN; view: leaves extracted)",
+                 "signoff/tia_core.toml` (verdict SIGNOFF PASS; view: extracted core)",
+                 "signoff/macro.toml` (verdict SIGNOFF PASS; view: macro extracted)", "commit 0000000"):
+        assert part in text

@@ -19,11 +19,17 @@ sources (vbp).
 The stage inverts: photocurrent into `in` makes outn fall, so v(outp, outn) rises with light.
 Every figure below is on v(outp, outn).
 
-Views: **extracted core** means tia_core (both front ends, both buffers and rf_pair, drawn by
-layout/tia_core.py), bias and pd_dummy simulated from their extracted netlists (capacitance
-only), with the supply filter from its schematic (it is not drawn in its second cut). **Model** means
-riglume/model.py with its parameters from block simulations at the same corner (section
-"Model"). Nothing here is from a laboratory measurement.
+Views: every figure names the netlists that made it. **Leaves extracted** means the four drawn
+leaves, tia_core (both front ends, both buffers and rf_pair, layout/tia_core.py), bias,
+supply_filter and pd_dummy, each simulated from the Magic extraction of its drawn layout
+(capacitance only), with the nets between them from spice/tia.spice (signoff/tia.toml, and
+datasheet/datasheet.toml, which includes it). **Extracted core** means tia_core from its
+extraction and the other blocks from their schematics (signoff/tia_core.toml, row core_bw).
+**Macro extracted** means the whole drawn top cell tia (layout/tia.py: the four leaves and the
+nets between them) simulated from its flat extraction (signoff/macro.toml, rows macro_bw and
+macro_psr). **Model against the extracted leaves** means riglume/model.py with its parameters
+from block simulations at the same corner (section "Model"), compared with the leaves-extracted
+runs. Nothing here is from a laboratory measurement.
 
 ## Pins
 
@@ -56,7 +62,7 @@ signoff's own status of the row.
 ## Output level, drift and linear range
 
 The outputs sit one V_BE below the collectors. The common mode and the rails at each corner
-(op bench, extracted core):
+(op bench of `signoff run signoff/tia.toml`, leaves extracted):
 
 {{op}}
 
@@ -167,7 +173,18 @@ that it is compared with. The command bench `model` of `signoff run signoff/tia.
 
 ## The drawn core
 
+`signoff run signoff/tia_core.toml` (view: extracted core):
+
 {{core}}
+
+## The drawn macro
+
+The product cell tia drawn as one top cell by layout/tia.py: the four leaves placed and the nets
+between them (fb to in, fbr to inr, vddf, vcas, vbp, vss, pdk, inr to the dummy) drawn as the
+script's own wires; `signoff run signoff/macro.toml` (view: macro extracted; its rows macro_bw and
+macro_psr are in the table of electrical characteristics):
+
+{{macro}}
 
 ## Curves
 
@@ -187,10 +204,14 @@ Each curve names the run that made it in its footnote.
 
 ![Layout of tia_core, drawn by layout/tia_core.py (make layout-plot)](plots/tia_core.png)
 
+![The drawn top cell tia, each placed block framed and named (make macro-plot, riglume/macro_plot.py on build/gds/tia.gds)](plots/tia.png)
+
 ## Reruns
 
 `make datasheet` reruns everything that this datasheet shows: the netlists and the GDS, `signoff
-run` on both configurations, the datasheet's own benches at the four corners and the 300-sample
-offset (`make datasheet-runs`, results kept in doc/datasheet/results/, failures too), the curves
-(`make plots`, `make datasheet-plots`, `make layout-plot`), and then this file and the README's
-results table (`python3 -m riglume.sheet`).
+run` on the three configurations (signoff/tia.toml, signoff/tia_core.toml, signoff/macro.toml),
+the datasheet's own benches at the four corners and the 300-sample offset (`make datasheet-runs`,
+results kept in doc/datasheet/results/, failures too), the curves and pictures (`make plots`,
+`make datasheet-plots`, `make layout-plot`, `make macro-plot`), and then this file and the
+README's results table (`python3 -m riglume.sheet`). `make datasheet DS_JOBS=4` gives every run
+four simulations at a time.
