@@ -5,25 +5,50 @@ mended and kept as a row (a [[spec]] in the project's rows of signoff/tia.toml, 
 that CI runs), or listed in signoff/pending with its reason. After a re-run, this section says
 which, miss by miss.
 
-Run written above (the supply filter's second cut, branch filter2; `make crossings XJOBS=2`):
-- mim_um2 is missed at every crossing, as at the four corners: 90,010 um2 against 87,400. It is
-  not a crossing's finding (no corner moves an area): the bias block's CD is cut to 4.5 pF on
-  its own branch, which brings the sum to 78,610 um2; the row stands in signoff/pending until
-  then (doc/failures.md, F31).
-- vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3046 V
-  (sample 14; nominal 0.3107 V), where the first cut put 2 of 30 samples under 0.3 V (least
-  0.2947 V). The drop's sigma there is 1.58 mV.
-- pdbias at x_tt_cold gave no value: the 2 mA pulse's transient stopped at 7.2 ns, on its
-  falling edge ("Timestep too small ... trouble with xdut.xopen.xcore.x117", an npn13G2 of the
-  extracted core), so pd_bias_shift, pd_bias_min, pd_bias_min_budget and pdk_feed are not
-  measured there and `make crossings` exits 1. Cause not isolated; not mended in this run
-  (doc/failures.md, F34).
-- psr at x_ss_3v0_cold_bcs, nominal: 45.78 dB, the least of the crossings and 0.09 dB from the
-  second cut's 45 dB budget (psr_budget, which runs over 30 samples at the four corners only).
-  Its worst sample here was not run; at slow the worst of 30 sat 1.14 dB under the nominal, so
-  this crossing's worst sample is likely under 45 dB (not a locked row: psr_mismatch's 35 dB
-  holds). Recorded here and not mended in this run; a 30-sample psr run at this crossing is the
-  next check.
+Run written above: `make crossings XJOBS=4` on branch sheet, circuit of commit 48f0a9c, the
+first crossings run with all four leaves drawn and extracted (tia_core, bias, supply_filter and
+pd_dummy, as signoff/tia.toml configures them; the nets between them from spice/tia.spice).
+It mends nothing: the task that ran it changes no circuit, layout or row, so each miss below is
+recorded as the run found it, and a row "not measured" means that the bench gave no value at
+that crossing, not that the row holds or fails there.
 
-The first cut's run (2026-12-23, commit 1fa719e, schematic) met every row at every crossing;
-its closest figures were vce_min 0.314 V and pd_bias_min 0.382 V at x_ss_3v0_cold_bcs.
+- loop at x_ff_3v0_hot gave no value, so a0, phase_margin and a0_max are not measured there:
+  riglume.measure refused the signal loop's return ratio, |T| = 0.2487 at 1 kHz (the replica's
+  the same; the first line of the run's loop.txt reads signal_a0 5.15 and the reference loop's
+  T -0.69). At the same crossing the closed-loop benches read as at the other corners (ac: bw
+  499.06 MHz, zt 71.42 dBOhm; model, from its own injection runs: a0 12.51). Cause not isolated:
+  the loop bench was not rerun under another operating-point recipe (doc/failures.md, F15, and
+  `make op-check` name that check). Not mended in this run.
+- loop at x_tt_cold gave no value, so the same three rows are not measured there: the
+  reference loop's return ratio at 1 kHz has phase -136.7 deg (loop.txt: -1.907e5 - j1.799e5),
+  where a negative-feedback loop starts near 0 deg; the same file's signal_a0 and replica_a0
+  columns read 18.99 at 1 kHz.
+  Cause not isolated, not rerun; not mended in this run. The same bench met every row at the
+  four locked corners in this branch's run of the four corners (`signoff sim signoff/tia.toml
+  ... loop ... --corner tt,slow,fast,fast_wcs --samples 0 -j 3`, least margin 53.5 deg at fast).
+- psr at x_ss_3v6_cold, nominal: 44.51 dB, met against the row psr's 35 dB and under the second
+  cut's 45 dB budget (row psr_budget, which runs over 30 samples at the four locked corners
+  only, so this run does not judge it). The other crossings read 47.66 to 77.31 dB. Recorded
+  here, not mended; a psr run over samples at this crossing has not been made.
+- pdbias at x_tt_cold, which stopped at 7.2 ns in the run before (doc/failures.md, F34), ran to
+  its end in this run: pd_bias_shift 0.0712 V, pd_bias_min 1.208 V there.
+- mim_um2 is met at every crossing: 78,610 um2 against 87,400 (the bias block's CD cut to
+  4.5 pF, F31).
+
+- vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3029 V
+  (sample 21; nominal 0.3096 V), 2.9 mV above the limit; the filter's drop there has sigma
+  2.57 mV (1.58 mV in the run before, with the filter on its schematic) and at most 0.2359 V.
+- Every other row is met at every crossing (the tables above): the least bandwidth is 451.8 MHz
+  (x_tt_hot), the largest noise 62.37 nA (x_tt_hot), the least zt 71.42 dBOhm (x_ff_3v0_hot),
+  the largest power 22.09 mW (x_ss_3v0_cold_bcs), the least margin where the loop bench ran
+  59.7 deg (x_tt_hot).
+
+`make crossings` exits 1 on this run (crossings/table.py fails on a row "not measured"), after
+writing this file.
+
+Earlier runs: the supply filter's second cut on its schematic (branch filter2, commit 94f1f7b,
+`make crossings XJOBS=2`) missed mim_um2 at every crossing (90,010 um2) and lost pdbias at
+x_tt_cold (F34); its least psr was 45.78 dB at x_ss_3v0_cold_bcs and vce_min over 30 samples
+there 0.3046 V. The first cut's run (2026-12-23, commit 1fa719e, schematic) met every row at
+every crossing; its closest figures were vce_min 0.314 V and pd_bias_min 0.382 V at
+x_ss_3v0_cold_bcs.

@@ -15,7 +15,7 @@ through it the locked limits) and adds these corners:
 | x_tt_cold | tt, 3.3 V, -20 C, typical passives and HBTs |
 | x_tt_hot | tt, 3.3 V, 85 C, typical passives and HBTs |
 
-**Run:** for each crossing X, `signoff sim crossings/crossings.toml ac noise psr offset loop pulse function op vcas_step pdbias model mim --corner X --samples 0 -j 2 --out build/crossings/X`; finished 2026-12-23 21:05 UTC, on the circuit of commit 94f1f7b. **View: extracted layout** (every drawn leaf of signoff/tia.toml simulated from its Magic extraction, capacitance only, as the sign-off does; kit models). Without mismatch: the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's figure is the nominal one.
+**Run:** for each crossing X, `signoff sim crossings/crossings.toml ac noise psr offset loop pulse function op vcas_step pdbias recovery model mim --corner X --samples 0 -j 4 --out build/crossings/X`; finished 2026-12-24 03:25 UTC, on the circuit of commit 48f0a9c. **View: extracted layout** (every drawn leaf of signoff/tia.toml simulated from its Magic extraction, capacitance only, as the sign-off does; kit models). Without mismatch: the rows that take samples (psr_mismatch, offset) are left out, and the offset bench's figure is the nominal one.
 
 Each cell is the figure at that crossing and signoff's status of the row there (its own
 spec/table.md for that crossing alone). The rows bounded at tt only by the specification
@@ -25,31 +25,34 @@ spec/table.md for that crossing alone). The rows bounded at tt only by the speci
 
 | row | limit | unit | x_ss_3v6_cold | x_ff_3v0_hot | x_ss_3v0_cold_bcs | x_tt_cold | x_tt_hot |
 |---|---|---|---|---|---|---|---|
-| zt | at least 70 | dBOhm | 73.598 met | 71.677 met | 71.784 met | 72.79 met | 72.363 met |
-| bw | at least 250 | MHz | 617.91 met | 516.69 met | 666.94 met | 715.28 met | 427.13 met |
-| noise | at most 85 | nA | 52.009 met | 60.809 met | 53.359 met | 49.993 met | 62.786 met |
-| psr | at least 35 | dB | 46.981 met | 46.236 met | 45.777 met | 75.6 met | 75.237 met |
-| overshoot | at most 15 | % | 0.0065019 met | 0.033905 met | 0.040348 met | 0 met | 0 met |
-| tail | at most 2 | % | 0.04793 met | 0.0095526 met | 0.00042585 met | 0.020325 met | 0.015951 met |
-| power | at most 24 | mW | 21.913 met | 18.004 met | 22.033 met | 21.87 met | 18.022 met |
-| a0 | at least 11 |  | 18.304 met | 13.652 met | 16.308 met | 18.916 met | 12.978 met |
-| vce | at most 1.5 | V | 1.0488 met | 0.96399 met | 1.0655 met | 1.0342 met | 0.97688 met |
-| filter_drop | at most 0.3 | V | 0.27267 met | 0.22709 met | 0.22894 met | 0.25019 met | 0.24949 met |
-| function_tt | at least 56.9 | mV | 95.933 met | 77.186 met | 78.204 met | 87.665 met | 85.243 met |
-| function | at least 56.9 | mV | 95.933 met | 77.186 met | 78.204 met | 87.665 met | 85.243 met |
-| phase_margin | at least 45 | deg | 66.294 met | 58.689 met | 62.928 met | 63.729 met | 63.587 met |
-| startup | at most 100 | us | 19.068 met | 6.1643 met | 8.1676 met | 13.123 met | 9.9448 met |
-| model_bw | at most 10 | % | 5.0277 met | 0.62118 met | 3.1148 met | 6.2151 met | 4.585 met |
-| bw_stretch | at least 350 | MHz | 617.91 met | 516.69 met | 666.94 met | 715.28 met | 427.13 met |
-| sensitivity | at most -30 | dBm | -31.448 met | -30.827 met | -31.392 met | -31.64 met | -30.717 met |
-| vce_min | at least 0.3 | V | 0.68979 met | 0.54477 met | 0.31066 met | 0.61465 met | 0.54478 met |
-| a0_max | at most 40 | V/V | 18.305 met | 13.652 met | 16.308 met | 18.916 met | 12.979 met |
-| pd_bias_shift | at most 0.1 | V | 0.081237 met | 0.073489 met | 0.069512 met |  **not measured** | 0.082082 met |
-| pd_bias_min | at least 0 | V | 0.91931 met | 0.58537 met | 0.39995 met |  **not measured** | 0.87145 met |
-| mim_um2 | at most 87400 | um2 | 90010 **MISSED** | 90010 **MISSED** | 90010 **MISSED** | 90010 **MISSED** | 90010 **MISSED** |
-| pd_bias_min_budget | at least 0.2 | V | 0.91931 met | 0.58537 met | 0.39995 met |  **not measured** | 0.87145 met |
-| pdk_feed | at most 0.3 | V | 0.065903 met | 0.070725 met | 0.057986 met |  **not measured** | 0.061597 met |
-| startup_budget | at most 50 | us | 19.068 met | 6.1643 met | 8.1676 met | 13.123 met | 9.9448 met |
+| zt | at least 70 | dBOhm | 73.605 met | 71.422 met | 71.78 met | 72.794 met | 72.574 met |
+| bw | at least 250 | MHz | 614.51 met | 499.06 met | 667.75 met | 713.93 met | 451.81 met |
+| noise | at most 85 | nA | 52.194 met | 61.641 met | 53.515 met | 50.126 met | 62.371 met |
+| psr | at least 35 | dB | 44.509 met | 49.108 met | 47.66 met | 77.029 met | 77.312 met |
+| overshoot | at most 15 | % | 0.0089823 met | 0.038258 met | 0.049905 met | 0 met | 0 met |
+| tail | at most 2 | % | 0.054974 met | 0.016071 met | 0.0088545 met | 0.020589 met | 0.016122 met |
+| power | at most 24 | mW | 21.963 met | 18.066 met | 22.088 met | 21.918 met | 18.087 met |
+| a0 | at least 11 |  | 18.354 met |  **not measured** | 16.352 met |  **not measured** | 13.481 met |
+| vce | at most 1.5 | V | 1.0459 met | 0.9605 met | 1.0624 met | 1.0315 met | 0.97321 met |
+| filter_drop | at most 0.3 | V | 0.27277 met | 0.2272 met | 0.22904 met | 0.25029 met | 0.24959 met |
+| function_tt | at least 56.9 | mV | 95.981 met | 77.197 met | 78.204 met | 87.681 met | 85.29 met |
+| function | at least 56.9 | mV | 95.981 met | 77.197 met | 78.204 met | 87.681 met | 85.29 met |
+| phase_margin | at least 45 | deg | 65.591 met |  **not measured** | 65.093 met |  **not measured** | 59.676 met |
+| startup | at most 100 | us | 19.338 met | 6.2891 met | 8.3114 met | 13.336 met | 10.117 met |
+| model_bw | at most 10 | % | 5.2664 met | 3.3184 met | 4.0566 met | 6.6722 met | 0.45055 met |
+| bw_stretch | at least 350 | MHz | 614.51 met | 499.06 met | 667.75 met | 713.93 met | 451.81 met |
+| sensitivity | at most -30 | dBm | -31.418 met | -30.807 met | -31.369 met | -31.616 met | -30.68 met |
+| vce_min | at least 0.3 | V | 0.69284 met | 0.5485 met | 0.30958 met | 0.6139 met | 0.54872 met |
+| a0_max | at most 40 | V/V | 18.355 met |  **not measured** | 16.353 met |  **not measured** | 13.481 met |
+| pd_bias_shift | at most 0.1 | V | 0.078131 met | 0.071473 met | 0.069047 met | 0.071152 met | 0.078795 met |
+| pd_bias_min | at least 0 | V | 1.4716 met | 1.1309 met | 0.88788 met | 1.2084 met | 1.3967 met |
+| overload_in_rise | at most 0.25 | V | 0.076143 met | 0.075294 met | 0.078194 met | 0.065493 met | 0.087397 met |
+| overload_vddf_sag | at most 100 | mV | 40.983 met | 54.254 met | 56.931 met | 45.549 met | 48.791 met |
+| overload_recovery | at most 10 | ns | 1.6553 met | 2.0536 met | 1.6132 met | 1.4069 met | 2.2875 met |
+| mim_um2 | at most 87400 | um2 | 78610 met | 78610 met | 78610 met | 78610 met | 78610 met |
+| pd_bias_min_budget | at least 0.2 | V | 1.4716 met | 1.1309 met | 0.88788 met | 1.2084 met | 1.3967 met |
+| pdk_feed | at most 0.3 | V | 0.027273 met | 0.033235 met | 0.034938 met | 0.03054 met | 0.028479 met |
+| startup_budget | at most 50 | us | 19.338 met | 6.2891 met | 8.3114 met | 13.336 met | 10.117 met |
 
 ## Every bench's figures at each crossing
 
@@ -59,151 +62,158 @@ As signoff printed them (name=value); an error text where a run failed.
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | zt_dbohm=73.598, bw_mhz=617.91, peaking_db=0 |
-| x_ff_3v0_hot | zt_dbohm=71.677, bw_mhz=516.69, peaking_db=0.002077 |
-| x_ss_3v0_cold_bcs | zt_dbohm=71.784, bw_mhz=666.94, peaking_db=0.0059718 |
-| x_tt_cold | zt_dbohm=72.79, bw_mhz=715.28, peaking_db=0.00229 |
-| x_tt_hot | zt_dbohm=72.363, bw_mhz=427.13, peaking_db=0.00049877 |
+| x_ss_3v6_cold | zt_dbohm=73.605, bw_mhz=614.51, peaking_db=0 |
+| x_ff_3v0_hot | zt_dbohm=71.422, bw_mhz=499.06, peaking_db=0.0050719 |
+| x_ss_3v0_cold_bcs | zt_dbohm=71.78, bw_mhz=667.75, peaking_db=0.0084961 |
+| x_tt_cold | zt_dbohm=72.794, bw_mhz=713.93, peaking_db=0.0022845 |
+| x_tt_hot | zt_dbohm=72.574, bw_mhz=451.81, peaking_db=8.6851e-06 |
 
 **noise**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | in_rms_na=52.009 |
-| x_ff_3v0_hot | in_rms_na=60.809 |
-| x_ss_3v0_cold_bcs | in_rms_na=53.359 |
-| x_tt_cold | in_rms_na=49.993 |
-| x_tt_hot | in_rms_na=62.786 |
+| x_ss_3v6_cold | in_rms_na=52.194 |
+| x_ff_3v0_hot | in_rms_na=61.641 |
+| x_ss_3v0_cold_bcs | in_rms_na=53.515 |
+| x_tt_cold | in_rms_na=50.126 |
+| x_tt_hot | in_rms_na=62.371 |
 
 **psr**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | psr_db=46.981, psr_se_db=27.464, pdk_rej_db=29.803, vddf_rej_db=8.2426 |
-| x_ff_3v0_hot | psr_db=46.236, psr_se_db=28.246, pdk_rej_db=25.986, vddf_rej_db=7.6705 |
-| x_ss_3v0_cold_bcs | psr_db=45.777, psr_se_db=27.855, pdk_rej_db=25.974, vddf_rej_db=7.7742 |
-| x_tt_cold | psr_db=75.6, psr_se_db=27.585, pdk_rej_db=27.957, vddf_rej_db=7.999 |
-| x_tt_hot | psr_db=75.237, psr_se_db=29.318, pdk_rej_db=28.771, vddf_rej_db=8.7013 |
+| x_ss_3v6_cold | psr_db=44.509, psr_se_db=24.349, pdk_rej_db=31.156, vddf_rej_db=9.588 |
+| x_ff_3v0_hot | psr_db=49.108, psr_se_db=30.614, pdk_rej_db=28.531, vddf_rej_db=10.199 |
+| x_ss_3v0_cold_bcs | psr_db=47.66, psr_se_db=29.851, pdk_rej_db=27.825, vddf_rej_db=9.6121 |
+| x_tt_cold | psr_db=77.029, psr_se_db=27.645, pdk_rej_db=29.371, vddf_rej_db=9.4034 |
+| x_tt_hot | psr_db=77.312, psr_se_db=30.447, pdk_rej_db=30.726, vddf_rej_db=10.633 |
 
 **offset**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vos_mv=0.0076277 |
-| x_ff_3v0_hot | vos_mv=0.0048898 |
-| x_ss_3v0_cold_bcs | vos_mv=0.0039997 |
-| x_tt_cold | vos_mv=0.005813 |
-| x_tt_hot | vos_mv=0.0065424 |
+| x_ss_3v6_cold | vos_mv=0.0076276 |
+| x_ff_3v0_hot | vos_mv=0.0048902 |
+| x_ss_3v0_cold_bcs | vos_mv=0.0039993 |
+| x_tt_cold | vos_mv=0.0058126 |
+| x_tt_hot | vos_mv=0.0065432 |
 
 **loop**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | pm_deg=66.294..90.763, fc_mhz=2.4139..500.45, a0=18.304..18.305 |
-| x_ff_3v0_hot | pm_deg=58.689..91.894, fc_mhz=2.1755..437.76, a0=13.652..13.652 |
-| x_ss_3v0_cold_bcs | pm_deg=62.928..90.23, fc_mhz=2.4249..544.3, a0=16.308..16.308 |
-| x_tt_cold | pm_deg=63.729..89.92, fc_mhz=2.4739..530.29, a0=18.916..18.916 |
-| x_tt_hot | pm_deg=63.587..98.933, fc_mhz=2.0062..337.61, a0=12.978..12.979 |
+| x_ss_3v6_cold | pm_deg=65.591..86.643, fc_mhz=3.1303..1273.1, a0=18.354..18.355 |
+| x_ff_3v0_hot | the post of bench loop exited with 1: measure: error: loop signal: |T| is 0.2487 at 1000 Hz, not above 1; see build/crossings/x_ff_3v0_hot/spec/loop/x_ff_3v0_hot/post.log |
+| x_ss_3v0_cold_bcs | pm_deg=65.093..88.219, fc_mhz=3.0067..1666.8, a0=16.352..16.353 |
+| x_tt_cold | the post of bench loop exited with 1: measure: error: loop reference: T at 1000 Hz has phase -136.7 deg: a negative-feedback loop's return ratio starts near 0 deg (swapped sign?); see build/crossings/x_tt_cold/spec/loop/x_tt_cold/post.log |
+| x_tt_hot | pm_deg=59.676..86.408, fc_mhz=2.6558..951.03, a0=13.481..13.481 |
 
 **pulse**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vpk_mv=95.933, overshoot_pct=0.0065019, tail_pct=0.04793 |
-| x_ff_3v0_hot | vpk_mv=77.187, overshoot_pct=0.033905, tail_pct=0.0095526 |
-| x_ss_3v0_cold_bcs | vpk_mv=78.204, overshoot_pct=0.040348, tail_pct=0.00042585 |
-| x_tt_cold | vpk_mv=87.666, overshoot_pct=0, tail_pct=0.020325 |
-| x_tt_hot | vpk_mv=85.244, overshoot_pct=0, tail_pct=0.015951 |
+| x_ss_3v6_cold | vpk_mv=95.981, overshoot_pct=0.0089823, tail_pct=0.054974 |
+| x_ff_3v0_hot | vpk_mv=77.198, overshoot_pct=0.038258, tail_pct=0.016071 |
+| x_ss_3v0_cold_bcs | vpk_mv=78.204, overshoot_pct=0.049905, tail_pct=0.0088545 |
+| x_tt_cold | vpk_mv=87.681, overshoot_pct=0, tail_pct=0.020589 |
+| x_tt_hot | vpk_mv=85.291, overshoot_pct=0, tail_pct=0.016122 |
 
 **function**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | settle_us=19.068, p_mw=21.913, vpk_mv=95.933, overshoot_pct=0.0065207, tail_pct=0.047705 |
-| x_ff_3v0_hot | settle_us=6.1643, p_mw=18.004, vpk_mv=77.186, overshoot_pct=0.034061, tail_pct=0.0097852 |
-| x_ss_3v0_cold_bcs | settle_us=8.1676, p_mw=22.033, vpk_mv=78.204, overshoot_pct=0.040519, tail_pct=0.0007107 |
-| x_tt_cold | settle_us=13.123, p_mw=21.87, vpk_mv=87.665, overshoot_pct=0, tail_pct=0.020023 |
-| x_tt_hot | settle_us=9.9448, p_mw=18.022, vpk_mv=85.243, overshoot_pct=0, tail_pct=0.015772 |
+| x_ss_3v6_cold | settle_us=19.338, p_mw=21.963, vpk_mv=95.981, overshoot_pct=0.0090006, tail_pct=0.054754 |
+| x_ff_3v0_hot | settle_us=6.2891, p_mw=18.066, vpk_mv=77.197, overshoot_pct=0.038453, tail_pct=0.016309 |
+| x_ss_3v0_cold_bcs | settle_us=8.3114, p_mw=22.088, vpk_mv=78.204, overshoot_pct=0.050125, tail_pct=0.0091412 |
+| x_tt_cold | settle_us=13.336, p_mw=21.918, vpk_mv=87.681, overshoot_pct=0, tail_pct=0.020302 |
+| x_tt_hot | settle_us=10.117, p_mw=18.087, vpk_mv=85.29, overshoot_pct=0, tail_pct=0.01595 |
 
 **op**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | vce_max_v=1.0488, vce_min_v=0.68979, drop_v=0.27267, vbc_q3_v=-0.13441, vcm_out_v=0.88957, vin_v=1.7347, vpdk_v=3.3243, vddf_v=3.3243, vcas_v=1.6042 |
-| x_ff_3v0_hot | vce_max_v=0.96399, vce_min_v=0.54477, drop_v=0.22709, vbc_q3_v=-0.1626, vcm_out_v=0.77528, vin_v=1.5066, vpdk_v=2.7699, vddf_v=2.7699, vcas_v=1.3462 |
-| x_ss_3v0_cold_bcs | vce_max_v=1.0655, vce_min_v=0.31066, drop_v=0.22894, vbc_q3_v=-0.14142, vcm_out_v=0.89678, vin_v=1.7475, vpdk_v=2.7674, vddf_v=2.7674, vcas_v=1.61 |
-| x_tt_cold | vce_max_v=1.0342, vce_min_v=0.61465, drop_v=0.25019, vbc_q3_v=-0.12914, vcm_out_v=0.88088, vin_v=1.7222, vpdk_v=3.0465, vddf_v=3.0465, vcas_v=1.5952 |
-| x_tt_hot | vce_max_v=0.97688, vce_min_v=0.54478, drop_v=0.24949, vbc_q3_v=-0.1677, vcm_out_v=0.78314, vin_v=1.5175, vpdk_v=3.0478, vddf_v=3.0478, vcas_v=1.354 |
+| x_ss_3v6_cold | vce_max_v=1.0459, vce_min_v=0.69284, drop_v=0.27277, vbc_q3_v=-0.13128, vcm_out_v=0.88971, vin_v=1.7349, vpdk_v=3.3242, vddf_v=3.3242, vcas_v=1.6075 |
+| x_ff_3v0_hot | vce_max_v=0.9605, vce_min_v=0.5485, drop_v=0.2272, vbc_q3_v=-0.15879, vcm_out_v=0.77552, vin_v=1.5068, vpdk_v=2.7698, vddf_v=2.7698, vcas_v=1.3502 |
+| x_ss_3v0_cold_bcs | vce_max_v=1.0624, vce_min_v=0.30958, drop_v=0.22904, vbc_q3_v=-0.13808, vcm_out_v=0.89695, vin_v=1.7476, vpdk_v=2.7673, vddf_v=2.7673, vcas_v=1.6135 |
+| x_tt_cold | vce_max_v=1.0315, vce_min_v=0.6139, drop_v=0.25029, vbc_q3_v=-0.12617, vcm_out_v=0.881, vin_v=1.7223, vpdk_v=3.0464, vddf_v=3.0464, vcas_v=1.5983 |
+| x_tt_hot | vce_max_v=0.97321, vce_min_v=0.54872, drop_v=0.24959, vbc_q3_v=-0.16368, vcm_out_v=0.7834, vin_v=1.5178, vpdk_v=3.0477, vddf_v=3.0477, vcas_v=1.3582 |
 
 **vcas_step**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | step_mv=7.6431..7.6618, peak_mv=8.6972..8.7263, overshoot_mv=1.0354..1.0832, ring_mv=0.0041649..0.0043986, settle_ns=3.7183..4.2489 |
-| x_ff_3v0_hot | step_mv=9.0391..9.0476, peak_mv=10.187..10.267, overshoot_mv=1.1476..1.2196, ring_mv=0.00015432..0.0015904, settle_ns=4.2501..5.0536 |
-| x_ss_3v0_cold_bcs | step_mv=6.9882..7.0008, peak_mv=7.9289..8.2905, overshoot_mv=0.94071..1.2897, ring_mv=0.00033411..0.00035547, settle_ns=1.047..96.391 |
-| x_tt_cold | step_mv=6.6297..6.6331, peak_mv=7.5532..7.5844, overshoot_mv=0.92009..0.95466, ring_mv=0.0016613..0.002197, settle_ns=1.0272..1.0541 |
-| x_tt_hot | step_mv=10.484..10.486, peak_mv=11.792..11.875, overshoot_mv=1.306..1.3914, ring_mv=0.0010224..0.0027314, settle_ns=5.9864..6.8826 |
+| x_ss_3v6_cold | step_mv=8.0478..8.0666, peak_mv=9.2798..9.31, overshoot_mv=1.2132..1.2623, ring_mv=0.0032655..0.0033042, settle_ns=4.9679..5.6895 |
+| x_ff_3v0_hot | step_mv=9.6921..9.6923, peak_mv=11.141..11.151, overshoot_mv=1.4491..1.4583, ring_mv=0.00018438..0.0002398, settle_ns=4.9074..6.3237 |
+| x_ss_3v0_cold_bcs | step_mv=7.3489..7.3545, peak_mv=8.466..9.0223, overshoot_mv=1.1116..1.6734, ring_mv=0.0018354..0.002232, settle_ns=3.8773..90.649 |
+| x_tt_cold | step_mv=7.0146..7.0228, peak_mv=8.0967..8.1343, overshoot_mv=1.0738..1.1198, ring_mv=0.0017724..0.0019335, settle_ns=3.5585..4.2725 |
+| x_tt_hot | step_mv=11.171..11.177, peak_mv=12.839..12.843, overshoot_mv=1.662..1.6715, ring_mv=0.001092..0.036153, settle_ns=6.5541..8.0592 |
 
 **pdbias**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | pd_bias_dark_v=1.5896, pd_bias_dc_v=1.5083, pd_bias_shift_v=0.081237, pdk_vddf_dc_v=0.057038, pd_bias_min_v=0.91931, pdk_min=3.1598, pdk_vddf_max_v=0.065903, pdk_dip_v=0.16451 |
-| x_ff_3v0_hot | pd_bias_dark_v=1.2633, pd_bias_dc_v=1.1899, pd_bias_shift_v=0.073489, pdk_vddf_dc_v=0.047658, pd_bias_min_v=0.58537, pdk_min=2.6066, pdk_vddf_max_v=0.070725, pdk_dip_v=0.16331 |
-| x_ss_3v0_cold_bcs | pd_bias_dark_v=1.0199, pd_bias_dc_v=0.9504, pd_bias_shift_v=0.069512, pdk_vddf_dc_v=0.046999, pd_bias_min_v=0.39995, pdk_min=2.6336, pdk_vddf_max_v=0.057986, pdk_dip_v=0.13377 |
-| x_tt_cold | ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.19994e-09, timestep = 1.25e-23: trouble with xdut.xopen.xcore.x117:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x117.qnpn13g2, tran simulation(s) aborted and 1 more; see build/crossings/x_tt_cold/spec/pdbias/x_tt_cold/run.log |
-| x_tt_hot | pd_bias_dark_v=1.5302, pd_bias_dc_v=1.4481, pd_bias_shift_v=0.082082, pdk_vddf_dc_v=0.05277, pd_bias_min_v=0.87145, pdk_min=2.9127, pdk_vddf_max_v=0.061597, pdk_dip_v=0.1351 |
+| x_ss_3v6_cold | pd_bias_dark_v=1.5893, pd_bias_dc_v=1.5112, pd_bias_shift_v=0.078131, pdk_vddf_dc_v=0.057038, pd_bias_min_v=1.4716, pdk_min=3.2648, pdk_vddf_max_v=0.027273, pdk_dip_v=0.059377 |
+| x_ff_3v0_hot | pd_bias_dark_v=1.263, pd_bias_dc_v=1.1915, pd_bias_shift_v=0.071473, pdk_vddf_dc_v=0.047658, pd_bias_min_v=1.1309, pdk_min=2.6977, pdk_vddf_max_v=0.033235, pdk_dip_v=0.072115 |
+| x_ss_3v0_cold_bcs | pd_bias_dark_v=1.0196, pd_bias_dc_v=0.95059, pd_bias_shift_v=0.069047, pdk_vddf_dc_v=0.046999, pd_bias_min_v=0.88788, pdk_min=2.695, pdk_vddf_max_v=0.034938, pdk_dip_v=0.072306 |
+| x_tt_cold | pd_bias_dark_v=1.3241, pd_bias_dc_v=1.2529, pd_bias_shift_v=0.071152, pdk_vddf_dc_v=0.052018, pd_bias_min_v=1.2084, pdk_min=2.9813, pdk_vddf_max_v=0.03054, pdk_dip_v=0.065118 |
+| x_tt_hot | pd_bias_dark_v=1.5298, pd_bias_dc_v=1.4511, pd_bias_shift_v=0.078795, pdk_vddf_dc_v=0.05277, pd_bias_min_v=1.3967, pdk_min=2.9825, pdk_vddf_max_v=0.028479, pdk_dip_v=0.065144 |
+
+**recovery**
+
+| crossing | figures |
+|---|---|
+| x_ss_3v6_cold | vddf_at_57n=3.3188, vddf_sag_mv=40.983, vcas_sag_mv=15.069, pdk_sag_mv=59.378, vddf_50ns_mv=5.3609, vpk_mv=684.8, t_fall_ns=0.23775, undershoot_mv=0.23785, t_rec_1mv_ns=1.6553, t_rec_1pct_ns=1.1498, outn_dark_v=0.8897, outn_min_v=0.3264, outp_dark_v=0.88971, outp_max_v=1.0117, in_dark_v=1.7349, in_max_v=1.811, pd_bias_dark_v=1.5893, pd_bias_min_v=1.4716, in_rise_v=0.076143 |
+| x_ff_3v0_hot | vddf_at_57n=2.766, vddf_sag_mv=54.254, vcas_sag_mv=20.935, pdk_sag_mv=72.112, vddf_50ns_mv=3.7966, vpk_mv=637.65, t_fall_ns=0.22896, undershoot_mv=0, t_rec_1mv_ns=2.0536, t_rec_1pct_ns=1.32, outn_dark_v=0.77552, outn_min_v=0.23403, outp_dark_v=0.77552, outp_max_v=0.87206, in_dark_v=1.5068, in_max_v=1.5821, pd_bias_dark_v=1.263, pd_bias_min_v=1.1309, in_rise_v=0.075294 |
+| x_ss_3v0_cold_bcs | vddf_at_57n=2.7646, vddf_sag_mv=56.931, vcas_sag_mv=17.23, pdk_sag_mv=72.31, vddf_50ns_mv=2.6388, vpk_mv=681.89, t_fall_ns=0.2272, undershoot_mv=0, t_rec_1mv_ns=1.6132, t_rec_1pct_ns=1.0497, outn_dark_v=0.89694, outn_min_v=0.3128, outp_dark_v=0.89695, outp_max_v=0.99531, in_dark_v=1.7476, in_max_v=1.8258, pd_bias_dark_v=1.0196, pd_bias_min_v=0.88788, in_rise_v=0.078194 |
+| x_tt_cold | vddf_at_57n=3.0424, vddf_sag_mv=45.549, vcas_sag_mv=13.885, pdk_sag_mv=65.113, vddf_50ns_mv=4.001, vpk_mv=654.85, t_fall_ns=0.2208, undershoot_mv=0.0034604, t_rec_1mv_ns=1.4069, t_rec_1pct_ns=0.96831, outn_dark_v=0.881, outn_min_v=0.33703, outp_dark_v=0.88101, outp_max_v=0.99258, in_dark_v=1.7223, in_max_v=1.7878, pd_bias_dark_v=1.3241, pd_bias_min_v=1.2084, in_rise_v=0.065493 |
+| x_tt_hot | vddf_at_57n=3.0412, vddf_sag_mv=48.791, vcas_sag_mv=22.646, pdk_sag_mv=65.14, vddf_50ns_mv=6.4718, vpk_mv=667.73, t_fall_ns=0.24567, undershoot_mv=0.0045367, t_rec_1mv_ns=2.2875, t_rec_1pct_ns=1.5344, outn_dark_v=0.7834, outn_min_v=0.2214, outp_dark_v=0.7834, outp_max_v=0.88979, in_dark_v=1.5178, in_max_v=1.6052, pd_bias_dark_v=1.5298, pd_bias_min_v=1.3967, in_rise_v=0.087397 |
 
 **model**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | a0=16.669, tau_a_ps=64.882, c_in_ff=1106.2, r_in_kohm=447.67, r_f_ohm=5227.2, i_b1_ua=0.74436, e_n_nv=1.4325, g_b0=0.96939, v_nb_nv=1.0486, r_f_replica_ohm=5227.2, a0_replica=16.669, model_zt_dbohm=73.582, model_bw_mhz=586.84, model_peaking_db=0, model_in_rms_na=51.175, sens_dbm=-31.448, model_psr_se_db=27.905, model_psr_db=46.446, zt_dbohm=73.598, bw_mhz=617.91, in_rms_na=52.009, bw_err_pct=5.0277, zt_err_db=-0.015859, noise_err_pct=-1.6034 |
-| x_ff_3v0_hot | a0=12.426, tau_a_ps=60.229, c_in_ff=1100.7, r_in_kohm=643.92, r_f_ohm=4366.1, i_b1_ua=0.49997, e_n_nv=1.5588, g_b0=0.9557, v_nb_nv=1.1662, r_f_replica_ohm=4366.1, a0_replica=12.426, model_zt_dbohm=71.73, model_bw_mhz=519.9, model_peaking_db=0, model_in_rms_na=59.046, sens_dbm=-30.827, model_psr_se_db=26.838, model_psr_db=45.793, zt_dbohm=71.677, bw_mhz=516.69, in_rms_na=60.809, bw_err_pct=0.62118, zt_err_db=0.052614, noise_err_pct=-2.8997 |
-| x_ss_3v0_cold_bcs | a0=14.871, tau_a_ps=60.673, c_in_ff=1099.3, r_in_kohm=414.71, r_f_ohm=4303.4, i_b1_ua=0.91146, e_n_nv=1.4012, g_b0=0.9683, v_nb_nv=1.0185, r_f_replica_ohm=4303.4, a0_replica=14.871, model_zt_dbohm=71.825, model_bw_mhz=646.17, model_peaking_db=0, model_in_rms_na=51.843, sens_dbm=-31.392, model_psr_se_db=26.364, model_psr_db=45.286, zt_dbohm=71.784, bw_mhz=666.94, in_rms_na=53.359, bw_err_pct=3.1148, zt_err_db=0.040112, noise_err_pct=-2.8407 |
-| x_tt_cold | a0=17.233, tau_a_ps=58.877, c_in_ff=1101.7, r_in_kohm=443.72, r_f_ohm=4765.3, i_b1_ua=0.45624, e_n_nv=1.2934, g_b0=0.96979, v_nb_nv=0.95493, r_f_replica_ohm=4765.3, a0_replica=17.233, model_zt_dbohm=72.799, model_bw_mhz=670.82, model_peaking_db=0, model_in_rms_na=48.961, sens_dbm=-31.64, model_psr_se_db=27.155, model_psr_db=75.108, zt_dbohm=72.79, bw_mhz=715.28, in_rms_na=49.993, bw_err_pct=6.2151, zt_err_db=0.0088381, noise_err_pct=-2.065 |
-| x_tt_hot | a0=11.6, tau_a_ps=66.588, c_in_ff=1097.3, r_in_kohm=16.767, r_f_ohm=4836.5, i_b1_ua=0.84943, e_n_nv=1.7048, g_b0=0.9552, v_nb_nv=1.2639, r_f_replica_ohm=4836.5, a0_replica=11.6, model_zt_dbohm=72.376, model_bw_mhz=446.72, model_peaking_db=0, model_in_rms_na=60.559, sens_dbm=-30.717, model_psr_se_db=28.614, model_psr_db=75.01, zt_dbohm=72.363, bw_mhz=427.13, in_rms_na=62.786, bw_err_pct=4.585, zt_err_db=0.012736, noise_err_pct=-3.5466 |
+| x_ss_3v6_cold | a0=16.715, tau_a_ps=68.494, c_in_ff=1125, r_in_kohm=-854.94, r_f_ohm=5227.2, i_b1_ua=0.74451, e_n_nv=1.4322, g_b0=0.96939, v_nb_nv=1.0482, r_f_replica_ohm=5227.2, a0_replica=16.715, model_zt_dbohm=73.593, model_bw_mhz=582.14, model_peaking_db=0, model_in_rms_na=51.537, sens_dbm=-31.418, model_psr_se_db=24.172, model_psr_db=43.36, zt_dbohm=73.605, bw_mhz=614.51, in_rms_na=52.194, bw_err_pct=5.2664, zt_err_db=-0.01202, noise_err_pct=-1.2596 |
+| x_ff_3v0_hot | a0=12.508, tau_a_ps=60.227, c_in_ff=1115.9, r_in_kohm=341.03, r_f_ohm=4366.1, i_b1_ua=0.50008, e_n_nv=1.5578, g_b0=0.9557, v_nb_nv=1.1659, r_f_replica_ohm=4366.1, a0_replica=12.508, model_zt_dbohm=71.731, model_bw_mhz=515.62, model_peaking_db=0, model_in_rms_na=59.31, sens_dbm=-30.807, model_psr_se_db=29.003, model_psr_db=47.925, zt_dbohm=71.422, bw_mhz=499.06, in_rms_na=61.641, bw_err_pct=3.3184, zt_err_db=0.30866, noise_err_pct=-3.7805 |
+| x_ss_3v0_cold_bcs | a0=14.91, tau_a_ps=62.888, c_in_ff=1116.1, r_in_kohm=435.37, r_f_ohm=4303.4, i_b1_ua=0.91169, e_n_nv=1.4008, g_b0=0.9683, v_nb_nv=1.0181, r_f_replica_ohm=4303.4, a0_replica=14.91, model_zt_dbohm=71.826, model_bw_mhz=640.66, model_peaking_db=0, model_in_rms_na=52.12, sens_dbm=-31.369, model_psr_se_db=27.948, model_psr_db=46.8, zt_dbohm=71.78, bw_mhz=667.75, in_rms_na=53.515, bw_err_pct=4.0566, zt_err_db=0.045819, noise_err_pct=-2.6071 |
+| x_tt_cold | a0=17.302, tau_a_ps=61.587, c_in_ff=1119.3, r_in_kohm=-1792.5, r_f_ohm=4765.3, i_b1_ua=0.45632, e_n_nv=1.2931, g_b0=0.96979, v_nb_nv=0.95455, r_f_replica_ohm=4765.3, a0_replica=17.302, model_zt_dbohm=72.808, model_bw_mhz=666.3, model_peaking_db=0, model_in_rms_na=49.236, sens_dbm=-31.616, model_psr_se_db=26.443, model_psr_db=75.807, zt_dbohm=72.794, bw_mhz=713.93, in_rms_na=50.126, bw_err_pct=6.6722, zt_err_db=0.013394, noise_err_pct=-1.7754 |
+| x_tt_hot | a0=12.262, tau_a_ps=67.851, c_in_ff=1122.1, r_in_kohm=466.9, r_f_ohm=4836.5, i_b1_ua=0.8497, e_n_nv=1.7038, g_b0=0.95551, v_nb_nv=1.2636, r_f_replica_ohm=4836.5, a0_replica=12.262, model_zt_dbohm=72.606, model_bw_mhz=453.84, model_peaking_db=0, model_in_rms_na=61.069, sens_dbm=-30.68, model_psr_se_db=29.561, model_psr_db=76.494, zt_dbohm=72.574, bw_mhz=451.81, in_rms_na=62.371, bw_err_pct=0.45055, zt_err_db=0.031757, noise_err_pct=-2.0866 |
 
 **mim**
 
 | crossing | figures |
 |---|---|
-| x_ss_3v6_cold | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
-| x_ff_3v0_hot | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
-| x_ss_3v0_cold_bcs | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
-| x_tt_cold | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
-| x_tt_hot | mim_supply_filter_um2=74880, mim_bias_um2=14400, mim_pd_dummy_um2=729.5, mim_um2=90010 |
+| x_ss_3v6_cold | mim_supply_filter_um2=74880, mim_bias_um2=3000, mim_pd_dummy_um2=729.5, mim_um2=78610 |
+| x_ff_3v0_hot | mim_supply_filter_um2=74880, mim_bias_um2=3000, mim_pd_dummy_um2=729.5, mim_um2=78610 |
+| x_ss_3v0_cold_bcs | mim_supply_filter_um2=74880, mim_bias_um2=3000, mim_pd_dummy_um2=729.5, mim_um2=78610 |
+| x_tt_cold | mim_supply_filter_um2=74880, mim_bias_um2=3000, mim_pd_dummy_um2=729.5, mim_um2=78610 |
+| x_tt_hot | mim_supply_filter_um2=74880, mim_bias_um2=3000, mim_pd_dummy_um2=729.5, mim_um2=78610 |
 
 ## Over mismatch samples
 
-**Run:** `signoff sim crossings/crossings.toml op --corner x_ss_3v0_cold_bcs --samples 30 -j 2 --out build/crossings/x_ss_3v0_cold_bcs.mc`, same commit and view; 30 fixed-seed mismatch samples. Each row as signoff judged it at this crossing (the rows that take samples over every sample, the others at the nominal run).
+**Run:** `signoff sim crossings/crossings.toml op --corner x_ss_3v0_cold_bcs --samples 30 -j 4 --out build/crossings/x_ss_3v0_cold_bcs.mc`, same commit and view; 30 fixed-seed mismatch samples. Each row as signoff judged it at this crossing (the rows that take samples over every sample, the others at the nominal run).
 
 | row | limit | unit | worst | status |
 |---|---|---|---|---|
-| vce | at most 1.5 | V | 1.0655 | met |
-| filter_drop | at most 0.3 | V | 0.22894 | met |
-| vce_min | at least 0.3 | V | 0.31066 | met |
-| vce_min_mismatch | at least 0.3 | V | 0.30457 | met |
-| filter_drop_mismatch | at most 0.3 | V | 0.23252 | met |
-| drop_sigma | at most 0.004 | V | 0.001579 | met |
-| vce_min_x_mismatch | at least 0.3 | V | 0.30457 | met |
+| vce | at most 1.5 | V | 1.0624 | met |
+| filter_drop | at most 0.3 | V | 0.22904 | met |
+| vce_min | at least 0.3 | V | 0.30958 | met |
+| vce_min_mismatch | at least 0.3 | V | 0.30291 | met |
+| filter_drop_mismatch | at most 0.3 | V | 0.23592 | met |
+| drop_sigma | at most 0.004 | V | 0.002565 | met |
+| vce_min_x_mismatch | at least 0.3 | V | 0.30291 | met |
 
 Over the samples, as signoff printed them (least..greatest, sigma):
 
-- op at x_ss_3v0_cold_bcs: vce_max_v=1.0392..1.1011(sigma 0.0154), vce_min_v=0.30457..0.31635(sigma 0.00301), drop_v=0.22589..0.23252(sigma 0.00158), vbc_q3_v=-0.15572..-0.12779(sigma 0.00749), vcm_out_v=0.88185..0.91059(sigma 0.00693), vin_v=1.7337..1.7604(sigma 0.00686), vpdk_v=2.7641..2.7707(sigma 0.00161), vddf_v=2.7641..2.7707(sigma 0.00161), vcas_v=1.6029..1.6156(sigma 0.00303)
+- op at x_ss_3v0_cold_bcs: vce_max_v=1.0454..1.0887(sigma 0.0129), vce_min_v=0.30291..0.31665(sigma 0.00364), drop_v=0.2258..0.23592(sigma 0.00257), vbc_q3_v=-0.15001..-0.12778(sigma 0.00603), vcm_out_v=0.88775..0.90817(sigma 0.00562), vin_v=1.736..1.7586(sigma 0.00585), vpdk_v=2.7603..2.7707(sigma 0.0026), vddf_v=2.7603..2.7707(sigma 0.0026), vcas_v=1.6081..1.6193(sigma 0.0028)
 
 ## Misses and failures
 
-- x_ss_3v6_cold: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
-- x_ff_3v0_hot: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
-- x_ss_3v0_cold_bcs: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
-- x_tt_cold: pd_bias_shift (Photodiode reverse bias (pdk - in): fall from dark to 100 uA of DC photocurrent (review R14)):  V against at most 0.1: not measured
-- x_tt_cold: pd_bias_min (Least photodiode reverse bias (pdk - in) through a 2 mA, 2 ns pulse: stays reverse-biased (review R14)):  V against at least 0: not measured
-- x_tt_cold: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
-- x_tt_cold: pd_bias_min_budget (Least photodiode reverse bias through a 2 mA, 2 ns pulse: the second cut's budget (architecture, section 10)):  V against at least 0.2: not measured
-- x_tt_cold: pdk_feed (pdk stays within 0.3 V of vddf through the 2 mA, 2 ns pulse (no junction in its feed; review S1)):  V against at most 0.3: not measured
-- x_tt_hot: mim_um2 (cap_cmim area of the one-channel IP, every block (half the kit's MIM.gR guidance of 174,800 um2 for a chip; review S3)): 90010 um2 against at most 87400: missed on the schematic
+- x_ff_3v0_hot: a0 (Open-loop gain A0, input base to cascode collector, at 1 MHz (each front end)):   against at least 11: not measured
+- x_ff_3v0_hot: phase_margin (Phase margin of every feedback loop: both front ends, the supply filter and the bias block's own loops):  deg against at least 45: not measured
+- x_ff_3v0_hot: a0_max (Open-loop gain A0 bounded from above, so that the loop's Q stays low (case 2)):  V/V against at most 40: not measured
+- x_tt_cold: a0 (Open-loop gain A0, input base to cascode collector, at 1 MHz (each front end)):   against at least 11: not measured
+- x_tt_cold: phase_margin (Phase margin of every feedback loop: both front ends, the supply filter and the bias block's own loops):  deg against at least 45: not measured
+- x_tt_cold: a0_max (Open-loop gain A0 bounded from above, so that the loop's Q stays low (case 2)):  V/V against at most 40: not measured
 
 ## What became of each miss
 
@@ -212,25 +222,50 @@ mended and kept as a row (a [[spec]] in the project's rows of signoff/tia.toml, 
 that CI runs), or listed in signoff/pending with its reason. After a re-run, this section says
 which, miss by miss.
 
-Run written above (the supply filter's second cut, branch filter2; `make crossings XJOBS=2`):
-- mim_um2 is missed at every crossing, as at the four corners: 90,010 um2 against 87,400. It is
-  not a crossing's finding (no corner moves an area): the bias block's CD is cut to 4.5 pF on
-  its own branch, which brings the sum to 78,610 um2; the row stands in signoff/pending until
-  then (doc/failures.md, F31).
-- vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3046 V
-  (sample 14; nominal 0.3107 V), where the first cut put 2 of 30 samples under 0.3 V (least
-  0.2947 V). The drop's sigma there is 1.58 mV.
-- pdbias at x_tt_cold gave no value: the 2 mA pulse's transient stopped at 7.2 ns, on its
-  falling edge ("Timestep too small ... trouble with xdut.xopen.xcore.x117", an npn13G2 of the
-  extracted core), so pd_bias_shift, pd_bias_min, pd_bias_min_budget and pdk_feed are not
-  measured there and `make crossings` exits 1. Cause not isolated; not mended in this run
-  (doc/failures.md, F34).
-- psr at x_ss_3v0_cold_bcs, nominal: 45.78 dB, the least of the crossings and 0.09 dB from the
-  second cut's 45 dB budget (psr_budget, which runs over 30 samples at the four corners only).
-  Its worst sample here was not run; at slow the worst of 30 sat 1.14 dB under the nominal, so
-  this crossing's worst sample is likely under 45 dB (not a locked row: psr_mismatch's 35 dB
-  holds). Recorded here and not mended in this run; a 30-sample psr run at this crossing is the
-  next check.
+Run written above: `make crossings XJOBS=4` on branch sheet, circuit of commit 48f0a9c, the
+first crossings run with all four leaves drawn and extracted (tia_core, bias, supply_filter and
+pd_dummy, as signoff/tia.toml configures them; the nets between them from spice/tia.spice).
+It mends nothing: the task that ran it changes no circuit, layout or row, so each miss below is
+recorded as the run found it, and a row "not measured" means that the bench gave no value at
+that crossing, not that the row holds or fails there.
 
-The first cut's run (2026-12-23, commit 1fa719e, schematic) met every row at every crossing;
-its closest figures were vce_min 0.314 V and pd_bias_min 0.382 V at x_ss_3v0_cold_bcs.
+- loop at x_ff_3v0_hot gave no value, so a0, phase_margin and a0_max are not measured there:
+  riglume.measure refused the signal loop's return ratio, |T| = 0.2487 at 1 kHz (the replica's
+  the same; the first line of the run's loop.txt reads signal_a0 5.15 and the reference loop's
+  T -0.69). At the same crossing the closed-loop benches read as at the other corners (ac: bw
+  499.06 MHz, zt 71.42 dBOhm; model, from its own injection runs: a0 12.51). Cause not isolated:
+  the loop bench was not rerun under another operating-point recipe (doc/failures.md, F15, and
+  `make op-check` name that check). Not mended in this run.
+- loop at x_tt_cold gave no value, so the same three rows are not measured there: the
+  reference loop's return ratio at 1 kHz has phase -136.7 deg (loop.txt: -1.907e5 - j1.799e5),
+  where a negative-feedback loop starts near 0 deg; the same file's signal_a0 and replica_a0
+  columns read 18.99 at 1 kHz.
+  Cause not isolated, not rerun; not mended in this run. The same bench met every row at the
+  four locked corners in this branch's run of the four corners (`signoff sim signoff/tia.toml
+  ... loop ... --corner tt,slow,fast,fast_wcs --samples 0 -j 3`, least margin 53.5 deg at fast).
+- psr at x_ss_3v6_cold, nominal: 44.51 dB, met against the row psr's 35 dB and under the second
+  cut's 45 dB budget (row psr_budget, which runs over 30 samples at the four locked corners
+  only, so this run does not judge it). The other crossings read 47.66 to 77.31 dB. Recorded
+  here, not mended; a psr run over samples at this crossing has not been made.
+- pdbias at x_tt_cold, which stopped at 7.2 ns in the run before (doc/failures.md, F34), ran to
+  its end in this run: pd_bias_shift 0.0712 V, pd_bias_min 1.208 V there.
+- mim_um2 is met at every crossing: 78,610 um2 against 87,400 (the bias block's CD cut to
+  4.5 pF, F31).
+
+- vce_min over 30 samples at x_ss_3v0_cold_bcs (row vce_min_x_mismatch): met, least 0.3029 V
+  (sample 21; nominal 0.3096 V), 2.9 mV above the limit; the filter's drop there has sigma
+  2.57 mV (1.58 mV in the run before, with the filter on its schematic) and at most 0.2359 V.
+- Every other row is met at every crossing (the tables above): the least bandwidth is 451.8 MHz
+  (x_tt_hot), the largest noise 62.37 nA (x_tt_hot), the least zt 71.42 dBOhm (x_ff_3v0_hot),
+  the largest power 22.09 mW (x_ss_3v0_cold_bcs), the least margin where the loop bench ran
+  59.7 deg (x_tt_hot).
+
+`make crossings` exits 1 on this run (crossings/table.py fails on a row "not measured"), after
+writing this file.
+
+Earlier runs: the supply filter's second cut on its schematic (branch filter2, commit 94f1f7b,
+`make crossings XJOBS=2`) missed mim_um2 at every crossing (90,010 um2) and lost pdbias at
+x_tt_cold (F34); its least psr was 45.78 dB at x_ss_3v0_cold_bcs and vce_min over 30 samples
+there 0.3046 V. The first cut's run (2026-12-23, commit 1fa719e, schematic) met every row at
+every crossing; its closest figures were vce_min 0.314 V and pd_bias_min 0.382 V at
+x_ss_3v0_cold_bcs.
