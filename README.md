@@ -31,29 +31,41 @@ with light, and every figure is taken on it.
 
 ## Results
 
-Three of the four leaves are drawn by script and signed off on their extraction: tia_core (both
-front ends, both buffers, rf_pair), bias and pd_dummy each have a configuration of kind analog
-(signoff/BLOCK.toml: DRC, LVS, capacitance extraction and the block's own row), and
-signoff/tia.toml simulates all three from their Magic extractions (capacitance only). The supply
-filter is on its schematic in its second cut (doc/blocks/supply_filter.md): its first cut was
-drawn (commit ca0efe0) and taken off main again (commit b6b7c01), since with it mismatch samples
-found no operating point in the whole IP (doc/failures.md, F27); the filter comes back drawn with
-the macro. The figures of this work's runs are in "The drawn IP" below, each naming its run and
-view.
+All four leaves are drawn by script and signed off on their extraction: tia_core (both front
+ends, both buffers, rf_pair), bias, supply_filter and pd_dummy each have a configuration of kind
+analog (signoff/BLOCK.toml: DRC, LVS, capacitance extraction and the block's own row), and
+signoff/tia.toml simulates all four from their Magic extractions (capacitance only), with the nets
+between them from spice/tia.spice. The product cell tia is drawn as one top cell (layout/tia.py)
+and signed off whole by signoff/macro.toml (DRC, LVS of its flat extraction, capacitance
+extraction, rows macro_bw and macro_psr on that extraction, fault macro_fb_open). The figures of
+this work's runs are in "The drawn IP" below, each naming its run and view.
 
 **The datasheet, [doc/datasheet.md](doc/datasheet.md), and the table below are older than the
-design** and are not regenerated here (`make datasheet` takes about an hour): they are the
-generated figures of the run on commit cc4b1dc, before the overload clamp, the supply filter's
-and the bias block's second cut (MIM 169,121 um2 then, 78,610 now), the drawn bias and
-pd_dummy, and the settled operating point (optran 30n/100u, trapezoidal then; 50n/300u, gear
-now; doc/failures.md, F15). This work's figures, rows and runs are in "The drawn IP" below.
-View
-**extracted core**: tia_core simulated from the netlist extracted from its drawn layout, the
-other blocks from their schematics; **model**: riglume/model.py with its parameters from block
-simulations at the same corner. The corners are tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C),
-fast (ff, bcs, 3.6 V, 85 C) and fast_wcs (ff, wcs, 3.6 V, 85 C); the mismatch rows take 30
-fixed-seed samples at tt, slow and fast. The last column is signoff's own status; signoff's
-tables call every row "met on the schematic", meaning the blocks that were not drawn then.
+design** and are not regenerated yet: they are the generated figures of the run on commit
+cc4b1dc, before the overload clamp, the supply filter's and the bias block's second cut (MIM
+169,121 um2 then, 78,610 now), the drawn bias, supply_filter and pd_dummy, the macro, and the
+settled operating point (optran 30n/100u, trapezoidal then; 50n/300u, gear now; doc/failures.md,
+F15). `make datasheet DS_JOBS=4` regenerates both: it now also runs `signoff run
+signoff/macro.toml` and draws the macro (doc/plots/tia.png), and names each row's view: **leaves
+extracted** (signoff/tia.toml: the four leaves from their extractions, the nets between them from
+spice/tia.spice), **extracted core** (signoff/tia_core.toml: tia_core extracted, the other blocks
+from their schematics), **macro extracted** (signoff/macro.toml: the whole drawn top cell from its
+flat extraction) and **model against the extracted leaves**. With the settled operating point
+(every run starts with a 300 us pseudo-transient) it takes longer than the hour it once did: on
+branch sheet it was not run to the end, since after the crossings run the time at hand on 4
+cores did not hold signoff/tia.toml's 330 mismatch runs (25-35 s each at the crossings). Runs
+there, on commit a0212a1 (the circuit and layout of 48f0a9c):
+`signoff run signoff/macro.toml -j 3` SIGNOFF PASS (macro extracted: macro_bw 396.5 MHz at
+fast_wcs to 597.3 MHz at slow, 581.1 at tt; macro_psr 47.16 dB at slow to 76.87 dB at tt) and
+`signoff run signoff/tia_core.toml -j 3` SIGNOFF PASS (extracted core: core_bw 400.5 to 604.4
+MHz, 587.5 at tt); doc/crossings.md (`make crossings XJOBS=4`, leaves extracted).
+The table's views, as then: **extracted core**: tia_core simulated from the netlist extracted
+from its drawn layout, the other blocks from their schematics; **model**: riglume/model.py with
+its parameters from block simulations at the same corner. The corners are tt (3.3 V, 27 C), slow
+(ss, wcs, 3.0 V, -20 C), fast (ff, bcs, 3.6 V, 85 C) and fast_wcs (ff, wcs, 3.6 V, 85 C); the
+mismatch rows take 30 fixed-seed samples at tt, slow and fast. The last column is signoff's own
+status; signoff's tables call every row "met on the schematic", meaning the blocks that were not
+drawn then.
 
 <!-- results: generated by python3 -m riglume.sheet -->
 Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia_core.toml` (verdict PASS), by `make datasheet` on commit cc4b1dc; the datasheet's own benches by `make datasheet-runs` (each results file names its commit and date). Written by `python3 -m riglume.sheet` from those runs' files; do not edit doc/datasheet.md, edit doc/datasheet.in.md.

@@ -2,11 +2,12 @@
 # Riglume TIA datasheet
 
 > **Older than the design.** This file was generated on commit cc4b1dc and has not been
-> regenerated since (`make datasheet`, about an hour). The design has changed under it: the
-> overload clamp in the core (doc/blocks/clamp.md; it lowers the DC linear range to 87-101 uA at
-> 1 dB), the supply filter's and the bias block's second cut (doc/blocks/supply_filter.md,
-> doc/blocks/bias.md; MIM 78,610 um2), bias and pd_dummy drawn and extracted, and the settled
-> operating point (doc/failures.md, F15). The rows as they stand now, with their runs, are in
+> regenerated since (`make datasheet DS_JOBS=4`, more than an hour on 4 cores; not run to the end
+> on branch sheet). The design has changed under it: the overload clamp in the core
+> (doc/blocks/clamp.md; it lowers the DC linear range to 87-101 uA at 1 dB), the supply filter's
+> and the bias block's second cut (doc/blocks/supply_filter.md, doc/blocks/bias.md; MIM 78,610
+> um2), bias, supply_filter and pd_dummy drawn and extracted, the macro drawn as one top cell
+> (signoff/macro.toml), and the settled operating point (doc/failures.md, F15). The rows as they stand now, with their runs, are in
 > README.md ("The drawn IP") and doc/review.md. This notice was added by hand to the generated
 > file; `make datasheet` replaces the file and removes it.
 
