@@ -130,7 +130,7 @@ op-check: netlist gds
 
 # The four drawn leaves side by side, each named with its size (doc/plots/leaves.png is this
 # target's output); the leaves are named one by one, so a missing one fails.
-LEAVES_GDS = build/gds/tia_core.gds build/gds/bias.gds build/gds/pd_dummy.gds
+LEAVES_GDS = build/gds/tia_core.gds build/gds/bias.gds build/gds/supply_filter.gds build/gds/pd_dummy.gds
 leaves-plot: gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -b -r riglume/leaves_plot.py -rd out=doc/plots/leaves.png \
 	  -rd gds="$(LEAVES_GDS)"; rc=$$?; rm -rf "$$tmp"; exit $$rc
