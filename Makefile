@@ -262,7 +262,7 @@ macro-rows: netlist gds
 	  echo "(view: macro extracted) at the four corners with the rows' mismatch samples; signoff sim exited $$(cat build/macro/run.rc)."; \
 	  echo "Left out, from the head of build/macro/rows.toml:"; echo; sed -n 's/^#   /- /p' build/macro/rows.toml; echo; \
 	  cat build/macro/run/spec/table.md; echo; echo "The run's own lines (build/macro/run.log), rows not met or not measured:"; echo; \
-	  grep -E "^row .*(not met|not measured)" build/macro/run.log | sed 's/^/    /' || echo "    none"; } > doc/macro-rows.md
+	  { grep -E "^row .*(not met|not measured)" build/macro/run.log || echo "none"; } | sed 's/^/    /'; } > doc/macro-rows.md
 
 # Start-up over mismatch (review R27; the plan's section 10), not part of check: the function
 # bench (benches/function.sp) over 30 fixed-seed mismatch samples at slow and at fast, once with

@@ -635,3 +635,19 @@ the C_gd cancellation.
   (every leaf extracted, 7 min 4 s on 2 cores): filter_drop_mismatch 0.27802 V at sample 6,
   drop_sigma 2.7855 mV, as the op bench gave them on commit 75f2b36 (doc/blocks/supply_filter.md);
   the offset there 10.14 mV at most (sample 10; the row offset judges tt, slow and fast).
+
+## F43. At two crossings the loop bench gave no value; psr at one fell under the 45 dB budget (crossings)
+- Seen: `make crossings XJOBS=4` on the circuit of commit 48f0a9c, every leaf extracted
+  (doc/crossings.md): at x_ff_3v0_hot the signal loop's |T| was 0.2487 at 1 kHz (riglume.measure
+  loop refuses a loop gain under 1 there), at x_tt_cold the bias reference loop's T at 1 kHz had a
+  phase of -136.7 deg; rows a0, a0_max and phase_margin are not measured at those two crossings.
+  At the same crossings the closed-loop benches read normally (x_ff_3v0_hot: bw 499.06 MHz, zt
+  71.42 dBOhm, the model's a0 12.51). psr at x_ss_3v6_cold is 44.51 dB: above the row psr's
+  35 dB, under the second cut's 45 dB budget, which the configuration judges at the four locked
+  corners only (there: least 47.16 dB nominal, 45.87 dB over 30 samples on the macro's
+  extraction, doc/macro-rows.md).
+- Cause: not found. The loop bench opens the five loops in SPICE (spice/tia_open.spice) and
+  finds its own operating point by the configurations' pseudo-transient; whether that open-loop
+  operating point differs from the closed one at these crossings was not looked into, and the
+  bench was not rerun under another optran setting.
+- Fix: none yet; the misses stand in doc/crossings.md as the run left them.
