@@ -156,7 +156,16 @@ from colr to inr (at most 1.5 fF). vcas from the bias's follower to the core's f
 collector: 1.39 Ohm at the kit's typical values, by hand from the drawn widths (at most 2 Ohm;
 2.43 Ohm at the kit's high values; em/vcas_path.py, doc/em.md). Every other row of
 signoff/tia.toml on the whole extraction, at the four corners with its mismatch samples:
-`make macro-rows` (outside CI), doc/macro-rows.md, failures too.
+`make macro-rows MACRO_JOBS=3` on commit adec2aa (48 min on 3 cores, outside CI),
+doc/macro-rows.md: every row that its benches judge is met on the macro's extraction, among them
+psr_budget 45.87 dB (slow sample 1; at least 45), offset at most 7.86 mV over 90 samples,
+drop_sigma at most 2.74 mV, filter_drop_mismatch 0.275 V, noise 52.3-65.0 nA, zt 71.68-73.59
+dBOhm, startup at most 18.7 us, the overload rows; the loop, model, mim, op and vcas_step benches
+cannot run on the one top cell (their reasons are in that file), so a0, phase_margin, vce,
+vce_min and filter_drop stand on the leaves (signoff/tia.toml). The crossings (`make crossings
+XJOBS=4`, circuit of commit 48f0a9c, every leaf extracted; doc/crossings.md) miss a0,
+phase_margin and a0_max at x_ff_3v0_hot and x_tt_cold, where the loop bench gave no value, and
+read psr 44.51 dB at x_ss_3v6_cold, under the 45 dB budget that the four corners hold (F43).
 
 **The supply filter** (doc/blocks/supply_filter.md): its second cut drawn with the pass device
 as 60 fingers of 200 um and its cap_cmim tiles over the devices; its own row filter_psr 47.22 dB

@@ -63,7 +63,13 @@ by net pair): in-cols 0.808 fF, inr-colr 0.855 fF, in-colr and inr-cols 0.018 fF
 and inr to vss 16.08 fF, inr to pdk 2.07 fF (the dummy's own inr wiring is in the extraction;
 the photodiode's pad wiring beyond the in pin is the user's).
 
-Every other row of signoff/tia.toml on the whole extraction: `make macro-rows`, doc/macro-rows.md.
+Every other row of signoff/tia.toml on the whole extraction: `make macro-rows MACRO_JOBS=3` on
+commit adec2aa (48 min 14 s on 3 cores), doc/macro-rows.md: every row that its benches judge is
+met, among them psr_budget 45.87 dB at slow sample 1 (at least 45), offset 7.86 mV at most over
+90 samples, drop_sigma 2.74 mV at most, filter_drop_mismatch 0.275 V at most, bw 396.5-597.3 MHz,
+noise 52.3-65.0 nA, startup 18.7 us at most, in_rise 0.0994 V, vddf sag 54.6 mV, recovery
+2.66 ns. The benches that open the loops in SPICE or place the blocks themselves (loop, model,
+mim, op, vcas_step) cannot run on the one top cell; their rows stand on the leaves.
 
 ## Cost
 
