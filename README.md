@@ -227,6 +227,35 @@ prints. Today it holds the four ambient-light cancellation rows and the block al
 work, so `signoff run signoff/tia.toml` ends SIGNOFF OPEN; the four drawn leaves' own
 configurations and the macro's end SIGNOFF PASS.
 
+## Continuous integration
+
+`.ci/run` installs what it uses and calls `make check`. The clean-clone run of commit a725e03
+(2026-12-24, empty HOME, nothing else running on the 8 cores) is green in **32 min 6 s**: 236
+min of user time. tia_core, bias, supply_filter, pd_dummy and macro end SIGNOFF PASS; tia ends
+SIGNOFF OPEN with only the four ambient-light cancellation rows open (the part alc pending); the
+faults cascode_base_on_vddf, rf_rhigh, clamp_off (tia), layout_rf_segment_narrow (tia_core) and
+macro_fb_open (macro) are caught; `make em` 330 marks, worst margin 29.6%. Every leaf extracted:
+psr_budget at least 46.39 dB (slow sample 25; at least 45), offset at most 9.61 mV over 90
+samples, vce_min_mismatch 0.317 V, filter_drop_mismatch 0.278 V, drop_sigma at most 2.79 mV, bw
+399.8-597.5 MHz, zt 71.68-73.56 dBOhm, noise 52.3-64.8 nA, least phase margin 53.5 deg (fast),
+power 20.26 mW, startup at most 18.7 us.
+
+**Not met: the run is 2 min over the 30 minutes it should keep to on 8 cores, and on 2 cores it
+would take about 120 minutes (236 min of simulation over 2 cores, an estimate, not run), at CI's
+limit.** The cause is the supply filter's extraction: with it, one psr run of the whole IP takes
+27.2 s on one core against 15.7 s with the filter on its schematic (commit 18b23b4); merging
+the pass device's 60 extracted fingers into one instance took 27.5 s to 23.2 s, and leaving out
+the filter's 564 wiring capacitors to 19.6 s (both by hand, on a copy of one run's netlist, not
+in the design). What this work took off: the function bench's 5 ns breakpoint grid (16 min a
+corner, now 3; F41) and the drop rows' own operating points (90 runs; F42); every configuration
+but tia's now runs beside it (7 min of DRC, LVS, extraction and their benches hidden). Not done
+and next: the filter's pass device in fewer, longer fingers (the block's height sets 200 um
+fingers today), its long resistors as bent PCells (56 units now, each a body net of its own), the
+tia configuration's long single benches (model, loop) listed first, and `make em` beside the rest.
+
+The costs of the macro inside that run: signoff/macro.toml took DRC 37 s, LVS 38 s, extraction
+38 s, its two benches at four corners 136 s and its fault 33 s, all beside tia's spec check.
+
 ## Tools this project needs
 
 - `signoff` (the machine's sign-off command): `make check` runs `signoff run` on every
@@ -257,8 +286,8 @@ environment under build/, as `.ci/run` does:
   faults and the model bench, all four leaves extracted), the four leaves' own (DRC, LVS,
   extraction, each block's row, the layout faults) and macro.toml (the top cell: DRC, LVS and
   extraction of the whole IP, macro_bw, macro_psr, the fault macro_fb_open), then `make em`.
-  The bias block's configuration runs beside the others (CHECK_BESIDE). CI's time: see
-  "Continuous integration" below.
+  Every configuration but tia's runs beside it (CHECK_BESIDE). CI's time: see "Continuous
+  integration" below.
 - `make gds`, `make layout-plot`, `make leaves-plot`, `make macro-plot`, `make plots`: the four
   leaves' and the top cell's GDS (build/gds, never committed), the core's picture, the drawn
   leaves side by side, the top cell's picture, the datasheet's curves.

@@ -105,3 +105,8 @@ density worst margin 29.6%.
 The same checks on commit 87a571b (`make check` with the bias block's configuration beside the
 others), clean clone, empty HOME, nothing else running: green in 27.7 min on 8 cores, every
 verdict as above.
+With every leaf drawn and extracted and the macro signed off (commit a725e03, clean clone, empty
+HOME, nothing else running): green in 32 min 6 s on 8 cores, over the 30 minutes (README,
+"Continuous integration"); tia_core, bias, supply_filter, pd_dummy and macro SIGNOFF PASS, tia
+SIGNOFF OPEN on the four cancellation rows alone; the S2 row psr_budget's worst of 30 samples is
+now 46.39 dB (slow sample 25), S1's pd_bias_min 0.915 V (slow), R25's mim_um2 78,610 um2.
