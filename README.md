@@ -58,7 +58,13 @@ there, on commit a0212a1 (the circuit and layout of 48f0a9c):
 `signoff run signoff/macro.toml -j 3` SIGNOFF PASS (macro extracted: macro_bw 396.5 MHz at
 fast_wcs to 597.3 MHz at slow, 581.1 at tt; macro_psr 47.16 dB at slow to 76.87 dB at tt) and
 `signoff run signoff/tia_core.toml -j 3` SIGNOFF PASS (extracted core: core_bw 400.5 to 604.4
-MHz, 587.5 at tt); doc/crossings.md (`make crossings XJOBS=4`, leaves extracted).
+MHz, 587.5 at tt); doc/crossings.md (`make crossings XJOBS=4`, leaves extracted). Then
+`make datasheet-runs DS_JOBS=8` was started on the clean clone of commit a725e03 after its CI
+run (whose sign-off reports the sheet reads): the recovery bench ran (about 2 min), and it was
+stopped during dclight, whose 81 operating points, each a 300 us pseudo-transient, took 17 min
+at each corner for about half of them; the six benches and the 300-sample offset would have run
+past this work's time. Nothing of that run is committed. The current sign-off figures are in
+"Continuous integration" below.
 The table's views, as then: **extracted core**: tia_core simulated from the netlist extracted
 from its drawn layout, the other blocks from their schematics; **model**: riglume/model.py with
 its parameters from block simulations at the same corner. The corners are tt (3.3 V, 27 C), slow
