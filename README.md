@@ -61,9 +61,9 @@ fast_wcs to 597.3 MHz at slow, 581.1 at tt; macro_psr 47.16 dB at slow to 76.87 
 MHz, 587.5 at tt); doc/crossings.md (`make crossings XJOBS=4`, leaves extracted). Then
 `make datasheet-runs DS_JOBS=8` was started on the clean clone of commit a725e03 after its CI
 run (whose sign-off reports the sheet reads): the recovery bench ran (about 2 min), and it was
-stopped during dclight, whose 81 operating points, each a 300 us pseudo-transient, took 17 min
-at each corner for about half of them; the six benches and the 300-sample offset would have run
-past this work's time. Nothing of that run is committed. The current sign-off figures are in
+stopped during dclight, whose 81 operating points (each a 300 us pseudo-transient) were still
+running after 17 min at each corner; the five benches after it and the 300-sample offset would
+have run past this work's time. Nothing of that run is committed. The current sign-off figures are in
 "Continuous integration" below.
 The table's views, as then: **extracted core**: tia_core simulated from the netlist extracted
 from its drawn layout, the other blocks from their schematics; **model**: riglume/model.py with
