@@ -7,7 +7,7 @@
 #   make datasheet-runs   the datasheet's benches at the four corners and the 300-sample offset
 #                         (outside CI); doc/datasheet/results/
 #   make datasheet-plots  the datasheet's curves from those runs; doc/plots/
-#   make datasheet  reruns all that doc/datasheet.md shows and writes it (outside CI, about an hour)
+#   make datasheet  reruns all that doc/datasheet.md shows and writes it (outside CI, hours)
 #   make startup-mc  the function bench over 30 mismatch samples at slow and fast, 1 us and 1 ms
 #                    supply ramps (outside CI); doc/startup.md
 SHELL     := /bin/bash
@@ -247,8 +247,8 @@ datasheet: netlist gds
 	python3 -m riglume.sheet
 
 # Every row of signoff/tia.toml on the whole extraction of the drawn top cell tia, at the four
-# corners and with the rows' mismatch samples (architecture, section 11; outside CI, about an hour
-# on 8 cores): riglume/macro_rows.py writes the configuration build/macro/rows.toml, signoff sim
+# corners and with the rows' mismatch samples (architecture, section 11; outside CI: 48 min
+# on 3 cores, commit adec2aa): riglume/macro_rows.py writes the configuration build/macro/rows.toml, signoff sim
 # runs its benches, and the table goes to doc/macro-rows.md with the run's commit, failures too.
 MACRO_JOBS ?= $(shell nproc)
 macro-rows: netlist gds

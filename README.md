@@ -310,12 +310,15 @@ environment under build/, as `.ci/run` does:
 - `make startup-mc`: the function bench over 30 mismatch samples at slow and fast with 1 us and
   1 ms supply ramps (outside CI); writes doc/startup.md.
 - `make datasheet-runs`: the datasheet's benches (datasheet/datasheet.toml) at the four corners
-  and the offset over 300 samples at tt, outside CI (about an hour on 3 cores); keeps each run's
+  and the offset over 300 samples at tt, outside CI (measured at about an hour on 3 cores before the
+  settled operating point and the drawn filter; longer now); keeps each run's
   printed lines in doc/datasheet/results/ and writes results/summary.md. `make
   datasheet-benches DS_BENCHES=NAME` reruns one bench. `make datasheet-plots`: their curves.
 - `make datasheet`: reruns all that the datasheet shows (both sign-off runs, the datasheet's
   runs, every curve, the layout picture) and writes doc/datasheet.md and this README's results
-  table (riglume/sheet.py, from doc/datasheet.in.md); outside CI, about an hour.
+  table (riglume/sheet.py, from doc/datasheet.in.md); outside CI. Its timing was measured before the
+  settled operating point (about an hour); now its dclight bench alone runs more than 17 min a
+  corner with every leaf extracted, and the whole target was not run to the end in this work.
 - `python3 -m riglume.model PARAMS.json`: the model's figures from a parameter file, such as
   the model bench's build/signoff/tia/spec/model/CORNER/model_params.json.
 - While designing: `signoff sim signoff/tia.toml BENCH --corner tt`.
