@@ -256,8 +256,11 @@ in the design). What this work took off: the function bench's 5 ns breakpoint gr
 corner, now 3; F41) and the drop rows' own operating points (90 runs; F42); every configuration
 but tia's now runs beside it (7 min of DRC, LVS, extraction and their benches hidden). Not done
 and next: the filter's pass device in fewer, longer fingers (the block's height sets 200 um
-fingers today), its long resistors as bent PCells (56 units now, each a body net of its own), the
-tia configuration's long single benches (model, loop) listed first, and `make em` beside the rest.
+fingers today) and its long resistors as bent PCells (56 units now, each a body net of its own).
+Tried and taken back: listing tia.toml's long single benches (model, loop, function, recovery)
+first; the clean-clone run of that commit (fed5204, same conditions) was green in 34 min 25 s
+(252 min user, tia's spec check 1811 s against 1708 s), so commit 81927e5 reverts it to the
+configuration that the 32 min 6 s run tested.
 
 The costs of the macro inside that run: signoff/macro.toml took DRC 37 s, LVS 38 s, extraction
 38 s, its two benches at four corners 136 s and its fault 33 s, all beside tia's spec check.
