@@ -22,7 +22,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitdraw import LAYERS, Drawing, picture  # noqa: E402
+from kitdraw import LAYERS, METALS, Drawing, picture  # noqa: E402
+import pya  # noqa: E402
 
 GDS = Drawing.arg(globals(), "gds", "build/gds")
 d = Drawing("tia")
@@ -45,16 +46,14 @@ def vbar(metal, x, y1, y2, w):
 
 def via_pads(x, y, lo, hi):
     """A one-cut via stack with its inner metals' pads grown to 0.4 x 0.5 um (M2.d..M5.d: 0.144 um2)."""
-    order = ("M1", "M2", "M3", "M4", "M5", "TM1")
     via(x, y, lo, hi)
-    for m in order[order.index(lo) + 1:order.index(hi)]:
+    for m in METALS[METALS.index(lo) + 1:METALS.index(hi)]:
         box(m, x - 0.2, y - 0.25, x + 0.2, y + 0.25)
 
 
 def join(lo, hi, x, y, cols=1, rows=1):
     """A via array from metal lo up to metal hi (nothing when they are the same)."""
-    order = ("M1", "M2", "M3", "M4", "M5", "TM1")
-    if order.index(lo) > order.index(hi):
+    if METALS.index(lo) > METALS.index(hi):
         lo, hi = hi, lo
     if lo != hi:
         via(x, y, lo, hi, cols, rows)
@@ -106,8 +105,6 @@ for net, inp in (("fb", "in"), ("fbr", "inr")):
     via(x, yt, "M2", "M3")
 
 # ---- the filter's exits: each port's strap where it meets the filter's top edge --------------------
-import pya  # noqa: E402
-
 
 def exit_span(placed, gds, net, depth=1.0):
     """The x extent (macro coordinates) of the strap under port NET's label, within DEPTH um below
@@ -139,16 +136,14 @@ Y_EDGE = FIL.bbox.top                          # = 0
 # than it did alone.
 W_VDDF = 8.0                                  # Metal3: 16 mA at 2 mA/um
 XL_VDDF = BIAS.bbox.left - 16.0               # left lane's centre (the vcas stack is between it and the bias)
-m, fx, fy = FIL.port("vddf")
+m = FIL.port("vddf")[0]
 vx1, vx2 = exit_span(FIL, FILTER_GDS, "vddf")
 YA_VDDF = 6.0                                 # channel A's vddf strap centre
 box(m, vx1, Y_EDGE - 0.5, vx2, YA_VDDF)
 via((vx1 + vx2) / 2, YA_VDDF - 1.0, m, "M3", int((vx2 - vx1 - 0.6) / 0.5), 6)
 hbar("M3", XL_VDDF - W_VDDF / 2, vx2, YA_VDDF, W_VDDF)
-_, bvx, bvy = BIAS.port("vddf")               # on the bias's vddf plate (Metal1, 6 um band)
-yb_plate = bvy                                # the plate's label sits on its centre line
-c_vddf = [s for s in CORE.ports["vddf"]][0]   # the core's vddf bar (Metal2, 3 um)
-y_cbar = c_vddf[2]
+yb_plate = BIAS.port("vddf")[2]               # the bias's vddf plate (Metal1, 6 um band): its label's line
+y_cbar = CORE.port("vddf")[2]                 # the core's vddf bar (Metal2, 3 um)
 YB1, YB2 = yb_plate - 2.0, y_cbar + 1.2
 vbar("M3", XL_VDDF, YA_VDDF - W_VDDF / 2, YB2, W_VDDF)
 X_SHEET2 = 56.0                               # the core's bar ends at +-57.6
