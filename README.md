@@ -186,11 +186,13 @@ rises at most 0.0995 V, vddf dips at most 48.0 mV and the output is back within 
 2.61 ns at the four corners (rows overload_in_rise, overload_vddf_sag, overload_recovery;
 `signoff sim signoff/tia.toml recovery loop vcas_step --corner tt,slow,fast,fast_wcs --samples
 0 -j 1`, commit 733b2f7, extracted core). The clamp lowers the DC linear range to 87-101 uA of DC
-light at 1 dB compression (it was 188-222 uA); pulses stay within 0.07 dB to 60 uA (datasheet
-runs on commit ae55d66, doc/blocks/clamp.md). The core's R_f row is ordered S R R S R S S R, as
-its Q1 row, so that fb and fbr, and cols and colr, leave it at mirrored places (commit 9a930cb;
-`signoff sim signoff/tia.toml ac offset --samples 30 -j 3` on it: bw 400.4-604.6 MHz, offset at
-most 9.62 mV over 90 samples, the supply filter then on its schematic).
+light at 1 dB compression (it was 188-222 uA); pulses from the dark stay within 0.07 dB to 60 uA
+(datasheet runs on commit ae55d66, doc/blocks/clamp.md); on DC light the rows are not met up to
+the DC linear range (datasheet, 'Output level, drift and linear range'). The core's R_f row is
+ordered S R R S R S S R, as its Q1 row, so that fb and fbr, and cols and colr, leave it at
+mirrored places (commit 9a930cb; `signoff sim signoff/tia.toml ac offset --samples 30 -j 3` on
+it: bw 400.4-604.6 MHz, offset at most 9.62 mV over 90 samples, the supply filter then on its
+schematic).
 
 Current density (review R20): every strap and via array that carries 50 uA or more is marked in
 the GDS, the top cell's straps included; `make em` (run by `make check`) sets the em bench's

@@ -94,6 +94,11 @@ only outn moves; the comparator's input must accept it from its dark value down 
 largest light expected. The photodiode's bias falls by 0.055 to 0.066 V from dark to 100 uA (row
 pd_bias_shift; pdbias bench, commit ae55d66).
 
+The rows are met in the dark. DC light lowers the small-signal transimpedance well before the DC
+transfer's 1 dB point, because the clamp starts to conduct: a 20 uA, 2 ns pulse on 80 uA of DC
+light fails the function row at tt, slow and fast_wcs, so until the cancellation loop is built
+the usable DC light lies well below the DC linear range.
+
 The 2 ns pulse against its height, 20 to 160 uA, each peak's compression against the 20 uA
 pulse scaled (bench linearity, `python3 -m riglume.datasheet run linearity -- signoff sim
 datasheet/datasheet.toml linearity --samples 0 -j 2`, commit ae55d66, core extracted):
@@ -122,14 +127,15 @@ the difference cancels what both sides share (psr bench, extracted core, 100 kHz
 
 {{psr}}
 
-Each output alone rejects the supply by about 34 to 37 dB, least at 22 to 32 MHz, and below
-35 dB at some corners: no row binds a single output, and a single-ended next stage would see
-it. The differential figure at the corners is set by how well the dummy photodiode's
-capacitance (cap_cmim, which moves with the cap corner) matches the photodiode's (a fixed
-0.8 pF in the benches): at tt they match exactly and the difference is 105 dB; at the other
-corners the mismatch leaves 53 to 56 dB. A real photodiode's capacitance spread against the
-dummy's sets the product's figure. The spectra to 1 GHz are in doc/datasheet/results
-(psr_curve) and the curve below.
+Each output alone rejects the supply by 27 to 31 dB at the four corners and by 24.3 dB at ss,
+3.6 V, -20 C, under 35 dB at every corner (psr_se_db; macro extracted, the crossing with the
+leaves extracted): no row binds a single output, and a single-ended next stage would see it. The
+differential figure at the corners is set by how well the dummy photodiode's capacitance
+(cap_cmim, which moves with the cap corner) matches the photodiode's (a fixed 0.8 pF in the
+benches): at tt they match exactly and the difference is 76.9 dB; at the other corners the
+mismatch leaves 47.2 to 48.9 dB (macro_psr). A real photodiode's capacitance spread against the
+dummy's sets the product's figure. The spectra to 1 GHz are in doc/datasheet/results (psr_curve)
+and the curve below.
 
 ## Recovery from overload
 

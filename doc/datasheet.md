@@ -2,14 +2,18 @@
 # Riglume TIA datasheet
 
 > **Older than the design.** This file was generated on commit cc4b1dc and has not been
-> regenerated since (`make datasheet DS_JOBS=4`, more than an hour on 4 cores; not run to the end
-> on branch sheet). The design has changed under it: the overload clamp in the core
+> regenerated since (`make datasheet DS_JOBS=4`, more than an hour on 4 cores; not run to the
+> end on branch sheet). The design has changed under it: the overload clamp in the core
 > (doc/blocks/clamp.md; it lowers the DC linear range to 87-101 uA at 1 dB), the supply filter's
 > and the bias block's second cut (doc/blocks/supply_filter.md, doc/blocks/bias.md; MIM 78,610
 > um2), bias, supply_filter and pd_dummy drawn and extracted, the macro drawn as one top cell
-> (signoff/macro.toml), and the settled operating point (doc/failures.md, F15). The rows as they stand now, with their runs, are in
-> README.md ("The drawn IP") and doc/review.md. This notice was added by hand to the generated
-> file; `make datasheet` replaces the file and removes it.
+> (signoff/macro.toml), and the settled operating point (doc/failures.md, F15). The rows are met
+> in the dark. DC light lowers the small-signal transimpedance well before the DC transfer's
+> 1 dB point, because the clamp starts to conduct: a 20 uA, 2 ns pulse on 80 uA of DC light fails
+> the function row at tt, slow and fast_wcs, so until the cancellation loop is built the usable
+> DC light lies well below the DC linear range. The rows as they stand now, with their runs, are
+> in README.md ("The drawn IP") and doc/review.md. This notice was added by hand to the
+> generated file; `make datasheet` replaces the file and removes it.
 
 Runs: `signoff run signoff/tia.toml` (verdict PASS) and `signoff run signoff/tia_core.toml` (verdict PASS), by `make datasheet` on commit cc4b1dc; the datasheet's own benches by `make datasheet-runs` (each results file names its commit and date). Written by `python3 -m riglume.sheet` from those runs' files; do not edit doc/datasheet.md, edit doc/datasheet.in.md.
 
@@ -162,14 +166,15 @@ the difference cancels what both sides share (psr bench, extracted core, 100 kHz
 | differential, least over 100 kHz-50 MHz, dB (row psr) | 105.3 | 54.65 | 53.30 | 55.92 |
 | single-ended v(outp), least over 100 kHz-50 MHz, dB | 34.89 | 34.70 | 35.19 | 36.07 |
 
-Each output alone rejects the supply by about 34 to 37 dB, least at 22 to 32 MHz, and below
-35 dB at some corners: no row binds a single output, and a single-ended next stage would see
-it. The differential figure at the corners is set by how well the dummy photodiode's
-capacitance (cap_cmim, which moves with the cap corner) matches the photodiode's (a fixed
-0.8 pF in the benches): at tt they match exactly and the difference is 105 dB; at the other
-corners the mismatch leaves 53 to 56 dB. A real photodiode's capacitance spread against the
-dummy's sets the product's figure. The spectra to 1 GHz are in doc/datasheet/results
-(psr_curve) and the curve below.
+Each output alone rejects the supply by 27 to 31 dB at the four corners and by 24.3 dB at ss,
+3.6 V, -20 C, under 35 dB at every corner (psr_se_db; macro extracted, the crossing with the
+leaves extracted): no row binds a single output, and a single-ended next stage would see it. The
+differential figure at the corners is set by how well the dummy photodiode's capacitance
+(cap_cmim, which moves with the cap corner) matches the photodiode's (a fixed 0.8 pF in the
+benches): at tt they match exactly and the difference is 76.9 dB; at the other corners the
+mismatch leaves 47.2 to 48.9 dB (macro_psr). A real photodiode's capacitance spread against the
+dummy's sets the product's figure. The spectra to 1 GHz are in doc/datasheet/results (psr_curve)
+and the curve below.
 
 ## Recovery from overload
 

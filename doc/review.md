@@ -110,3 +110,7 @@ HOME, nothing else running): green in 32 min 6 s on 8 cores, over the 30 minutes
 "Continuous integration"); tia_core, bias, supply_filter, pd_dummy and macro SIGNOFF PASS, tia
 SIGNOFF OPEN on the four cancellation rows alone; the S2 row psr_budget's worst of 30 samples is
 now 46.39 dB (slow sample 25), S1's pd_bias_min 0.915 V (slow), R25's mim_um2 78,610 um2.
+
+Datasheet, 'Supply rejection' and 'Output level, drift and linear range': single-output and
+differential supply rejection restated from the extracted macro (psr_se_db, macro_psr;
+signoff/macro.toml and doc/crossings.md, commit 48f0a9c); the rows stated as met in the dark only.
