@@ -33,7 +33,9 @@ all: netlist gds
 	@cp build/signoff/tia.sim.tt/spec/table.md build/results_tt.md
 	@echo; cat build/results_tt.md
 
-# The test command: build everything from source, the measurement code's tests, then sign-off.
+# The test command: build everything from source, the measurement code's tests, the two kit
+# rules that the kit's deck as signoff runs it lets pass (riglume/rules.py: wide-metal space and
+# LU.b, on every drawn block), then sign-off.
 # Each configuration runs in turn, but those in CHECK_BESIDE run beside the others: every one but
 # the whole IP's, whose spec check alone keeps the machine's cores busy, while theirs are mostly
 # one-thread DRC, LVS and extraction and four-corner benches; their output is printed once they
@@ -41,6 +43,7 @@ all: netlist gds
 CHECK_BESIDE ?= bias tia_core pd_dummy supply_filter macro
 check: netlist gds
 	python3 -m pytest -q tests
+	python3 -m riglume.rules $(LAYOUTS:%=build/gds/%.gds)
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@mkdir -p build/check; rm -f build/check/*; rc=0; \
 	for n in $(CHECK_BESIDE); do [ -f signoff/$$n.toml ] || continue; \

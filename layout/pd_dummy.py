@@ -7,7 +7,7 @@
 # Plates: the PCell's top plate is TopMetal1 over Vmim (PLUS), its bottom plate Metal5 (MINUS);
 # LVS takes the top plate first, which is the schematic's first pin (inr) on both, so inr is
 # all TopMetal1 above the two bottom plates (pdk, vss) and sees almost no wiring to substrate:
-# one TopMetal1 bridge across the 0.4 um gap between the bottom plates, one tab out to the via
+# one TopMetal1 bridge across the 0.6 um gap between the bottom plates, one tab out to the via
 # stack, and 1.5 um of Metal2 to the block's edge. inr enters on Metal2, as in reaches the pad.
 # Current density: the block is two capacitors and carries no DC current, so it has no em marks.
 import os
@@ -22,9 +22,9 @@ d = Drawing("pd_dummy")
 # 0.6 um larger on every side (Mim.c), its TopMetal1 plate 0.04-0.45 um inside the MIM.
 CD_W, CD_L = 21.5, 24.7
 d.dev("cmim", 0, 0, w=f"{CD_W}u", l=f"{CD_L}u")
-# CPAD: inr-vss, 13.5 x 14.7 um; its Metal5 plate 0.4 um from CD's (M5.b 0.21), MIMs 1.6 um
-# apart (Mim.b 0.6).
-XP, PAD_W, PAD_L = CD_W + 1.6, 13.5, 14.7
+# CPAD: inr-vss, 13.5 x 14.7 um; its Metal5 plate 0.6 um from CD's (M5.f: both plates are over
+# 10 um wide and face each other over 15.9 um), MIMs 1.8 um apart (Mim.b 0.6).
+XP, PAD_W, PAD_L = CD_W + 1.8, 13.5, 14.7
 d.dev("cmim", XP, 0, w=f"{PAD_W}u", l=f"{PAD_L}u")
 
 # inr: the two top plates joined by a TopMetal1 bridge (2 um, TM1.a 1.64) over the gap

@@ -374,6 +374,10 @@ ptap(25.0, YTL - 1.0, 26.0, YPR + 10.0)                                     # th
 ptap(75.0, YTL - 1.0, 76.0, YPR + 10.0)
 strap("vss.n", 25.5, YTL)
 strap("vss.n", 75.5, YTL)
+# and one between the tail and the pair, under the middle devices, which lie up to 25 um from the
+# side ties: every part of their n+ Activ within 20 um of a tie (LU.b; 18.7 um at the pair's top)
+ptap(44.0, YTL + 6.5, 57.0, YTL + 7.5)
+strap("vss.n", 45.5, YTL + 7.0)
 # Mirror: M3A M4A M4B M3B (hv PMOS 4/8, 2 fingers of 2 um), common centroid, gates below (d1).
 YMR = 72.0
 mir = {}

@@ -138,12 +138,13 @@ every leaf's extraction):
 | tia_core | layout/tia_core.py | 130.4 x 80.2 | 10,458.1 | 0 | signoff/tia_core.toml: core_bw |
 | bias | layout/bias.py | 131.0 x 53.2 | 6,969.2 | 3,000 | signoff/bias.toml: bias_startup |
 | supply_filter | layout/supply_filter.py | 450.4 x 227.4 | 102,421 | 74,880 | signoff/supply_filter.toml: filter_psr |
-| pd_dummy | layout/pd_dummy.py | 40.8 x 28.1 | 1,146.5 | 729.5 | signoff/pd_dummy.toml: dummy_psr |
+| pd_dummy | layout/pd_dummy.py | 41.0 x 28.1 | 1,152.1 | 729.5 | signoff/pd_dummy.toml: dummy_psr |
 | tia, the top cell | layout/tia.py | 450.4 x 390.8 | 176,016.3 (outline) | 78,610 (row mim_um2, at most 87,400: half the kit's MIM.gR guidance of 174,800 um2 a chip) | signoff/macro.toml: macro_bw, macro_psr |
 
-The leaves' areas are from their own configurations' runs (tia_core, bias, pd_dummy: the
-clean-clone `.ci/run` of commit f2e634a; supply_filter: `signoff run signoff/supply_filter.toml
--j 2`, commit 6bc5b2d); the top cell's from `signoff run signoff/macro.toml -j 4`, commit 48f0a9c.
+The leaves' areas are from their own configurations' runs (tia_core, bias: the clean-clone
+`.ci/run` of commit f2e634a; supply_filter: `signoff run signoff/supply_filter.toml -j 2`, commit
+6bc5b2d; pd_dummy: `signoff run signoff/pd_dummy.toml` on the layout of 'Two kit rules'
+below); the top cell's from `signoff run signoff/macro.toml -j 4`, commit 48f0a9c.
 The four leaves fill 121,000 um2 of the top cell's 176,016 um2 outline; the rest is channel A
 and B, the side lanes, and the empty sides of the core and bias rows (the filter sets the width).
 
@@ -174,12 +175,12 @@ phase_margin and a0_max at x_ff_3v0_hot and x_tt_cold, where the loop bench gave
 read psr 44.51 dB at x_ss_3v6_cold, under the 45 dB budget that the four corners hold (F43).
 
 **The supply filter** (doc/blocks/supply_filter.md): its second cut drawn with the pass device
-as 60 fingers of 200 um and its cap_cmim tiles over the devices; its own row filter_psr 47.22 dB
-(slow) to 97.53 dB (tt) against 35. With all four leaves extracted, every one of 30 mismatch
-samples found its operating point in psr at tt and fast and op at slow and fast_wcs (F27
-closed): psr_budget at least 47.89 dB, vce_min_mismatch 0.317 V, filter_drop_mismatch 0.278 V,
-drop_sigma at most 2.79 mV (`signoff sim signoff/tia.toml psr|op --corner C -j 2`, commit
-75f2b36, leaves extracted).
+as 60 fingers of 200 um and its cap_cmim tiles over the devices; its own row filter_psr 47.40 dB
+(slow) to 97.53 dB (tt) against 35 (the layout of 'Two kit rules' below). With all four leaves
+extracted, every one of 30 mismatch samples found its operating point in psr at tt and fast and
+op at slow and fast_wcs (F27 closed): psr_budget at least 47.89 dB, vce_min_mismatch 0.317 V,
+filter_drop_mismatch 0.278 V, drop_sigma at most 2.79 mV (`signoff sim signoff/tia.toml psr|op
+--corner C -j 2`, commit 75f2b36, leaves extracted).
 
 The core carries the overload clamp (doc/blocks/clamp.md): through a 2 mA, 2 ns pulse the input
 rises at most 0.0995 V, vddf dips at most 48.0 mV and the output is back within 1 mV in at most
@@ -201,6 +202,19 @@ riglume/em.py reads from the GDS, under the kit's current-density rules ("SG13G2
 Specification", Rev. 1.2, section 2.15) with at least 20% margin: [doc/em.md](doc/em.md) (`make em
 EM_OUT=doc/em.md`, commit adec2aa: 330 marks over the four leaves and the top cell, worst margin
 29.6%, none under 20%), with the vcas path's hand figure at its end.
+
+**Two kit rules** are checked beside signoff. The kit's KLayout deck, which signoff's drc runs,
+checks the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f) and LU.b (every part of n+ Activ in
+the p-well within 20 um of a substrate tie) in a way that lets a breach pass: it passed
+pd_dummy's two Metal5 plates 0.4 um apart (both over 10 um wide, facing over 15.9 um; M5.f asks
+0.6 um) and the supply filter's tail device and middle pair devices, up to 25 um from its two
+side ties, in the leaves and in the macro. The plates are now 0.6 um apart, and a third tie (vss)
+runs between the filter's tail and pair. riglume/rules.py checks both rules as the kit's rule
+table states them, with the deck's own values, on every drawn block in `make check`: no marker on
+the five GDS files (eight on the layout before, at the places above; known answers in
+tests/test_rules.py). On this layout `signoff run` of pd_dummy, supply_filter and macro ends
+SIGNOFF PASS (dummy_psr 47.77 dB, filter_psr 47.40 dB, macro_bw 396.4 MHz, macro_psr 47.16 dB,
+each its worst corner; pd_dummy extracted, supply_filter extracted, macro extracted).
 
 The operating point (doc/failures.md, F15): every configuration finds it by a 300 us
 pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the
@@ -292,7 +306,9 @@ environment under build/, as `.ci/run` does:
   (no mismatch), side by side on the machine's cores (JOBS, default all), and prints one table
   (build/results_tt.md).
 - `make check`: the test command. Builds everything from source (netlists, GDS), runs the
-  measurement code's and the op bench's wiring tests (pytest), then `signoff run` on
+  measurement code's and the op bench's wiring tests (pytest), then riglume/rules.py on every
+  drawn block's GDS (two kit rules that the kit's deck, as signoff runs it, lets pass: see
+  "The drawn IP"), then `signoff run` on
   every configuration in signoff/: tia.toml (corners, 30-sample mismatch runs, the planted
   faults and the model bench, all four leaves extracted), the four leaves' own (DRC, LVS,
   extraction, each block's row, the layout faults) and macro.toml (the top cell: DRC, LVS and

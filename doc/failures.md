@@ -651,3 +651,22 @@ the C_gd cancellation.
   operating point differs from the closed one at these crossings was not looked into, and the
   bench was not rerun under another optran setting.
 - Fix: none yet; the misses stand in doc/crossings.md as the run left them.
+
+## F44. Two kit rules broken where the kit's deck marks nothing (layout, pd_dummy and filter)
+- Seen: on commit 452153b, a check of the kit's rules as its rule table states them reported
+  M5.f (space beside a line over 10 um wide, over a run of more than 10 um, at least 0.6 um) at
+  pd_dummy (22.3, 7.35) and at the same place in the macro (114.8, 138.5), and LU.b (every part
+  of n+ Activ in the p-well within 20 um of a substrate tie) at three places in supply_filter
+  (51.1, 35; 47.93, 55; 53.6, 55) and the same three in the macro. signoff's drc passed all
+  four GDS files, and so did the kit's run_drc.py with every table but density on the same
+  files (run here on that commit).
+- Cause: pd_dummy's CPAD plate was drawn 0.4 um from CD's, to M5.b's 0.21 um, though both
+  plates are over 10 um wide and face each other over 15.9 um. The filter's error amplifier had
+  substrate ties only at the two ends of its 50 um row, so the tail device MB and the middle pair
+  devices M2A and M2B lay up to 25 um from a tie. The kit's deck lets both pass: its Mn.f is a
+  separation check between the metal and its own wide part, which reported nothing for these two
+  plates, and its LU.b drops only an n+ Activ shape that no grown tie touches at all.
+- Fix: CPAD 0.2 um to the right (plates 0.6 um apart; pd_dummy 41.0 x 28.1 um); a third tie
+  (vss, 13 x 1 um) between the filter's tail and pair, its Activ 18.7 um from the pair's top edge.
+  riglume/rules.py checks both rules (and M1.e, M1.f, Mn.e) as the rule table states them on
+  every drawn block in `make check`: eight markers on commit 452153b's GDS files, none now.

@@ -114,3 +114,7 @@ now 46.39 dB (slow sample 25), S1's pd_bias_min 0.915 V (slow), R25's mim_um2 78
 Datasheet, 'Supply rejection' and 'Output level, drift and linear range': single-output and
 differential supply rejection restated from the extracted macro (psr_se_db, macro_psr;
 signoff/macro.toml and doc/crossings.md, commit 48f0a9c); the rows stated as met in the dark only.
+
+Layout, M5.f and LU.b (doc/failures.md, F44): pd_dummy's Metal5 plates 0.6 um apart, a third
+substrate tie under the filter's error amplifier; riglume/rules.py checks both rules in `make
+check`, since the kit's deck as signoff runs it marked neither breach.
