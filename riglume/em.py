@@ -42,12 +42,11 @@ import pathlib
 import re
 import sys
 
+from riglume import gds
+
 MARGIN = 0.20
 CUT_MA = {"Cont": 0.3, "V1": 0.4, "V2": 0.4, "V3": 0.4, "V4": 0.4, "TV1": 1.4}
 METALS = ("M1", "M2", "M3", "M4", "M5", "TM1")
-GDS_LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0),
-             "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
-             "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TEXT": (63, 0)}
 BETWEEN = {"Cont": (("Activ", "GatPoly"), ("M1",)), "V1": (("M1",), ("M2",)),
            "V2": (("M2",), ("M3",)), "V3": (("M3",), ("M4",)), "V4": (("M4",), ("M5",)),
            "TV1": (("M5",), ("TM1",))}
@@ -101,33 +100,16 @@ def parse_mark(text, x, y, block):
     return Mark(name, layer, current, x, y, block)
 
 
-def _region(kdb, layout, cell, names):
-    region = kdb.Region()
-    for name in names:
-        index = layout.find_layer(*GDS_LAYER[name])
-        if index is not None:
-            region += kdb.Region(cell.begin_shapes_rec(index))
-    return region
-
-
 def measure_gds(path):
     """[(Mark, value, capacity_ma, what)] for every em mark of the GDS's top cell; value is the
     width in um or the number of cuts."""
     import klayout.db as kdb
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise EmError(f"no GDS {path}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except Exception as exc:  # KLayout's reader raises RuntimeError with its own text
-        raise EmError(f"{path}: not a readable GDS ({exc})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise EmError(f"{path}: {len(tops)} top cells")
-    top = tops[0]
+        layout, top = gds.read_top(path)
+    except gds.GdsError as exc:
+        raise EmError(str(exc)) from None
     dbu = layout.dbu
-    text_layer = layout.find_layer(*GDS_LAYER["TEXT"])
+    text_layer = layout.find_layer(*gds.LAYER["TEXT"])
     marks = []
     if text_layer is not None:
         for shape in top.shapes(text_layer).each():
@@ -141,7 +123,7 @@ def measure_gds(path):
         read once per file."""
         key = (tuple(names), merge)
         if key not in regions:
-            region = _region(kdb, layout, top, names)
+            region = gds.region(layout, top, names)
             regions[key] = region.merged() if merge else region
         return regions[key]
 

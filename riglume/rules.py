@@ -12,7 +12,8 @@ break them unmarked:
                             no grown tie touches at all, so a long one may reach 25 um away.
 This module checks them as the kit's rule table states them (docs/main_rules.md of the deck:
 sections 5.16, 5.17 and 7.2), with the values read from the deck's own rule file
-(rule_decks/sg13g2_tech_default.json), on the drawn blocks' GDS files (make check).
+(rule_decks/sg13g2_tech_default.json), on the drawn blocks' GDS files (make check), read
+through riglume/gds.py.
 
     wide-metal space  the metal merged; its parts at least W wide (shrunk by W/2, then grown back);
                       the space check of the merged metal (between shapes and within one: notches)
@@ -39,11 +40,9 @@ import sys
 
 import klayout.db as kdb
 
+from riglume import gds
+
 RULE_FILE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-# GDS layer/datatype of the drawing layers the rules read (the kit's rule_decks/layers_def.drc)
-LAYER = {"Activ": (1, 0), "nSD.block": (7, 21), "pSD": (14, 0), "NWell": (31, 0),
-         "PWell.block": (46, 21), "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0),
-         "M5": (67, 0)}
 SIDES = 64     # the polygon inscribed in the reach's circle: short of it by 1 - cos(pi/64), 0.12%
 
 
@@ -71,13 +70,6 @@ def kit_rules(pdk_root=None):
             for k, v in rules.items()}
 
 
-def region(layout, cell, name):
-    index = layout.find_layer(*LAYER[name])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index))
-
-
 def wide_space(metal, dbu, w, run, space):
     """Edge pairs of `metal` closer than `space` over a projection of more than `run`, where one
     edge lies on a part at least `w` wide over more than `run` (all in um)."""
@@ -94,10 +86,10 @@ def wide_space(metal, dbu, w, run, space):
 
 def latchup_far(layout, cell, reach):
     """n+ Activ in the p-well farther than `reach` um from every substrate tie (a Region)."""
-    pwell = kdb.Region(cell.bbox()) - region(layout, cell, "NWell") - region(layout, cell, "PWell.block")
-    activ = region(layout, cell, "Activ")
-    psd = region(layout, cell, "pSD")
-    nact = (activ - psd - region(layout, cell, "nSD.block")) & pwell
+    pwell = kdb.Region(cell.bbox()) - gds.region(layout, cell, ("NWell", "PWell.block"))
+    activ = gds.region(layout, cell, ("Activ",))
+    psd = gds.region(layout, cell, ("pSD",))
+    nact = (activ - psd - gds.region(layout, cell, ("nSD.block",))) & pwell
     r = reach / layout.dbu
     disc = kdb.Polygon([kdb.Point(int(r * math.cos(2 * math.pi * k / SIDES)),
                                   int(r * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
@@ -106,18 +98,15 @@ def latchup_far(layout, cell, reach):
 
 def check(path, rules):
     """[(rule, (x, y), what)] of one GDS file's single top cell."""
-    layout = kdb.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as e:
-        raise RulesError(f"cannot read {path}: {e}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RulesError(f"{path} has {len(tops)} top cells, not one")
-    top, dbu = tops[0], layout.dbu
+        layout, top = gds.read_top(path)
+    except gds.GdsError as e:
+        raise RulesError(str(e)) from None
+    dbu = layout.dbu
     if top.bbox().empty():
         raise RulesError(f"{path}: its top cell {top.name} is empty")
     found = []
+    metal = {}     # each metal read and merged once, for its .e and .f rules
     for rule, value in rules.items():
         if rule == "LU.b":
             for p in latchup_far(layout, top, value).each():
@@ -127,7 +116,10 @@ def check(path, rules):
                               f"from a substrate tie"))
             continue
         w, run, space = value
-        for pair in wide_space(region(layout, top, rule.split(".")[0]), dbu, w, run, space):
+        name = rule.split(".")[0]
+        if name not in metal:
+            metal[name] = gds.region(layout, top, (name,)).merged()
+        for pair in wide_space(metal[name], dbu, w, run, space):
             d = pair.to_dtype(dbu)
             c = d.bbox().center()
             found.append((rule, (c.x, c.y), f"space {d.distance():.3f} um beside a line of "

@@ -101,7 +101,7 @@ def test_latchup_every_part(tmp_path, rules):
     assert check(f, rules) == []
 
 
-def test_refusals(tmp_path, rules, capsys, monkeypatch):
+def test_refusals(tmp_path, rules, monkeypatch):
     with pytest.raises(RulesError):
         check(str(tmp_path / "missing.gds"), rules)
     f = draw(tmp_path / "k.gds", [(M2, 0, 0, 1, 1)], tops=2)
