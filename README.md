@@ -208,13 +208,14 @@ checks the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f) and LU.b (every part
 the p-well within 20 um of a substrate tie) in a way that lets a breach pass: it passed
 pd_dummy's two Metal5 plates 0.4 um apart (both over 10 um wide, facing over 15.9 um; M5.f asks
 0.6 um) and the supply filter's tail device and middle pair devices, up to 25 um from its two
-side ties, in the leaves and in the macro. The plates are now 0.6 um apart, and a third tie (vss)
-runs between the filter's tail and pair. riglume/rules.py checks both rules as the kit's rule
-table states them, with the deck's own values, on every drawn block in `make check`: no marker on
-the five GDS files (eight on the layout before, at the places above; known answers in
-tests/test_rules.py). On this layout `signoff run` of pd_dummy, supply_filter and macro ends
-SIGNOFF PASS (dummy_psr 47.77 dB, filter_psr 47.40 dB, macro_bw 396.4 MHz, macro_psr 47.16 dB,
-each its worst corner; pd_dummy extracted, supply_filter extracted, macro extracted).
+side ties, in the leaves and in the macro. The plates are now 0.6 um apart, and a third tie
+(vss) runs between the filter's tail and pair. riglume/rules.py checks both rules as the kit's
+rule table states them, with the deck's own values, on every drawn block in `make check`: no
+marker on the five GDS files (eight on the layout before, at the places above; known answers in
+tests/test_rules.py). On the layout of commit 96d4fcf `signoff run` of pd_dummy, supply_filter
+and macro ends SIGNOFF PASS (dummy_psr 47.77 dB, filter_psr 47.40 dB, macro_bw 396.4 MHz,
+macro_psr 47.16 dB, each its worst corner; pd_dummy extracted, supply_filter extracted, macro
+extracted).
 
 The operating point (doc/failures.md, F15): every configuration finds it by a 300 us
 pseudo-transient in 50 ns steps with gear integration (optran 0 0 0 50n 300u 0). Under the

@@ -234,11 +234,11 @@ series units (xschem/supply_filter.sch carries the same units, so LVS matches th
   4,333 fF (supply_filter.wiring_fF); row filter_psr (at least 35 dB) 97.53 dB at tt, 47.22 at
   slow, 48.43 at fast, 48.10 at fast_wcs: the filter extracted, the other three leaves on their
   schematics, as that configuration lists them.
-- The same run on the layout with a third substrate tie (vss, 13 x 1 um) between the error
-  amplifier's tail and its pair, which LU.b asks (every part of n+ Activ within 20 um of a tie;
-  the tail device and the middle pair devices lay up to 25 um from the two side ties; README,
-  'The drawn IP'): SIGNOFF PASS, DRC clean, LVS match, wiring 4,334 fF, filter_psr 97.53 dB at
-  tt, 47.40 at slow, 48.43 at fast, 48.10 at fast_wcs.
+- The same run on the layout of commit 96d4fcf, with a third substrate tie (vss, 13 x 1 um)
+  between the error amplifier's tail and its pair, which LU.b asks (every part of n+ Activ
+  within 20 um of a tie; the tail device and the middle pair devices lay up to 25 um from the
+  two side ties; README, 'The drawn IP'): SIGNOFF PASS, DRC clean, LVS match, wiring 4,334 fF,
+  filter_psr 97.53 dB at tt, 47.40 at slow, 48.43 at fast, 48.10 at fast_wcs.
 - The whole IP with every leaf extracted (signoff/tia.toml, commit 75f2b36; optran
   0 0 0 50n 300u 0 with gear), 30 fixed-seed samples each, every sample converged:
 
